@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+# ============================================================================
+# corner.py  Ring, quadrupler and loop benches at one corner
+# ============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+RATIOS = (4, 5, 6)
+FREF = 160e6
+WINDOW = (0.75, 1.35)
+VMID = 1.15
+BANDS = 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def bits(prefix, value, count):
+    return {f"{prefix}{index}": (value >> index) & 1 for index in range(count)}
+
+
+def code_sources(levels, vdd):
+    """DC sources for control bits, as the logic drives them (0 or vdd)."""
+    return "\n".join(f"V{name} {name} 0 {vdd * level:g}" for name, level in sorted(levels.items()))
+
+
+def bias_loads():
+    """Diode loads on bias outputs that the bench leaves unused."""
+    return "\n".join(f"XMload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+                     for net in ("ib_cp", "ib_dly", "ib_dcc", "ib_ldoq"))
+
+
+# ============================================================================
+# ring: band edges, gain and band margin
+# ============================================================================
+
+def ring_deck(where, points, folder, name="ring"):
+    """One ngspice run that visits every (band, vctrl) point with alter and writes ck for each."""
+    vdd = where["vdd"]
+    body = [
+        "* ---- supply and bias ----",
+        f"Vdd vdd 0 {vdd:g}",
+        f"Ven en 0 {vdd:g}",
+        "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
+        bias_loads(),
+        "* ---- control voltage through the filter resistance ----",
+        f"Vctl vset 0 {VMID}",
+        "Rctl vset vctrl 3.8k",
+        "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+        "* ---- ring and its loads ----",
+        code_sources({**bits("band", 0, 3), "n1": 1, "n0": 0, "rstb": 1, "out_en": 0}, vdd),
+        "Xring band0 band1 band2 osc vreg 0 ring",
+        "Xls osc ck vdd 0 lsring",
+        "Xdiv ck n0 n1 rstb fb fbb vdd 0 div",
+        "Xobuf ck out_en clkout vdd 0 obuf",
+        "Cfb fb 0 15f",
+        "Cfbb fbb 0 10f",
+        ".ic v(osc)=0",
+        ".options method=trap",
+        ".control",
+    ]
+    for index, (band, vctrl) in enumerate(points):
+        for bit, level in bits("band", band, 3).items():
+            body.append(f"alter V{bit} dc = {vdd * level:g}")
+        body += [f"alter Vctl dc = {vctrl:g}", "tran 10p 120n 0 10p",
+                 f"wrdata {name}_{index}.txt v(ck)", "destroy all"]
+    body.append(".endc")
+    spice.run("\n".join(body), folder, name, where)
+    return [frequency(folder / f"{name}_{index}.txt", vdd) for index in range(len(points))]
+
+
+def frequency(path, vdd, settle=40e-9):
+    time, wave = measure.read_columns(path, ["ck"])
+    edges = measure.crossings(time, wave["ck"], vdd / 2)
+    edges = edges[edges > settle]
+    if len(edges) < 5:
+        raise BenchError(f"{path.name}: the ring gave {len(edges)} clean edges after {settle * 1e9:g} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def ring(where, folder):
+    points = [(band, vctrl) for band in range(BANDS) for vctrl in (WINDOW[0], VMID - 0.1, VMID + 0.1, WINDOW[1])]
+    found = dict(zip(points, ring_deck(where, points, folder)))
+    bands = [(found[(band, WINDOW[0])], found[(band, WINDOW[1])]) for band in range(BANDS)]
+    print(f"band_margin_pct = {measure.band_margin(bands, [ratio * FREF for ratio in RATIOS]):.4g}")
+    for band in range(BANDS):
+        low, high = bands[band]
+        k = measure.gain(found[(band, VMID - 0.1)], found[(band, VMID + 0.1)], VMID - 0.1, VMID + 0.1)
+        print(f"f_low_mhz_band{band} = {low / 1e6:.5g}")
+        print(f"f_high_mhz_band{band} = {high / 1e6:.5g}")
+        print(f"k_per_v_band{band} = {k:.4g}")
+    return found
+
+
+# ============================================================================
+# quad: trim search and edge error
+# ============================================================================
+
+QUAD_CYCLE = 3
+QUAD_STOP = (QUAD_CYCLE + 1) * measure.CRYSTAL + 6e-9
+
+
+def quad_lines(where, dcc, dly):
+    """The quadrupler with its regulator and bias, XIN through 200 ohm and 2 pF, loaded by pfd and bbpd."""
+    vdd = where["vdd"]
+    return [
+        "* ---- supply, enable and bias ----",
+        f"Vdd vdd 0 {vdd:g}",
+        f"Ven enable 0 {vdd:g}",
+        "Xbias enable ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
+        "XMload_ib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XMload_ib_ldor ib_ldor ib_ldor 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "* ---- crystal, 0.8 V pk-pk, through 200 ohm and 2 pF ----",
+        "Vxtal xtal 0 sin(0 0.4 40e6 0 0 0)",
+        "Rxtal xtal xin 200",
+        "Cxtal xin 0 2p",
+        "* ---- quadrupler, held until the doubler's reset is released ----",
+        f"Vqrstb qrstb 0 pwl(0 0 10n 0 10.1n {vdd:g})",
+        code_sources({**bits("dcc", dcc, 7), **bits("dly", dly, 10)}, vdd),
+        "Xquad xin enable qrstb dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6",
+        "+ dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9",
+        "+ vref_q ib_ldoq ib_dly ib_dcc ref clk40 vdd 0 quad",
+        "* ---- next stages ----",
+        "Xpfd ref fbh up upb dn dnb vdd 0 pfd",
+        "Vfbh fbh 0 0",
+        "Xbbpd ref fbh fbl clk40 ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 s1 s2 s3 s4 c0 c1 c2 c3 strobe vdd 0 bbpd",
+        f"Vfbl fbl 0 {vdd:g}",
+        code_sources(bits("ofs", 64, 7), vdd),
+        *(f"Cload_{net} {net} 0 5f" for net in ("up", "upb", "dn", "dnb", "s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
+    ]
+
+
+def quad_run(where, folder, dcc, dly, name):
+    """Edge offsets (s) of one crystal cycle at these codes."""
+    body = quad_lines(where, dcc, dly) + [
+        ".include levels/quad.sp",
+        ".options method=trap",
+        ".control",
+        f"tran 5p {QUAD_STOP:.4g} 0 5p",
+        f"wrdata {name}.txt v(ref)",
+        ".endc",
+    ]
+    spice.run("\n".join(body), folder, name, where)
+    time, wave = measure.read_columns(folder / f"{name}.txt", ["ref"])
+    edges = measure.crossings(time, wave["ref"], where["vdd"] / 2)
+    start = QUAD_CYCLE * measure.CRYSTAL
+    cycle = measure.cycle_edges(edges, start)
+    before = measure.cycle_edges(edges, start - measure.CRYSTAL)
+    return measure.edge_offsets(cycle), cycle - start, measure.edge_offsets(before)
+
+
+class Trims:
+    """Successive approximation on dly (fine) and dcc, then a linear fit over codes around the best."""
+
+    def __init__(self, where, folder):
+        self.where, self.folder, self.runs = where, folder, {}
+
+    def offsets(self, dcc, dly):
+        key = (dcc, dly)
+        if key not in self.runs:
+            offsets, times, before = quad_run(self.where, self.folder, dcc, dly, f"quad_{len(self.runs)}")
+            self.runs[key] = offsets
+        return self.runs[key]
+
+    def coarse(self):
+        """The shortest coarse setting whose longest fine code reaches the quarter period."""
+        for coarse in range(4):
+            offsets = self.offsets(64, coarse << 8 | 255)
+            if offsets[1] - offsets[0] >= 0:
+                return coarse
+        raise BenchError("no coarse setting of dly reaches 6.25 ns")
+
+    def search(self):
+        coarse = self.coarse()
+        dcc, fine = 0, 0
+        for step in range(8):
+            trial_fine = fine | 1 << (7 - step)
+            trial_dcc = dcc | (1 << (6 - step) if step < 7 else 0)
+            offsets = self.offsets(trial_dcc, coarse << 8 | trial_fine)
+            if offsets[1] - offsets[0] <= 0:
+                fine = trial_fine
+            if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
+                dcc = trial_dcc
+        return self.fit(coarse, dcc, fine)
+
+    def fit(self, coarse, dcc, fine, spread=4):
+        """Fit each edge linearly in both codes over four runs, then take the best code near the search's."""
+        def clip(code, top):
+            return min(max(code, 0), top)
+
+        points = [(dcc, fine), (clip(dcc + spread, 127), fine), (dcc, clip(fine + spread, 255)),
+                  (clip(dcc - spread, 127), clip(fine - spread, 255))]
+        table = np.array([(d, f, *self.offsets(d, coarse << 8 | f)) for d, f in points], float)
+        design = np.column_stack([np.ones(len(table)), table[:, 0], table[:, 1]])
+        model = np.linalg.lstsq(design, table[:, 2:], rcond=None)[0]
+
+        def predicted(code):
+            edges = model[0] + model[1] * code[0] + model[2] * code[1]
+            return np.max(np.abs(edges - edges.mean()))
+
+        grid = [(d, f) for d in range(clip(dcc - 2 * spread, 127), clip(dcc + 2 * spread, 127) + 1)
+                for f in range(clip(fine - 2 * spread, 255), clip(fine + 2 * spread, 255) + 1)]
+        best = min(grid, key=predicted)
+        return coarse, best[0], best[1], model
+
+
+DCC_LATER = 1
+
+
+def quad(where, folder):
+    trims = Trims(where, folder)
+    coarse, dcc, fine, slopes = trims.search()
+    final = trims.offsets(dcc, coarse << 8 | fine)
+    pretrim = trims.offsets(64, coarse << 8 | 128)
+    print(f"edge_error_ps = {np.max(np.abs(final)) * 1e12:.4g}")
+    print(f"edge_error_pretrim_ps = {np.max(np.abs(pretrim)) * 1e12:.4g}")
+    for edge in range(measure.EDGES):
+        print(f"edge{edge + 1}_offset_ps = {final[edge] * 1e12:.4g}")
+        print(f"edge{edge + 1}_per_dcc_step_ps = {slopes[1][edge] * 1e12:.4g}")
+        print(f"edge{edge + 1}_per_dly_step_ps = {slopes[2][edge] * 1e12:.4g}")
+    print(f"dcc_step_ps = {abs(slopes[1][2] - slopes[1][0]) * 1e12:.4g}")
+    print(f"dly_step_ps = {abs(slopes[2][1] - slopes[2][0]) * 1e12:.4g}")
+    print(f"dcc_code = {dcc}")
+    print(f"dly_code = {coarse << 8 | fine}")
+    return coarse << 8 | fine, dcc
+
+
+# ============================================================================
+# loop: band search, trims, then the whole IP on transistors at 960 MHz
+# ============================================================================
+
+RATIO = 6
+CROSSOVER = 7e6
+FILTER_R = 3.8e3
+LOOP_STOP = 1.5e-6
+LOCK_WINDOW = 0.5e-6
+PHASE_STEP = 1e-9
+RATIO_BITS = {4: 0, 5: 1, 6: 2}
+
+
+def band_search(where, folder):
+    """As the sequencer does it: vctrl at vmid, the band nearest N x 160 MHz, then Kvco at vmid +- 0.1 V."""
+    target = RATIO * FREF
+    at_vmid = ring_deck(where, [(band, VMID) for band in range(BANDS)], folder, "search")
+    band = min(range(BANDS), key=lambda band: abs(at_vmid[band] - target))
+    low, high = ring_deck(where, [(band, VMID - 0.1), (band, VMID + 0.1)], folder, "gain")
+    k = measure.gain(low, high, VMID - 0.1, VMID + 0.1)
+    vlock = VMID - 0.1 + math.log(target / low) / k
+    if not WINDOW[0] <= vlock <= WINDOW[1]:
+        raise BenchError(f"band {band} holds {target / 1e6:g} MHz only at vctrl {vlock:.3f} V, outside the window")
+    current = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * k * target)
+    icp = min(max(round(current / 4e-6) - 1, 0), 15)
+    return band, vlock, k, icp
+
+
+def first_edge(ref_edges, start):
+    """An edge 1: the first reference edge after a rising zero crossing of XIN (at whole crystal periods)."""
+    boundary = math.ceil(start / measure.CRYSTAL) * measure.CRYSTAL
+    return measure.cycle_edges(ref_edges, boundary)[0]
+
+
+def loop_run(where, folder, band, vlock, icp, dly, dcc, release):
+    vdd = where["vdd"]
+    codes = {**bits("band", band, 3), **bits("icp", icp, 4), **bits("n", RATIO_BITS[RATIO], 2),
+             **bits("dly", dly, 10), **bits("dcc", dcc, 7), **bits("ofs", 64, 7),
+             "ring_en": 1, "preset": 0, "out_en": 1}
+    body = [
+        f"Vdd vdd 0 {vdd:g}",
+        f"Ven enable 0 {vdd:g}",
+        "Vxtal xtal 0 sin(0 0.4 40e6 0 0 0)",
+        "Rxtal xtal xin 200",
+        "Cxtal xin 0 2p",
+        code_sources(codes, vdd),
+        f"Vqrstb qrstb 0 pwl(0 0 10n 0 10.1n {vdd:g})",
+        f"Vdiv div_rstb 0 pwl(0 0 {release:.5g} 0 {release + 0.1e-9:.5g} {vdd:g})",
+        f"Vpump pump_en 0 pwl(0 0 {release:.5g} 0 {release + 0.1e-9:.5g} {vdd:g})",
+        "Xdut xin clkout enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1",
+        "+ dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6",
+        "+ ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 qrstb ring_en pump_en preset div_rstb out_en",
+        "+ s1 s2 s3 s4 c0 c1 c2 c3 strobe dubra",
+        "Cclkout clkout 0 200f",
+        *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
+        ".include levels/quad.sp",
+        ".include levels/dubra.sp",
+        f".ic v(xdut.vctrl)={vlock:.4f} v({FILTER_NODE})={vlock:.4f} v(xdut.osc)=0",
+        ".options method=trap",
+        ".control",
+        f"tran 10p {LOOP_STOP:.4g} 0 10p",
+        "wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) i(vdd)",
+        ".endc",
+    ]
+    spice.run("\n".join(body), folder, "loop", where)
+    return measure.read_columns(folder / "loop.txt", ["ref", "fb", "vctrl", "supply"])
+
+
+FILTER_NODE = "xdut.xlpf.plate"
+
+
+def loop(where, folder, plot=None):
+    band, vlock, k, icp = band_search(where, folder)
+    trims = Trims(where, folder)
+    coarse, dcc, fine, _ = trims.search()
+    dly = coarse << 8 | fine
+    edges = QUAD_CYCLE * measure.CRYSTAL + quad_run(where, folder, dcc, dly, "quad_final")[1]
+
+    # Release the divider and pump so that fb's first edge lags a reference edge by about PHASE_STEP.
+    period = 1 / (RATIO * FREF)
+    release = edges[0] - 2 * measure.CRYSTAL - RATIO * period - DIVIDER_DELAY + PHASE_STEP
+    time, wave = loop_run(where, folder, band, vlock, icp, dly, dcc, release)
+
+    vdd = where["vdd"]
+    ref = measure.crossings(time, wave["ref"], vdd / 2)
+    fb = measure.crossings(time, wave["fb"], vdd / 2)
+    start, stop = LOOP_STOP - LOCK_WINDOW, time[-1]
+    edge1 = first_edge(ref, start)
+    stop = start + math.floor((stop - start) / measure.CRYSTAL) * measure.CRYSTAL
+    is_locked, drift = measure.locked(ref, fb, start, stop, edge1)
+    mean, per_index = measure.static_phase_error(ref, fb, start, stop, edge1)
+    initial = measure.phase_errors(ref, fb)[0]
+    power = -measure.mean_power(time, wave["supply"], vdd, start, stop)
+
+    print(f"band = {band}")
+    print(f"vlock_v = {vlock:.4g}")
+    print(f"k_per_v = {k:.4g}")
+    print(f"icp_code = {icp}")
+    print(f"dly_code = {dly}")
+    print(f"dcc_code = {dcc}")
+    print(f"phase_step_ps = {initial[1] * 1e12:.4g}")
+    print(f"drift_ps = {drift:.4g}")
+    for index, value in enumerate(per_index):
+        print(f"phase_error_edge{index + 1}_ps = {value * 1e12:.4g}")
+    print(f"locked = {int(is_locked)}")
+    print(f"static_phase_error_ps = {abs(mean) * 1e12:.4g}")
+    print(f"power_mw = {power * 1e3:.4g}")
+    if plot:
+        import plots
+        plots.lock_transient(time, wave, ref, fb, vdd, plot)
+
+
+DIVIDER_DELAY = 0.3e-9
+
+
+# ============================================================================
+# command line
+# ============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="per-corner benches of DUBRA")
+    parser.add_argument("bench", choices=["ring", "quad", "loop"])
+    parser.add_argument("--corner", default="tt", help="outside signoff: the corner to run")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--plot", help="loop only: write the lock transient to this PNG")
+    args = parser.parse_args()
+    where = spice.corner(args.corner, args.vdd, args.temp, args.seed)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / f"{args.bench}_{where['name']}_{where['temp']:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        if args.bench == "loop":
+            loop(where, folder, args.plot)
+        else:
+            {"ring": ring, "quad": quad}[args.bench](where, folder)
+    except (spice.SimulationError, measure.MeasureError, BenchError) as error:
+        sys.exit(f"bench {args.bench} failed: {error}")
+
+
+if __name__ == "__main__":
+    main()

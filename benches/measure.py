@@ -1,0 +1,183 @@
+# ============================================================================
+# measure.py  Edge, phase, band and power measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+
+CRYSTAL = 25e-9
+EDGES = 4
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---- waveforms -------------------------------------------------------------
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file: pairs of (time, value) columns, one pair per vector."""
+    try:
+        with open(path) as stream:
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"no waveform file {path}") from error
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    width = 2 * len(names)
+    try:
+        table = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if table.ndim != 2 or table.shape[1] != width:
+        raise MeasureError(f"{path}: expected {width} columns for {', '.join(names)}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("a waveform needs two or more points and one value per time")
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# ---- quadrupler edges ------------------------------------------------------
+
+def edge_offsets(edges, period=CRYSTAL):
+    """Offset of each of the four edges of one crystal cycle from the mean grid of step period/4."""
+    edges = np.asarray(edges, float)
+    if edges.shape != (EDGES,) or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"one crystal cycle needs exactly {EDGES} finite edge times")
+    step = period / EDGES
+    if np.any(np.diff(edges) <= 0) or edges[-1] - edges[0] >= period:
+        raise MeasureError("edges must rise in index order within one crystal cycle")
+    grid = edges - step * np.arange(EDGES)
+    return grid - grid.mean()
+
+
+def edge_error(edges, period=CRYSTAL):
+    """Worst offset of an edge from the mean grid, in seconds (a magnitude)."""
+    return float(np.max(np.abs(edge_offsets(edges, period))))
+
+
+def cycle_edges(ref_edges, start, period=CRYSTAL):
+    """The four reference edges of the crystal cycle that begins at start (edge 1 first)."""
+    ref_edges = np.asarray(ref_edges, float)
+    chosen = ref_edges[(ref_edges >= start) & (ref_edges < start + period)]
+    if len(chosen) != EDGES:
+        raise MeasureError(f"{len(chosen)} reference edges in the crystal cycle from {start * 1e9:.3f} ns, not {EDGES}")
+    return chosen
+
+
+# ---- loop ------------------------------------------------------------------
+
+def phase_errors(ref_edges, fb_edges):
+    """fb minus ref for each reference edge that has an fb edge within half a comparison period."""
+    ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    if len(ref_edges) < 2 or len(fb_edges) < 1:
+        raise MeasureError("too few edges to pair reference and feedback")
+    half = np.median(np.diff(ref_edges)) / 2
+    pairs = []
+    for ref in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - ref))]
+        if abs(nearest - ref) < half:
+            pairs.append((ref, nearest - ref))
+    if not pairs:
+        raise MeasureError("no feedback edge lies near any reference edge")
+    return np.array(pairs)
+
+
+def static_phase_error(ref_edges, fb_edges, start, stop, first_edge):
+    """Mean of fb minus ref over whole crystal cycles in [start, stop), the four indices weighted alike.
+
+    first_edge is the time of any edge 1; returns (mean, per-index means), in seconds.
+    """
+    pairs = phase_errors(ref_edges, fb_edges)
+    chosen = pairs[(pairs[:, 0] >= start) & (pairs[:, 0] < stop)]
+    index = np.round((chosen[:, 0] - first_edge) / (CRYSTAL / EDGES)).astype(int) % EDGES
+    per_index = []
+    for edge in range(EDGES):
+        picked = chosen[index == edge, 1]
+        if len(picked) == 0:
+            raise MeasureError(f"no compared edge of index {edge + 1} in the window")
+        per_index.append(float(picked.mean()))
+    return float(np.mean(per_index)), per_index
+
+
+def edges_per_cycle(fb_edges, start, stop, period=CRYSTAL):
+    """Count of fb edges in each whole crystal cycle from start to stop."""
+    fb_edges = np.asarray(fb_edges, float)
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("the window holds no whole crystal cycle")
+    bounds = start + period * np.arange(count + 1)
+    return np.histogram(fb_edges, bounds)[0]
+
+
+def locked(ref_edges, fb_edges, start, stop, first_edge, drift_ps=5.0):
+    """Lock as the architecture defines it: exactly four fb edges in every crystal cycle of the
+    window, and the mean phase error of each cycle moves less than drift_ps over it."""
+    counts = edges_per_cycle(fb_edges, start, stop)
+    if np.any(counts != EDGES):
+        return False, float("inf")
+    pairs = phase_errors(ref_edges, fb_edges)
+    cycles = np.floor((pairs[:, 0] - first_edge + CRYSTAL / 8) / CRYSTAL)
+    inside = (pairs[:, 0] >= start) & (pairs[:, 0] < stop)
+    means = [pairs[inside & (cycles == cycle), 1].mean() for cycle in np.unique(cycles[inside])
+             if np.count_nonzero(inside & (cycles == cycle)) == EDGES]
+    if len(means) < 2:
+        return False, float("inf")
+    drift = (max(means) - min(means)) * 1e12
+    return drift < drift_ps, drift
+
+
+# ---- ring ------------------------------------------------------------------
+
+def band_margin(bands, targets):
+    """Worst over targets of the best band's min(f - f_lo, f_hi - f) / f, in percent.
+
+    bands holds (f_lo, f_hi) pairs; a target outside every band has a negative margin.
+    """
+    if not bands or not targets:
+        raise MeasureError("band margin needs bands and targets")
+    worst = math.inf
+    for target in targets:
+        best = -math.inf
+        for low, high in bands:
+            if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+                raise MeasureError(f"band ({low}, {high}) is not a range of frequencies")
+            best = max(best, min(target - low, high - target) / target)
+        worst = min(worst, best)
+    return 100 * worst
+
+
+def gain(f_low, f_high, v_low, v_high):
+    """K = d ln f / dV from two points."""
+    if f_low <= 0 or f_high <= 0 or v_high == v_low:
+        raise MeasureError("gain needs two positive frequencies at two voltages")
+    return math.log(f_high / f_low) / (v_high - v_low)
+
+
+# ---- power -----------------------------------------------------------------
+
+def mean_power(time, current, volts, start, stop):
+    """Mean of volts x current drawn from the supply over [start, stop), trapezoidal."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or stop <= start:
+        raise MeasureError("the power window holds fewer than two points")
+    t, i = time[inside], current[inside]
+    return float(volts * np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))

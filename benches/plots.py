@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plots.py  Lock transient and tuning-curve figures
+# ============================================================================
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+
+
+def lock_transient(time, wave, ref, fb, vdd, path, title="transistor loop, tt, 960 MHz"):
+    pairs = measure.phase_errors(ref, fb)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, dpi=100)
+    top.plot(pairs[:, 0] * 1e6, pairs[:, 1] * 1e12, ".", markersize=2)
+    top.set_ylabel("fb - ref (ps)")
+    top.grid(alpha=0.3)
+    top.set_title(title, fontsize=10)
+    bottom.plot(time * 1e6, wave["vctrl"], linewidth=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def tuning_curves(table, path, title):
+    """table: rows of band, vctrl (V), frequency (MHz)."""
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for band in sorted({row[0] for row in table}):
+        points = sorted((row[1], row[2]) for row in table if row[0] == band)
+        axis.plot(*zip(*points), marker="o", markersize=3, label=f"band {band}")
+    for ratio in (4, 5, 6):
+        axis.axhline(ratio * 160, color="gray", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title(title, fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="tuning curves from a ring sweep table")
+    parser.add_argument("table", help="CSV of band, vctrl_v, freq_mhz")
+    parser.add_argument("png")
+    parser.add_argument("--title", default="ring tuning curves")
+    args = parser.parse_args()
+    with open(args.table) as stream:
+        rows = [(int(row["band"]), float(row["vctrl_v"]), float(row["freq_mhz"])) for row in csv.DictReader(stream)]
+    tuning_curves(rows, args.png, args.title)
+
+
+if __name__ == "__main__":
+    main()

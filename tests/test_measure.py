@@ -1,0 +1,168 @@
+# ============================================================================
+# test_measure.py  Known-answer tests of the bench measurements
+# ============================================================================
+
+import json
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+DATA = json.loads((CASES / "edges.json").read_text())
+PS, NS = 1e-12, 1e-9
+
+
+def quad_edges(case):
+    return case["start_ns"] * NS + np.arange(4) * 6.25 * NS + np.array(case["offsets_ps"]) * PS
+
+
+def loop_edges(offsets_ps, cycles, drift_ps=0.0, drop=None):
+    data = DATA["loop"]
+    ref = data["first_edge_ns"] * NS + np.arange(4 * cycles) * 6.25 * NS
+    slope = np.linspace(0, drift_ps, len(ref)) * PS
+    fb = ref + np.tile(np.array(offsets_ps) * PS, cycles) + slope
+    if drop is not None:
+        fb = np.delete(fb, drop)
+    return ref, fb
+
+
+# ---- waveforms -------------------------------------------------------------
+
+class Waveforms(unittest.TestCase):
+
+    def test_crossings(self):
+        time, wave = measure.read_columns(CASES / "wave_good.txt", ["v", "i"])
+        self.assertAlmostEqual(measure.crossings(time, wave["v"], 0.9, True)[0], 0.55 * NS, delta=1e-15)
+        self.assertAlmostEqual(measure.crossings(time, wave["v"], 0.9, False)[0], 1.45 * NS, delta=1e-15)
+
+    def test_power(self):
+        time, wave = measure.read_columns(CASES / "wave_good.txt", ["v", "i"])
+        self.assertAlmostEqual(measure.mean_power(time, wave["i"], 1.8, 0, 2 * NS) * 1e3, 5.49, places=6)
+        self.assertAlmostEqual(measure.mean_power(time, wave["i"], 1.8, 1 * NS, 2 * NS) * 1e3, 7.2, places=6)
+
+    def test_bad_files_fail(self):
+        for name in ("wave_garbled.txt", "wave_short_row.txt", "wave_time_backwards.txt", "wave_empty.txt", "no_such_file.txt"):
+            with self.subTest(name=name), self.assertRaises(measure.MeasureError):
+                measure.read_columns(CASES / name, ["v", "i"])
+
+    def test_wrong_column_count_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_columns(CASES / "wave_good.txt", ["v"])
+
+
+# ---- quadrupler edge error -------------------------------------------------
+
+class EdgeError(unittest.TestCase):
+
+    def test_known_answers(self):
+        for case in DATA["quad"]:
+            with self.subTest(case=case["name"]):
+                self.assertAlmostEqual(measure.edge_error(quad_edges(case)) / PS, case["error_ps"], places=6)
+
+    def test_offsets_keep_sign_and_index(self):
+        offsets = measure.edge_offsets(quad_edges(DATA["quad"][0])) / PS
+        np.testing.assert_allclose(offsets, [10, -20, 5, 5], atol=1e-6)
+
+    def test_worst_in_either_order(self):
+        forward = measure.edge_error(quad_edges(DATA["quad"][1]))
+        backward_case = dict(DATA["quad"][1], offsets_ps=list(reversed(DATA["quad"][1]["offsets_ps"])))
+        self.assertAlmostEqual(forward, measure.edge_error(quad_edges(backward_case)), delta=1e-18)
+
+    def test_swapped_edge_fails(self):
+        edges = quad_edges(DATA["quad"][0])
+        edges[[1, 2]] = edges[[2, 1]]
+        with self.assertRaises(measure.MeasureError):
+            measure.edge_error(edges)
+
+    def test_wrong_count_or_nan_fails(self):
+        edges = quad_edges(DATA["quad"][0])
+        for bad in (edges[:3], np.append(edges, edges[-1] + 6.25 * NS), np.where(np.arange(4) == 2, np.nan, edges)):
+            with self.subTest(bad=bad), self.assertRaises(measure.MeasureError):
+                measure.edge_error(bad)
+
+    def test_cycle_edges(self):
+        edges = np.concatenate([quad_edges(DATA["quad"][0]) + k * 25 * NS for k in range(3)])
+        chosen = measure.cycle_edges(edges, 27 * NS)
+        self.assertAlmostEqual(chosen[0], edges[4], delta=1e-18)
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_edges(edges, 60 * NS)
+
+
+# ---- loop ------------------------------------------------------------------
+
+class Loop(unittest.TestCase):
+
+    def test_static_phase_error(self):
+        data = DATA["loop"]
+        ref, fb = loop_edges(data["fb_minus_ref_ps"], data["cycles"])
+        mean, per_index = measure.static_phase_error(ref, fb, 0, 1e-6, data["first_edge_ns"] * NS)
+        self.assertAlmostEqual(mean / PS, data["static_ps"], places=6)
+        np.testing.assert_allclose(np.array(per_index) / PS, data["fb_minus_ref_ps"], atol=1e-6)
+
+    def test_sign_follows_lead(self):
+        data = DATA["loop"]
+        ref, fb = loop_edges([-value for value in data["fb_minus_ref_ps"]], data["cycles"])
+        mean, _ = measure.static_phase_error(ref, fb, 0, 1e-6, data["first_edge_ns"] * NS)
+        self.assertAlmostEqual(mean / PS, -data["static_ps"], places=6)
+
+    def test_index_order(self):
+        data = DATA["loop"]
+        ref, fb = loop_edges(data["fb_minus_ref_ps"], data["cycles"])
+        _, per_index = measure.static_phase_error(ref, fb, 0, 1e-6, data["first_edge_ns"] * NS + 6.25 * NS)
+        np.testing.assert_allclose(np.array(per_index) / PS, np.roll(data["fb_minus_ref_ps"], -1), atol=1e-6)
+
+    def test_lock(self):
+        data = DATA["loop"]
+        first = data["first_edge_ns"] * NS
+        ref, fb = loop_edges(data["fb_minus_ref_ps"], data["cycles"], drift_ps=2)
+        self.assertTrue(measure.locked(ref, fb, 0, 1e-6, first)[0])
+        ref, fb = loop_edges(data["fb_minus_ref_ps"], data["cycles"], drift_ps=10)
+        self.assertFalse(measure.locked(ref, fb, 0, 1e-6, first)[0])
+        ref, fb = loop_edges(data["fb_minus_ref_ps"], data["cycles"], drop=37)
+        self.assertFalse(measure.locked(ref, fb, 0, 1e-6, first)[0])
+
+    def test_counts(self):
+        ref, fb = loop_edges([0, 0, 0, 0], 8)
+        np.testing.assert_array_equal(measure.edges_per_cycle(fb, 0, 200 * NS), [4] * 8)
+        np.testing.assert_array_equal(measure.edges_per_cycle(np.delete(fb, 5), 0, 200 * NS), [4, 3] + [4] * 6)
+
+    def test_no_pairs_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.static_phase_error([1 * NS], [2 * NS], 0, 1e-6, 1 * NS)
+
+
+# ---- ring ------------------------------------------------------------------
+
+class Bands(unittest.TestCase):
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(measure.band_margin(DATA["bands_mhz"], DATA["targets_mhz"]), DATA["band_margin_pct"], places=6)
+
+    def test_either_order(self):
+        value = measure.band_margin(list(reversed(DATA["bands_mhz"])), list(reversed(DATA["targets_mhz"])))
+        self.assertAlmostEqual(value, DATA["band_margin_pct"], places=6)
+
+    def test_outside_is_negative(self):
+        value = measure.band_margin(DATA["bands_mhz"], [DATA["outside_target_mhz"]])
+        self.assertAlmostEqual(value, DATA["outside_margin_pct"], places=5)
+
+    def test_bad_bands_fail(self):
+        for bands in ([], [[900, 800]], [[float("nan"), 900]]):
+            with self.subTest(bands=bands), self.assertRaises(measure.MeasureError):
+                measure.band_margin(bands, DATA["targets_mhz"])
+
+    def test_gain(self):
+        self.assertAlmostEqual(measure.gain(800, 800 * np.e ** 0.4, 1.05, 1.25), 2.0, places=9)
+        with self.assertRaises(measure.MeasureError):
+            measure.gain(800, 900, 1.1, 1.1)
+
+
+if __name__ == "__main__":
+    unittest.main()

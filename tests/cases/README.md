@@ -1,0 +1,12 @@
+# Measurement test cases
+
+The cases below are written for the measurement tests. Each has a known answer.
+
+| File                      | Content                                                                 | Answer |
+|---------------------------|-------------------------------------------------------------------------|--------|
+| wave_good.txt             | two wrdata vectors, v and i, 0 to 2 ns in 0.1 ns steps                  | v crosses 0.9 V rising at 0.55 ns, falling at 1.45 ns; 1.8 V times i averages 5.49 mW |
+| wave_garbled.txt          | wave_good.txt with one number spoilt                                    | must fail |
+| wave_short_row.txt        | wave_good.txt with one value missing                                    | must fail |
+| wave_time_backwards.txt   | wave_good.txt with two rows exchanged                                   | must fail |
+| wave_empty.txt            | nothing                                                                 | must fail |
+| edges.json                | quadrupler edge offsets, loop phase errors per index, bands and targets | as given in the file |
