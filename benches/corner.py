@@ -47,8 +47,12 @@ def bias_loads():
 # ring: band edges, gain and band margin
 # ============================================================================
 
-def ring_deck(where, points, folder, name="ring"):
-    """One ngspice run that visits every (band, vctrl) point with alter and writes ck for each."""
+LSRING_LOAD = "10f"
+SETTLE = 25e-9
+
+
+def ring_session(where, runs, folder, name):
+    """One ngspice run that visits (band, vctrl, stop, step) with alter and writes ck for each."""
     vdd = where["vdd"]
     body = [
         "* ---- supply and bias ----",
@@ -60,35 +64,54 @@ def ring_deck(where, points, folder, name="ring"):
         f"Vctl vset 0 {VMID}",
         "Rctl vset vctrl 3.8k",
         "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
-        "* ---- ring and its loads ----",
-        code_sources({**bits("band", 0, 3), "n1": 1, "n0": 0, "rstb": 1, "out_en": 0}, vdd),
+        "* ---- ring, and lsring loaded as by div and obuf ----",
+        code_sources(bits("band", 0, 3), vdd),
         "Xring band0 band1 band2 osc vreg 0 ring",
         "Xls osc ck vdd 0 lsring",
-        "Xdiv ck n0 n1 rstb fb fbb vdd 0 div",
-        "Xobuf ck out_en clkout vdd 0 obuf",
-        "Cfb fb 0 15f",
-        "Cfbb fbb 0 10f",
+        f"Cck ck 0 {LSRING_LOAD}",
         ".ic v(osc)=0",
         ".options method=trap",
         ".control",
     ]
-    for index, (band, vctrl) in enumerate(points):
+    for index, (band, vctrl, stop, step) in enumerate(runs):
         for bit, level in bits("band", band, 3).items():
             body.append(f"alter V{bit} dc = {vdd * level:g}")
-        body += [f"alter Vctl dc = {vctrl:g}", "tran 10p 120n 0 10p",
+        body += [f"alter Vctl dc = {vctrl:g}", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
                  f"wrdata {name}_{index}.txt v(ck)", "destroy all"]
     body.append(".endc")
     spice.run("\n".join(body), folder, name, where)
-    return [frequency(folder / f"{name}_{index}.txt", vdd) for index in range(len(points))]
+    return [folder / f"{name}_{index}.txt" for index in range(len(runs))]
 
 
-def frequency(path, vdd, settle=40e-9):
+def edges_after(path, vdd, settle=SETTLE):
     time, wave = measure.read_columns(path, ["ck"])
     edges = measure.crossings(time, wave["ck"], vdd / 2)
-    edges = edges[edges > settle]
-    if len(edges) < 5:
-        raise BenchError(f"{path.name}: the ring gave {len(edges)} clean edges after {settle * 1e9:g} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    return edges[edges > settle], time[-1]
+
+
+def ring_deck(where, points, folder, name="ring"):
+    """Frequency at each (band, vctrl). A first pass of 70 ns finds the rate; slow or fast points
+    are run again, long enough for fifteen cycles and with fifty steps a cycle."""
+    vdd = where["vdd"]
+    first = ring_session(where, [(band, vctrl, 70e-9, 10e-12) for band, vctrl in points], folder, name)
+    found, again = {}, []
+    for index, path in enumerate(first):
+        edges, stop = edges_after(path, vdd)
+        if len(edges) >= 16 and (len(edges) - 1) / (edges[-1] - edges[0]) <= 2e9:
+            found[index] = (len(edges) - 1) / (edges[-1] - edges[0])
+            continue
+        rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else 1 / (stop - SETTLE)
+        rate = max(rate, 30e6)
+        again.append((index, SETTLE + 16 / rate, min(1 / (50 * rate), 50e-12)))
+    if again:
+        runs = [(*points[index], stop, step) for index, stop, step in again]
+        for (index, _, _), path in zip(again, ring_session(where, runs, folder, name + "_again")):
+            edges, _ = edges_after(path, vdd)
+            if len(edges) < 6:
+                raise BenchError(f"{path.name}: the ring gave {len(edges)} clean edges at band {points[index][0]}, "
+                                 f"vctrl {points[index][1]:g} V")
+            found[index] = (len(edges) - 1) / (edges[-1] - edges[0])
+    return [found[index] for index in range(len(points))]
 
 
 def ring(where, folder):
@@ -316,9 +339,10 @@ def loop(where, folder, plot=None):
     dly = coarse << 8 | fine
     edges = QUAD_CYCLE * measure.CRYSTAL + quad_run(where, folder, dcc, dly, "quad_final")[1]
 
-    # Release the divider and pump so that fb's first edge lags a reference edge by about PHASE_STEP.
+    # The divider's first fb edge follows the first ck edge after release, so release it
+    # half a ring period early to make fb lag reference edge 1 of the second cycle by PHASE_STEP.
     period = 1 / (RATIO * FREF)
-    release = edges[0] - 2 * measure.CRYSTAL - RATIO * period - DIVIDER_DELAY + PHASE_STEP
+    release = edges[0] - 2 * measure.CRYSTAL + PHASE_STEP - DIVIDER_DELAY - period / 2
     time, wave = loop_run(where, folder, band, vlock, icp, dly, dcc, release)
 
     vdd = where["vdd"]
@@ -350,7 +374,7 @@ def loop(where, folder, plot=None):
         plots.lock_transient(time, wave, ref, fb, vdd, plot)
 
 
-DIVIDER_DELAY = 0.3e-9
+DIVIDER_DELAY = 0.4e-9
 
 
 # ============================================================================
