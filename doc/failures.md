@@ -39,3 +39,26 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | The first fb rose 963 ps before the first ck edge after reset | A NAND of ck and rstb let the rstb edge clock the counter when ck was high | Reset moved into the flops (precharge cut, node pulled low) | benches/div.sp, tt |
 | fb/fbb skew of 10 to 28 ps | The pass gate and fbb inverters were unbalanced | Resized; 6 ps or less at tt, ss and ff, 10.6 ps at ss, -40 °C | benches/div.sp, all corners |
 | obuf added 1.3 to 2.0 % of duty | The PMOS of the NAND and third stage were weak | PMOS widths raised to 1.3, 3.4, 12 and 32 µm | benches/obuf.sp, tt, ss, ff |
+
+## 5. Quadrupler front: sqbuf, dcc and lsref
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| sqbuf duty error of -618 and -417 ps at tt with feedback from its own output | The input settles at the mean of a rail-to-rail output, so duty follows the inverter's switching point | Input biased through res_high_po from a replica inverter; -23 and -18 ps | benches/sqbuf.sp, tt |
+| sqbuf still 49 ps off 1 µs after start (100 kΩ bias), or 40 ps of duty shift from ripple (50 kΩ) | Bias time constant against ripple on the replica node | 70 kΩ with a MIM on the replica node | benches/sqbuf.sp, ss |
+| sqbuf duty error up to +1025 ps at 0.4 V pk-pk with mismatch | About 15 mV σ offset against a 0.05 V/ns input slope | Units of four times the area and a four-unit replica; ±220 ps remains at ss with mismatch | benches/sqbuf.sp, tt and ss, seeds 1 to 3 |
+| A differential-pair squarer gave +1518 ps, then -122 ps | Single-ended drive moves the tail; resistor-loaded stages take 1 ns each | Abandoned for the replica-biased inverter | benches/sqbuf.sp variants, tt |
+| dcc's a-to-ab 52 to 57 ps above ck's high time at code 64 | The phase-split inverter ahead of ab | The a ramp's bank fixed at code 72; +3 ps at tt | benches/dcc.sp, tt |
+| lsref drew 2 to 33 µA with its input high | A standard input PMOS with 0.56 V between vdd and vq | hvt input PMOS; 34 nA to 3.2 µA | benches/lsref.sp, tt, ss, ff at 125 °C |
+
+## 6. Bang-bang detector
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| Word latches s2 and s4 stuck high | A 0.26 ns load pulse was shorter than the pass gate needs to overpower the keeper | Long-L pulse inverters and an L = 2 keeper | benches/bbpd.sp, tt |
+| ofs steps of 26 to 29 ps at the major carries | Each bit on its own RC stage, and per-unit sensitivity differs from stage to stage | Every bit spread over three stages, with a fixed fourth stage | benches/bbpd.sp, tt |
+| A 6.2 ps step at code 63 to 64 | The bit-6 node bounced with the lines' switching current | Each bit's driver scaled with its capacitance | benches/bbpd.sp, tt |
+| Detector offset of +152 ps, then +262 ps | The clock driver and the comparator's own delay sit in the ref path | A reference replica one stage shorter than the fb lines | benches/bbpd.sp, tt |
+| An 11 ps step at ss where the lines moved 5.4 ps | The comparator decided 130 ps after the clock on slow input edges | Two sharpening inverters after the lines | benches/bbpd.sp, ss |
+| ofs range of ±201 to ±212 ps at ff and steps of 4.3 to 5.5 ps at tt and ss, against ±250 ps and 4 ps | The step follows the poly resistor's corner spread, +20 % at ss and -17 % at ff | Not fixed in the first cut; the figures stand in the detector's table of the datasheet | benches/bbpd.sp, all corners |
+| ngspice stopped with "timestep too small" where several pulse sources' breakpoints met | A 2 ps time step under .control | 1 ps print step with a 10 ps maximum step | benches/bbpd.sp, tt |
