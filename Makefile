@@ -25,8 +25,10 @@ signoff: | build
 sim:
 	$(PYTHON) benches/corner.py loop --corner tt --plot doc/lock_transient.png
 
-plots:
-	$(PYTHON) benches/plots.py
+# ---- figures of the datasheet ----------------------------------------------
+plots: | build
+	$(PYTHON) benches/corner.py tuning --corner tt --table build/tuning_tt.csv
+	$(PYTHON) benches/plots.py build/tuning_tt.csv doc/tuning_curves.png --title "ring tuning curves, schematic, tt, 25 °C, 1.8 V"
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -139,18 +140,63 @@ def ring(where, folder):
     return found
 
 
+def tuning(where, folder, table):
+    """Every band over the window in 0.1 V steps, written as a table for the tuning-curve plot."""
+    points = [(band, round(WINDOW[0] + 0.1 * step, 2)) for band in range(BANDS) for step in range(7)]
+    found = ring_deck(where, points, folder, "tuning")[0]
+    with open(table, "w") as stream:
+        stream.write("band,vctrl_v,freq_mhz\n")
+        for (band, vctrl), frequency in zip(points, found):
+            stream.write(f"{band},{vctrl:.2f},{frequency / 1e6:.2f}\n")
+    for ratio in RATIOS:
+        target = ratio * FREF
+        band = min(range(BANDS), key=lambda band: abs(found[points.index((band, VMID))] - target))
+        low, high = (found[points.index((band, level))] for level in (1.05, 1.25))
+        print(f"ratio{ratio}_band = {band}")
+        print(f"ratio{ratio}_k_per_v = {measure.gain(low, high, 1.05, 1.25):.4g}")
+
+
 # ============================================================================
 # quad: trim search and edge error
 # ============================================================================
 
-QUAD_CYCLE = 3
-QUAD_STOP = (QUAD_CYCLE + 1) * measure.CRYSTAL + 6e-9
+QUAD_CYCLE = 2
+QUAD_STEP = 20e-12
 
 
-def quad_lines(where, dcc, dly):
-    """The quadrupler with its regulator and bias, XIN through 200 ohm and 2 pF, loaded by pfd and bbpd."""
+class State:
+    """Node voltages of a running transient at one instant, to start another run from."""
+
+    def __init__(self, time, voltages):
+        self.time, self.voltages = time, voltages
+
+    def offset(self):
+        """Time (s) past the crystal boundary at which the state was taken."""
+        return self.time - round(self.time / measure.CRYSTAL) * measure.CRYSTAL
+
+    def phase_deg(self):
+        return 360 * self.offset() / measure.CRYSTAL
+
+    def renamed(self, rename):
+        """The state with each node renamed by rename, which returns None for a node to drop."""
+        pairs = ((rename(node), value) for node, value in self.voltages.items())
+        return State(self.time, {node: value for node, value in pairs if node})
+
+    def lines(self, driven):
+        pairs = [f"v({node})={value:.9g}" for node, value in sorted(self.voltages.items()) if node not in driven]
+        return [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+
+
+def quad_lines(where, dcc, dly, detector=True, state=None):
+    """The quadrupler with its regulator and bias, XIN through 200 ohm and 2 pF, loaded by pfd and bbpd.
+
+    Without the detector its two inputs are stood in for by their gate capacitance. A load on ref or
+    clk40 moves every edge alike, so the search runs this way and the figure run with the cell. A run
+    from a state starts with the crystal at that state's phase and the doubler already released."""
     vdd = where["vdd"]
-    return [
+    phase = state.phase_deg() if state else 0
+    release = f"{vdd:g}" if state else f"pwl(0 0 10n 0 10.1n {vdd:g})"
+    lines = [
         "* ---- supply, enable and bias ----",
         f"Vdd vdd 0 {vdd:g}",
         f"Ven enable 0 {vdd:g}",
@@ -158,56 +204,123 @@ def quad_lines(where, dcc, dly):
         "XMload_ib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XMload_ib_ldor ib_ldor ib_ldor 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "* ---- crystal, 0.8 V pk-pk, through 200 ohm and 2 pF ----",
-        "Vxtal xtal 0 sin(0 0.4 40e6 0 0 0)",
+        f"Vxtal xtal 0 sin(0 0.4 40e6 0 0 {phase:.6g})",
         "Rxtal xtal xin 200",
         "Cxtal xin 0 2p",
         "* ---- quadrupler, held until the doubler's reset is released ----",
-        f"Vqrstb qrstb 0 pwl(0 0 10n 0 10.1n {vdd:g})",
+        f"Vqrstb qrstb 0 {release}",
         code_sources({**bits("dcc", dcc, 7), **bits("dly", dly, 10)}, vdd),
         "Xquad xin enable qrstb dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6",
         "+ dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9",
         "+ vref_q ib_ldoq ib_dly ib_dcc ref clk40 vdd 0 quad",
+        ".include levels/quad.sp",
         "* ---- next stages ----",
         "Xpfd ref fbh up upb dn dnb vdd 0 pfd",
         "Vfbh fbh 0 0",
-        "Xbbpd ref fbh fbl clk40 ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 s1 s2 s3 s4 c0 c1 c2 c3 strobe vdd 0 bbpd",
-        f"Vfbl fbl 0 {vdd:g}",
-        code_sources(bits("ofs", 64, 7), vdd),
-        *(f"Cload_{net} {net} 0 5f" for net in ("up", "upb", "dn", "dnb", "s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
+        *(f"Cload_{net} {net} 0 5f" for net in ("up", "upb", "dn", "dnb")),
     ]
+    if detector:
+        lines += [
+            "Xbbpd ref fbh fbl clk40 ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 s1 s2 s3 s4 c0 c1 c2 c3 strobe vdd 0 bbpd",
+            f"Vfbl fbl 0 {vdd:g}",
+            code_sources(bits("ofs", 64, 7), vdd),
+            *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
+        ]
+    else:
+        lines += ["Cbbpd_ref ref 0 6f", "Cbbpd_clk40 clk40 0 3f"]
+    if state:
+        driven = {line.split()[1] for line in "\n".join(lines).splitlines() if line.startswith("V")}
+        lines += state.lines(driven)
+    return lines
 
 
-def quad_run(where, folder, dcc, dly, name):
-    """Edge offsets (s) of one crystal cycle at these codes."""
-    body = quad_lines(where, dcc, dly) + [
-        ".include levels/quad.sp",
-        ".options method=trap",
+def quad_run(where, folder, dcc, dly, name, state, cycle=QUAD_CYCLE):
+    """Edge offsets and times (s) in a crystal cycle of a run from state, with the detector, and the
+    offsets of the cycle before. Cycles count from the state's own boundary."""
+    shift = state.offset()
+    body = quad_lines(where, dcc, dly, True, state) + [
+        ".options method=trap klu",
         ".control",
-        f"tran 5p {QUAD_STOP:.4g} 0 5p",
+        f"tran {QUAD_STEP:.3g} {(cycle + 1) * measure.CRYSTAL + 6e-9 - shift:.5g} 0 {QUAD_STEP:.3g}",
         f"wrdata {name}.txt v(ref)",
         ".endc",
     ]
     spice.run("\n".join(body), folder, name, where)
     time, wave = measure.read_columns(folder / f"{name}.txt", ["ref"])
     edges = measure.crossings(time, wave["ref"], where["vdd"] / 2)
-    start = QUAD_CYCLE * measure.CRYSTAL
-    cycle = measure.cycle_edges(edges, start)
-    before = measure.cycle_edges(edges, start - measure.CRYSTAL)
-    return measure.edge_offsets(cycle), cycle - start, measure.edge_offsets(before)
+    chosen = measure.cycle_edges(edges, cycle * measure.CRYSTAL - shift)
+    before = measure.cycle_edges(edges, (cycle - 1) * measure.CRYSTAL - shift)
+    return measure.edge_offsets(chosen), chosen - cycle * measure.CRYSTAL + shift, measure.edge_offsets(before)
 
 
 class Trims:
-    """Successive approximation on dly (fine) and dcc, then a linear fit over codes around the best."""
+    """Successive approximation on dly (fine) and dcc, then a linear fit over codes around the best.
+
+    Every trial is two crystal cycles of one transient: the codes change just after a rising
+    zero crossing of XIN, one cycle settles and the next is measured. The squaring buffer's
+    coupling settles once, over SETTLE_CYCLES, before the first trial."""
+
+    SETTLE_CYCLES = 8
+    CHANGE = 0.5e-9
 
     def __init__(self, where, folder):
         self.where, self.folder, self.runs = where, folder, {}
+        self.session, self.cycle, self.codes = None, 0, None
+
+    def _set(self, dcc, dly):
+        levels = {**bits("dcc", dcc, 7), **bits("dly", dly, 10)}
+        return [f"alter V{name} dc = {self.where['vdd'] * level:g}" for name, level in sorted(levels.items())]
 
     def offsets(self, dcc, dly):
         key = (dcc, dly)
-        if key not in self.runs:
-            offsets, times, before = quad_run(self.where, self.folder, dcc, dly, f"quad_{len(self.runs)}")
-            self.runs[key] = offsets
+        if key in self.runs:
+            return self.runs[key]
+        if self.session is None:
+            body = quad_lines(self.where, dcc, dly, detector=False) + [".options method=trap klu"]
+            self.session = spice.Session("\n".join(body), self.folder, "trims", self.where)
+            self.cycle = self.SETTLE_CYCLES
+            self.session.command(f"stop when time > {self.cycle * measure.CRYSTAL + self.CHANGE:.6g}",
+                                 f"tran {QUAD_STEP:.3g} 20u 0 {QUAD_STEP:.3g}")
+        else:
+            # A coarse change moves dbl1's bias node, so it gets a second cycle to settle.
+            wait = 2 if self.codes and (self.codes[1] >> 8) != (dly >> 8) else 1
+            self.session.command(*self._set(dcc, dly))
+            self.cycle += wait + 1
+            self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
+        self.codes = key
+        begin = (self.cycle - 1) * measure.CRYSTAL
+        half = self.where["vdd"] / 2
+        text = self.session.command(*(f"meas tran edge{k} when v(ref)={half:g} rise={k} td={begin:.6g}" for k in range(1, 5)))
+        found = spice.values(text)
+        edges = np.array([found.get(f"edge{k}", np.nan) for k in range(1, 5)])
+        if self.cycle == self.SETTLE_CYCLES:
+            text = self.session.command(*(f"meas tran prior{k} when v(ref)={half:g} rise={k} td={begin - measure.CRYSTAL:.6g}"
+                                          for k in range(1, 5)))
+            prior = spice.values(text)
+            self.settle = measure.edge_offsets(edges) - measure.edge_offsets([prior[f"prior{k}"] for k in range(1, 5)])
+        self.runs[key] = measure.edge_offsets(edges)
+        self.times = edges - begin
         return self.runs[key]
+
+    def capture(self):
+        """Node voltages at the next crystal boundary, where the figure run starts."""
+        self.cycle += 1
+        self.session.run_to(self.cycle * measure.CRYSTAL)
+        listing = self.session.command("display")
+        nodes = [match.group(1) for match in re.finditer(r"^\s*(\S+)\s*:\s*voltage,", listing, re.M)
+                 if "#" not in match.group(1)]
+        if not nodes:
+            raise BenchError("the search session lists no node voltages")
+        self.session.command("let last = length(time) - 1")
+        found = {}
+        for start in range(0, len(nodes), 16):
+            text = self.session.command("print " + " ".join(f"v({node})[last]" for node in nodes[start:start + 16]))
+            for match in re.finditer(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", text, re.M):
+                found[match.group(1)] = float(match.group(2))
+        time = re.search(r"^time\[last\]\s*=\s*(\S+)", self.session.command("print time[last]"), re.M)
+        if time is None or set(found) != set(nodes):
+            raise BenchError("the search session's state could not be read in full")
+        self.state = State(float(time.group(1)), found)
 
     def coarse(self):
         """The shortest coarse setting whose longest fine code reaches the quarter period."""
@@ -218,28 +331,38 @@ class Trims:
         raise BenchError("no coarse setting of dly reaches 6.25 ns")
 
     def search(self):
-        coarse = self.coarse()
-        dcc, fine = 0, 0
-        for step in range(8):
-            trial_fine = fine | 1 << (7 - step)
-            trial_dcc = dcc | (1 << (6 - step) if step < 7 else 0)
-            offsets = self.offsets(trial_dcc, coarse << 8 | trial_fine)
-            if offsets[1] - offsets[0] <= 0:
-                fine = trial_fine
-            if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
-                dcc = trial_dcc
-        return self.fit(coarse, dcc, fine)
+        try:
+            coarse = self.coarse()
+            dcc, fine = 0, 0
+            for step in range(8):
+                trial_fine = fine | 1 << (7 - step)
+                trial_dcc = dcc | (1 << (6 - step) if step < 7 else 0)
+                offsets = self.offsets(trial_dcc, coarse << 8 | trial_fine)
+                if offsets[1] - offsets[0] <= 0:
+                    fine = trial_fine
+                if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
+                    dcc = trial_dcc
+            found = self.fit(coarse, dcc, fine)
+            self.offsets(found[1], coarse << 8 | found[2])
+            self.capture()
+            return found
+        finally:
+            if self.session:
+                self.session.close()
 
     def fit(self, coarse, dcc, fine, spread=4):
-        """Fit each edge linearly in both codes over four runs, then take the best code near the search's."""
+        """Fit each edge linearly in both codes over three trials, then take the best code near the search's."""
         def clip(code, top):
             return min(max(code, 0), top)
 
-        points = [(dcc, fine), (clip(dcc + spread, 127), fine), (dcc, clip(fine + spread, 255)),
-                  (clip(dcc - spread, 127), clip(fine - spread, 255))]
+        points = [(dcc, fine), (clip(dcc + spread, 127), fine), (dcc, clip(fine + spread, 255))]
+        if points[1][0] == dcc:
+            points[1] = (dcc - spread, fine)
+        if points[2][1] == fine:
+            points[2] = (dcc, fine - spread)
         table = np.array([(d, f, *self.offsets(d, coarse << 8 | f)) for d, f in points], float)
         design = np.column_stack([np.ones(len(table)), table[:, 0], table[:, 1]])
-        model = np.linalg.lstsq(design, table[:, 2:], rcond=None)[0]
+        model = np.linalg.solve(design, table[:, 2:])
 
         def predicted(code):
             edges = model[0] + model[1] * code[0] + model[2] * code[1]
@@ -257,10 +380,14 @@ DCC_LATER = 1
 def quad(where, folder):
     trims = Trims(where, folder)
     coarse, dcc, fine, slopes = trims.search()
-    final = trims.offsets(dcc, coarse << 8 | fine)
-    pretrim = trims.offsets(64, coarse << 8 | 128)
+    dly = coarse << 8 | fine
+    final, _, before = quad_run(where, folder, dcc, dly, "quad_final", trims.state, cycle=2)
+    pretrim = trims.runs[(64, coarse << 8 | 128)]
     print(f"edge_error_ps = {np.max(np.abs(final)) * 1e12:.4g}")
     print(f"edge_error_pretrim_ps = {np.max(np.abs(pretrim)) * 1e12:.4g}")
+    print(f"settle_ps = {np.max(np.abs(final - before)) * 1e12:.4g}")
+    print(f"search_trials = {len(trims.runs)}")
+    print(f"search_edge_error_ps = {np.max(np.abs(trims.runs[(dcc, dly)])) * 1e12:.4g}")
     for edge in range(measure.EDGES):
         print(f"edge{edge + 1}_offset_ps = {final[edge] * 1e12:.4g}")
         print(f"edge{edge + 1}_per_dcc_step_ps = {slopes[1][edge] * 1e12:.4g}")
@@ -279,14 +406,17 @@ def quad(where, folder):
 RATIO = 6
 CROSSOVER = 7e6
 FILTER_R = 3.8e3
+PUMP_SLOPE = 1.38
 FILTER_NODE = "xdut.xlpf.plate"
 RATIO_BITS = {4: 0, 5: 1, 6: 2}
 LOCK_WINDOW = 0.5e-6
-SETTLE_STOP = 1.5e-6
+SETTLE_STOP = 1.2e-6
 SETTLE_STEP = 1e-9
+SETTLE_MAX_STEP = 20e-12
 SHORT_STEP = 0.2e-9
 SHORT_CYCLES = 10
 DIVIDER_DELAY = 0.4e-9
+START_CYCLE = 1
 
 # The whole transistor loop took more than 30 minutes of CPU a corner in its first timed run
 # (README, CPU time), so every corner takes the specification's two-run form.
@@ -311,12 +441,14 @@ class Loop:
             raise BenchError(f"band {self.band} holds {target / 1e6:g} MHz only at vctrl {self.vlock:.3f} V")
         currents = [ring_current(path, self.vdd) for path in files]
         self.iring = float(np.interp(self.vlock, [VMID - 0.1, VMID + 0.1], currents))
-        wanted = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * self.gain * target)
+        # The PFD and pump deliver 1.30 to 1.41 times Icp per unit of phase near zero error (benches/pfd.sp).
+        wanted = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * self.gain * target * PUMP_SLOPE)
         self.icp = min(max(round(wanted / 4e-6) - 1, 0), 15)
-        coarse, self.dcc, fine, _ = Trims(self.where, self.folder).search()
+        trims = Trims(self.where, self.folder)
+        coarse, self.dcc, fine, _ = trims.search()
         self.dly = coarse << 8 | fine
-        offsets, times, _ = quad_run(self.where, self.folder, self.dcc, self.dly, "quad_final")
-        self.edge1 = QUAD_CYCLE * measure.CRYSTAL + times[0] - (QUAD_CYCLE - 1) * measure.CRYSTAL
+        self.state = trims.state.renamed(ip_node)
+        self.edge1 = START_CYCLE * measure.CRYSTAL - self.state.offset() + trims.times[0]
 
     def codes(self):
         return {**bits("band", self.band, 3), **bits("icp", self.icp, 4), **bits("n", RATIO_BITS[RATIO], 2),
@@ -324,15 +456,17 @@ class Loop:
                 "ring_en": 1, "preset": 0, "out_en": 1}
 
     def sources(self, release):
+        """Sources, loads and the quadrupler's state from the end of the trim search."""
         vdd = self.vdd
         return [
             f"Vdd vdd 0 {vdd:g}",
             f"Ven enable 0 {vdd:g}",
-            "Vxtal xtal 0 sin(0 0.4 40e6 0 0 0)",
+            f"Vxtal xtal 0 sin(0 0.4 40e6 0 0 {self.state.phase_deg():.6g})",
             "Rxtal xtal xin 200",
             "Cxtal xin 0 2p",
             code_sources(self.codes(), vdd),
-            f"Vqrstb qrstb 0 pwl(0 0 10n 0 10.1n {vdd:g})",
+            f"Vqrstb qrstb 0 {vdd:g}",
+            *self.state.lines(set()),
             f"Vdiv div_rstb 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {vdd:g})",
             f"Vpump pump_en 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {vdd:g})",
             *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
@@ -379,7 +513,9 @@ class Loop:
             f".ic v(xdut.vctrl)={self.vlock:.4f} v(xdut.xlpf.plate)={self.vlock:.4f} v(xdut.xosc.dphase)=0",
             ".options method=trap klu",
             ".control",
-            f"tran 50p {SETTLE_STOP:.4g} 0 50p",
+            # The doubler's ramp crossing takes no time-step control of its own, so edges 2 and 4
+            # carried 8 ps of numerical jitter with 50 ps steps.
+            f"tran {SETTLE_MAX_STEP:.3g} {SETTLE_STOP:.4g} 0 {SETTLE_MAX_STEP:.3g}",
             f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl)",
             ".endc",
         ]
@@ -396,6 +532,15 @@ class Loop:
         is_locked, drift = measure.locked(ref, fb, start, stop, edge1)
         mean, per_index = measure.static_phase_error(ref, fb, start, stop, edge1)
         return ref, fb, is_locked, drift, mean, per_index, measure.phase_errors(ref, fb)[0][1]
+
+
+def ip_node(node):
+    """A node of the trim search's deck as it is named in the whole IP, or None where the IP differs."""
+    if node in ("xbias.cp_mid", "xbias.ldor_mid"):
+        return None
+    if node.startswith(("xquad.", "xbias.")) or node in ("ref", "clk40", "vref_q", "ib_dly", "ib_dcc", "ib_ldoq"):
+        return "xdut." + node
+    return "xin" if node == "xin" else None
 
 
 def first_edge(ref_edges, start):
@@ -441,11 +586,13 @@ def loop(where, folder, plot=None):
         release, (time, wave) = run.transistors(0.2e-9, SHORT_CYCLES, "short")
         short = short_checks(run, release, time, wave)
         count_right = all(count == RATIO for count in short["counts"])
-        lags = short["pairs"][short["pairs"][:, 0] > release][0, 1] > 0
+        first_error = short["pairs"][short["pairs"][:, 0] > release][0, 1]
+        lags = first_error > 0
         correction_right = (short["plate_step"] > 0) == lags
         power = short["power"]
         print(f"short_ck_per_fb_min = {min(short['counts'])}")
         print(f"short_ck_per_fb_max = {max(short['counts'])}")
+        print(f"short_first_error_ps = {first_error * 1e12:.4g}")
         print(f"short_plate_step_mv = {short['plate_step'] * 1e3:.4g}")
         print(f"short_count_right = {int(count_right)}")
         print(f"short_correction_right = {int(correction_right)}")
@@ -475,13 +622,14 @@ def loop(where, folder, plot=None):
 
 def main():
     parser = argparse.ArgumentParser(description="per-corner benches of DUBRA")
-    parser.add_argument("bench", choices=["ring", "quad", "loop"])
+    parser.add_argument("bench", choices=["ring", "quad", "loop", "tuning"])
     parser.add_argument("--corner", default="tt", help="outside signoff: the corner to run")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int)
     parser.add_argument("--plot", help="loop only: write the lock transient to this PNG")
     parser.add_argument("--whole", action="store_true", help="loop only: the whole IP on transistors for 1.5 us")
+    parser.add_argument("--table", help="tuning only: the CSV to write")
     args = parser.parse_args()
     where = spice.corner(args.corner, args.vdd, args.temp, args.seed)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / f"{args.bench}_{where['name']}_{where['temp']:g}")
@@ -491,6 +639,8 @@ def main():
             if args.whole:
                 TWO_RUN.discard(where["name"])
             loop(where, folder, args.plot)
+        elif args.bench == "tuning":
+            tuning(where, folder, args.table or folder / "tuning.csv")
         else:
             {"ring": ring, "quad": quad}[args.bench](where, folder)
     except (spice.SimulationError, measure.MeasureError, BenchError) as error:

@@ -22,7 +22,7 @@ BLOCKS = ("lpf", "div", "pfd", "cp", "ring", "quad", "bbpd")
 KRING, FLDO, VLOCK, FNOM = 3.0, 75e6, 1.15, 960e6
 
 
-def deck(use, vdd, band, icp, dcc, dly, step, stop):
+def deck(use, vdd, band, icp, dcc, dly, step, stop, options="", maxstep=10e-12):
     lines = [
         f"Vdd vdd 0 {vdd:g}",
         f"Ven enable 0 {vdd:g}",
@@ -110,7 +110,7 @@ def deck(use, vdd, band, icp, dcc, dly, step, stop):
         lines += ["Cfb fb 0 15f", "Cfbb fbb 0 10f"]
 
     lines += [f"XMload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58" for net in sorted(loads)]
-    lines += [".options method=trap", ".control", f"tran 10p {stop:g} 0 10p",
+    lines += [f".options method=trap {options}", ".control", f"tran {maxstep:g} {stop:g} 0 {maxstep:g}", "rusage everything",
               "wrdata waves.txt v(ref) v(fb) v(vctrl)", ".endc"]
     return "\n".join(lines)
 
@@ -125,6 +125,8 @@ def main():
     parser.add_argument("--dly", type=int, default=384)
     parser.add_argument("--stop", type=float, default=1.5e-6)
     parser.add_argument("--dir", required=True)
+    parser.add_argument("--options", default="", help="more ngspice options")
+    parser.add_argument("--maxstep", type=float, default=10e-12)
     args = parser.parse_args()
     use = {name for name in args.transistor.split(",") if name}
     if unknown := use - set(BLOCKS):
@@ -133,7 +135,7 @@ def main():
         sys.exit("the behavioural divider needs the behavioural ring")
     where = spice.corner(args.corner)
     folder = Path(args.dir)
-    spice.run(deck(use, where["vdd"], args.band, args.icp, args.dcc, args.dly, 1e-9, args.stop), folder, "loop_dev", where)
+    spice.run(deck(use, where["vdd"], args.band, args.icp, args.dcc, args.dly, 1e-9, args.stop, args.options, args.maxstep), folder, "loop_dev", where)
     time, wave = measure.read_columns(folder / "waves.txt", ["ref", "fb", "vctrl"])
     ref = measure.crossings(time, wave["ref"], where["vdd"] / 2)
     fb = measure.crossings(time, wave["fb"], where["vdd"] / 2)

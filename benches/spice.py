@@ -119,6 +119,55 @@ def run(body, folder, name, where, with_cells=True):
     return text
 
 
+class Session:
+    """ngspice in pipe mode, for one transient that stops, has a source changed and resumes."""
+
+    MARK = "@@done"
+
+    def __init__(self, body, folder, name, where):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.folder / f"{name}.sp"
+        parts = [f"* {name} at {where['name']} {where['vdd']} V {where['temp']} C", header(where), cells()]
+        deck.write_text("\n".join(parts + [body, ".end", ""]))
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, cwd=self.folder,
+                                        env=environment(self.folder))
+        self.command()
+
+    def command(self, *lines):
+        """Send lines and return what ngspice printed for them. Any error raises."""
+        self.process.stdin.write("\n".join([*lines, f"echo {self.MARK}", ""]))
+        self.process.stdin.flush()
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"{self.log.name}: ngspice ended during {' / '.join(lines)}")
+            if line.strip() == self.MARK:
+                break
+            printed.append(line.rstrip("\n"))
+        text = "\n".join(printed)
+        self.log.write(text + "\n")
+        self.log.flush()
+        found = [line.strip() for line in printed if ERRORS.search(line) or re.search(r"\bfailed!", line)]
+        if found:
+            raise SimulationError(f"{self.log.name}: {found[0]}")
+        return text
+
+    def run_to(self, stop):
+        """Run or resume the transient until stop (s)."""
+        return self.command("delete all", f"stop when time > {stop:.6g}", "resume")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
 def values(text):
     """{name: last value} of the 'name = number' lines that meas and print write."""
     found = {}

@@ -4,15 +4,17 @@
 .subckt dbl1 a ab rstb dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9 g ib vq vss
 
 * ---- reference and coarse current ------------------------------------------
-* The reference diode, the main source and the trim units are one cell
-* (w 0.42, l 8) repeated, so the trim step stays a fixed fraction of the
-* ramp current at every corner.
+* The reference diode and the trim units are one cell (w 0.42, l 8)
+* repeated, so the trim step keeps its share of the ramp current. The main
+* source is a shorter cell because the ib line must settle within about
+* 100 ns after enable or a coarse change; its ratio to the trim units moves
+* by 6 % over corners, which only scales the step.
 XMref   ib ib vss vss      sky130_fd_pr__nfet_01v8     w=0.42 l=8 m=100 mult=100 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ib over 100 sets the unit current
 XMcrs   dx ib vss vss      sky130_fd_pr__nfet_01v8     w=0.42 l=8 m=44 mult=44   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dly9 cuts every ramp current by 100/144
 XMcrsw  ib dly9 dx vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15                ad=0.29 as=0.29 pd=2.58 ps=2.58     $ drop under 5 mV
 
 * ---- main ramp current -----------------------------------------------------
-XMmain  nc ib vss vss      sky130_fd_pr__nfet_01v8     w=0.42 l=8 m=646 mult=646 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 646 units, a trim step of 1/646 of the ramp current
+XMmain  nc ib vss vss      sky130_fd_pr__nfet_01v8     w=0.42 l=2 m=195 mult=195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 646 long units' current on a sixteenth of their gate area
 
 * ---- fine trim -------------------------------------------------------------
 XMu0    u0 ib vss vss      sky130_fd_pr__nfet_01v8     w=0.42 l=8                ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit
@@ -31,6 +33,19 @@ XMsw4   nc dlyb4 u4 vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15            
 XMsw5   nc dlyb5 u5 vss    sky130_fd_pr__nfet_01v8     w=1 l=0.15                ad=0.29 as=0.29 pd=2.58 ps=2.58     $ drop under 3 mV
 XMsw6   nc dlyb6 u6 vss    sky130_fd_pr__nfet_01v8     w=2 l=0.15                ad=0.58 as=0.58 pd=4.58 ps=4.58     $ drop under 3 mV
 XMsw7   nc dlyb7 u7 vss    sky130_fd_pr__nfet_01v8     w=4 l=0.15                ad=1.16 as=1.16 pd=8.58 ps=8.58     $ drop under 3 mV
+
+* A unit that is off is steered to nd, which a copy of the cascode holds
+* near nc, so a code change does not swing the unit's drain and kick ib.
+XMsd0   nd dly0 u0 vss     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15             ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMsw0
+XMsd1   nd dly1 u1 vss     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15             ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMsw1
+XMsd2   nd dly2 u2 vss     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15             ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMsw2
+XMsd3   nd dly3 u3 vss     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15             ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMsw3
+XMsd4   nd dly4 u4 vss     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15             ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMsw4
+XMsd5   nd dly5 u5 vss     sky130_fd_pr__nfet_01v8     w=1    l=0.15             ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMsw5
+XMsd6   nd dly6 u6 vss     sky130_fd_pr__nfet_01v8     w=2    l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMsw6
+XMsd7   nd dly7 u7 vss     sky130_fd_pr__nfet_01v8     w=4    l=0.15             ad=1.16 as=1.16 pd=8.58 ps=8.58       $ as XMsw7
+XMcasd  vq vcas nd vss     sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5                ad=5.8 as=5.8 pd=40.58 ps=40.58     $ as XMcas
+
 XMb0n   dlyb0 dly0 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15             ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 XMb0p   dlyb0 dly0 vq vq   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15             ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 XMb1n   dlyb1 dly1 vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15             ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
@@ -149,6 +164,7 @@ XMngpb  g n2 vq vq         sky130_fd_pr__pfet_01v8     w=2 l=0.15               
 Cw_ib    ib    vss 3f
 Cw_dx    dx    vss 2f
 Cw_nc    nc    vss 4f
+Cw_nd    nd    vss 4f
 Cw_u0    u0    vss 1f
 Cw_u1    u1    vss 1f
 Cw_u2    u2    vss 1f

@@ -50,6 +50,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | A differential-pair squarer gave +1518 ps, then -122 ps | Single-ended drive moves the tail; resistor-loaded stages take 1 ns each | Abandoned for the replica-biased inverter | benches/sqbuf.sp variants, tt |
 | dcc's a-to-ab 52 to 57 ps above ck's high time at code 64 | The phase-split inverter ahead of ab | The a ramp's bank fixed at code 72; +3 ps at tt | benches/dcc.sp, tt |
 | lsref drew 2 to 33 µA with its input high | A standard input PMOS with 0.56 V between vdd and vq | hvt input PMOS; 34 nA to 3.2 µA | benches/lsref.sp, tt, ss, ff at 125 °C |
+| The quadrupler's edges still moved by a few ps 500 ns after enable, which doubled the length of every trim run | The 70 kΩ and 2 pF input bias settles in about 500 ns | 20 kΩ and 4 pF settle in about 150 ns with the same settled edges at tt | a 650 ns run of benches/corner.py's quadrupler deck with each size, tt |
 
 ## 6. Bang-bang detector
 
@@ -62,3 +63,31 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | An 11 ps step at ss where the lines moved 5.4 ps | The comparator decided 130 ps after the clock on slow input edges | Two sharpening inverters after the lines | benches/bbpd.sp, ss |
 | ofs range of ±201 to ±212 ps at ff and steps of 4.3 to 5.5 ps at tt and ss, against ±250 ps and 4 ps | The step follows the poly resistor's corner spread, +20 % at ss and -17 % at ff | Not fixed in the first cut; the figures stand in the detector's table of the datasheet | benches/bbpd.sp, all corners |
 | ngspice stopped with "timestep too small" where several pulse sources' breakpoints met | A 2 ps time step under .control | 1 ps print step with a 10 ps maximum step | benches/bbpd.sp, tt |
+
+## 7. Phase detector, pump and filter
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| PFD reset width of 888 ps and ref-to-up of 341 ps | The state node carried the output load, and its pull-up fought the evaluation stack | Separate drive inverter, a cut device, arm cleared before the pull-up | benches/pfd.sp, tt |
+| The PFD's arm node rose to 0.5 V when reset released with ref high | Charge sharing from a precharged series node | Reset PMOS on the rail side of the arm node | benches/pfd.sp, tt |
+| up and upb misaligned by 19 to 50 ps at ss, -40 °C | A standard-threshold pass gate is slow with a PMOS threshold of 1.1 V | lvt pass gate | benches/pfd.sp, ss, -40 °C |
+| 47 ps path skew at ss | Unequal pump switch gates | Equal-area switches and identical drivers | benches/pfd.sp, ss |
+| PFD and pump slope near zero error of 1.30 to 1.41 times Icp | The NAND is about 6 ps slower when both inputs rise together, and the output fall delay grows with pulse length | Not fixed; the loop design takes the measured slope (doc/loop.md) | benches/pfd.sp, all corners |
+| vctrl stuck about 200 mV high in preset | The idle buffer pair joined the two stage nodes through its floating tail | One gate of the idle pair grounded | benches/cp.sp, tt |
+| vmid kicked to 1.36 V at a 0 V start | The preset tail coupled into vmid | 1 pF on vmid | benches/cp.sp, tt |
+| Matching loop took 240 ns for 20 mV | 2 pF on the replica node | 0.2 pF | benches/cp.sp, tt |
+| Up and down mismatch of 1.7 to 5.2 % with the kit's mismatch models | A four-unit replica and the buffer pair still leave random error | Not fixed in the first cut; two of five seeds at tt miss 3 % | benches/cp.sp, tt, seeds 1 to 5 |
+
+## 8. Doublers
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| At ss with mismatch, ΔT1 was still moving by 170 ps a crystal cycle 200 ns after enable, and the trim search read 284 to 362 ps of edge error | dbl1's ib line carried about 30 pF of mirror gates, a time constant near 180 ns at ss, and the operating point could start with the ramp discharged, which kicked the line by 70 mV | The main ramp source uses 195 units of length 2 in place of 646 of length 8, which cuts the line's gate area by 58 % and its time constant to about 95 ns | `signoff sim signoff/dubra.toml quad --corner ss`, then a 300 ns run of benches/corner.py's quadrupler deck at ss, seed 1, with ib_dly probed |
+
+## 9. Loop and quadrupler benches
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| The quadrupler's figure run from time zero still moved by tens of ps between its last two cycles at ss | The squaring buffer's bias and the delay's ib line settle over several hundred ns after enable | The trim search saves every node voltage of its own transient at a crystal boundary, and the figure run and both loop runs start from that state | `python3 benches/corner.py quad --corner ss` |
+| Settling run at typical judged unlocked, with per-cycle mean phase error moving 16 ps over the last 0.5 µs | Reference edges 2 and 4 carried about 8 ps rms of numerical jitter with 50 ps steps, since the doubler's slow ramp crossing sets no step of its own | 20 ps maximum step, as in the trim search | `python3 benches/corner.py loop --corner tt` |
+
