@@ -79,26 +79,31 @@ def ring_session(where, runs, folder, name):
         for bit, level in bits("band", band, 3).items():
             body.append(f"alter V{bit} dc = {vdd * level:g}")
         body += [f"alter Vctl dc = {vctrl:g}", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
-                 f"wrdata {name}_{index}.txt v(ck) i(vsense)", "destroy all"]
+                 f"wrdata {name}_{index}.txt v(ck) i(vsense) v(vreg)", "destroy all"]
     body.append(".endc")
     spice.run("\n".join(body), folder, name, where)
     return [folder / f"{name}_{index}.txt" for index in range(len(runs))]
 
 
+RING_COLUMNS = ["ck", "iring", "vreg"]
+
+
 def edges_after(path, vdd, settle=SETTLE):
-    time, wave = measure.read_columns(path, ["ck", "iring"])
+    time, wave = measure.read_columns(path, RING_COLUMNS)
     edges = measure.crossings(time, wave["ck"], vdd / 2)
     return edges[edges > settle], time[-1]
 
 
 def ring_current(path, vdd, settle=SETTLE):
-    """Mean current that the ring draws from its regulator over whole cycles after settle."""
-    time, wave = measure.read_columns(path, ["ck", "iring"])
+    """Mean current that the ring draws from its regulator, and the regulator's mean output, over
+    whole cycles after settle."""
+    time, wave = measure.read_columns(path, RING_COLUMNS)
     edges = measure.crossings(time, wave["ck"], vdd / 2)
     edges = edges[edges > settle]
     if len(edges) < 3:
         raise BenchError(f"{path.name}: too few ring cycles to average its current")
-    return measure.mean_power(time, wave["iring"], 1.0, edges[0], edges[-1])
+    return (measure.mean_power(time, wave["iring"], 1.0, edges[0], edges[-1]),
+            measure.mean_power(time, wave["vreg"], 1.0, edges[0], edges[-1]))
 
 
 def ring_deck(where, points, folder, name="ring"):
@@ -410,11 +415,14 @@ PUMP_SLOPE = 1.38
 FILTER_NODE = "xdut.xlpf.plate"
 RATIO_BITS = {4: 0, 5: 1, 6: 2}
 LOCK_WINDOW = 0.5e-6
-SETTLE_STOP = 1.2e-6
+SETTLE_STOP = 1.5e-6
 SETTLE_STEP = 1e-9
 SETTLE_MAX_STEP = 20e-12
 SHORT_STEP = 0.2e-9
 SHORT_CYCLES = 10
+SHORT_TAIL = 3e-9
+SHORT_LEAST_SUM = 100e-12
+FILTER_C1 = 48e-12
 DIVIDER_DELAY = 0.4e-9
 START_CYCLE = 1
 
@@ -439,8 +447,10 @@ class Loop:
         self.vlock = VMID - 0.1 + math.log(target / low) / self.gain
         if not WINDOW[0] <= self.vlock <= WINDOW[1]:
             raise BenchError(f"band {self.band} holds {target / 1e6:g} MHz only at vctrl {self.vlock:.3f} V")
-        currents = [ring_current(path, self.vdd) for path in files]
+        currents, supplies = zip(*(ring_current(path, self.vdd) for path in files))
         self.iring = float(np.interp(self.vlock, [VMID - 0.1, VMID + 0.1], currents))
+        # The fitted oscillator runs on vreg_r, which sits a few mV off vctrl.
+        self.vreg = float(np.interp(self.vlock, [VMID - 0.1, VMID + 0.1], supplies))
         # The PFD and pump deliver 1.30 to 1.41 times Icp per unit of phase near zero error (benches/pfd.sp).
         wanted = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * self.gain * target * PUMP_SLOPE)
         self.icp = min(max(round(wanted / 4e-6) - 1, 0), 15)
@@ -507,7 +517,7 @@ class Loop:
             "Xdut xin enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1",
             *self.PINS,
             "+ s1 s2 s3 s4 c0 c1 c2 c3 strobe dubra_settle",
-            f"+ flock={RATIO * FREF:.6g} gain={self.gain:.5g} vlock={self.vlock:.5g} ratio={RATIO}",
+            f"+ flock={RATIO * FREF:.6g} gain={self.gain:.5g} vlock={self.vreg:.5g} ratio={RATIO}",
             f"+ delay={delay:.5g} phase0={phase0:.6g} iring={self.iring:.5g}",
             ".include benches/settle.sp",
             f".ic v(xdut.vctrl)={self.vlock:.4f} v(xdut.xlpf.plate)={self.vlock:.4f} v(xdut.xosc.dphase)=0",
@@ -559,12 +569,18 @@ def short_checks(loop, release, time, wave):
     if len(fb) < SHORT_CYCLES - 2:
         raise BenchError(f"the transistor run gave {len(fb)} fb edges after release")
     counts = [np.count_nonzero((ck > first) & (ck <= second)) for first, second in zip(fb[:-1], fb[1:])]
+    # C1 integrates the pump's charge, so its step over the run follows the sum of the phase
+    # errors; the last comparison's charge needs about 3 R C2 to reach it.
     pairs = measure.phase_errors(ref, fb)
+    pairs = pairs[(pairs[:, 0] > release) & (pairs[:, 0] < time[-1] - SHORT_TAIL)]
+    if len(pairs) < SHORT_CYCLES - 3:
+        raise BenchError(f"the transistor run gave {len(pairs)} comparisons after release")
+    plate = np.interp([pairs[0, 0] - 1e-9, pairs[-1, 0] + SHORT_TAIL], time, wave["plate"])
     start, stop = fb[0], fb[-1]
-    plate = np.interp([start, stop], time, wave["plate"])
     power = -measure.mean_power(time, wave["supply"], vdd, start, stop)
     delay = np.mean([edge - ck[ck < edge][-1] for edge in fb])
-    return {"counts": counts, "pairs": pairs, "plate_step": plate[1] - plate[0], "power": power, "delay": float(delay)}
+    return {"counts": counts, "pairs": pairs, "plate_step": plate[1] - plate[0], "error_sum": float(pairs[:, 1].sum()),
+            "power": power, "delay": float(delay)}
 
 
 def loop(where, folder, plot=None):
@@ -575,6 +591,7 @@ def loop(where, folder, plot=None):
     print(f"vlock_v = {run.vlock:.4g}")
     print(f"k_per_v = {run.gain:.4g}")
     print(f"iring_ma = {run.iring * 1e3:.4g}")
+    print(f"vreg_lock_v = {run.vreg:.4g}")
 
     if where["name"] not in TWO_RUN:
         release, (time, wave) = run.transistors(1e-9, 4 * round(1.5e-6 / measure.CRYSTAL), "loop")
@@ -586,14 +603,16 @@ def loop(where, folder, plot=None):
         release, (time, wave) = run.transistors(0.2e-9, SHORT_CYCLES, "short")
         short = short_checks(run, release, time, wave)
         count_right = all(count == RATIO for count in short["counts"])
-        first_error = short["pairs"][short["pairs"][:, 0] > release][0, 1]
-        lags = first_error > 0
-        correction_right = (short["plate_step"] > 0) == lags
+        first_error = short["pairs"][0, 1]
+        expected = PUMP_SLOPE * 4e-6 * (run.icp + 1) * short["error_sum"] / FILTER_C1
+        correction_right = abs(short["error_sum"]) > SHORT_LEAST_SUM and (short["plate_step"] > 0) == (expected > 0)
         power = short["power"]
         print(f"short_ck_per_fb_min = {min(short['counts'])}")
         print(f"short_ck_per_fb_max = {max(short['counts'])}")
         print(f"short_first_error_ps = {first_error * 1e12:.4g}")
+        print(f"short_error_sum_ps = {short['error_sum'] * 1e12:.4g}")
         print(f"short_plate_step_mv = {short['plate_step'] * 1e3:.4g}")
+        print(f"short_plate_step_expected_mv = {expected * 1e3:.4g}")
         print(f"short_count_right = {int(count_right)}")
         print(f"short_correction_right = {int(correction_right)}")
         print(f"divider_delay_ps = {short['delay'] * 1e12:.4g}")
@@ -613,7 +632,11 @@ def loop(where, folder, plot=None):
     print(f"power_mw = {power * 1e3:.4g}")
     if plot:
         import plots
-        plots.lock_transient(time, wave, ref, fb, run.vdd, plot)
+        if where["name"] in TWO_RUN:
+            title = f"settling run, {where['name']}, 960 MHz: cells on transistors, ring and divider BEHAVIOURAL"
+        else:
+            title = f"whole IP on transistors, {where['name']}, 960 MHz"
+        plots.lock_transient(time, wave, ref, fb, run.vdd, plot, title)
 
 
 # ============================================================================

@@ -4,7 +4,8 @@
 * The settling run of the specification's two-run form. Every block is the
 * transistor cell but the ring, lsring and div, which are replaced by
 * osc_div, a BEHAVIOURAL oscillator and divider fitted at the running corner
-* to the ring bench (flock, gain, iring) and to the divider's ck-to-fb delay.
+* to the ring bench (flock, gain, iring, and vlock, the regulator's output
+* at lock) and to the divider's ck-to-fb delay.
 
 .subckt osc_div vreg fb fbb rstb vdd vss
 + params: flock=960e6 gain=2.0 vlock=1.15 ratio=6 delay=0.4e-9 phase0=0 iring=0.5e-3

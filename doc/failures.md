@@ -83,6 +83,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | What failed | Cause | Fix | Run |
 |-------------|-------|-----|-----|
 | At ss with mismatch, ΔT1 was still moving by 170 ps a crystal cycle 200 ns after enable, and the trim search read 284 to 362 ps of edge error | dbl1's ib line carried about 30 pF of mirror gates, a time constant near 180 ns at ss, and the operating point could start with the ramp discharged, which kicked the line by 70 mV | The main ramp source uses 195 units of length 2 in place of 646 of length 8, which cuts the line's gate area by 58 % and its time constant to about 95 ns | `signoff sim signoff/dubra.toml quad --corner ss`, then a 300 ns run of benches/corner.py's quadrupler deck at ss, seed 1, with ib_dly probed |
+| After that fix the trim search still read 4.8 to 43 ps at ss with mismatch, and its fitted steps varied by a factor of two between seeds | An unselected trim unit's drain fell to 0 V, so every code change took units in and out of saturation and kicked the ib line again | Unselected units are steered to nd, held near nc by a copy of the cascode; a fine or dcc change now settles within one crystal cycle, and the quad bench reads 2.3 to 5.9 ps over five seeds at ss | `signoff sim signoff/dubra.toml quad --corner ss`, before and after |
 
 ## 9. Loop and quadrupler benches
 

@@ -63,10 +63,18 @@ codes and a phase error.
 | none (every block BEHAVIOURAL)         | 1437 ps     | -0.6 ps                 | 4 ps                | not recorded |
 | div                                    | 666 ps      | -0.5 ps                 | 3 ps                | 7.7 min      |
 | div, lpf                               | 666 ps      | -0.6 ps                 | 4 ps                | not recorded |
+| div, lpf, pfd, cp                      | 911 ps      | -9.6 ps                 | 2 ps                | 21.4 min     |
+| div, lpf, pfd, cp, ring (band 0)       | -1194 ps    | -641 ps                 | 2042 ps             | 27.3 min     |
+| div, lpf, pfd, cp, ring (band 3)       | 2640 ps     | -9.9 ps                 | 2 ps                | 25.8 min     |
+| div, lpf, pfd, cp, ring, quad          | QUADROW
 | lpf, div, pfd, cp, ring, quad, bbpd    | -794 ps     | 6.7 ps                  | 699 ps              | 39.5 min     |
 
-The spread of the last row is the quadrupler's untrimmed edge error, about ±350 ps, since the
-development deck ran at mid codes. The runs were
+The ring's first run used the development deck's default band 0, which runs at 2.16 GHz at
+vmid, so the loop ran to the bottom of the window and could not lock. That was a setup error of
+the run, not a fault of the swap, and the run at band 3 locked. The spread of the last row is the
+quadrupler's untrimmed edge error, about ±350 ps, since that run used mid codes (dcc 64, dly
+384). The quadrupler's own run used the codes that the loop bench's trim search found at tt
+(dcc 83, dly 474). The runs were
 `python3 benches/loop_dev.py --transistor BLOCKS --dir DIR` at tt, and the figures above were
 read from each run's waves.txt with benches/measure.py.
 
