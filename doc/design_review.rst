@@ -117,4 +117,5 @@ yet, the row of signoff/pending that holds it is named.
      - minor
      - The loop runs 1.5 µs; trims are found by successive approximation and a short linear
        fit; CPU time per bench and corner is recorded.
-     - loop and quad benches; CPU times in the README from the CI run.
+     - loop and quad benches; CPU time per bench and corner in the README, from ``signoff sim``
+       runs of each bench.

@@ -66,7 +66,7 @@ codes and a phase error.
 | div, lpf, pfd, cp                      | 911 ps      | -9.6 ps                 | 2 ps                | 21.4 min     |
 | div, lpf, pfd, cp, ring (band 0)       | -1194 ps    | -641 ps                 | 2042 ps             | 27.3 min     |
 | div, lpf, pfd, cp, ring (band 3)       | 2640 ps     | -9.9 ps                 | 2 ps                | 25.8 min     |
-| div, lpf, pfd, cp, ring, quad          | QUADROW
+| div, lpf, pfd, cp, ring, quad          | -787 ps     | -11.0 ps                | 9 ps                | 59.6 min     |
 | lpf, div, pfd, cp, ring, quad, bbpd    | -794 ps     | 6.7 ps                  | 699 ps              | 39.5 min     |
 
 The ring's first run used the development deck's default band 0, which runs at 2.16 GHz at
@@ -76,7 +76,32 @@ quadrupler's untrimmed edge error, about ±350 ps, since that run used mid codes
 384). The quadrupler's own run used the codes that the loop bench's trim search found at tt
 (dcc 83, dly 474). The runs were
 `python3 benches/loop_dev.py --transistor BLOCKS --dir DIR` at tt, and the figures above were
-read from each run's waves.txt with benches/measure.py.
+read from each run's waves.txt with benches/measure.py. The last row ran with KLU and 20 ps steps
+(`--options klu --maxstep 20e-12`), the others with the default solver and 10 ps steps, so CPU
+times compare only within those groups.
 
 No swap broke the loop. The whole transistor loop took 39.5 minutes of CPU at typical, so the
 loop bench uses the specification's two-run form at every corner.
+
+## 5. Loop bench
+
+The loop bench (`python3 benches/corner.py loop`) repeats at each corner what the sequencer will
+do. It searches the band at vmid, measures K at vmid ± 0.1 V and sets the pump code, then runs
+the quadrupler's trim search. The trim search saves every node voltage of its transient at a
+crystal boundary, so both loop runs start with the quadrupler settled at its trimmed codes.
+
+The whole IP on transistors took 39.5 minutes of CPU at typical, so the bench uses the
+specification's two-run form at every corner. The short run is the whole IP on transistors for
+ten reference cycles from near lock. It checks that every fb period holds exactly six ck edges,
+that C1's step over the run has the sign of the summed phase error, and gives the power. The
+settling run replaces the ring, lsring and divider by the BEHAVIOURAL oscillator and divider of
+benches/settle.sp, fitted at the corner to the bench's own ring runs (frequency, K, the
+regulator's output and the ring's current) and to the divider delay of the short run. It starts
+1 ns late at vlock and runs 1.5 µs with 20 ps steps. The loop is locked when the last 0.5 µs has
+exactly four fb edges in every crystal cycle and the per-cycle mean phase error moves less than
+5 ps.
+
+In the short runs the transistor ring started about 1 to 1.5 % faster than the ring runs predict at
+vlock, so fb drifted to lead by 210 to 490 ps before the pump pulled it back. The ring runs load
+lsring with 10 fF in place of the divider and the output buffer, which is the first suspect. The
+settling run does not see this difference, because its oscillator is fitted to the ring runs.
