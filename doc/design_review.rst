@@ -109,9 +109,10 @@ yet, the row of signoff/pending that holds it is named.
      - The enable pin starts bias, the quadrupler's regulator and the quadrupler directly; the
        logic's reset follows 16 clean strobes.
      - bias deck start-up on a 10 µs supply ramp with en tied to the rail; levels/dubra.sp
-       wires the enable pin to bias, the quadrupler's regulator and the quadrupler, and every
-       loop run starts them from enable at time zero. A supply-ramp run to the first clean
-       strobe with the logic's reset is not built yet (pending row ``logic``).
+       wires the enable pin to bias, the quadrupler's regulator and the quadrupler, and the
+       trim search of the quad and loop benches starts them from enable at time zero. A supply-ramp run to the first clean
+       strobe is not built yet (pending row ``ramp-deck``), nor is the logic's reset (pending row
+       ``logic``).
    * - R13
      - A 3 µs transistor loop and a full trim sweep take 10 to 80 and 25 minutes a corner.
      - minor

@@ -37,8 +37,8 @@ pins and control bits are those of levels/dubra.sp.
 
 ## 2. Results
 
-The table below gives each row of the specification with the figure that this tree reaches. Every
-figure is from the schematic (transistor cells with estimated wire loads), unless it says
+The table below gives each row of the specification with the figure that the CI run of this tree
+printed. Every figure is from the schematic (transistor cells with estimated wire loads), unless it says
 otherwise. Each names its run: `signoff sim signoff/dubra.toml BENCH --corner C` prints the same
 lines as the sign-off run.
 
@@ -93,15 +93,18 @@ signoff/pending, which CI prints.
 CI runs .ci/run, which installs make, ngspice and rsync where they are missing, and numpy and
 matplotlib through pip, then runs `make check`.
 
-The CPU time of each sign-off bench, one ngspice thread a run, is listed below. Each was
-measured with `signoff sim` on this tree; the sign-off runs the corners and seeds side by side,
-one core each.
+The time of each sign-off bench is listed below, one ngspice thread a run. The CPU time was
+measured with `signoff sim` on this tree, and the run time in the CI run of this tree on a clean
+clone, where the sign-off ran the corners and seeds side by side on 8 cores and took 52.5 minutes
+in all (`make check`, ending SIGNOFF OPEN).
 
-| Bench | Corner               | Runs                      | CPU time   | Longest run |
-|-------|----------------------|---------------------------|------------|-------------|
-| ring  | tt, ss, ff           | two temperatures a corner | 9.2 to 9.6 min a corner | 5.3 min |
-| quad  | ss                   | five mismatch seeds       | 30.9 min   | 7.3 min     |
-| loop  | tt, ss, ff           | one a corner              | 42.4, 41.2 and 47.6 min | 47.9 min |
+| Bench | Corners and seeds                       | CPU time, signoff sim          | Run time in CI, each run     |
+|-------|-----------------------------------------|--------------------------------|------------------------------|
+| ring  | tt, ss, ff, each at -40 and 125 °C      | 9.2 to 9.6 min a corner        | 5.0 to 5.9 min               |
+| quad  | ss, five mismatch seeds                 | 30.9 min for the five          | 6.9 to 7.7 min               |
+| loop  | tt, ss, ff                              | 42.4, 41.2 and 47.6 min        | 41.6, 39.4 and 46.6 min      |
+
+The loop bench is the longest, so CI runs about 53 minutes against the 30 that it aims at.
 
 ## 4. Open items
 
