@@ -297,12 +297,9 @@ class Trims:
         half = self.where["vdd"] / 2
         text = self.session.command(*(f"meas tran edge{k} when v(ref)={half:g} rise={k} td={begin:.6g}" for k in range(1, 5)))
         found = spice.values(text)
-        edges = np.array([found.get(f"edge{k}", np.nan) for k in range(1, 5)])
-        if self.cycle == self.SETTLE_CYCLES:
-            text = self.session.command(*(f"meas tran prior{k} when v(ref)={half:g} rise={k} td={begin - measure.CRYSTAL:.6g}"
-                                          for k in range(1, 5)))
-            prior = spice.values(text)
-            self.settle = measure.edge_offsets(edges) - measure.edge_offsets([prior[f"prior{k}"] for k in range(1, 5)])
+        if any(f"edge{k}" not in found for k in range(1, 5)):
+            raise BenchError(f"the search found fewer than four reference edges at dcc {dcc}, dly {dly}")
+        edges = np.array([found[f"edge{k}"] for k in range(1, 5)])
         self.runs[key] = measure.edge_offsets(edges)
         self.times = edges - begin
         return self.runs[key]
@@ -386,7 +383,7 @@ def quad(where, folder):
     trims = Trims(where, folder)
     coarse, dcc, fine, slopes = trims.search()
     dly = coarse << 8 | fine
-    final, _, before = quad_run(where, folder, dcc, dly, "quad_final", trims.state, cycle=2)
+    final, _, before = quad_run(where, folder, dcc, dly, "quad_final", trims.state)
     pretrim = trims.runs[(64, coarse << 8 | 128)]
     print(f"edge_error_ps = {np.max(np.abs(final)) * 1e12:.4g}")
     print(f"edge_error_pretrim_ps = {np.max(np.abs(pretrim)) * 1e12:.4g}")
@@ -600,7 +597,7 @@ def loop(where, folder, plot=None):
         power = -measure.mean_power(time, wave["supply"], run.vdd, start, time[-1])
         print("note: every figure below is from the whole IP on transistors")
     else:
-        release, (time, wave) = run.transistors(0.2e-9, SHORT_CYCLES, "short")
+        release, (time, wave) = run.transistors(SHORT_STEP, SHORT_CYCLES, "short")
         short = short_checks(run, release, time, wave)
         count_right = all(count == RATIO for count in short["counts"])
         first_error = short["pairs"][0, 1]

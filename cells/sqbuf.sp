@@ -13,7 +13,7 @@
 * ============================================================================
 
 XCc   in   xin  sky130_fd_pr__cap_mim_m3_1 w=22   l=22                                                                      $ 1 pF, large against the gate load of in
-XRb   in   vm   vss  sky130_fd_pr__res_high_po w=0.35 l=21.3                                                                 $ 20 kOhm, input settled within 150 ns
+XRb   in   vm   vss  sky130_fd_pr__res_high_po w=0.35 l=21.3                                                                 $ 20 kOhm, input settled in about 150 ns at tt
 XCm   vm   vss  sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6                                                                    $ 4 pF, keeps the in swing off the replica
 XMrn  vm   vm   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58  mult=4 m=4          $ same units as the gain stage
 XMrp  vm   vm   vq   vq   sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.7  ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=4 m=4          $ same units as the gain stage
