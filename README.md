@@ -120,8 +120,9 @@ Every row of the specification that this tree builds is met at every corner it r
 own block budgets that are not met yet, which no row of the specification holds, are listed in
 signoff/pending under keys that begin with budget- (the ring regulator's PSRR and bandwidth, the
 detector's ofs range and step, the pump's mismatch, the squaring buffer's duty error with
-mismatch, the delay step with mismatch, and the pump's single preset level). The block decks
-have not all been run at the crossings of the specification's ranges.
+mismatch, the delay step with mismatch, and the pump's single preset level). Not every block
+deck has been run at the crossings of the specification's ranges, and the 10 µs supply-ramp deck
+is not built.
 
 ## 5. Documents
 

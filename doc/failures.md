@@ -89,8 +89,9 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 
 | What failed | Cause | Fix | Run |
 |-------------|-------|-----|-----|
-| The quadrupler's figure run from time zero still moved by tens of ps between its last two cycles at ss | The squaring buffer's bias and the delay's ib line settle over several hundred ns after enable | The trim search saves every node voltage of its own transient at a crystal boundary, and the figure run and both loop runs start from that state | `python3 benches/corner.py quad --corner ss` |
+| The quadrupler's figure run from time zero still moved by tens of ps between its last two cycles at ss | The squaring buffer's bias and the delay's ib line settle over several hundred ns after enable | The trim search saves every node voltage of its own transient at a crystal boundary, and the figure run and both loop runs start from that state | `signoff sim signoff/dubra.toml quad --corner ss`, whose final run moved 84 to 86 ps between its last two cycles |
 | Settling run at typical judged unlocked, with per-cycle mean phase error moving 16 ps over the last 0.5 µs | Reference edges 2 and 4 carried about 8 ps rms of numerical jitter with 50 ps steps, since the doubler's slow ramp crossing sets no step of its own | 20 ps maximum step, as in the trim search | `python3 benches/corner.py loop --corner tt` |
 | The settling run locked about 5 mV below the vctrl that the ring runs gave for 960 MHz | The fitted oscillator took vctrl as its supply, while the regulator's output sits 5 to 11 mV above vctrl | The ring runs record vreg_r, and the oscillator is fitted to it | `python3 benches/corner.py loop --corner tt` |
 | The ten-cycle run judged the pump's correction wrong at ss and ff | The transistor ring ran about 1.5 % faster than the ring runs predict at vlock, so fb went from lagging to leading within two cycles and the first error's sign no longer said which way the pump should act | The plate step over the run is compared with the sum of the phase errors, which C1 integrates; both corners now agree in sign | the saved ten-cycle runs of `python3 benches/corner.py loop` at ss and ff |
 | At ss the settling run's mean phase error still moved 7.9 ps over the last 0.5 µs of a 1.2 µs run | A tail of about 0.7 µs after a 1.6 ns excursion | The settling run is 1.5 µs long, as planned, and the drift is now 2.3 ps | `python3 benches/corner.py loop --corner ss`, then `signoff sim signoff/dubra.toml loop --corner ss` |
+| The crossover rule gave pump code 8 at tt, for a crossover near 10 MHz | It took the PFD and pump as delivering Icp per unit of phase, while the PFD deck measures 1.30 to 1.41 times Icp near zero error | The rule divides by a slope of 1.38 and gives code 5 | benches/pfd.sp at every corner, then `python3 benches/corner.py loop --corner tt` |
