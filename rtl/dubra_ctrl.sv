@@ -98,7 +98,9 @@ module dubra_ctrl (
         CAL_FINE   = 3'd1,
         CAL_OFS    = 3'd2,
         CAL_DCC    = 3'd3,
-        CAL_TRACK  = 3'd4
+        CAL_FINE2  = 3'd4,
+        CAL_DCC2   = 3'd5,
+        CAL_TRACK  = 3'd6
     } cal_phase_t;
 
     // ------------------------------------------------------------------------
@@ -568,7 +570,7 @@ module dubra_ctrl (
     logic signed [1:0] dir [0:2];
     logic signed [1:0] move [0:2];
     logic [2:0]        probe, turned;
-    logic [2:0]        at_end;
+    logic [2:0]        at_end, off_end;
 
     localparam int DCC = 0;
     localparam int DLY = 1;
@@ -611,9 +613,15 @@ module dubra_ctrl (
             turned[t] = move[t] != 2'sd0 && last_dir[t] == -move[t];
         end
 
-        at_end[DCC] = (dir[DCC] > 0 && dcc == 7'd127) || (dir[DCC] < 0 && dcc == 7'd0);
-        at_end[DLY] = (dir[DLY] > 0 && dly == 10'h3ff) || (dir[DLY] < 0 && dly == 10'h000);
-        at_end[OFS] = (dir[OFS] > 0 && ofs == 7'd127) || (dir[OFS] < 0 && ofs == 7'd0);
+        // A window whose pattern sits inside the threshold neither counts
+        // towards cal_fail nor clears the count, because dcc's pattern is blind
+        // for as long as the dly error exceeds the dcc error.
+        at_end[DCC]   = (dir[DCC] > 0 && dcc == 7'd127) || (dir[DCC] < 0 && dcc == 7'd0);
+        at_end[DLY]   = (dir[DLY] > 0 && dly == 10'h3ff) || (dir[DLY] < 0 && dly == 10'h000);
+        at_end[OFS]   = (dir[OFS] > 0 && ofs == 7'd127) || (dir[OFS] < 0 && ofs == 7'd0);
+        off_end[DCC]  = dir[DCC] != 2'sd0 && !at_end[DCC];
+        off_end[DLY]  = dir[DLY] != 2'sd0 && !at_end[DLY];
+        off_end[OFS]  = dir[OFS] != 2'sd0 && !at_end[OFS];
     end
 
     function automatic logic [6:0] step_code(input logic [6:0] code, input logic signed [1:0] d,
@@ -728,6 +736,25 @@ module dubra_ctrl (
                     CAL_DCC: begin
                         dcc         <= step_code(dcc, dir[DCC], search_step);
                         search_step <= search_step >> 1;
+                        if (search_step == 7'd1) begin
+                            search_step <= 7'd16;
+                            cal_phase   <= CAL_FINE2;
+                        end
+                    end
+
+                    // ---- second pass, since dcc is blind while |dly error| > |dcc error| ----
+                    CAL_FINE2: begin
+                        dly[7:0]    <= step_fine(dly[7:0], dir[DLY], search_step);
+                        search_step <= search_step >> 1;
+                        if (search_step == 7'd1) begin
+                            search_step <= 7'd16;
+                            cal_phase   <= CAL_DCC2;
+                        end
+                    end
+
+                    CAL_DCC2: begin
+                        dcc         <= step_code(dcc, dir[DCC], search_step);
+                        search_step <= search_step >> 1;
                         if (search_step == 7'd1)
                             cal_phase <= CAL_TRACK;
                     end
@@ -757,7 +784,7 @@ module dubra_ctrl (
                                     end_windows[t] <= end_windows[t] + 3'd1;
                                 if (end_windows[t] == 3'(FAIL_WINDOWS - 1))
                                     cal_fail <= 1'b1;
-                            end else begin
+                            end else if (off_end[t] || probe[t]) begin
                                 end_windows[t] <= 3'd0;
                             end
                         end
