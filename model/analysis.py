@@ -394,7 +394,7 @@ def step_response(params, ratio, icp, step_s, cycles, band=None, amplitude="1.2"
     loop.trace = []
     for _ in range(cycles + 1):
         loop.step(controls)
-    first = loop.pfd_armed_at
+    first = loop.first_reference
     spacing = loop.spacing
     errors = np.full(EDGES * cycles, np.nan)
     for _, _, ref, fb, _, _ in loop.trace:

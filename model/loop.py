@@ -8,11 +8,15 @@ import math
 import random
 from dataclasses import dataclass
 
+import numpy as np
+
 from .params import AMPLITUDES, BANDS, CODES, EDGES, validate
 from .statespace import Modal, matrices, regulator_row, phi1, phi2
 
 RATIOS = {0: 4, 1: 5, 2: 6}
 NAN = float("nan")
+REFINE_V = 4e-3
+PANELS = 4
 
 
 @dataclass
@@ -62,6 +66,33 @@ def gray(count):
     return count ^ (count >> 1)
 
 
+def spline_curvature(xs, ys):
+    """Second derivatives of the natural cubic spline through (xs, ys)."""
+    count = len(xs)
+    if count < 3:
+        return [0.0] * count
+    matrix = np.zeros((count, count))
+    rhs = np.zeros(count)
+    matrix[0, 0] = matrix[-1, -1] = 1.0
+    for i in range(1, count - 1):
+        left, right = xs[i] - xs[i - 1], xs[i + 1] - xs[i]
+        matrix[i, i - 1], matrix[i, i], matrix[i, i + 1] = left / 6, (left + right) / 3, right / 6
+        rhs[i] = (ys[i + 1] - ys[i]) / right - (ys[i] - ys[i - 1]) / left
+    return [float(value) for value in np.linalg.solve(matrix, rhs)]
+
+
+def spline_cubics(xs, ys):
+    """Per interval, (c0, c1, c2, c3) of y = c0 + c1 t + c2 t^2 + c3 t^3 with t = x - xs[i]."""
+    curvature = spline_curvature(xs, ys)
+    cubics = []
+    for i in range(len(xs) - 1):
+        width = xs[i + 1] - xs[i]
+        m0, m1 = curvature[i], curvature[i + 1]
+        cubics.append((ys[i], (ys[i + 1] - ys[i]) / width - width * (2 * m0 + m1) / 6,
+                       m0 / 2, (m1 - m0) / (6 * width)))
+    return cubics
+
+
 def interpolate(xs, ys, x):
     """Piecewise-linear y(x), extended past both ends with the end segments' slopes."""
     index = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
@@ -103,13 +134,14 @@ class Loop:
         self.vbase = self.vmid + params["regulator"]["offset_v"]
         self.start_s = params["regulator"]["start_s"]
 
-        # ring tables, ln f against vreg_r per band
+        # ring tables: ln f against vreg_r per band, as natural cubic splines, so that K is
+        # continuous and the phase integral sees no kinks between grid points
         ring = params["ring"]
         self.grid = list(ring["vreg_v"])
         self.log_freq = [[math.log(f) for f in band] for band in ring["freq_hz"]]
-        self.slopes = [[(b[i + 1] - b[i]) / (self.grid[i + 1] - self.grid[i]) for i in range(len(self.grid) - 1)]
-                       for b in self.log_freq]
-        self.pivot = [self._log_frequency(band, self.vbase)[0] for band in range(BANDS)]
+        self.cubics = [spline_cubics(self.grid, values) for values in self.log_freq]
+        self.pivot = [0.0] * BANDS
+        self.pivot = [math.log(self.frequency(self.vbase, band)[0]) for band in range(BANDS)]
 
         # pump and PFD
         pump = params["pump"]
@@ -172,6 +204,7 @@ class Loop:
         self.pump_events = []
         self.pump_hold = False
         self.pfd_armed_at = -math.inf
+        self.first_reference = None
         self.fb_flight = []
         self.fb_times = []
         self.fb_total = 0
@@ -180,17 +213,11 @@ class Loop:
 
     # ---- ring --------------------------------------------------------------
 
-    def _log_frequency(self, band, vreg):
-        grid, values, slopes = self.grid, self.log_freq[band], self.slopes[band]
-        if vreg <= grid[0]:
-            return values[0], 0.0
-        if vreg >= grid[-1]:
-            return values[-1], 0.0
-        index = bisect.bisect_right(grid, vreg) - 1
-        return values[index] + slopes[index] * (vreg - grid[index]), slopes[index]
-
     def frequency(self, vreg, band=None):
-        """Ring frequency and d ln f / dV at vreg_r, with ring_scale and gain_scale applied."""
+        """Ring frequency and d ln f / dV at vreg_r, with ring_scale and gain_scale applied.
+
+        Outside the grid the frequency holds its end value, as the regulator tops out.
+        """
         band = self.band if band is None else band
         grid = self.grid
         if vreg <= grid[0]:
@@ -199,8 +226,10 @@ class Loop:
             value, slope = self.log_freq[band][-1], 0.0
         else:
             index = bisect.bisect_right(grid, vreg) - 1
-            slope = self.slopes[band][index]
-            value = self.log_freq[band][index] + slope * (vreg - grid[index])
+            c0, c1, c2, c3 = self.cubics[band][index]
+            t = vreg - grid[index]
+            value = c0 + t * (c1 + t * (c2 + t * c3))
+            slope = c1 + t * (2 * c2 + 3 * t * c3)
         pivot = self.pivot[band]
         return self.ring_scale * math.exp(pivot + self.gain_scale * (value - pivot)), self.gain_scale * slope
 
@@ -271,14 +300,17 @@ class Loop:
         """Modes, ring phase gained, vreg and f after h seconds with input u held.
 
         The phase integral is exact for the part of f that is linear in vreg about the
-        segment's start, v0, and adds the rest by Simpson's rule at the middle and the end.
-        That rest is second order in the change of vreg, so its error stays below 1e-6 cycles
-        for a change under 20 mV in a segment, which covers every step a pump pulse makes.
+        segment's start, v0, and adds the rest by Simpson's rule. That rest is second order in
+        the change of vreg. When vreg moves by more than REFINE_V within the segment, the rest
+        is summed over PANELS panels. The error stays below 1e-6 cycles of the ring per
+        segment for vctrl kicks up to 30 mV (a 1 ns pump pulse), checked against fine steps.
         """
         half = 0.5 * h
         y_mid = y_end = y_int = vctrl = 0.0
-        end = []
-        for (rate, b, c, row), z in zip(self.system.terms, self.modes):
+        modes = self.modes
+        end = list(modes)
+        for rate, b, c, row, index, partner in self.system.terms:
+            z = modes[index]
             drive = b * u
             if rate == 0:
                 z_mid = z + drive * half
@@ -299,7 +331,9 @@ class Loop:
                 z_mid = grow_half * z + drive * p1_half * half
                 z_end = grow * z + drive * p1 * h
                 z_int = (z * p1 + drive * p2 * h) * h
-            end.append(z_end)
+            end[index] = z_end
+            if partner is not None:
+                end[partner] = z_end.conjugate()
             vctrl += (row * z_end).real
             y_mid += (c * z_mid).real
             y_end += (c * z_end).real
@@ -315,12 +349,37 @@ class Loop:
             v_end += amplitude * math.sin(omega * (start + h) + shift)
             excess += amplitude * (math.cos(omega * start + shift) - math.cos(omega * (start + h) + shift)) / omega
 
-        f_mid, _ = self.frequency(v_mid)
         f_end, k_end = self.frequency(v_end)
-        rest_mid = f_mid - f0 - f0 * k0 * (v_mid - v0)
         rest_end = f_end - f0 - f0 * k0 * (v_end - v0)
-        gained = f0 * h + f0 * k0 * excess + h / 6 * (4 * rest_mid + rest_end)
+        if abs(v_mid - v0) < REFINE_V and abs(v_end - v0) < REFINE_V:
+            rest_mid = self.frequency(v_mid)[0] - f0 - f0 * k0 * (v_mid - v0)
+            rest = h / 6 * (4 * rest_mid + rest_end)
+        else:
+            points = 2 * PANELS
+            weights = [4 if j % 2 else 2 for j in range(1, points)]
+            rest = rest_end
+            for j, weight in enumerate(weights, start=1):
+                v = self._vreg_after(j * h / points, u)
+                rest += weight * (self.frequency(v)[0] - f0 - f0 * k0 * (v - v0))
+            rest *= h / (3 * points)
+        gained = f0 * h + f0 * k0 * excess + rest
         return end, gained, (v_end, f_end, k_end, self.vmid + vctrl)
+
+    def _vreg_after(self, h, u):
+        """vreg_r h seconds ahead with input u held."""
+        y = 0.0
+        for rate, b, c, _, index, _ in self.system.terms:
+            z = self.modes[index]
+            x = rate * h
+            if x == 0:
+                y += (c * (z + b * u * h)).real
+            else:
+                y += (c * (cmath.exp(x) * z + b * u * phi1(x) * h)).real
+        vreg = self.vbase + y
+        if self.supply_pp_v:
+            amplitude, shift = self._regulator_ripple()
+            vreg += amplitude * math.sin(self.omega * (self.time + h) + shift)
+        return vreg
 
     def _crossing(self, goal, h_max, u, v0, f0, k0):
         """Time into the segment at which the ring phase reaches goal, by Newton's method.
@@ -508,9 +567,11 @@ class Loop:
         elif self.preset:
             self._switch(False)
 
+        # The ring is held so that, running near lock, its third fb edge falls half a comparison
+        # before the strobe that ends regulator.start_s, which the deck measures to a strobe.
         if controls.ring_en and not self.ring_on:
             self.ring_on = True
-            self.ring_start_at = now + max(0.0, self.start_s - 3 * self.spacing - self.fb_path)
+            self.ring_start_at = now + max(0.0, self.start_s - 3.5 * self.spacing - self.fb_path)
         elif not controls.ring_en and self.ring_on:
             self.ring_on = self.ring_running = False
             self.ring_start_at = None
@@ -555,7 +616,8 @@ class Loop:
         if not edges:
             raise ValueError(f"no reference edge {first_edge} in the next crystal cycle")
         first = edges[0][0]
-        self.pfd_armed_at = first - 1e-15
+        self.first_reference = first
+        self.pfd_armed_at = min(first, first + phase_step_s) - 1e-15
 
         # phase that puts the divider's edge at the wanted time, with the pump quiet until then
         crossing = first + phase_step_s - self.fb_path - self.fb_supply * self.ripple(first + phase_step_s)

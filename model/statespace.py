@@ -53,17 +53,28 @@ class Modal:
 
     def __init__(self, a, b, rows):
         eigenvalues, vectors = np.linalg.eig(a)
+        scale = np.max(np.abs(eigenvalues))
+        eigenvalues = np.where(np.abs(eigenvalues) < 1e-9 * scale, 0, eigenvalues)
+
+        # complex modes come in conjugate pairs, and only the first of each is advanced
+        partner = [None] * len(eigenvalues)
+        for i, value in enumerate(eigenvalues):
+            if value.imag > 0 and partner[i] is None:
+                j = int(np.argmin(np.abs(eigenvalues - np.conj(value)) + (np.arange(len(eigenvalues)) == i)))
+                eigenvalues[j], vectors[:, j] = np.conj(value), np.conj(vectors[:, i])
+                partner[i], partner[j] = j, i
         if np.linalg.cond(vectors) > 1e8:
             raise ValueError("the filter and regulator share a pole; no eigenbasis to advance them in")
         inverse = np.linalg.inv(vectors)
-        scale = np.max(np.abs(eigenvalues))
-        eigenvalues = np.where(np.abs(eigenvalues) < 1e-9 * scale, 0, eigenvalues)
         self.vectors, self.inverse = vectors, inverse
         self.rates = [complex(value) for value in eigenvalues]
         self.inputs = [complex(value) for value in inverse @ b]
         self.rows = {name: [complex(value) for value in np.asarray(row) @ vectors] for name, row in rows.items()}
+        # (rate, input, vreg row, vctrl row, index, partner index) of each mode that is advanced
         if "vreg" in self.rows and "vctrl" in self.rows:
-            self.terms = list(zip(self.rates, self.inputs, self.rows["vreg"], self.rows["vctrl"]))
+            self.terms = [(self.rates[i], self.inputs[i], self.rows["vreg"][i] * (1 if partner[i] is None else 2),
+                           self.rows["vctrl"][i] * (1 if partner[i] is None else 2), i, partner[i])
+                          for i in range(len(self.rates)) if partner[i] is None or partner[i] > i]
 
     def modal(self, state):
         return [complex(value) for value in self.inverse @ np.asarray(state, float)]
