@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .params import AMPLITUDES, BANDS, CODES, EDGES, validate
-from .statespace import Modal, matrices, regulator_row, phi1, phi2
+from .statespace import Modal, matrices, phi1, regulator_row
 
 RATIOS = {0: 4, 1: 5, 2: 6}
 NAN = float("nan")
@@ -140,6 +140,9 @@ class Loop:
         self.grid = list(ring["vreg_v"])
         self.log_freq = [[math.log(f) for f in band] for band in ring["freq_hz"]]
         self.cubics = [spline_cubics(self.grid, values) for values in self.log_freq]
+
+        # gain_scale pivots ln f about vreg_r at vctrl = vmid; frequency() reads the pivot, and
+        # with gain_scale at 1 a pivot of zero gives the plain curve to find it
         self.pivot = [0.0] * BANDS
         self.pivot = [math.log(self.frequency(self.vbase, band)[0]) for band in range(BANDS)]
 
@@ -239,7 +242,7 @@ class Loop:
         return 0.5 * self.supply_pp_v * math.sin(self.omega * time)
 
     def _regulator_ripple(self):
-        """Amplitude, phase and ratio's PSRR of the ripple on vreg_r."""
+        """Amplitude and phase of the ripple on vreg_r at the present ratio."""
         magnitude, phase = self.psrr[str(self.ratio)]
         return 0.5 * self.supply_pp_v * magnitude, math.radians(phase)
 
@@ -490,9 +493,9 @@ class Loop:
         The first edge's pulse carries the curve's far-end current from its assertion, and what
         is left of the curve's charge flows from the second edge to the end of the reset. The
         charge per comparison is then exactly the measured one, and it lands within its own
-        pulse, at most about 1.2 ns long for a 1 ns error. Moving charge by that much inside
-        the filter's fast time constant, R C1 C2 / (C1 + C2) near 2.8 ns, moves the ring's
-        phase by a small fraction of a picosecond.
+        pulse, at most about 1.2 ns long for a 1 ns error. Even moving the whole charge to the
+        pulse's end changes a 1 ns step's transient by only about 1 % of the step, because the
+        filter's fast time constant, R C1 C2 / (C1 + C2) near 2.8 ns, is over twice the pulse.
         """
         pending, now = self.pending, self.time
         self.pending = None

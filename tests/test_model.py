@@ -309,6 +309,27 @@ class StepResponse(unittest.TestCase):
         self.assertAlmostEqual(held[0], free[0], delta=1 * PS)
         self.assertGreater(held[1], free[1] + 50 * PS)
 
+    def test_charge_placement_is_exact_enough(self):
+        """Moving every comparison's whole charge to the end of its pulse changes a 1 ns step's
+        transient by less than 2 % of the step, a tenth of what the transistor comparison allows."""
+        placed = analysis.step_response(PARAMS, 6, 5, 1 * NS, 30)
+        loop_class = analysis.Loop
+        original = loop_class._start_pulse
+
+        def late(loop, kind, time, index):
+            original(loop, kind, time, index)
+            loop.pending["current"] = 0.0
+            loop.pending["event"][1] = 0.0
+
+        loop_class._start_pulse = late
+        try:
+            moved = analysis.step_response(PARAMS, 6, 5, 1 * NS, 30)
+        finally:
+            loop_class._start_pulse = original
+        gap = analysis.agreement_pct(placed, moved, 1 * NS)
+        self.assertGreater(gap, 0.1)
+        self.assertLess(gap, 2.0)
+
     def test_agreement(self):
         model = [1e-9, 0.5e-9, 0.2e-9]
         self.assertEqual(analysis.agreement_pct(model, model, 1e-9), 0.0)

@@ -87,12 +87,14 @@ tests/test_model.py.
 | Ring phase                   | Exact for the part of f linear in vreg, Simpson's rule on the rest, four panels when vreg moves over 4 mV | Below 1e-6 cycles a segment for vctrl kicks up to 30 mV |
 | Divider edge time            | Newton's method on the phase                               | 1e-6 cycles (1 fs at 1 GHz) |
 | Charge per comparison        | The measured curve, exactly                                | None |
-| Charge placement             | Inside its own pulse, at most about 1.2 ns for a 1 ns error | Under 1 % of a 1 ns step (below) |
+| Charge placement             | Inside its own pulse, at most about 1.2 ns for a 1 ns error | Under 1.3 % of a 1 ns step (below) |
 
 Moving a charge by δ inside the filter's fast time constant τ2 = R C1 C2 / (C1 + C2), 2.8 ns,
 changes the ring's proportional kick at the next comparison, T/4 later, by δ/τ2 × exp(−T/(4 τ2)).
 For a 1 ns error (δ under 0.6 ns) that is about 2 % of a kick of some 190 ps, near 4 ps, against
-the 200 ps that the comparison with the transistors allows.
+the 200 ps that the comparison with the transistors allows. As a check, moving the whole charge
+of every comparison to the end of its pulse, which is further than the model ever places it,
+changes the transient of a 1 ns step by 13 ps (1.3 % of the step) on the test parameters.
 
 A critically damped regulator (ζ within 1e-4 of 1) has no eigenbasis, so ζ is moved to 1 + 1e-4.
 
