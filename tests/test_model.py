@@ -138,6 +138,20 @@ class ExactUpdate(unittest.TestCase):
         exact = np.real(system.vectors @ np.array(system.integral(modes, 10e-6, h)))
         np.testing.assert_allclose(exact, trapezoid, rtol=1e-6, atol=1e-16)
 
+    def test_state_matrices_match_the_transfer_functions(self):
+        data = fresh()
+        data["regulator"]["zero_hz"] = 300e6
+        a, b = matrices(data, False)
+        row = regulator_row(data)
+        for freq in (1e6, 20e6, 75e6, 400e6):
+            with self.subTest(freq=freq):
+                s = 2j * math.pi * freq
+                response = np.linalg.solve(s * np.eye(4) - a, b)
+                impedance = response[0]
+                self.assertAlmostEqual(abs(impedance / analysis._filter_impedance(data, s) - 1), 0, delta=1e-9)
+                regulator = (row @ response) / impedance
+                self.assertAlmostEqual(abs(regulator / analysis._regulator(data, s) - 1), 0, delta=1e-9)
+
     def test_charge_steps_vctrl_by_c2_then_shares_with_c1(self):
         a, b = matrices(PARAMS, False)
         system = Modal(a, b, {"vreg": regulator_row(PARAMS)})

@@ -56,10 +56,10 @@ tests/cases/model_params_tt.py, and `extra.unmeasured` lists the keys that are n
 
 ## 3. Interface
 
-The names of the interface are those of the team's interface list: `Controls`, `Observation` and
-`Loop` in model/loop.py, `load` and `validate` in model/params.py, and `crossover_and_margin`,
-`supply_jitter_pp`, `spur_40mhz_dbc`, `step_response`, `agreement_pct` and `jitter_rms` in
-model/analysis.py. The additions below extend it without renaming anything.
+The logic's testbench and the parameter fit are written against a fixed interface: `Controls`,
+`Observation` and `Loop` in model/loop.py, `load` and `validate` in model/params.py, and
+`crossover_and_margin`, `supply_jitter_pp`, `spur_40mhz_dbc`, `step_response`, `agreement_pct` and
+`jitter_rms` in model/analysis.py. The additions below extend it without renaming anything.
 
 | Addition                                   | Use |
 |--------------------------------------------|-----|
