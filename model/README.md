@@ -138,7 +138,8 @@ their phases, so the total is less than the sum of the budget's shares.
 
 ## 7. Speed
 
-One Loop in lock at ratio 6 runs 2400 to 3500 crystal cycles a second of process time on one core
-of this machine, depending on the load that other runs put on it. A 1 ns step costs about 10 %
+One Loop in lock at ratio 6 runs 2400 to 4300 crystal cycles a second of process time on one core
+of this machine, depending on the load that other runs put on it (`--speed 4000` of the command
+above, run twice). A 1 ns step costs about 10 %
 more over its first cycles. Recording output edges costs about four times as much and is used
 only by the supply-jitter and spur runs.
