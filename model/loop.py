@@ -5,6 +5,7 @@
 import bisect
 import cmath
 import math
+import numbers
 import random
 from dataclasses import dataclass
 
@@ -56,7 +57,7 @@ FIELDS = (("lvl", 0, 2), ("ratio_code", 0, 3), ("band", 0, BANDS - 1), ("icp", 0
 def check_controls(controls):
     for name, low, high in FIELDS:
         value = getattr(controls, name)
-        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not low <= value <= high:
             raise ValueError(f"control {name} must be an integer from {low} to {high}, not {value!r}")
 
 

@@ -411,6 +411,17 @@ class Counting(unittest.TestCase):
             self.assertEqual(observation.c, gray(total))
             self.assertEqual(observation.win, 1)
 
+    def test_trace_holds_each_comparison(self):
+        loop, controls, _ = settled(cycles=20)
+        loop.trace = []
+        observation = loop.step(controls)
+        self.assertEqual([entry[1] for entry in loop.trace], [2, 3, 4, 1])
+        for time, index, ref, fb, vctrl, vreg in loop.trace:
+            self.assertAlmostEqual(fb - ref, observation.phase_error_s[index - 1], delta=1e-18)
+            self.assertGreaterEqual(time, max(ref, fb))
+            self.assertAlmostEqual(vctrl, 1.157, delta=0.002)
+            self.assertAlmostEqual(vreg, vctrl + PARAMS["regulator"]["offset_v"], delta=0.002)
+
     def test_lock_window_misses(self):
         loop, controls, observation = settled(cycles=60)
         self.assertEqual(observation.win, 1)
