@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff sim plots clean
+.PHONY: check test signoff sim plots logic clean
 
 # ---- CI -------------------------------------------------------------------
 check: test signoff
@@ -24,6 +24,10 @@ signoff: | build
 # ---- the transistor loop at typical ---------------------------------------
 sim:
 	$(PYTHON) benches/corner.py loop --corner tt --plot doc/lock_transient.png
+
+# ---- the logic's closed-loop cases and reset test --------------------------
+logic: | build
+	$(PYTHON) tb/logic_bench.py
 
 # ---- figures of the datasheet ----------------------------------------------
 plots: | build

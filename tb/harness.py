@@ -292,16 +292,15 @@ def edge_offsets(samples):
 
 def gain_scaled_params(params, gain_scale):
     """A copy of params whose tuning curves carry the model's gain_scale, for the
-    frequency-domain figures of a part with another K."""
+    frequency-domain figures of a part with another K. The model scales ln f about
+    its value at vmid, and a spline through scaled points is the scaled spline."""
     import copy
     import math
+    from model.loop import Loop
+    ring = Loop(params)
     scaled = copy.deepcopy(params)
-    grid = params["ring"]["vreg_v"]
-    vbase = params["vmid"] + params["regulator"]["offset_v"]
     for band, freqs in enumerate(params["ring"]["freq_hz"]):
-        logs = [math.log(f) for f in freqs]
-        index = max(0, min(len(grid) - 2, sum(1 for v in grid if v <= vbase) - 1))
-        share = (vbase - grid[index]) / (grid[index + 1] - grid[index])
-        pivot = logs[index] + share * (logs[index + 1] - logs[index])
-        scaled["ring"]["freq_hz"][band] = [math.exp(pivot + gain_scale * (value - pivot)) for value in logs]
+        pivot = ring.pivot[band]
+        scaled["ring"]["freq_hz"][band] = [math.exp(pivot + gain_scale * (math.log(f) - pivot))
+                                           for f in freqs]
     return scaled
