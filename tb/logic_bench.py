@@ -103,13 +103,13 @@ def summary(case_passed, reset_unknown, figures):
 
 # ---- runs ---------------------------------------------------------------------
 
-def run_reset(folder):
+def run_reset(folder, rtl=RTL):
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"reset test: {tool} is not installed")
             return None
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), str(RTL),
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), str(rtl),
                             str(RESET_TB)], capture_output=True, text=True)
     (folder / "build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:

@@ -20,13 +20,17 @@ def worst(cases):
     if not cases:
         raise ValueError("no relock cases")
     for case in cases:
-        if not isinstance(case.get("cycles"), int) or case["cycles"] <= 0:
+        cycles = case.get("cycles")
+        if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles <= 0:
             raise ValueError(f"garbled relock case {case!r}")
     return max(cases, key=lambda case: case["cycles"])
 
 
 def report(results):
     """Lines to print: each case, then the two figures, in microseconds."""
+    if len(results["hops"]) != 6 or len(results["standby"]) != 6:
+        raise ValueError("the run holds fewer than six hops or six standby exits")
+    ratio, standby = worst(results["hops"]), worst(results["standby"])
     lines = [f"start: cold start to lock in {results['start']['cold_start_cycles']} strobe cycles, "
              f"bands {results['start']['bands']}, pump codes {results['start']['icps']}, "
              f"trims dly dcc ofs {results['start']['trim']}"]
@@ -36,10 +40,8 @@ def report(results):
     for case in results["standby"]:
         lines.append(f"standby exit at N = {case['ratio']}, filter from {case['filter_v']:.2f} V: "
                      f"{case['cycles']} strobe cycles, {case['cycles'] * PERIOD_US:.3f} us")
-    if len(results["hops"]) != 6 or len(results["standby"]) != 6:
-        raise ValueError("the run holds fewer than six hops or six standby exits")
-    lines.append(f"relock_ratio_us = {worst(results['hops'])['cycles'] * PERIOD_US:.3f}")
-    lines.append(f"relock_standby_us = {worst(results['standby'])['cycles'] * PERIOD_US:.3f}")
+    lines.append(f"relock_ratio_us = {ratio['cycles'] * PERIOD_US:.3f}")
+    lines.append(f"relock_standby_us = {standby['cycles'] * PERIOD_US:.3f}")
     return lines
 
 
