@@ -577,9 +577,9 @@ module dubra_ctrl (
     localparam int OFS = 2;
 
     function automatic logic signed [1:0] sign_of(input logic signed [11:0] p);
-        if (p > 12'sd32)
+        if (p > 12'(THRESHOLD))
             sign_of = 2'sd1;
-        else if (p < -12'sd32)
+        else if (p < -12'(THRESHOLD))
             sign_of = -2'sd1;
         else
             sign_of = 2'sd0;
