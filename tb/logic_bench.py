@@ -183,7 +183,7 @@ def main():
     if args.child:
         return child(args.child, args.build)
 
-    folder = Path(args.dir)
+    folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
 

@@ -29,9 +29,30 @@ module reset_tb;
 
     // ---- output names and checks ----
     localparam int OUTPUTS = 18;
-    string names [OUTPUTS] = '{"rdata", "band", "icp", "n", "dly", "dcc", "ofs", "ring_en",
-                               "pump_en", "preset", "lvl", "div_rstb", "out_en", "lock",
-                               "flock", "lol", "cal_fail", "search_done"};
+
+    function automatic string name_of(input int index);
+        case (index)
+            0:  name_of = "rdata";
+            1:  name_of = "band";
+            2:  name_of = "icp";
+            3:  name_of = "n";
+            4:  name_of = "dly";
+            5:  name_of = "dcc";
+            6:  name_of = "ofs";
+            7:  name_of = "ring_en";
+            8:  name_of = "pump_en";
+            9:  name_of = "preset";
+            10: name_of = "lvl";
+            11: name_of = "div_rstb";
+            12: name_of = "out_en";
+            13: name_of = "lock";
+            14: name_of = "flock";
+            15: name_of = "lol";
+            16: name_of = "cal_fail";
+            default: name_of = "search_done";
+        endcase
+    endfunction
+
     bit      unknown [OUTPUTS];
     int      checks = 0;
 
@@ -63,7 +84,7 @@ module reset_tb;
         for (int i = 0; i < OUTPUTS; i++)
             if (now[i] && !unknown[i]) begin
                 unknown[i] = 1'b1;
-                $display("unknown output %s %s at %0t", names[i], when, $time);
+                $display("unknown output %s %s at %0t", name_of(i), when, $time);
             end
     endtask
 
