@@ -55,7 +55,10 @@ def main():
     if not params.exists():
         print(f"no parameter file {params}", file=sys.stderr)
         return 1
-    folder = Path(args.dir).resolve() if args.dir else ROOT / "build/relock" / f"{params.stem}_{os.getpid()}"
+    if args.dir:
+        folder = Path(args.dir).resolve()
+    else:
+        folder = ROOT / "build/relock" / f"{params.stem}_{os.getpid()}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     output = folder / "relock.json"

@@ -487,7 +487,10 @@ async def hop_schedule(dut):
         bench.monitors.remove(lock_held)
         assert (bench.out["n"], bench.out["band"], bench.out["icp"]) == wanted
 
+    with open("register_sequence.txt", "w") as handle:
+        handle.write("# strobe cycle of the write, register, value\n")
+        for cycle, name, value in bench.writes:
+            handle.write(f"{cycle + 1:6d}  {name:6s}  {value:#08x}\n")
     assert len(pairs) == 6 and exits == {0, 1, 2}
     record_figure("hop_pairs", len(pairs))
     record_figure("standby_exits", len(exits))
-    record_figure("hop_writes", len(bench.writes))
