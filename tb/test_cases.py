@@ -36,6 +36,18 @@ def dt1_offset_for(params, coarse, fine, amplitude="1.2"):
     return quarter(params) - quad["dt1_s"][coarse] - fine * quad["fine_step_s"]
 
 
+def top_fine(params, wanted, amplitude="1.2"):
+    """A fine code at coarse 3 that coarse 2 cannot reach, no higher than wanted,
+    and low enough that the sequencer's first code (coarse 0, fine 255) keeps edge
+    2 at least 0.5 ns after strobe."""
+    quad = params["quad"][amplitude]
+    step, dt1 = quad["fine_step_s"], quad["dt1_s"]
+    margin = params["detector"]["strobe_delay_s"] + 0.5e-9 - quarter(params) + dt1[3] - dt1[0]
+    fine = min(wanted, 255 - int(margin / step + 1))
+    assert fine > 255 - (dt1[3] - dt1[2]) / step, "no code at coarse 3 suits the case"
+    return fine
+
+
 def eps_offset_for(params, eps_s, amplitude="1.2"):
     """40 MHz duty error offset that gives eps_s at dcc 64."""
     return eps_s - params["quad"][amplitude]["eps_s"]
@@ -100,7 +112,7 @@ async def cold_start_edge_errors_high(dut):
     """ε at +200 ps and ΔT1 short, so dly ends near its long end."""
     params = load_params()
     bench = await cold_start(dut, "edges_high", eps_offset_s=eps_offset_for(params, 200 * PS),
-                             dt1_offset_s=dt1_offset_for(params, 3, 200))
+                             dt1_offset_s=dt1_offset_for(params, 3, top_fine(params, 200)))
     assert bench.out["dly"] >> 8 == 3, f"dly {bench.out['dly']:#x} is not on the top coarse setting"
 
 
@@ -120,7 +132,7 @@ async def cold_start_detector_jitter(dut):
 async def top_coarse_setting(dut):
     """P2: ΔT1 that only the top coarse setting reaches, at 0.4 V pk-pk."""
     params = load_params()
-    offset = dt1_offset_for(params, 3, 220, amplitude="0.4")
+    offset = dt1_offset_for(params, 3, top_fine(params, 220, "0.4"), amplitude="0.4")
     quad = params["quad"]["0.4"]
     assert quad["dt1_s"][2] + 255 * quad["fine_step_s"] + offset < quarter(params), \
         "the case must need the top coarse setting"
@@ -146,7 +158,7 @@ async def cal_fail_flagged_and_standby_relock(dut):
     relock within 1 us (C3)."""
     params = load_params()
     quad = params["quad"]["1.2"]
-    beyond = 100 * PS - (quad["eps_s"] - 64 * quad["dcc_step_s"])
+    beyond = 100 * PS - quad["eps_s"] - min(-64 * quad["dcc_step_s"], 63 * quad["dcc_step_s"])
     bench = Bench(dut, params, eps_offset_s=beyond)
     await bench.start_up()
     await bench.run_until(lambda b: b.out["cal_fail"], COLD_LOCK, "cal_fail")
@@ -210,7 +222,7 @@ async def calibration_dropped_over_hops_and_standby(dut):
     bench = Bench(dut, params)
     await bench.start_up()
     dly, dcc, ofs = ideal_trims(params)
-    await bench.written_start(2, (dly, dcc + 12, ofs))
+    await bench.written_start(2, (dly, dcc + 12 if dcc < 64 else dcc - 12, ofs))
     await bench.wait_lock(SEARCH_DONE + DWELL, "lock from written trims")
 
     changes = []
@@ -385,9 +397,12 @@ async def standby_during_band_search(dut):
 
     # ---- a ring too slow for fb to run ----
     good = await bench.read("BAND2")
+    counts = model_counts(params, 2)
+    scale = 256 / counts[0]
+    assert counts[good & 7] * scale <= 2 * 64, "the case needs band 0 at twice the chosen band"
     await bench.write("CTRL", ctrl_word(2, standby=1))
     await bench.run(DWELL)
-    bench.loop.ring_scale = 0.45
+    bench.loop.ring_scale = scale
     leave = await bench.write("CTRL", ctrl_word(2))
     await bench.run_until(lambda b: b.out["lvl"] != 0 or b.out["band"] != good & 7, WAKE + 4,
                           "band search after the wait for fb")
