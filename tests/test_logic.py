@@ -21,6 +21,7 @@ from model import params as model_params  # noqa: E402
 
 CASE = ROOT / "tests/cases/model_params_tt.json"
 PARAMS = model_params.load(CASE)
+NOMINAL = ROOT / "model/nominal_tt.json"
 PS = 1e-12
 
 
@@ -67,10 +68,11 @@ class DesignConstants(unittest.TestCase):
             constants.senses(params)
 
     def test_rtl_matches_parameters(self):
-        self.assertEqual(constants.compare(fresh()), [])
-        params = fresh()
-        params["detector"]["ofs_step_s"] *= -1
-        self.assertEqual(len(constants.compare(params)), 1)
+        # the RTL's constants come from the fitted typical file once it exists
+        design = model_params.load(NOMINAL if NOMINAL.exists() else CASE)
+        self.assertEqual(constants.compare(design), [])
+        design["detector"]["ofs_step_s"] *= -1
+        self.assertEqual(len(constants.compare(design)), 1)
 
     def test_missing_key_fails(self):
         params = fresh()
