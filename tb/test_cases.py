@@ -356,6 +356,7 @@ async def pump_codes(dut, k_per_volt):
         fc, margin = crossover_and_margin(scaled, RATIOS[ratio], icp)
         record_figure(f"p3_k{k_per_volt}_n{RATIOS[ratio]}_icp", icp)
         record_figure(f"p3_k{k_per_volt}_n{RATIOS[ratio]}_fc_mhz", fc / 1e6)
+        record_figure(f"p3_k{k_per_volt}_n{RATIOS[ratio]}_margin_deg", margin)
         if not 5.5e6 <= fc <= 9e6:
             worst.append(f"N = {RATIOS[ratio]}: code {icp}, fc {fc / 1e6:.2f} MHz")
     assert not worst, "crossover outside 5.5 to 9 MHz: " + "; ".join(worst)
