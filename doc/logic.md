@@ -202,6 +202,11 @@ Every limit is a count of strobe cycles, and every case has a fixed seed. `make 
 prints failures, reset_unknown_outputs, cal_fail_flagged, hop_pairs and standby_exits. A case that
 cannot run counts as a failure.
 
+The harness takes its parameter file from DUBRA_PARAMS, else model/nominal_tt.json, else
+tests/cases/model_params_tt.json. The fitted file did not exist when the results below were run,
+so they are on the test file, and they say so. Both Icarus 12 and Icarus 13 build and run the
+design and the benches.
+
 The reset test (tb/reset_tb.sv) holds enable low with strobe stopped, then runs 400 strobe cycles
 and drops enable again, and checks all 18 outputs for x or z at every step. The cases and the
 results of the last run on tests/cases/model_params_tt.json are listed below.
@@ -209,27 +214,28 @@ results of the last run on tests/cases/model_params_tt.json are listed below.
 | Case | Covers | Result |
 |------|--------|--------|
 | reset test | unknown outputs | pass, 0 of 18 outputs unknown in 403 checks |
-| cold_start_edge_errors_low | ε −200 ps, dly ends near coarse 0 | pass, lock at 13 303 cycles, edges within 5.0 ps |
-| cold_start_edge_errors_high | ε +200 ps, dly ends at coarse 3 | pass, lock at 13 879 cycles, edges within 6.5 ps |
-| cold_start_quiet | C1, no detector jitter | pass, lock at 15 031 cycles, edges within 11.0 ps |
-| cold_start_detector_jitter | C1, 5 ps rms | pass, lock at 15 319 cycles, edges within 6.5 ps |
-| top_coarse_setting | P2, 0.4 V pk-pk | pass, coarse 3, edges within 10.7 ps |
+| cold_start_edge_errors_low | ε −200 ps, dly ends near coarse 0 | pass, lock at 13 306 cycles, edges within 5.0 ps |
+| cold_start_edge_errors_high | ε +200 ps, dly ends at coarse 3 | pass, lock at 13 880 cycles, edges within 6.5 ps |
+| cold_start_quiet | C1, no detector jitter | pass, lock at 15 032 cycles, edges within 11.0 ps |
+| cold_start_detector_jitter | C1, 5 ps rms | pass, lock at 15 320 cycles, edges within 6.5 ps |
+| top_coarse_setting | P2, 0.4 V pk-pk | pass, coarse 3, lock at 15 608 cycles, edges within 10.7 ps |
 | detector_offset_150ps | R4 | pass, ofs 24 takes up 160 ps, edges within 3.5 ps |
-| cal_fail_flagged_and_standby_relock | calibration that cannot succeed, C3 | pass, cal_fail set, relock 16 cycles (0.40 µs) after standby |
-| fast_ring_dead_pump_never_locks | P1 | pass, no lock in 4000 cycles |
-| calibration_dropped_over_hops_and_standby | R11 | pass, first step 351 and 359 cycles after hop and standby |
-| dt1_drift_across_coarse_boundary | C2 | pass, carry up and carry down, lock held |
-| band_search_above_1p2ghz_at_n4 | R10 | pass, band 5 chosen with band 0 at 12 edges a cycle |
-| pump_code_k2 | P3, K = 2 /V | pass, code 6, fc 6.88 to 7.36 MHz |
-| pump_code_k3 | P3, K = 3 /V | pass, codes 3 and 4, fc 6.30 to 7.54 MHz |
+| cal_fail_flagged_and_standby_relock | calibration that cannot succeed, C3 | pass, cal_fail set, relock 14 cycles (0.35 µs) after standby |
+| fast_ring_dead_pump_never_locks | P1 | pass, no lock in 4000 cycles at 4.08 fb edges a cycle |
+| calibration_dropped_over_hops_and_standby | R11 | pass, first step 351 and 357 cycles after hop and standby, nothing moved in 4000 cycles of standby |
+| dt1_drift_across_coarse_boundary | C2 | pass, carry up to dly 662 and down to dly 363, lock held |
+| band_search_above_1p2ghz_at_n4 | R10 | pass, band 5 chosen with band 0 at 12 fb edges a cycle |
+| pump_code_k2 | P3, K = 2 /V | pass, code 6 at every ratio, fc 6.88 to 7.36 MHz, margin 59.5° or more |
+| pump_code_k3 | P3, K = 3 /V | pass, codes 3 and 4, fc 6.30 to 7.54 MHz, margin 59.0° or more |
 | standby_during_band_search | C4 | pass |
 | startup_waits_for_enable | R12 | pass |
-| hop_schedule | six ordered pairs, three standby exits | pass, hops 9 to 21 cycles, exits 18 to 23 cycles |
+| hop_schedule | six ordered pairs, three standby exits | pass, hops 9 to 20 cycles, exits 14 to 26 cycles |
 
 Each cold-start case requires lock within 48 000 cycles, a converged calibration, lock held
 afterwards, and the four edges within 15 ps of their mean over 64 cycles, within 40 windows of
 lock. A hop must relock within 80 cycles (2 µs) and a standby exit within 40 (1 µs). The run
-took 3.0 minutes of CPU.
+(`make logic`) took 2.9 minutes of CPU and 1.6 minutes on two cores. The hop schedule writes its
+register sequence to register_sequence.txt in its run folder.
 
 `python3 tb/relock.py --params FILE` gives the model bench its relock figures. In one run it
 starts the logic cold and lets it band-search, calibrate and lock at ratio code 2, then walks the
@@ -241,3 +247,18 @@ trims are that same part's own calibrated codes, so neither start is better than
 be. Each time runs from the edge that takes the write to the first edge with lock set, and lock
 must then hold for 400 cycles. On the test parameters it printed relock_ratio_us = 0.500 and
 relock_standby_us = 0.650.
+
+## 10. Additions to the plan
+
+The rules below go beyond the plan's calibration and logic sections. Each was needed by a case
+of section 9, and each needs the design review that changes to the architecture get.
+
+| Addition | Reason |
+|----------|--------|
+| 32 blank cycles before each 256-cycle window | a search step of up to 64 codes moves the loop's mean by hundreds of ps, which the loop takes about 1 µs to follow |
+| Second search pass of dly and dcc (16 to 1) | dcc's pattern is zero while the dly error exceeds the dcc error, so one pass left dcc 20 to 30 codes off and tracking took 20 000 cycles more |
+| Probe step of a trim that has not reversed after four windows inside its threshold | without it the 150 ps offset case sat in a limit cycle with dcc on its code and never converged, so lock never rose in 40 000 cycles |
+| Windows inside the threshold neither count towards cal_fail nor clear its count | with dly following dcc, dcc's pattern is blind in every other window at its end, and cal_fail never rose in 48 000 cycles |
+| Reset released on the 18th strobe edge | two synchronizer stages ahead of the 16 counted cycles |
+| start as a level, set at reset | the part starts by itself after enable, and start low parks it with its codes |
+| lol cleared when lock returns, at a hop and on leaving RUN | it marks a lock lost by the loss rule, not one cleared on purpose |
