@@ -256,7 +256,7 @@ of section 9, and each needs the design review that changes to the architecture 
 | Addition | Reason |
 |----------|--------|
 | 32 blank cycles before each 256-cycle window | a search step of up to 64 codes moves the loop's mean by hundreds of ps, which the loop takes about 1 µs to follow |
-| Second search pass of dly and dcc (16 to 1) | dcc's pattern is zero while the dly error exceeds the dcc error, so one pass left dcc 20 to 30 codes off and tracking took 20 000 cycles more |
+| Second search pass of dly and dcc (16 to 1) | dcc's pattern is zero while the dly error exceeds the dcc error, so with one pass the ε +200 ps case left dcc 28 codes off and locked after 31 447 cycles, against 13 880 with two |
 | Probe step of a trim that has not reversed after four windows inside its threshold | without it the 150 ps offset case sat in a limit cycle with dcc on its code and never converged, so lock never rose in 40 000 cycles |
 | Windows inside the threshold neither count towards cal_fail nor clear its count | with dly following dcc, dcc's pattern is blind in every other window at its end, and cal_fail never rose in 48 000 cycles |
 | Reset released on the 18th strobe edge | two synchronizer stages ahead of the 16 counted cycles |
