@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff sim plots logic clean
+.PHONY: check test signoff sim plots logic model-params clean
 
 # ---- CI -------------------------------------------------------------------
 check: test signoff
@@ -28,6 +28,10 @@ sim:
 # ---- the logic's closed-loop cases and reset test --------------------------
 logic: | build
 	$(PYTHON) tb/logic_bench.py
+
+# ---- the model's parameters at typical, committed ---------------------------
+model-params: | build
+	$(PYTHON) benches/fit.py --corner tt --write model/nominal_tt.json
 
 # ---- figures of the datasheet ----------------------------------------------
 plots: | build

@@ -642,7 +642,7 @@ def loop(where, folder, plot=None):
 
 def main():
     parser = argparse.ArgumentParser(description="per-corner benches of DUBRA")
-    parser.add_argument("bench", choices=["ring", "quad", "loop", "tuning"])
+    parser.add_argument("bench", choices=["ring", "quad", "loop", "tuning", "model"])
     parser.add_argument("--corner", default="tt", help="outside signoff: the corner to run")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -654,6 +654,10 @@ def main():
     where = spice.corner(args.corner, args.vdd, args.temp, args.seed)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / f"{args.bench}_{where['name']}_{where['temp']:g}")
     folder.mkdir(parents=True, exist_ok=True)
+    if args.bench == "model":
+        import fit
+        fit.bench(where, folder)
+        return
     try:
         if args.bench == "loop":
             if args.whole:
