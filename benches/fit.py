@@ -1234,6 +1234,83 @@ def detector(where, folder, clk40_lead):
 
 
 # ============================================================================
+# lock detector
+# ============================================================================
+
+WINDOW_BRACKET = (50e-12, 800e-12)
+WINDOW_RESOLUTION = 2e-12
+WINDOW_READ = 5.0e-9
+
+
+class WindowSession:
+    """The PFD into the pump's switch gates and lockdet, with fb moved against ref from one
+    comparison to the next and strobe midway after every comparison, so each one is judged
+    on its own."""
+
+    def __init__(self, where, folder):
+        self.where, self.folder, self.vdd = where, folder, where["vdd"]
+        vdd = self.vdd
+        body = [
+            f"Vdd vdd 0 {vdd:g}",
+            f"Vclean clean 0 {vdd:g}",
+            f"Vref_src ref_src 0 pulse(0 {vdd:g} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
+            f"{COMPARISON / 2:.6g} {COMPARISON:.6g})",
+            f"Vfb_src fb_src 0 pulse(0 {vdd:g} {FIRST_EDGE - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
+            f"{COMPARISON / 2:.6g} {COMPARISON:.6g})",
+            f"Vst_src st_src 0 pulse(0 {vdd:g} {FIRST_EDGE + COMPARISON / 2 - EDGE / 2:.6g} {EDGE:g} {EDGE:g} "
+            f"{COMPARISON / 4:.6g} {COMPARISON:.6g})",
+            *clock_driver("ref", "ref_src", "ref", "clean"),
+            *clock_driver("fb", "fb_src", "fb", "clean"),
+            *clock_driver("st", "st_src", "strobe", "clean"),
+            "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+            *(f"Cpump_{net} {net} 0 {PUMP_GATES}" for net in ("up", "upb", "dn", "dnb")),
+            "Xlockdet up dn strobe win vdd 0 lockdet",
+            "Cwin win 0 5f",
+            ".options method=trap",
+        ]
+        self.session = spice.Session("\n".join(body), folder, "window", where)
+        self.index = 0
+        self.session.command(f"stop when time > {FIRST_EDGE + WINDOW_READ:.6g}",
+                             f"tran 1p {200 * COMPARISON:.6g} 0 {RING_STEP:.3g}")
+
+    def compare(self, error):
+        """win after one comparison with fb error after ref: 1 when lockdet did not mark a miss."""
+        self.index += 1
+        vdd = self.vdd
+        start = FIRST_EDGE + self.index * COMPARISON + error - EDGE / 2
+        self.session.command(f"alter @Vfb_src[pulse] = [ 0 {vdd:g} {start:.6g} {EDGE:g} {EDGE:g} "
+                             f"{COMPARISON / 2:.6g} {COMPARISON:.6g} ]")
+        at = FIRST_EDGE + self.index * COMPARISON + WINDOW_READ
+        self.session.run_to(at)
+        text = self.session.command(f"meas tran win_now find v(win) at={at - 0.1e-9:.6g}")
+        found = spice.values(text)
+        if "win_now" not in found or spice.failed(text):
+            raise FitError(f"lockdet's win could not be read at comparison {self.index}")
+        return found["win_now"] > vdd / 2
+
+    def close(self):
+        self.session.close()
+
+
+def lockdet_window(where, folder):
+    """The phase error above which lockdet marks a miss, with fb late and with fb early."""
+    session = WindowSession(where, folder)
+    try:
+        for _ in range(LEAD_IN):
+            if not session.compare(0.0):
+                raise FitError("lockdet marks a miss with no phase error")
+        found = {}
+        for side in (1, -1):
+            search = Bisection(*WINDOW_BRACKET, WINDOW_RESOLUTION)
+            while (probe := search.probe()) is not None:
+                search.record(probe, session.compare(side * probe))
+            found["late" if side > 0 else "early"] = search.threshold()
+    finally:
+        session.close()
+    return found
+
+
+# ============================================================================
 # parameter file
 # ============================================================================
 
