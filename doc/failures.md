@@ -95,3 +95,19 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | The ten-cycle run judged the pump's correction wrong at ss and ff | The transistor ring ran about 1.5 % faster than the ring runs predict at vlock, so fb went from lagging to leading within two cycles and the first error's sign no longer said which way the pump should act | The plate step over the run is compared with the sum of the phase errors, which C1 integrates; both corners now agree in sign | the saved ten-cycle runs of `python3 benches/corner.py loop` at ss and ff |
 | At ss the settling run's mean phase error still moved 7.9 ps over the last 0.5 µs of a 1.2 µs run | A tail of about 0.7 µs after a 1.6 ns excursion | The settling run is 1.5 µs long, as planned, and the drift is now 2.3 ps | `python3 benches/corner.py loop --corner ss`, then `signoff sim signoff/dubra.toml loop --corner ss` |
 | The crossover rule gave pump code 8 at tt, for a crossover near 10 MHz | It took the PFD and pump as delivering Icp per unit of phase, while the PFD deck measures 1.30 to 1.41 times Icp near zero error | The rule divides by a slope of 1.38 and gives code 5 | benches/pfd.sp at every corner, then `python3 benches/corner.py loop --corner tt` |
+
+## 10. Lock detector
+
+Rows marked "cell alone" come from a window search on lockdet by itself, driven by inverters with the
+PFD's pulse shape, at tt, ss, ff and the two crossings (a scratch script under build/, not kept).
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| Window 230 to 449 ps over the five corners, with the ramp on a 2 by 2 µm MIM cap and a standard-threshold detector | The small MIM cap moves +22 and −19 % with the cap corners, in step with the resistor, and a standard inverter at 1.71 V and −40 °C has almost no overdrive | Gate-oxide cap, whose oxide is thicker at ss, and an lvt threshold pair | cell alone, five corners |
+| Window 62 ps wider for a leading fb than for a lagging one (297 and 359 ps) | The single restore stack had dn's device on the rail side, so a leading dn left pull_a on the ramp and coupled its edge onto it | Two mirrored restore stacks, and no restore while both inputs are high | benches/lockdet.sp, tt |
+| lockdet drew 18.4 µW at tt | Long-l clear stages with 5 to 10 fF gates and a clock buffer at 40 MHz took 5.9 µW, inverters driving 1.5 µm switches and a second restore stack 4.4 µW | Minimum clear logic, the TSPC flop clocked by strobe itself, one restore path; 10.5 µW in a clean cycle | benches/lockdet.sp, tt, lockdet's supply split by stage |
+| With the resistor under the switches the window spread 328 to 441 ps | The switches' sources rose to 0.7 V, so they took 40 % of the drop and carried the MOS corners | Resistor above the switches, with the inside-driven device next to it so the ramp shares little charge once the path opens | cell alone, five corners |
+| Window 197 to 297 ps while the flag had to set within the reset width | The detector needed 50 to 140 mV of overdrive to flip the flag in time, most at ss | The ramp and the lvt inverter form one latch, which has until the next comparison to settle | cell alone, five corners |
+| win stayed 0 after a clean cycle | A 150 ps clear lifted the ramp to 0.75 V only, under the latch's trip, and XMhold pulled it back | 2 µm clear device, clear bounded by a slow stage | benches/lockdet.sp, tt |
+| The same at ss, −40 °C, with a 130 ps clear | An l = 1 pull-down is fast at −40 °C | A series l = 4 device, squared by two inverters; the clear lasts 220 to 540 ps | benches/lockdet.sp, ss, −40 °C |
+| A clear ended by late itself, with a 1 µm device, left the flag set at ff and at ss, −40 °C | It ended as the ramp crossed the trip and left the latch to decide against XMhold | Fixed clear length, and a 2 µm device that holds the ramp over 1.5 V against XMhold | a 32 ns run of the deck's first transient at each corner |
