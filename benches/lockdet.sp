@@ -15,7 +15,7 @@
 * ----------------------------------------------------------------------------
 Vdd       vdd       0         {vdd}
 Vpfd      vdd_pfd   0         {vdd}
-Vpfd_bare    vdd_pfd_bare 0         {vdd}
+Vpfd_bare vdd_pfd_bare 0      {vdd}
 Vlock     vdd_lock  0         {vdd}
 Vstart    vdd_start 0         pwl(0 0 2n {vdd})
 
@@ -24,7 +24,7 @@ Vref      vref      0         1.40
 XRref     vref      ref_sense 0     sky130_fd_pr__res_high_po   w=0.35  l=139.9
 Vsense    ref_sense 0         0
 Fib       vdd       ib        Vsense   1
-Fib_bareare     vdd       ib_bare      Vsense   1
+Fib_bare  vdd       ib_bare   Vsense   1
 
 * ----------------------------------------------------------------------------
 * Clock drivers with real edges
@@ -125,25 +125,32 @@ meas tran win_miss_v find v(win) at=$&read_miss
 meas tran win_clean_v find v(win) at=$&read_clean
 meas tran i_clean avg i(Vlock) from=$&t_strobe1 to=$&t_strobe2
 meas tran i_after avg i(Vlock) from=$&t_strobe3 to=$&t_strobe4
+meas tran t_win_fall when v(win)=$half_v fall=1 td=$&t_strobe3
+meas tran t_clean_rise when v(xlock.clean)=$half_v rise=1 td=$&t_strobe3
 let win_first_strobe = win_start_v / $vsup
 let win_before_miss = win_before_v / $vsup
 let win_after_miss = win_miss_v / $vsup
 let win_after_clean = win_clean_v / $vsup
 let lockdet_power_uw = -i_clean * $vsup * 1e6
 let lockdet_power_after_miss_uw = -i_after * $vsup * 1e6
+let win_delay_ps = (t_win_fall - t_strobe3) * 1e12
+let hold_margin_ps = (t_clean_rise - t_strobe3) * 1e12
 echo "win_first_strobe = $&win_first_strobe"
 echo "win_before_miss = $&win_before_miss"
 echo "win_after_miss = $&win_after_miss"
 echo "win_after_clean = $&win_after_clean"
 echo "lockdet_power_uw = $&lockdet_power_uw"
 echo "lockdet_power_after_miss_uw = $&lockdet_power_after_miss_uw"
+echo "win_delay_ps = $&win_delay_ps"
+echo "hold_margin_ps = $&hold_margin_ps"
 
 * ---- one comparison at zero error in both detectors ----
-alter @Vfb_src[pulse] = [ 0 $vsup 1e-9 50e-12 50e-12 3.125e-9 6.25e-9 ]
+alter @Vref_src[pulse] = [ 0 $vsup 0.3e-9 50e-12 50e-12 1.5e-9 6.25e-9 ]
+alter @Vfb_src[pulse] = [ 0 $vsup 0.3e-9 50e-12 50e-12 3.125e-9 6.25e-9 ]
 alter @Vfb_move[pulse] = [ 0 0 1e-9 50e-12 50e-12 50e-12 1e-6 ]
-alter @Vref_bare[pulse] = [ 0 $vsup 1e-9 50e-12 50e-12 1.5e-9 6.25e-9 ]
-alter @Vfb_bare[pulse] = [ 0 $vsup 1e-9 50e-12 50e-12 3.125e-9 6.25e-9 ]
-tran 1p 3.5n 0 2p
+alter @Vref_bare[pulse] = [ 0 $vsup 0.3e-9 50e-12 50e-12 1.5e-9 6.25e-9 ]
+alter @Vfb_bare[pulse] = [ 0 $vsup 0.3e-9 50e-12 50e-12 3.125e-9 6.25e-9 ]
+tran 1p 1.3n 0 3p
 meas tran t_ref when v(ref)=$half_v rise=1
 meas tran t_fb when v(fb)=$half_v rise=1
 meas tran t_up when v(up)=$half_v rise=1
@@ -156,8 +163,8 @@ meas tran t_up_bare when v(up_bare)=$half_v rise=1
 meas tran t_up_fall_bare when v(up_bare)=$half_v fall=1
 meas tran t_dn_bare when v(dn_bare)=$half_v rise=1
 meas tran t_dn_fall_bare when v(dn_bare)=$half_v fall=1
-meas tran q_pfd integ i(Vpfd) from=0.5n to=3.5n
-meas tran q_pfd_bare integ i(Vpfd_bare) from=0.5n to=3.5n
+meas tran q_pfd integ i(Vpfd) from=0.2n to=1.3n
+meas tran q_pfd_bare integ i(Vpfd_bare) from=0.2n to=1.3n
 let reset_width_up_ps = (t_up_fall - t_up) * 1e12
 let reset_width_dn_ps = (t_dn_fall - t_dn) * 1e12
 let delay_up_ps = (t_up - t_ref) * 1e12
@@ -180,19 +187,23 @@ alter @Vref_bare[pulse] = [ 0 0 1e-9 50e-12 50e-12 1.5e-9 6.25e-9 ]
 alter @Vfb_bare[pulse] = [ 0 0 1e-9 50e-12 50e-12 3.125e-9 6.25e-9 ]
 
 * ---- window on each side by successive approximation ----
-* Each step is one comparison on reference edge 1, read from the flag.
+* Each step is one comparison, read from the flag, with the earlier edge at
+* 0.3 ns. The search spans 150 to 550 ps, and a window outside it reads
+* within 3 ps of that end.
 foreach side 1 -1
-  set low = 0
-  set high = 800e-12
-  repeat 8
+  set low = 150e-12
+  set high = 550e-12
+  repeat 7
     let middle = ($low + $high) / 2
-    let start = 1e-9 + $side * middle
-    let stop = 1e-9 + middle + 1.2e-9
+    let ref_at = 0.3e-9 + (1 - $side) / 2 * middle
+    let fb_at = 0.3e-9 + (1 + $side) / 2 * middle
+    let stop = 0.3e-9 + middle + 1e-9
     let read = stop - 50e-12
     set middle_v = "$&middle"
     set stop_v = "$&stop"
     set read_v = "$&read"
-    alter @Vfb_src[pulse] = [ 0 $vsup $&start 50e-12 50e-12 3.125e-9 6.25e-9 ]
+    alter @Vref_src[pulse] = [ 0 $vsup $&ref_at 50e-12 50e-12 1.5e-9 6.25e-9 ]
+    alter @Vfb_src[pulse] = [ 0 $vsup $&fb_at 50e-12 50e-12 3.125e-9 6.25e-9 ]
     tran 2p $stop_v 0 10p
     meas tran flag find v(xlock.late) at=$read_v
     if flag > $half_v
