@@ -7,7 +7,7 @@
 .include cells/lockdet.sp
 
 * clean sets fb's lag in clean comparisons, miss the lead of the one that
-* must miss, edge 1 of the third crystal cycle, 3.1 ns ahead of strobe.
+* must miss, edge 1 of the second crystal cycle, 3.1 ns ahead of strobe.
 .param period=6.25n ref_high=1.5n edge=1n clean=100p miss=700p
 
 * ----------------------------------------------------------------------------
@@ -37,7 +37,7 @@ XMrd      ref       ref_mid   0   0   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0
 
 * fb is a periodic train plus a single pulse that moves one edge.
 Vfb_src   fb_sum    0         pulse(0 {vdd} {edge+clean} 50p 50p {period/2} {period})
-Vfb_move  fb_ideal  fb_sum    pulse(0 {vdd} {edge+8*period-miss} 50p 50p {clean+miss-50p} 1u)
+Vfb_move  fb_ideal  fb_sum    pulse(0 {vdd} {edge+4*period-miss} 50p 50p {clean+miss-50p} 1u)
 XMfa      fb_mid    fb_ideal  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 XMfb      fb_mid    fb_ideal  0   0   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMfc      fb        fb_mid    vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
@@ -109,32 +109,36 @@ let half = supply / 2
 set vsup = "$&supply"
 set half_v = "$&half"
 
-* ---- win over three crystal cycles: clean, one miss, clean ----
-tran 2p 80.5n 0 20p
+* ---- win over a clean start, a cycle with one miss and a clean cycle ----
+* The clean power is taken over the cycle from 2 ns after the second strobe,
+* once the clear of the miss is over, and the power after a miss from the
+* second strobe.
+tran 2p 56.5n 0 20p
 meas tran t_strobe1 when v(strobe)=$half_v rise=1
 meas tran t_strobe2 when v(strobe)=$half_v rise=2
 meas tran t_strobe3 when v(strobe)=$half_v rise=3
-meas tran t_strobe4 when v(strobe)=$half_v rise=4
 let read_start = t_strobe1 + 1e-9
-let read_before = t_strobe3 - 1e-9
-let read_miss = t_strobe4 - 1e-9
-let read_clean = t_strobe4 + 1e-9
+let read_before = t_strobe2 - 1e-9
+let read_miss = t_strobe3 - 1e-9
+let read_clean = t_strobe3 + 1e-9
+let clean_from = t_strobe2 + 2e-9
+let clean_to = t_strobe3 + 2e-9
 meas tran win_start_v find v(win_start) at=$&read_start
 meas tran win_before_v find v(win) at=$&read_before
 meas tran win_miss_v find v(win) at=$&read_miss
 meas tran win_clean_v find v(win) at=$&read_clean
-meas tran i_clean avg i(Vlock) from=$&t_strobe1 to=$&t_strobe2
-meas tran i_after avg i(Vlock) from=$&t_strobe3 to=$&t_strobe4
-meas tran t_win_fall when v(win)=$half_v fall=1 td=$&t_strobe3
-meas tran t_clean_rise when v(xlock.clean)=$half_v rise=1 td=$&t_strobe3
+meas tran i_clean avg i(Vlock) from=$&clean_from to=$&clean_to
+meas tran i_after avg i(Vlock) from=$&t_strobe2 to=$&t_strobe3
+meas tran t_win_fall when v(win)=$half_v fall=1 td=$&t_strobe2
+meas tran t_clean_rise when v(xlock.clean)=$half_v rise=1 td=$&t_strobe2
 let win_first_strobe = win_start_v / $vsup
 let win_before_miss = win_before_v / $vsup
 let win_after_miss = win_miss_v / $vsup
 let win_after_clean = win_clean_v / $vsup
 let lockdet_power_uw = -i_clean * $vsup * 1e6
 let lockdet_power_after_miss_uw = -i_after * $vsup * 1e6
-let win_delay_ps = (t_win_fall - t_strobe3) * 1e12
-let hold_margin_ps = (t_clean_rise - t_strobe3) * 1e12
+let win_delay_ps = (t_win_fall - t_strobe2) * 1e12
+let hold_margin_ps = (t_clean_rise - t_strobe2) * 1e12
 echo "win_first_strobe = $&win_first_strobe"
 echo "win_before_miss = $&win_before_miss"
 echo "win_after_miss = $&win_after_miss"
