@@ -16,10 +16,10 @@ XMdnp     dn_b        dn          vdd         vdd  sky130_fd_pr__pfet_01v8      
 * ----------------------------------------------------------------------------
 * The ramp discharges only while exactly one of up and dn is high, which is
 * the phase error. The shared part of the two pulses is the PFD's reset width,
-* so the window does not move when the reset width does.
+* so a change in the reset width moves the window by only about a fifth as much.
 XR        ramp        tail        vss              sky130_fd_pr__res_high_po    w=0.35   l=29.5                                                   $ 28 kOhm, the window's time constant with XMc
 XMta      tail        dn_b        sink_a      vss  sky130_fd_pr__nfet_01v8      w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ next to XR, so the ramp shares little charge once it opens
-XMtb      sink_a      up          vss         vss  sky130_fd_pr__nfet_01v8      w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ source at vss, on-resistance a tenth of XR
+XMtb      sink_a      up          vss         vss  sky130_fd_pr__nfet_01v8      w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ source at vss, on-resistance a sixth of XR
 XMtc      tail        up_b        sink_b      vss  sky130_fd_pr__nfet_01v8      w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMta
 XMtd      sink_b      dn          vss         vss  sky130_fd_pr__nfet_01v8      w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMtb
 XMc       vss         ramp        vss         vss  sky130_fd_pr__nfet_01v8      w=1      l=1            ad=0.29    as=0.29    pd=2.58    ps=2.58    $ gate oxide, thicker at ss where XR is high
