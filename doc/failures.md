@@ -105,7 +105,7 @@ PFD's pulse shape, at tt, ss, ff and the two crossings (a scratch script under b
 |-------------|-------|-----|-----|
 | Window 230 to 449 ps over the five corners, with the ramp on a 2 by 2 µm MIM cap and a standard-threshold detector | The small MIM cap moves +22 and −19 % with the cap corners, in step with the resistor, and a standard inverter at 1.71 V and −40 °C has almost no overdrive | Gate-oxide cap, whose oxide is thicker at ss, and an lvt threshold pair | cell alone, five corners |
 | Window 62 ps wider for a leading fb than for a lagging one (297 and 359 ps) | The single restore stack had dn's device on the rail side, so a leading dn left pull_a on the ramp and coupled its edge onto it | Two mirrored restore stacks, and no restore while both inputs are high | benches/lockdet.sp, tt |
-| lockdet drew 18.4 µW at tt | Long-l clear stages with 5 to 10 fF gates and a clock buffer at 40 MHz took 5.9 µW, inverters driving 1.5 µm switches and a second restore stack 4.4 µW | Minimum clear logic, the TSPC flop clocked by strobe itself, one restore path; 10.5 µW in a clean cycle | benches/lockdet.sp, tt, lockdet's supply split by stage |
+| lockdet drew 18.4 µW at tt | Long-l clear stages with 5 to 10 fF gates and a clock buffer at 40 MHz took 5.9 µW, inverters driving 1.5 µm switches and a second restore stack 4.4 µW | Minimum clear logic, the TSPC flop clocked by strobe itself, one restore path; 10.9 µW in a clean cycle | benches/lockdet.sp, tt, lockdet's supply split by stage |
 | With the resistor under the switches the window spread 328 to 441 ps | The switches' sources rose to 0.7 V, so they took 40 % of the drop and carried the MOS corners | Resistor above the switches, with the inside-driven device next to it so the ramp shares little charge once the path opens | cell alone, five corners |
 | Window 197 to 297 ps while the flag had to set within the reset width | The detector needed 50 to 140 mV of overdrive to flip the flag in time, most at ss | The ramp and the lvt inverter form one latch, which has until the next comparison to settle | cell alone, five corners |
 | win stayed 0 after a clean cycle | A 150 ps clear lifted the ramp to 0.75 V only, under the latch's trip, and XMhold pulled it back | 2 µm clear device, clear bounded by a slow stage | benches/lockdet.sp, tt |
