@@ -31,8 +31,10 @@ XMrn      ref       ref_src   0         0    sky130_fd_pr__nfet_01v8  w=1  l=0.1
 XMrp      ref       ref_src   vdd       vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 Cref      ref       0         3f
 
-* clk40 rises 0.3 ns ahead of edge 1
-Vc        clk_src   0         pulse({vdd} 0 0.7n {edge} {edge} 12.5n {period})
+* clk40 rises 0.45 ns ahead of edge 1. Through dbl1, dbl2 and lsref the
+* quadrupler's edge 1 trails clk40 by 0.47 to 0.80 ns over the corners (dbl1
+* deck), so the least lead keeps strobe's time after edge 1 on the late side.
+Vc        clk_src   0         pulse({vdd} 0 0.55n {edge} {edge} 12.5n {period})
 XMcn      clk40     clk_src   0         0    sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMcp      clk40     clk_src   vdd       vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 

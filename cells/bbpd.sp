@@ -276,11 +276,11 @@ Cw_high1_b        high1_b     vss  2f
 Cw_parity         parity      vss  1f
 Cw_gray1_b        gray1_b     vss  2f
 
-* ---- strobe, clk40 late by T/8 ----
+* ---- strobe, midway between reference edges 1 and 2 ----
 XMst1n      st_drive    clk40       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42 $ Ron well under R
 XMst1p      st_drive    clk40       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26 $ twice the NMOS
-XRs         st_drive    st_rc       vss              sky130_fd_pr__res_high_po w=0.35 l=28                                   $ 3 ns with the gate cap
-XCs         vss         st_rc       vss         vss  sky130_fd_pr__nfet_01v8  w=3     l=3     ad=0.435   as=0.87    pd=3.58  ps=7.16  nf=2 $ oxide offsets R at corners
+XRs         st_drive    st_rc       vss              sky130_fd_pr__res_high_po w=0.35 l=36                                   $ 3.7 ns after clk40 with the gate cap
+XCs         vss         st_rc       vss         vss  sky130_fd_pr__nfet_01v8  w=3     l=3     ad=0.435   as=0.87    pd=3.58  ps=7.16  nf=2 $ gate oxide, which moves far less than MIM over the corners
 XMst2n      st_2        st_rc       vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42  ps=1.42 $ long, slow input
 XMst2p      st_2        st_rc       vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.2436  as=0.2436  pd=2.26  ps=2.26 $ twice the NMOS
 XMst3n      strobe_b    st_2        vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42 $ min
