@@ -62,6 +62,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | Detector offset of +152 ps, then +262 ps | The clock driver and the comparator's own delay sit in the ref path | A reference replica one stage shorter than the fb lines | benches/bbpd.sp, tt |
 | An 11 ps step at ss where the lines moved 5.4 ps | The comparator decided 130 ps after the clock on slow input edges | Two sharpening inverters after the lines | benches/bbpd.sp, ss |
 | ofs range of ±201 to ±212 ps at ff and steps of 4.3 to 5.5 ps at tt and ss, against ±250 ps and 4 ps | The step follows the poly resistor's corner spread, +20 % at ss and -17 % at ff | Not fixed in the first cut; the figures stand in the detector's table of the datasheet | benches/bbpd.sp, all corners |
+| strobe rose 2.5 ns after reference edge 1 at tt, 0.6 ns ahead of the midpoint between edges 1 and 2 | Its RC does give 3.1 ns after clk40, as its comment said (a hand estimate of 2 ns left out the driver and the slow input stage), but through dbl1, dbl2 and lsref edge 1 trails clk40 by 0.47 to 0.80 ns, where the deck had put 0.3 ns | res_high_po of 36 µm in place of 28 µm: 3.74 ns after clk40 and 3.1 ns after edge 1 at tt. The deck now puts clk40 0.45 ns ahead of edge 1, under the least lead that the dbl1 deck measures, so strobe's time after edge 1 is read on the late side. Doubler 1's shortest ΔT1 exceeds it by 1.45 ns or more at every corner | benches/bbpd.sp and benches/dbl1.sp (edge1_after_clk40_ns), tt, ss, ff and both crossings |
 | ngspice stopped with "timestep too small" where several pulse sources' breakpoints met | A 2 ps time step under .control | 1 ps print step with a 10 ps maximum step | benches/bbpd.sp, tt |
 
 ## 7. Phase detector, pump and filter
@@ -84,6 +85,12 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 |-------------|-------|-----|-----|
 | At ss with mismatch, ΔT1 was still moving by 170 ps a crystal cycle 200 ns after enable, and the trim search read 284 to 362 ps of edge error | dbl1's ib line carried about 30 pF of mirror gates, a time constant near 180 ns at ss, and the operating point could start with the ramp discharged, which kicked the line by 70 mV | The main ramp source uses 195 units of length 2 in place of 646 of length 8, which cuts the line's gate area by 58 % and its time constant to about 95 ns | `signoff sim signoff/dubra.toml quad --corner ss`, then a 300 ns run of benches/corner.py's quadrupler deck at ss, seed 1, with ib_dly probed |
 | After that fix the trim search still read 4.8 to 43 ps at ss with mismatch, and its fitted steps varied by a factor of two between seeds | An unselected trim unit's drain fell to 0 V, so every code change took units in and out of saturation and kicked the ib line again | Unselected units are steered to nd, held near nc by a copy of the cascode; a fine or dcc change now settles within one crystal cycle, and the quad bench reads 2.3 to 5.9 ps over five seeds at ss | `signoff sim signoff/dubra.toml quad --corner ss`, before and after |
+| A carry between dly's coarse and fine codes could not keep ΔT1 within a few fine steps: at tt the coarse step came to 150 to 198 fine codes, depending on the carry and its direction | dly8 added ramp capacitance and dly9 cut the reference current, so each coarse step scaled a delay that the fine code sets as 1 / (901 - code) | The coarse bits steer 150 and 300 units of the fine units' own device, so a carry that moves the fine code 150 the other way leaves the ramp current as it was. The coarse step is 150.05 to 150.09 fine codes over the corners and 149.95 to 151.24 at ss with mismatch, and a carry moves ΔT1 by 1.55 fine steps at most | benches/dbl1.sp, tt, on the earlier cell (its 64-code sweep); benches/dbl1.sp at tt, ss, ff, both crossings and ss, seeds 1 to 5, on the new one |
+| ΔT1 at the longest code reached 10.5 ns at ss and 10.7 ns at ss, -40 °C, against 9 ns, while ff at 125 °C and 1.71 V reached only 7.2 ns | The delay follows res_high_po times the MIM ramp capacitor, and the kit moves both high at ss and both low at ff, a spread of 1.48 between the crossings. A range that reaches 6.25 ns at the fast end then passes 9 ns at the slow end | The ramp capacitor is lvt gate oxide, which the kit's corners leave as it is. The spread is 1.29, and the longest code gives 6.57 ns at ff, 125 °C, 1.71 V and 8.46 ns at ss, -40 °C | a four-code probe of benches/dbl1.sp at tt, ss, ff and both crossings, with the earlier and the new capacitor |
+| With no mismatch the step into dly7 was 40 % longer than its neighbours, and with mismatch the fine step had reached 11.1 ps at that carry | nc falls 10 to 20 mV during the ramp, and the units give back charge from capacitance that did not follow their weight (one switch per bit, whose size and wire did not scale). Binary weights also swap 127 units for 128 at dly7 | One switch pair and one share of wire per unit, vcas held by 16 x 16 µm of MIM, and dly7 to dly5 as seven 32-unit segments, so no step swaps more than 31 units for 32. Over every segment, dly4 and dly3 carry of the longest coarse setting the worst step is 8.44 ps at ss with seeds 1 to 5 | steps around codes 127 and 255 of coarse 3 from benches/dbl1.sp, tt; every such carry of coarse 3 at ss, seeds 1 to 5 |
+| A carry at ff, 125 °C, 1.71 V moved ΔT1 by 1.2 fine steps with no mismatch, though the ramp currents on both sides of it agreed in DC | The switch-gate lines of the 150 and 300-unit groups came from minimum inverters and bounced with nc during the ramp, each with its own time constant | Every switch-gate driver is sized with its load (up to 4 and 8 µm for the 300-unit group). A carry is now within 0.11 fine steps at every corner | benches/dbl1.sp at ff, 125 °C, 1.71 V, with the ramp current probed in DC and during the ramp |
+| The dump switches took their dly bit at vdd level, while the switches into the ramp took it through an inverter on vq, so a unit's two switches had unlike gate drive | The dump path was wired straight to the pins when the steering was added | Every trim switch takes its bit through two inverters on vq | reading of the cell; benches/dbl1.sp at every corner after the change |
+| The first ΔT1 after rstb rose was 0.8 ns short at ss, -40 °C, where the next one was right | With rstb low g follows a, so the ramp ran down to vss. nc and every unit's drain fell with it and kicked ib, and the larger unit array made the line slower to return | The restore switch is driven from a NAND of g and rstb, so the ramp stays at vq while rstb is low. The first ΔT1 after release is within 80 ps of the next at every corner and seed | the start-up run of benches/dbl1.sp, every corner |
 
 ## 9. Loop and quadrupler benches
 
