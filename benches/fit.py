@@ -487,6 +487,9 @@ def pump_charge(where, folder, code, vmid, options=""):
         "Vpreset preset 0 0",
         "Xcp up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset vctrl ib_cp vdd 0 cp",
         f"Vhold vctrl 0 {vmid:.6g}",
+        "Xlockdet up dn strobe win vdd 0 lockdet",
+        "Vstrobe strobe 0 0",
+        "Cwin win 0 5f",
         ".options method=trap " + options,
         ".control",
         f"tran 1p {stop:.6g} 0 {CHARGE_STEP:.3g}",
@@ -854,12 +857,15 @@ def delay_sensitivity(time, wave, source, target, swing, window, supply, vdd):
 QUAD_STEP = corner.QUAD_STEP
 CHANGE = 0.5e-9
 QUARTER = CRYSTAL / measure.EDGES
-FINE_PROBE = 16
+FINE_PROBE = 24
 DCC_PROBE = 16
 REFINE_LIMIT = 2e-12
-REACH_MARGIN = 0.1e-9
+COARSE_UNITS = 150
+FINE_MARGIN = 8
+JUMP_SETTLE = 4
 START_CYCLES = 2
-AMPLITUDE_SETTLE = 2
+AMPLITUDE_SETTLE = 4
+BEST_TRIALS = 4
 
 
 def replace_line(lines, prefix, new):
@@ -970,47 +976,47 @@ def ripple_cycles(session, onset_cycle):
     return [trial["cycle"] for trial in session.trials[-4:]]
 
 
-def slow_coarse(where, folder):
-    """dt1 at fine code 0 for the coarse codes with dly9 set, in a run of their own.
+def coarse_choice(dt1, units=None):
+    """Where dt1 reaches T/4, and the coarse and fine codes that the calibrator ends at there.
 
-    dly9 changes dbl1's reference mirror, and its bias line then settles over some 300 ns (12
-    crystal cycles to 2 ps at tt), while a run from the operating point starts settled."""
-    session = QuadSession(where, folder, dly=2 << 8, name="coarse")
-    try:
-        dt1 = []
-        for coarse in (2, 3):
-            edges = session.trial(64, coarse << 8, settle=START_CYCLES if coarse == 2 else 1)
-            dt1.append(edges[1] - edges[0])
-    finally:
-        session.close()
-    return dt1
+    dly's coarse bits steer whole groups of the fine code's own units, so dt1 at fine code 0 of
+    each coarse code lies on one curve in u = COARSE_UNITS coarse + fine. The calibrator starts
+    at the shortest coarse code and carries up while the fine code is at its end, so it stops at
+    the first coarse code whose fine range reaches T/4."""
+    dt1 = np.asarray(dt1, float)
+    units = COARSE_UNITS * np.arange(len(dt1)) if units is None else np.asarray(units, float)
+    if len(dt1) != 4 or not np.all(np.isfinite(dt1)) or np.any(np.diff(dt1) <= 0):
+        raise measure.MeasureError("dt1 must rise over the four coarse codes")
+    if dt1[0] >= QUARTER:
+        raise measure.MeasureError(f"dly's shortest setting gives dt1 {dt1[0] * 1e9:.3f} ns, past T/4")
+    if dt1[-1] >= QUARTER:
+        target = float(np.interp(QUARTER, dt1, units))
+    else:
+        target = units[-1] + (QUARTER - dt1[-1]) * (units[-1] - units[-2]) / (dt1[-1] - dt1[-2])
+    if target + FINE_MARGIN > units[-1] + 255:
+        raise measure.MeasureError("dly's longest code does not reach T/4")
+    coarse = max(0, math.ceil((target + FINE_MARGIN - 255) / COARSE_UNITS))
+    return target, coarse, int(round(target - COARSE_UNITS * coarse))
 
 
 def quadrupler(where, folder):
     """dt1 per coarse code, fine and dcc steps, eps, best codes and their residual, and the edge
     shift per volt of vdd ripple, at 1.2 V pk-pk and then 0.4 V pk-pk in the same transient."""
-    dt1 = [math.nan, math.nan] + slow_coarse(where, folder)
-    session = QuadSession(where, folder, dly=1 << 8)
+    session = QuadSession(where, folder)
     found = {"1.2": {}, "0.4": {}}
     try:
-        for coarse in (1, 0):
-            edges = session.trial(64, coarse << 8, settle=START_CYCLES if coarse == 1 else 1)
-            dt1[coarse] = edges[1] - edges[0]
-
-        # fine code 255 at the shortest coarse code gives the fine range as a share of dt1, which
-        # the coarse codes share because each scales the whole ramp; the calibrator starts at the
-        # shortest coarse code and carries up, so it ends at the first one that reaches T/4
-        edges = session.trial(64, 255)
-        span = (edges[1] - edges[0]) / dt1[0]
-        reaching = [coarse for coarse in range(2) if dt1[coarse] * span >= QUARTER + REACH_MARGIN]
-        if not reaching or dt1[reaching[0]] >= QUARTER:
-            raise FitError("neither coarse code without dly9 holds the quarter period inside its fine range")
-        coarse = reaching[0]
-        guess = round(255 * (QUARTER - dt1[coarse]) / (dt1[coarse] * (span - 1)))
+        # coarse codes at fine code 0, while the squaring buffer's bias settles
+        dt1 = []
+        for coarse in range(4):
+            edges = session.trial(64, coarse << 8, settle=START_CYCLES if coarse == 0 else 1)
+            dt1.append(edges[1] - edges[0])
+        _, coarse, guess = coarse_choice(dt1)
         guess = min(max(guess, FINE_PROBE), 255 - FINE_PROBE)
 
-        # local steps: fine and dcc moved together, since fine moves edges 2 and 4 and dcc 3 and 4
-        first = session.trial(64, coarse << 8 | guess)
+        # local steps: fine and dcc moved together, since fine moves edges 2 and 4 and dcc 3 and 4;
+        # the move to the calibrator's codes steers many units, and dbl1's bias line then drifts
+        # for a few cycles, so the first trial there waits longer
+        first = session.trial(64, coarse << 8 | guess, settle=JUMP_SETTLE)
         second = session.trial(64 + DCC_PROBE, coarse << 8 | (guess + FINE_PROBE))
         dt1_first, eps_first, _ = structure(first)
         dt1_second, eps_second, _ = structure(second)
@@ -1029,7 +1035,7 @@ def quadrupler(where, folder):
             else:
                 base, fine, dcc = second, guess + FINE_PROBE, 64 + DCC_PROBE
             start, best = base, None
-            for _ in range(3):
+            for _ in range(BEST_TRIALS):
                 fine, dcc, predicted = best_codes(measure.edge_offsets(base), *moves, fine, dcc, reach=40)
                 edges = session.trial(dcc, coarse << 8 | fine)
                 error = float(np.max(np.abs(measure.edge_offsets(edges))))
@@ -1045,7 +1051,7 @@ def quadrupler(where, folder):
     finally:
         session.close()
     found.update({"dt1": dt1, "coarse": coarse, "fine_step": fine_step, "dcc_step": dcc_step, "eps64": eps_first,
-                  "span": span, "trials": session.trials, "time": time, "wave": wave})
+                  "trials": session.trials, "time": time, "wave": wave})
     return found
 
 
@@ -1065,9 +1071,11 @@ def quad_figures(found, vdd):
             dt1_list = list(found["dt1"])
             eps64 = found["eps64"]
         else:
-            shift = (run["start"][1] - run["start"][0]) - (base12["edges"][1] - base12["edges"][0])
-            dt1_list = [value + shift for value in found["dt1"]]
-            eps64 = structure(run["start"])[1] - found["dcc_step"] * (base12["dcc"] - 64)
+            # the squaring buffer's bias settles for some cycles after the amplitude changes, so the
+            # settled best codes, not the first run at 0.4 V pk-pk, give the shift from 1.2 V pk-pk
+            expected = structure(base12["edges"])[0] + found["fine_step"] * (best["fine"] - base12["fine"])
+            dt1_list = [value + dt1 - expected for value in found["dt1"]]
+            eps64 = eps - found["dcc_step"] * (best["dcc"] - 64)
 
         cycles = run["ripple"]
         phasors = [waveform_phasor(time, wave["vdd"], RIPPLE_HZ, cycles[first] * CRYSTAL, 1)
@@ -1089,7 +1097,8 @@ def quad_figures(found, vdd):
                              "shift_phase_deg": [math.degrees(cmath.phase(value)) for value in shifts]}
     lsref_gain = complex(np.mean(lsref))
     return section, {"lsref_s_per_v": signed_gain(lsref_gain), "clk40_to_edge1_s": float(np.mean(gaps)),
-                     "chord": float(found["dt1"][0] * (found["span"] - 1) / 255), "coarse": found["coarse"],
+                     "chord": float((found["dt1"][-1] - found["dt1"][0]) / (COARSE_UNITS * (len(found["dt1"]) - 1))),
+                     "coarse": found["coarse"],
                      "amplitudes": report}
 
 
@@ -1099,11 +1108,11 @@ def quad_figures(found, vdd):
 
 OFFSET_BRACKET = 200e-12
 OFFSET_RESOLUTION = 1e-12
-STEP_CODES = 16
+STEP_CODES = 24
 STEP_BRACKET = 40e-12
 NOMINAL_OFS_STEP = 4.5e-12
 DECIDE_AFTER = 4.5e-9
-LEAD_IN = 3
+LEAD_IN = 1
 # The pump's switch gates (6 x 0.35 um lvt) on each PFD output.
 PUMP_GATES = "18f"
 
@@ -1139,6 +1148,8 @@ class DetectorSession:
             *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
             "Xpfd ref fb up upb dn dnb vdd_pfd 0 pfd",
             *(f"Cpump_{net} {net} 0 {PUMP_GATES}" for net in ("up", "upb", "dn", "dnb")),
+            "Xlockdet up dn strobe win vdd 0 lockdet",
+            "Cwin win 0 5f",
             ".options method=trap",
         ]
         self.session = spice.Session("\n".join(body), folder, "detector", where)
@@ -1205,11 +1216,10 @@ def detector(where, folder, clk40_lead):
             session.compare(0.0)
         middle = session.threshold(-OFFSET_BRACKET, OFFSET_BRACKET)
         thresholds = {64: middle}
-        for code in (64 - STEP_CODES, 64 + STEP_CODES):
-            session.set_code(code)
-            session.compare(0.0)
-            guess = middle - (code - 64) * NOMINAL_OFS_STEP
-            thresholds[code] = session.threshold(guess - STEP_BRACKET, guess + STEP_BRACKET, check=False)
+        session.set_code(64 + STEP_CODES)
+        session.compare(0.0)
+        guess = middle - STEP_CODES * NOMINAL_OFS_STEP
+        thresholds[64 + STEP_CODES] = session.threshold(guess - STEP_BRACKET, guess + STEP_BRACKET, check=False)
         time, wave = session.waves()
     finally:
         session.close()
@@ -1226,7 +1236,7 @@ def detector(where, folder, clk40_lead):
     if len(after) < 2:
         raise FitError("the detector run gave fewer than two strobes")
     return {"offset_s": -thresholds[64],
-            "ofs_step_s": (thresholds[64 - STEP_CODES] - thresholds[64 + STEP_CODES]) / (2 * STEP_CODES),
+            "ofs_step_s": (thresholds[64] - thresholds[64 + STEP_CODES]) / STEP_CODES,
             "thresholds": thresholds, "strobe_after_clk40_s": float(np.mean(after[1:, 1])),
             "comparisons": session.index,
             "pfd_ref_s_per_v": signed_gain(ripple_phasor(up[:, 0], up[:, 1], RIPPLE_HZ) / supply),
@@ -1237,7 +1247,7 @@ def detector(where, folder, clk40_lead):
 # lock detector
 # ============================================================================
 
-WINDOW_BRACKET = (50e-12, 800e-12)
+WINDOW_BRACKET = (150e-12, 600e-12)
 WINDOW_RESOLUTION = 2e-12
 WINDOW_READ = 5.0e-9
 
@@ -1314,7 +1324,6 @@ def lockdet_window(where, folder):
 # parameter file
 # ============================================================================
 
-NOMINAL_LOCKDET_WINDOW = 325e-12
 PRESET_STEP = 0.1
 GENERATED = "generated by benches/fit.py from block runs at its corner; do not edit"
 
@@ -1394,20 +1403,20 @@ def parameters(where, blocks):
     freq_hz, scaled = ring_table(ring)
     quad_section, quad_other = quad
     r, c1, c2 = pump["loaded"]
-    unmeasured = ["preset_levels_v[1]", "preset_levels_v[2]", "lockdet.window_s"]
+    unmeasured = ["preset_levels_v[1]", "preset_levels_v[2]"]
     return {
         "extra": {
             "generated": GENERATED,
             "unmeasured": unmeasured,
             "notes": {
                 "preset_levels_v": "the pump holds vctrl at vmid only, so levels 01 and 10 are vmid -+ 0.1 V",
-                "lockdet.window_s": "lockdet is not on main, so the window is the architecture's 325 ps",
+                "lockdet.window_s": "the smaller of the windows with fb late and fb early (lockdet_window_s)",
                 "filter": "fitted at vctrl with the pump and the regulator's input on it; filter_alone is the cell alone",
                 "ring.freq_hz": f"bands {scaled} are measured at vmid only and follow the nearest ratio band's curve",
                 "quad.0.4": "dt1_s is the 1.2 V pk-pk list moved by the change of dt1 at the same codes; "
                             "fine_step_s and dcc_step_s are from the 1.2 V pk-pk run",
-                "quad.fine_step_s": "the local step at the best code; the fine code's delay is not linear "
-                                    "(fine_step_chord_s is the mean step over the whole fine range)",
+                "quad.fine_step_s": "the local step at the calibrator's codes; dt1 is not linear in the code "
+                                    "(fine_step_chord_s is the mean step from coarse 0 to coarse 3 at fine code 0)",
                 "supply.pfd_s_per_v": "ref path minus fb path, since a shift common to both moves no charge",
                 "regulator.offset_v": "in place, with the filter on vctrl; offset_source_v is with vctrl from a source",
             },
@@ -1427,6 +1436,7 @@ def parameters(where, blocks):
             "clk40_to_edge1_s": quad_other["clk40_to_edge1_s"],
             "lsring_in_place_s_per_v": {str(ratio): place[ratio]["lsring"]["s_per_v"] for ratio in RATIOS},
             "obuf_in_place_s_per_v": {str(ratio): place[ratio]["obuf"]["s_per_v"] for ratio in RATIOS},
+            "lockdet_window_s": blocks["lockdet"],
             "cpu_s": blocks["cpu"],
         },
         "corner": where["name"],
@@ -1452,7 +1462,7 @@ def parameters(where, blocks):
         "quad": quad_section,
         "detector": {"offset_s": found["offset_s"], "ofs_step_s": found["ofs_step_s"],
                      "strobe_delay_s": found["strobe_after_clk40_s"] - quad_other["clk40_to_edge1_s"]},
-        "lockdet": {"window_s": NOMINAL_LOCKDET_WINDOW},
+        "lockdet": {"window_s": min(blocks["lockdet"].values())},
         "supply": {"f_hz": RIPPLE_HZ, "pp_v": RIPPLE_PP, "lsref_s_per_v": quad_other["lsref_s_per_v"],
                    "pfd_s_per_v": found["pfd_ref_s_per_v"] - found["pfd_fb_s_per_v"],
                    "lsring_s_per_v": start["lsring"]["s_per_v"], "div_s_per_v": start["div"]["s_per_v"],
@@ -1483,6 +1493,7 @@ def measure_blocks(where, folder):
     found = timed("quad", quadrupler, where, folder)
     blocks["quad"] = quad_figures(found, where["vdd"])
     timed("detector", detector, where, folder, blocks["quad"][1]["clk40_to_edge1_s"])
+    timed("lockdet", lockdet_window, where, folder)
     blocks["cpu"] = cpu
     return blocks
 
@@ -1581,6 +1592,7 @@ def report(params, rows, lines=print):
         name = amplitude.replace(".", "v")
         lines(f"quad_{name}_edge_error_ps = {best['edge_error_s'] * 1e12:.4g}")
         lines(f"quad_{name}_supply_max_ps_per_v = {max(map(abs, params['quad'][amplitude]['supply_s_per_v'])) * 1e12:.4g}")
+    lines(f"lockdet_window_ps = {params['lockdet']['window_s'] * 1e12:.4g}")
     lines(f"detector_offset_ps = {params['detector']['offset_s'] * 1e12:.4g}")
     lines(f"detector_ofs_step_ps = {params['detector']['ofs_step_s'] * 1e12:.4g}")
     lines(f"bandwidth_min_mhz = {min(row['fc'] for row in rows.values()) / 1e6:.4g}")

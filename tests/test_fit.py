@@ -289,6 +289,19 @@ class Quadrupler(unittest.TestCase):
         with self.assertRaises(Error):
             fit.best_codes(base[:3], per_fine, per_dcc, 200, 64)
 
+    def test_coarse_choice(self):
+        dt1 = np.array([5.06, 5.42, 5.80, 6.34]) * NS
+        target, coarse, fine = fit.coarse_choice(dt1)
+        self.assertAlmostEqual(target, 300 + 150 * (6.25 - 5.80) / (6.34 - 5.80), places=6)
+        self.assertEqual((coarse, fine), (2, round(target - 300)))
+        target, coarse, fine = fit.coarse_choice(np.array([4.5, 4.9, 5.3, 6.0]) * NS)
+        self.assertAlmostEqual(target, 450 + 150 * 0.25 / 0.7, places=6)
+        self.assertEqual(coarse, 2)
+        self.assertEqual(fine, round(target - 300))
+        for bad in ([6.3, 6.4, 6.5, 6.6], [3.0, 3.1, 3.2, 3.3], [5.0, 5.5, 5.4, 6.4], [5.0, 5.5, 6.0]):
+            with self.subTest(bad=bad), self.assertRaises(Error):
+                fit.coarse_choice(np.array(bad) * NS)
+
     def test_replace_line(self):
         lines = ["Vdd vdd 0 1.8", "Vxtal xtal 0 sin(0 0.4 40e6)"]
         self.assertEqual(fit.replace_line(lines, "Vxtal ", ["A", "B"]), ["Vdd vdd 0 1.8", "A", "B"])
