@@ -181,3 +181,59 @@ def mean_power(time, current, volts, start, stop):
         raise MeasureError("the power window holds fewer than two points")
     t, i = time[inside], current[inside]
     return float(volts * np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
+
+
+# ---- supply rejection ------------------------------------------------------
+
+def running_mean(time, value, width, step):
+    """Mean of value over a window of width centred on each point of a uniform grid of step.
+
+    A window of exactly one ring period removes the ring's ripple and all its harmonics.
+    Returns (grid, means); the grid keeps half a window clear of either end.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) != len(value) or len(time) < 2 or not np.all(np.isfinite(value)):
+        raise MeasureError("running mean needs finite values, one per time")
+    if width <= 0 or step <= 0 or time[-1] - time[0] <= width:
+        raise MeasureError("the window must be positive and shorter than the waveform")
+    area = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))))
+    grid = np.arange(time[0] + width / 2, time[-1] - width / 2, step)
+    return grid, (np.interp(grid + width / 2, time, area) - np.interp(grid - width / 2, time, area)) / width
+
+
+def tone(time, value, frequency, start, cycles):
+    """Complex amplitude of value at frequency, fitted over whole cycles from start.
+
+    The least-squares fit holds an offset and a linear drift beside the cosine and sine, so
+    value ~ a + b t + Re(A exp(j 2 pi f t)) and A is returned.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    stop = start + cycles / frequency
+    if cycles < 1 or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the fit window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8 * cycles:
+        raise MeasureError("too few points for the fit")
+    t, v = time[inside], value[inside]
+    angle = 2 * np.pi * frequency * t
+    basis = np.column_stack([np.ones_like(t), t - start, np.cos(angle), np.sin(angle)])
+    weights = np.gradient(t)
+    solution = np.linalg.lstsq(basis * weights[:, None] ** 0.5, v * weights ** 0.5, rcond=None)[0]
+    return complex(solution[2], -solution[3])
+
+
+def rejection_db(supply, output):
+    """20 log10 of the output tone over the supply tone."""
+    if abs(supply) == 0:
+        raise MeasureError("no supply tone to compare with")
+    if abs(output) == 0:
+        raise MeasureError("the output tone is exactly zero, so the fit did not see it")
+    return 20 * math.log10(abs(output) / abs(supply))
+
+
+def worst_rejection(values_db):
+    """The weakest rejection (least negative dB) of a set."""
+    values = [float(value) for value in values_db]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("rejection needs one or more finite values")
+    return max(values)

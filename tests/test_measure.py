@@ -164,5 +164,60 @@ class Bands(unittest.TestCase):
             measure.gain(800, 900, 1.1, 1.1)
 
 
+# ---- supply rejection ------------------------------------------------------
+
+def rippled(ripple_mv=2.5, phase=0.7, ring_mv=20.0):
+    """vreg-like wave: offset, slow drift, a 20 MHz tone and a 937 MHz square ripple."""
+    time = np.arange(0, 300 * NS, 5 * PS)
+    ring = ring_mv * 1e-3 * np.sign(np.sin(2 * np.pi * 937e6 * time))
+    wave = 1.15 + 1e-3 * time / (300 * NS) + ripple_mv * 1e-3 * np.cos(2 * np.pi * 20e6 * time + phase) + ring
+    return time, wave
+
+
+class Rejection(unittest.TestCase):
+
+    def test_running_mean_removes_ring(self):
+        time, wave = rippled(ripple_mv=0.0)
+        grid, mean = measure.running_mean(time, wave, 1 / 937e6, 20 * PS)
+        drift = 1.15 + 1e-3 * grid / (300 * NS)
+        self.assertLess(np.max(np.abs(mean - drift)), 0.2e-3)
+
+    def test_tone_known_answer(self):
+        time, wave = rippled()
+        grid, mean = measure.running_mean(time, wave, 1 / 937e6, 20 * PS)
+        found = measure.tone(grid, mean, 20e6, 90 * NS, 4)
+        self.assertAlmostEqual(abs(found) * 1e3, 2.5, delta=0.02)
+        self.assertAlmostEqual(np.angle(found), 0.7, delta=0.01)
+
+    def test_tone_sign(self):
+        time, wave = rippled(ripple_mv=-2.5)
+        grid, mean = measure.running_mean(time, wave, 1 / 937e6, 20 * PS)
+        self.assertAlmostEqual(np.angle(measure.tone(grid, mean, 20e6, 90 * NS, 4)), 0.7 - np.pi, delta=0.01)
+
+    def test_rejection_and_order(self):
+        self.assertAlmostEqual(measure.rejection_db(25e-3, 0.25e-3j), -40.0, places=9)
+        self.assertAlmostEqual(measure.rejection_db(0.25e-3, 25e-3), 40.0, places=9)
+
+    def test_worst_in_either_order(self):
+        self.assertEqual(measure.worst_rejection([-47.6, -42.9, -45.7]), -42.9)
+        self.assertEqual(measure.worst_rejection([-42.9, -45.7, -47.6]), -42.9)
+
+    def test_bad_input_fails(self):
+        time, wave = rippled()
+        cases = [
+            lambda: measure.tone(time, wave, 20e6, 150 * NS, 4),
+            lambda: measure.tone(time[:10], wave[:10], 20e6, 0, 1),
+            lambda: measure.running_mean(time, np.where(time > 100 * NS, np.nan, wave), 1e-9, 20 * PS),
+            lambda: measure.running_mean(time, wave, 400 * NS, 20 * PS),
+            lambda: measure.rejection_db(0, 1e-3),
+            lambda: measure.rejection_db(25e-3, 0),
+            lambda: measure.worst_rejection([]),
+            lambda: measure.worst_rejection([-40.0, float("nan")]),
+        ]
+        for index, case in enumerate(cases):
+            with self.subTest(case=index), self.assertRaises(measure.MeasureError):
+                case()
+
+
 if __name__ == "__main__":
     unittest.main()
