@@ -1,4 +1,4 @@
-* ldo testbench: loop, bandwidth, supply rejection and reach
+* ldo testbench: loop, bandwidth, supply rejection and reach at both temperature ends
 * ============================================================================
 * ldo.sp  Testbench of the regulator copies
 * ============================================================================
@@ -71,7 +71,9 @@ Rqheavy out_qheavy 0 {vquad/1m}
 * Supply rejection on a rippled rail
 * ----------------------------------------------------------------------------
 * Bias and regulators share the rail, so vref_q's own ripple reaches the
-* quadrupler copy as it will on chip.
+* quadrupler copies as it will on chip. The ring copy here sits at the top of
+* the window with 2 mA; at its lock points it is judged in place by
+* benches/ldo_inplace.py.
 Vnoisy noisy 0 {vdd} ac 1
 Xbias4 noisy cp4 ib_ring ib_quad dly4 dcc4 vq4 noisy 0 bias
 Xrx4 cp4 dly4 dcc4 0 receivers
@@ -84,19 +86,19 @@ Cring out_ring 0 {cring}
 Xquad noisy vq4 out_quad ib_quad noisy 0 ldo
 Rquad out_quad 0 {vquad/1m}
 
-* ring copy fed from the loop filter's impedance (R, C1, C2 of the nominal
-* loop), so the ripple that its input pair couples back into vctrl counts
-Xbias6 noisy cp6 ib_filt ib_spare6 dly6 dcc6 vq6 noisy 0 bias
+Xbias6 noisy cp6 ib_spare6 ib_qlow dly6 dcc6 vq6 noisy 0 bias
 Xrx6 cp6 dly6 dcc6 0 receivers
 XDspare6 ib_spare6 ib_spare6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vfilt_dc filt_dc 0 {vtop}
-Rfilt_dc filt_dc vctrl 100meg
-Cfilt2 vctrl 0 0.75p
-Rfilt vctrl filt_c1 3.8k
-Cfilt1 filt_c1 0 48p
-Xfilt noisy vctrl out_filt ib_filt noisy 0 ldo
-Rfilt_load out_filt 0 {vtop/2m}
-Cfilt_load out_filt 0 {cring}
+Xqlow noisy vq6 out_qlow ib_qlow noisy 0 ldo
+Rqlow out_qlow 0 {vquad/0.3m}
+
+* reach at the bottom of the window with 2 mA
+Xbias8 noisy cp8 ib_floor ib_spare8 dly8 dcc8 vq8 noisy 0 bias
+Xrx8 cp8 dly8 dcc8 0 receivers
+XDspare8 ib_spare8 ib_spare8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vfloor_ref floor_ref 0 {vbottom}
+Xfloor noisy floor_ref out_floor ib_floor noisy 0 ldo
+Rfloor out_floor 0 {vbottom/2m}
 
 * ----------------------------------------------------------------------------
 * Start from standby
@@ -124,49 +126,12 @@ Xdead 0 vq5 out_dead ib_dead dead_vdd 0 ldo
 Rdead out_dead 0 {vtop/2m}
 
 .control
+* ---- start and the disabled copy, at the corner's own temperature ----------
 op
-let reach_v         = v(out_ring)
-let reach_error_mv  = (v(out_ring) - v(ring_ref))*1e3
-let vreg_q_v        = v(out_quad)
-let vref_q_v        = v(vq4)
-let ring_ldo_quiescent_uw = (i(Vring_sense) - i(Vring_load))*v(noisy)*1e6
 let off_vout_mv     = v(out_dead)*1e3
 let off_current_ua  = i(Vdead_sense)*1e6
-print reach_v reach_error_mv vreg_q_v vref_q_v ring_ldo_quiescent_uw off_vout_mv off_current_ua
+print off_vout_mv off_current_ua
 
-ac dec 40 1k 3g
-
-* loop figures: DC gain, crossover, margin, follower bandwidth and peaking
-foreach case light heavy bottom top qlight qheavy
-  let h = v(out_$case)/v(ref_$case)
-  let hdb = db(h)
-  let t = h/(1 - h)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac loop_gain_db_$case find tdb at=1e3
-  meas ac ugf_hz_$case when tdb=0 fall=1
-  meas ac loop_phase_deg_$case find tph at=ugf_hz_$case
-  meas ac bw_hz_$case when hdb=-3 fall=1
-  meas ac peak_db_$case max hdb
-  let ugf_mhz_$case = ugf_hz_$case/1e6
-  let pm_deg_$case = 180 + loop_phase_deg_$case
-  let bw_mhz_$case = bw_hz_$case/1e6
-  print ugf_mhz_$case pm_deg_$case bw_mhz_$case
-end
-
-* supply rejection at 20 MHz, vdd to vout
-let ring_rej = db(v(out_ring))
-let quad_rej = db(v(out_quad))
-let vref_q_rej = db(v(vq4))
-let filt_rej = db(v(out_filt))
-let vctrl_rej = db(v(vctrl))
-meas ac psrr_20mhz_db find ring_rej at=20e6
-meas ac psrr_quad_20mhz_db find quad_rej at=20e6
-meas ac vref_q_rej_20mhz_db find vref_q_rej at=20e6
-meas ac psrr_filter_20mhz_db find filt_rej at=20e6
-meas ac vctrl_rej_20mhz_db find vctrl_rej at=20e6
-
-* start: last time outside 2 % of the final vout, from en rising
 tran 1n 2u
 let wave = v(out_wake)
 let final = wave[length(wave) - 1]
@@ -174,4 +139,57 @@ let outside = abs(wave - final) gt 0.02*final
 let ldo_start_ns = (vecmax(time*outside) - 101n)*1e9
 meas tran ldo_start_peak_v max v(out_wake)
 print ldo_start_ns
+
+* ---- every other figure at both ends of the temperature range --------------
+* Each figure carries its end in its name, so a failed measure can never
+* leave the value of the other end behind.
+foreach celsius -40 125
+  option temp=$celsius
+  if $celsius < 0
+    set end = cold
+  else
+    set end = hot
+  end
+  op
+  let reach_v_$end            = v(out_ring)
+  let reach_error_mv_$end     = (v(out_ring) - v(ring_ref))*1e3
+  let floor_error_mv_$end     = (v(out_floor) - v(floor_ref))*1e3
+  let vreg_q_v_$end           = v(out_quad)
+  let vref_q_v_$end           = v(vq4)
+  let quiescent_uw_$end       = (i(Vring_sense) - i(Vring_load))*v(noisy)*1e6
+  print reach_v_$end reach_error_mv_$end floor_error_mv_$end vreg_q_v_$end vref_q_v_$end quiescent_uw_$end
+
+  ac dec 40 1k 3g
+
+  * loop figures: DC gain, crossover, margin, bandwidth, peaking and the
+  * closed-loop phase at the PLL's 7 MHz crossover
+  foreach case light heavy bottom top qlight qheavy
+    let h = v(out_$case)/v(ref_$case)
+    let hdb = db(h)
+    let hph = 180/pi*cph(h)
+    let t = h/(1 - h)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    meas ac loop_gain_db_{$case}_$end find tdb at=1e3
+    meas ac ugf_hz_{$case}_$end when tdb=0 fall=1
+    meas ac loop_phase_deg_{$case}_$end find tph at=ugf_hz_{$case}_$end
+    meas ac bw_hz_{$case}_$end when hdb=-3 fall=1
+    meas ac peak_db_{$case}_$end max hdb
+    meas ac phase_7mhz_deg_{$case}_$end find hph at=7e6
+    let ugf_mhz_{$case}_$end = ugf_hz_{$case}_$end/1e6
+    let pm_deg_{$case}_$end = 180 + loop_phase_deg_{$case}_$end
+    let bw_mhz_{$case}_$end = bw_hz_{$case}_$end/1e6
+    print ugf_mhz_{$case}_$end pm_deg_{$case}_$end bw_mhz_{$case}_$end
+  end
+
+  * supply rejection at 20 MHz, vdd to vout
+  let ring_rej = db(v(out_ring))
+  let quad_rej = db(v(out_quad))
+  let qlow_rej = db(v(out_qlow))
+  let vref_q_rej = db(v(vq4))
+  meas ac psrr_20mhz_db_$end find ring_rej at=20e6
+  meas ac psrr_quad_20mhz_db_$end find quad_rej at=20e6
+  meas ac psrr_quad_light_20mhz_db_$end find qlow_rej at=20e6
+  meas ac vref_q_rej_20mhz_db_$end find vref_q_rej at=20e6
+end
 .endc
