@@ -45,13 +45,13 @@ XMp vout gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.6 nf=80 ad=116 as=11
 * ----------------------------------------------------------------------------
 * Compensation and decoupling
 * ----------------------------------------------------------------------------
-* Above 1 MHz the OTA sees Rz, and Cz ties the pass gate to vdd, which the
-* supply rejection relies on. The ESR in series with the main capacitor gives
+* Above 5 MHz the OTA sees Rz, and Rz with Cz ties the pass gate to vdd, which
+* the supply rejection relies on. The ESR in series with the main capacitor gives
 * a zero that cancels the gate pole, so the loop stays close to one pole from
 * 0.2 to 2 mA. Load capacitance on vout above about 1 pF takes the margin at
 * 2 mA below 60 degrees, so the load must not add decoupling.
 XRz gate zmid vss sky130_fd_pr__res_high_po w=0.35 l=14 $ 15 kohm, sets the loop gain below the gate pole
-XCz zmid vdd sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, zero near 1 MHz
+XCz zmid vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, zero near 5 MHz; 10 pF left a 150 ns tail after a load step
 XRe1 vout esr vss sky130_fd_pr__res_high_po w=5.73 l=1.5 $ 158 ohm, two in parallel
 XRe2 vout esr vss sky130_fd_pr__res_high_po w=5.73 l=1.5 $ 158 ohm, two in parallel
 XCo esr vss sky130_fd_pr__cap_mim_m3_1 w=173.06 l=173.06 $ 60 pF, zero near 34 MHz with Re
