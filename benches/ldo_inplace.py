@@ -20,12 +20,14 @@ import spice  # noqa: E402
 RIPPLE = 25e-3
 RIPPLE_FREQ = 20e6
 SUPPLY_R = 1.0
-SETTLE = 60e-9
-CYCLES = 4
+SETTLE = 100e-9
+CYCLES = 3
 STEP = 20e-12
 SEARCH_STOP = 40e-9
 SEARCH_SETTLE = 25e-9
 SEARCH_STEP = 20e-12
+NOMINAL_GAIN = 2.0
+LEAST_STEP = 0.03
 
 
 class BenchError(RuntimeError):
@@ -86,24 +88,24 @@ def search(where, runs, folder, name):
 
 
 def lock_points(where, folder):
-    """For each ratio, the band nearest its frequency at vmid and the vctrl that holds it there."""
+    """For each ratio, the band nearest its frequency at vmid and the vctrl that holds it there.
+
+    One run per ratio at the vctrl that a nominal gain predicts gives the band's own gain by a
+    secant from vmid, and the lock point follows from it. The two points lie close together
+    near the lock point, so the bend of the tuning curve costs about 1 mV.
+    """
     at_vmid = search(where, [(band, corner.VMID) for band in range(corner.BANDS)], folder, "bands")
     chosen = {ratio: min(range(corner.BANDS), key=lambda band: abs(at_vmid[band] - ratio * corner.FREF))
               for ratio in corner.RATIOS}
-    bands = sorted(set(chosen.values()))
-    runs = [(band, corner.VMID + offset) for band in bands for offset in (-0.1, 0.1)]
-    found = search(where, runs, folder, "gain")
-    points = {}
+    steps = {}
     for ratio, band in chosen.items():
-        low, high = found[2 * bands.index(band)], found[2 * bands.index(band) + 1]
-        gain = measure.gain(low, high, corner.VMID - 0.1, corner.VMID + 0.1)
-        points[ratio] = (band, corner.VMID - 0.1 + math.log(ratio * corner.FREF / low) / gain, gain)
-
-    # The tuning curve bends, so the two-point estimate misses by about 1 % in frequency. One
-    # secant step from a run at the estimate corrects it.
-    found = search(where, [(band, vlock) for band, vlock, _ in points.values()], folder, "refine")
-    for (ratio, (band, vlock, gain)), frequency in zip(points.items(), found):
-        vlock -= math.log(frequency / (ratio * corner.FREF)) / gain
+        step = math.log(ratio * corner.FREF / at_vmid[band]) / NOMINAL_GAIN
+        steps[ratio] = math.copysign(max(abs(step), LEAST_STEP), step)
+    found = search(where, [(chosen[ratio], corner.VMID + steps[ratio]) for ratio in chosen], folder, "secant")
+    points = {}
+    for (ratio, band), frequency in zip(chosen.items(), found):
+        gain = measure.gain(at_vmid[band], frequency, corner.VMID, corner.VMID + steps[ratio])
+        vlock = corner.VMID + math.log(ratio * corner.FREF / at_vmid[band]) / gain
         if not corner.WINDOW[0] <= vlock <= corner.WINDOW[1]:
             raise BenchError(f"band {band} holds {ratio * corner.FREF / 1e6:g} MHz only at vctrl {vlock:.3f} V")
         points[ratio] = (band, vlock, gain)
@@ -115,7 +117,11 @@ def lock_points(where, folder):
 # ============================================================================
 
 def in_place(where, folder, ratio, band, vlock):
-    """Ripple on vdd through the source resistance, vctrl on the filter from its lock value."""
+    """Ripple on vdd through the source resistance, vctrl on the filter from its lock value.
+
+    The ripple starts with the run, and the regulator's answer to its onset takes about 100 ns
+    to die away; a fit from 40 ns read up to 1.4 dB off.
+    """
     vdd = where["vdd"]
     name = f"inplace_{ratio}"
     stop = SETTLE + (CYCLES + 0.5) / RIPPLE_FREQ

@@ -22,12 +22,13 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | vdd ripple on vctrl at -37 dB, costing 6 dB of ring PSRR | The 100/0.5 input pair coupled pass-gate ripple back into its input | 40/0.5 input pair, now -45 dB | benches/ldo.sp, tt |
 | The quadrupler copy's PSRR limited to -30.3 dB | Ripple coupled back onto vref_q | The smaller input pair, with vref_q kept at 4 pF; now -38 to -41 dB | benches/ldo.sp, tt |
 | Ring-copy PSRR of -32.5 to -39 dB against -40 dB, and bandwidth of 13 to 52 MHz at 0.2 mA when hot | The pass device's own conductance at 0.36 V of headroom, against the loop gain left at 20 MHz; at light load and 125 °C the pass gate sits 0.13 V below vdd | Not fixed in the first cut; the figures stand in the regulator's table of the datasheet | benches/ldo.sp, ss and ff at 1.71 V, 125 °C |
-| In place at the lock points, with the filter on vctrl and the running ring as load, the ring copy rejected 20 MHz by -37.0 dB at ss, -38.1 dB at tt and -39.4 dB at ff | The pass device's Cgd ties the gate to vout, so the OTA had to supply that current with an input error of about ωCgd/gm; the 40 µm input pair's Cgd also put vdd ripple on vctrl at -45 dB | A 0.13 pF MIM capacitor from the mirror node to vss balances the gate's capacitance to quiet nodes, and a 20 µm input pair; now -46.1 dB at ss, -47.5 dB at tt, -48.2 dB at ff, -45.5 dB at ss, -40 °C and -42.8 dB at ff, 125 °C, 1.71 V | `python3 benches/ldo_inplace.py --corner ss`, and tt, ff and both crossings |
+| In place at the lock points, with the filter on vctrl and the running ring as load, the ring copy rejected 20 MHz by -37.0 dB at ss, -38.1 dB at tt and -39.4 dB at ff | The pass device's Cgd ties the gate to vout, so the OTA had to supply that current with an input error of about ωCgd/gm; the 40 µm input pair's Cgd also put vdd ripple on vctrl at -45 dB | A 0.13 pF MIM capacitor from the mirror node to vss balances the gate's capacitance to quiet nodes, and a 20 µm input pair; now -46.7 dB at ss, -47.9 dB at tt, -48.4 dB at ff, -45.8 dB at ss, -40 °C and -43.0 dB at ff, 125 °C, 1.71 V | `python3 benches/ldo_inplace.py --corner ss`, and tt, ff and both crossings |
 | Closed-loop bandwidth of 12 to 29 MHz and 14 to 27° of lag at 7 MHz with 0.2 mA at 125 °C (tt, and ff at 1.71 V) | The hot lvt pass device carries 0.2 mA with about 0.15 V of gate drive, so the mirror device XM4 left saturation and the OTA lost its gain | A 250 µA PTAT bleeder on vout and a 140 µm mirror near weak inversion; 79.6 MHz and 4.5° at worst | `python3 benches/spice.py benches/ldo.sp --corner ff --temp 125 --vdd 1.71` |
 | With the balance capacitor, the phase margin at 2 mA and -40 °C fell to 55 to 58° | The mirror pole and the output's 2 pF with the ESR, near the 200 to 300 MHz crossover | 1 pF at the output; 63.4° at worst | benches/ldo.sp, ss |
 | The regulator took 65 to 110 ns to start after en | The 10 µA bias line charges every mirror gate, and the wider tail and the bleeder tripled that capacitance | Tail, bleeder and bias mirrors at 0.5 µm length; 25 to 29 ns | benches/ldo.sp, tt |
 | After the ring's start the fb period took over 300 ns to settle within 1 % at -40 °C, with vreg_r creeping up 16 mV | The doublet of Rz and the 10 pF Cz, a 150 ns tail after any load step | Cz of 2 pF, zero near 5 MHz; 67 ns at tt and 88 ns at ss | benches/ring_start.sp at tt, -40 °C, stopped at 400 ns |
-| The first in-place runs held 974 MHz where 960 MHz was wanted | The two-point exponential fit of the tuning curve misses its bend by about 7 mV | One secant step from a run at the estimate; within 0.3 % | `python3 benches/ldo_inplace.py --corner tt` |
+| The first in-place runs held 974 MHz where 960 MHz was wanted | The two-point exponential fit of the tuning curve misses its bend by about 7 mV | A secant from vmid to a run near the lock point; within 0.3 % | `python3 benches/ldo_inplace.py --corner tt` |
+| The in-place rejection moved by up to 1.4 dB with the start of its fit window | The regulator's answer to the ripple's onset lasts about 100 ns | The fit starts at 100 ns and spans three 20 MHz cycles; windows from 100 to 200 ns agree within 0.1 dB | `python3 benches/ldo_inplace.py --corner tt`, refitted over several windows |
 | At the top of the window (1.35 V, 2 mA, 1.71 V) the plain copy still rejects only -31.9 dB at ff, 125 °C and -33.9 to -36.0 dB at ss | With 0.36 V of headroom the pass device sits near triode and its gds is large | Not fixed; the ring copy's budget is judged at the lock points in place | benches/ldo.sp, ss and ff at 1.71 V |
 | The quadrupler copy rejects -32.2 to -38.7 dB at 20 MHz against -40 dB | vref_q carries -39.4 to -42.7 dB of the rail's ripple from the bias cell, which the follower passes at unity. With 0.31 V of headroom the pass device's gds also limits the copy's own rejection, which from a clean 1.40 V reference is -32.8 dB at ff, 125 °C, 1.71 V, -36.1 dB at ss and -43.3 dB at tt | Not fixed; three sizes of pass device (800/0.5, 800/0.7, 960/0.6 µm) gave -31.4, -31.6 and -32.6 dB at worst | benches/ldo.sp, every corner and ff at 1.71 V, 125 °C |
 | vctrl dipped 10 to 57 mV in the first tens of ns of the first transistor loop runs | Not the regulator: with the regulator, ring, lsring, divider and filter alone vctrl moves 0.1 mV. With the PFD and pump added, vctrl dips 4.4 to 5.9 mV at the first reference edge while the pump is still disabled, and after the release the pump's dump node strays 88 to 112 mV and its sink node 230 to 350 mV from vctrl, so every switching shares charge into vctrl | Not fixed here; the cause lies in the pump | `python3 benches/spice.py benches/vctrl_start.sp --corner tt`, and ss and ff |
