@@ -130,7 +130,8 @@ Rdead out_dead 0 {vtop/2m}
 op
 let off_vout_mv     = v(out_dead)*1e3
 let off_current_ua  = i(Vdead_sense)*1e6
-print off_vout_mv off_current_ua
+let quiescent_uw    = (i(Vring_sense) - i(Vring_load))*v(noisy)*1e6
+print off_vout_mv off_current_ua quiescent_uw
 
 tran 1n 2u
 let wave = v(out_wake)
