@@ -533,6 +533,7 @@ BAND_SETTLE = 6e-9
 LOCK_SETTLE = 25e-9
 TOP_SETTLE = 45e-9
 BOTTOM_SETTLE = 15e-9
+BOTTOM_BAND_SETTLE = 40e-9
 LEAST_CYCLES = 6
 WINDOW_TRIES = 4
 DRIFT_LIMIT = 2e-3
@@ -676,7 +677,9 @@ def ring_and_regulator(where, folder):
             for ratio in RATIOS:
                 session.set(band=chosen[ratio])
                 windows[(ratio, level)] = session.window(settle)
-                settle = BAND_SETTLE
+                # at the bottom of the window the ring draws a tenth of its current at vmid, and
+                # the regulator takes some 40 ns to settle after a band change at ss
+                settle = BOTTOM_BAND_SETTLE if level == GRID[0] else BAND_SETTLE
         time, wave = session.waves()
         levels = {ratio: [level_stats(time, wave, *windows[(ratio, level)], vdd) for level in GRID]
                   for ratio in RATIOS}
@@ -862,10 +865,10 @@ DCC_PROBE = 16
 REFINE_LIMIT = 2e-12
 COARSE_UNITS = 150
 FINE_MARGIN = 8
-JUMP_SETTLE = 4
+JUMP_SETTLE = 2
 START_CYCLES = 2
 AMPLITUDE_SETTLE = 4
-BEST_TRIALS = 4
+BEST_TRIALS = 2
 
 
 def replace_line(lines, prefix, new):
@@ -1604,7 +1607,10 @@ def report(params, rows, lines=print):
 
 def bench(where, folder):
     """The model bench: block runs, the parameter file, the relock bench, then the model's rows
-    with the bands and pump codes that the logic chose in its cold start."""
+    with the bands and pump codes that the logic chose in its cold start.
+
+    A failed relock run leaves its two rows unprinted, so they fail as not measured, while the
+    other rows are still judged."""
     folder = Path(folder)
     try:
         blocks = measure_blocks(where, folder)
@@ -1612,16 +1618,13 @@ def bench(where, folder):
         path = folder / "params.json"
         write(params, path)
         before = cpu_seconds()
-        failure = None
         try:
             found, chosen, notes = relock(path, folder)
-        except FitError as error:
-            found, chosen, notes, failure = None, None, [], error
-        blocks["cpu"]["relock"] = round(cpu_seconds() - before, 1)
-        if failure:
-            print("note: the relock bench failed, so bands and pump codes follow the logic's rule on the model")
-        else:
             print("note: bands and pump codes are those that the logic chose in the relock bench's cold start")
+        except FitError as error:
+            found, chosen, notes = None, None, [f"error: {error}"]
+            print("note: the relock bench failed, so bands and pump codes follow the logic's rule on the model")
+        blocks["cpu"]["relock"] = round(cpu_seconds() - before, 1)
         report(params, figures(params, chosen))
         for line in notes:
             print(f"note: {line}")
@@ -1630,8 +1633,6 @@ def bench(where, folder):
                 print(f"{row} = {found[row]:.4g}")
         print("note: CPU seconds " + ", ".join(f"{name} {value:g}" for name, value in blocks["cpu"].items())
               + f", in all {cpu_seconds():.0f}")
-        if failure:
-            raise failure
     except (spice.SimulationError, measure.MeasureError, FitError, ValueError) as error:
         sys.exit(f"bench model failed: {error}")
 
