@@ -7,7 +7,6 @@ import argparse
 import cmath
 import json
 import math
-import os
 import re
 import resource
 import subprocess
@@ -459,7 +458,7 @@ def pulse_points(rises, high, vdd):
     return " ".join(points)
 
 
-def pump_charge(where, folder, code, vmid, options=""):
+def pump_charge(where, folder, code, vmid):
     """Charge into vctrl per comparison against phase error at one code, and the PFD's delays and
     reset width. Each error is held for two comparisons and the second is taken, because the
     pump's charge follows the previous comparison's by up to 0.1 fC."""
@@ -490,7 +489,8 @@ def pump_charge(where, folder, code, vmid, options=""):
         "Xlockdet up dn strobe win vdd 0 lockdet",
         "Vstrobe strobe 0 0",
         "Cwin win 0 5f",
-        ".options method=trap " + options,
+        # reltol 1e-4 holds the charge near zero error within 0.02 fC of a 1 ps, 1e-5 run
+        ".options method=trap reltol=1e-4",
         ".control",
         f"tran 1p {stop:.6g} 0 {CHARGE_STEP:.3g}",
         "wrdata charge.txt v(ref) v(fb) v(up) v(dn) i(vhold)",
@@ -1068,6 +1068,10 @@ def quad_figures(found, vdd):
     y = measure.crossings(time, wave["y"], float(np.mean(wave["vq"])) / 2)
     clk40 = measure.crossings(time, wave["clk40"], vdd / 2)
     base12 = found["1.2"]["best"]
+    # The fine step is the mean over the coarse codes, so that a carry moves the fine code by
+    # exactly the units that a coarse step steers; near the calibrator's codes the step is
+    # larger (fine_step_local_s), because dt1 grows as one over the ramp current.
+    chord = float((found["dt1"][-1] - found["dt1"][0]) / (COARSE_UNITS * (len(found["dt1"]) - 1)))
     section, lsref, gaps, report = {}, [], [], {}
     for amplitude in AMPLITUDES:
         run = found[amplitude]
@@ -1094,7 +1098,7 @@ def quad_figures(found, vdd):
         lsref += edge_sensitivity(phasors, y_edges, ref_edges - y_edges, groups=groups)
         first = best["edges"][0]
         gaps.append(first - clk40[clk40 < first][-1])
-        section[amplitude] = {"dt1_s": dt1_list, "fine_step_s": found["fine_step"], "eps_s": eps64,
+        section[amplitude] = {"dt1_s": dt1_list, "fine_step_s": chord, "eps_s": eps64,
                               "dcc_step_s": found["dcc_step"], "residual_s": [float(value) for value in residual],
                               "supply_s_per_v": [signed_gain(value) for value in shifts]}
         report[amplitude] = {"dly": found["coarse"] << 8 | best["fine"], "dcc": best["dcc"],
@@ -1103,8 +1107,7 @@ def quad_figures(found, vdd):
                              "shift_phase_deg": [math.degrees(cmath.phase(value)) for value in shifts]}
     lsref_gain = complex(np.mean(lsref))
     return section, {"lsref_s_per_v": signed_gain(lsref_gain), "clk40_to_edge1_s": float(np.mean(gaps)),
-                     "chord": float((found["dt1"][-1] - found["dt1"][0]) / (COARSE_UNITS * (len(found["dt1"]) - 1))),
-                     "coarse": found["coarse"],
+                     "local": float(found["fine_step"]), "coarse": found["coarse"],
                      "amplitudes": report}
 
 
@@ -1421,8 +1424,8 @@ def parameters(where, blocks):
                 "ring.freq_hz": f"bands {scaled} are measured at vmid only and follow the nearest ratio band's curve",
                 "quad.0.4": "dt1_s is the 1.2 V pk-pk list moved by the change of dt1 at the same codes; "
                             "fine_step_s and dcc_step_s are from the 1.2 V pk-pk run",
-                "quad.fine_step_s": "the local step at the calibrator's codes; dt1 is not linear in the code "
-                                    "(fine_step_chord_s is the mean step from coarse 0 to coarse 3 at fine code 0)",
+                "quad.fine_step_s": "the mean step from coarse 0 to coarse 3 at fine code 0, so a carry moves "
+                                    "150 fine codes; fine_step_local_s is the step at the calibrator's codes",
                 "supply.pfd_s_per_v": "ref path minus fb path, since a shift common to both moves no charge",
                 "regulator.offset_v": "in place, with the filter on vctrl; offset_source_v is with vctrl from a source",
             },
@@ -1433,7 +1436,7 @@ def parameters(where, blocks):
                                               for ratio in RATIOS])),
             "ring_in_place_hz": {str(ratio): place[ratio]["freq"] for ratio in RATIOS},
             "regulator_steps": steps,
-            "fine_step_chord_s": quad_other["chord"],
+            "fine_step_local_s": quad_other["local"],
             "quad_best": quad_other["amplitudes"],
             "detector_thresholds_s": {str(code_): value for code_, value in found["thresholds"].items()},
             "pfd_ref_s_per_v": found["pfd_ref_s_per_v"],
@@ -1594,10 +1597,10 @@ def report(params, rows, lines=print):
     lines(f"regulator_zeta = {regulator['zeta']:.4g}")
     lines(f"filter_c2_pf = {params['filter']['c2'] * 1e12:.4g}")
     for amplitude in AMPLITUDES:
-        best = params["extra"]["quad_best"][amplitude]
+        quad = params["quad"][amplitude]
         name = amplitude.replace(".", "v")
-        lines(f"quad_{name}_edge_error_ps = {best['edge_error_s'] * 1e12:.4g}")
-        lines(f"quad_{name}_supply_max_ps_per_v = {max(map(abs, params['quad'][amplitude]['supply_s_per_v'])) * 1e12:.4g}")
+        lines(f"quad_{name}_residual_max_ps = {max(map(abs, quad['residual_s'])) * 1e12:.4g}")
+        lines(f"quad_{name}_supply_max_ps_per_v = {max(map(abs, quad['supply_s_per_v'])) * 1e12:.4g}")
     lines(f"lockdet_window_ps = {params['lockdet']['window_s'] * 1e12:.4g}")
     lines(f"detector_offset_ps = {params['detector']['offset_s'] * 1e12:.4g}")
     lines(f"detector_ofs_step_ps = {params['detector']['ofs_step_s'] * 1e12:.4g}")

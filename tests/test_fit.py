@@ -353,9 +353,7 @@ class Report(unittest.TestCase):
     def params(self):
         import json
         params = json.loads((ROOT / "tests/cases/model_params_tt.json").read_text())
-        best = {"edge_error_s": 3 * PS}
-        params["extra"] = {"unmeasured": ["lockdet.window_s"], "notes": {"lockdet.window_s": "nominal"},
-                           "quad_best": {"0.4": best, "1.2": best}}
+        params["extra"] = {"unmeasured": ["lockdet.window_s"], "notes": {"lockdet.window_s": "nominal"}}
         return params
 
     def rows(self, order):

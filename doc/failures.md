@@ -129,3 +129,19 @@ PFD's pulse shape, at tt, ss, ff and the two crossings (a scratch script under b
 | win stayed 0 after a clean cycle | A 150 ps clear lifted the ramp to 0.75 V only, under the latch's trip, and XMhold pulled it back | 2 µm clear device, clear bounded by a slow stage | benches/lockdet.sp, tt |
 | The same at ss, −40 °C, with a 130 ps clear | An l = 1 pull-down is fast at −40 °C | A series l = 4 device, squared by two inverters; the clear lasts 220 to 540 ps | benches/lockdet.sp, ss, −40 °C |
 | A clear ended by late itself, with a 1 µm device, left the flag set at ff and at ss, −40 °C | It ended as the ramp crossed the trip and left the latch to decide against XMhold | Fixed clear length, and a 2 µm device that holds the ramp over 1.5 V against XMhold | a 32 ns run of the deck's first transient at each corner |
+
+## 11. Model bench
+
+The rows below come from the model bench (`signoff sim signoff/dubra.toml model --corner C`), whose
+block runs lie in its run folder, and from short runs of its decks where the row says so.
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| Supply-induced jitter of 42.3 ps at tt and 48.5 ps at ss against 40 ps (29.5 ps at ff) | lsring, the divider and obuf move by -0.36, -0.26 and -0.19 ps per mV of vdd at tt (-0.38, -0.37 and -0.25 at ss), which alone gives 33 to 46 ps against their 8 ps share; the ring path gives 16 to 22 ps and the quadrupler path 9 to 18 ps | Not fixed; the row stays open | model bench at tt, ss and ff, with each path run alone through the model |
+| The ring regulator rejects 20 MHz in place by only -35.7 dB at tt and -33.4 to -34.0 dB at ss, against the -40 dB that K × PSRR ≤ 0.035 /V needs | With the pump on vctrl (enabled, switches off) vctrl itself carries -35.0 dB of the rail's ripple; without the pump the same copy rejects -48.4 dB | Not fixed; the pump's coupling from vdd to vctrl is open | model bench's rejection run at tt, then one copy at ratio 6 with and without the pump |
+| The quadrupler's edges move by 0.3 to 1.0 ps per mV of vdd at tt (up to 1.3 at ff), the same at 0.4 and 1.2 V pk-pk | The move does not follow the crystal's slope, so it is not the squaring threshold; vref_q from the bias cell carries -39 to -43 dB of the rail's ripple (section 2) and sets the ramp currents | Not fixed | model bench's quadrupler run at tt, ss and ff |
+| The pump's charge for one phase error read up to 0.1 fC apart from one comparison to the next | The pump's charge follows the previous comparison's | Each error is held for two comparisons and the second is taken; near zero error the two then agree within 0.01 fC | the model bench's charge run at tt, four comparisons at each error |
+| 50 mV pk-pk at 20 MHz on the PFD's supply moved the pump's charge per comparison by up to 0.1 fC, some 3 ps of phase error near lock | The PFD's output levels drive the pump's switch gates | Not fixed; the model takes the PFD's supply sensitivity on its delays only, and the charge run keeps the PFD on a clean supply | the charge run at tt with and without ripple on the PFD's supply |
+| With the reworked regulator, vreg_r still moved 2 mV within a ring window at the bottom of the tuning range at ss | The regulator's load-step tail (its lead zero near 5 MHz) at a tenth of the ring's current at vmid | Levels settle 25 ns, band changes at 0.75 V 40 ns, and frequency and vreg_r are averaged over the same ring cycles, so a pair stays consistent; a window that moves more than 5 mV fails | `signoff sim signoff/dubra.toml model --corner ss`, before and after |
+| After the crystal's amplitude changed between 1.2 and 0.4 V pk-pk, ε moved by 260 ps and settled over several crystal cycles | The squaring buffer's bias, with a time constant of about 1.4 crystal cycles | Four cycles of settling, and the 0.4 V pk-pk figures taken from the later trial at settled codes | the model bench's quadrupler run at tt |
+| After a move of dly by a hundred fine units or more, ΔT1 drifted by 4 to 6 ps a crystal cycle for several cycles | dbl1's bias line recovers slowly from a large change of the steered units | The first trial at the calibrator's codes waits two more cycles | 26 cycles of the model bench's quadrupler session at tt and ss with coarse and fine changes |
