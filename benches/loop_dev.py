@@ -67,7 +67,7 @@ def deck(use, vdd, band, icp, dcc, dly, step, stop, options="", maxstep=10e-12):
 
     # ---- pump
     if "cp" in use:
-        lines.append("Xcp up upb dn dnb icp0 icp1 icp2 icp3 enable preset vctrl ib_cp vdd 0 cp")
+        lines.append("Xcp up upb dn dnb icp0 icp1 icp2 icp3 enable preset 0 0 vctrl ib_cp vdd 0 cp")
         loads.discard("ib_cp")
     else:
         lines += ["* BEHAVIOURAL pump", f"Bcp 0 vctrl I = {4e-6 * (icp + 1):g} * ((v(up) > {vdd / 2:g}) - (v(dn) > {vdd / 2:g}))"]

@@ -1,6 +1,6 @@
 * DUBRA phase-frequency detector testbench
 * ============================================================================
-* pfd.sp  PFD delays, reset width and pump charge near lock
+* pfd.sp  PFD delays, reset width and charge against phase error
 * ============================================================================
 .include cells/pfd.sp
 .include cells/cp.sp
@@ -46,27 +46,28 @@ Cw_up     up        0         3f
 Cw_upb    upb       0         3f
 Cw_dn     dn        0         3f
 Cw_dnb    dnb       0         3f
-X2        up upb dn dnb vdd 0 vdd 0 vdd 0 vctrl ib vdd_pump 0 cp
+X2        up upb dn dnb vdd 0 vdd 0 vdd 0 0 0 vctrl ib vdd_pump 0 cp
 Vhold     vctrl     0         1.15
 
 * Start the detector with no pulse pending. A metastable first edge kicks the pump's bias lines,
 * which take longer than this run to recover at ss and -40 C.
-.ic v(x1.state_up)={vdd} v(x1.state_dn)={vdd} v(x1.armed_up)={vdd} v(x1.armed_dn)={vdd} v(x1.q_up)=0 v(x1.q_dn)=0
+.ic v(x1.state_up)={vdd} v(x1.state_dn)={vdd} v(x1.armed_up)={vdd} v(x1.armed_dn)={vdd} v(x1.q_up)=0 v(x1.q_dn)=0 v(x1.chain1_up)=0 v(x1.chain1_dn)=0
 
 .control
 option reltol=1e-5 abstol=1e-13 chgtol=1e-16
 op
 let vs = v(vdd)
 set vsup = "$&vs"
-let stop = 3 * 6.25e-9 + 0.5e-9
-let window_start = 2 * 6.25e-9 + 0.2e-9
-let window_end = 3 * 6.25e-9 + 0.2e-9
+let stop = 2 * 6.25e-9 + 0.5e-9
+let window_start = 6.25e-9 + 0.2e-9
+let window_end = 2 * 6.25e-9 + 0.2e-9
 set start_v = "$&window_start"
 set end_v = "$&window_end"
 set stop_v = "$&stop"
 
 * ---- zero phase error: delays, reset width, power ----
-tran 1p $stop_v 0 2p
+* upb and dnb set when the pump steers; up and dn follow one inverter later.
+tran 1p $stop_v 0 5p
 let half = $vsup / 2
 meas tran t_ref when v(ref)=half rise=1 td=$start_v
 meas tran t_fb when v(fb)=half rise=1 td=$start_v
@@ -82,8 +83,8 @@ let delay_up_ps = (t_up - t_ref) * 1e12
 let delay_dn_ps = (t_dn - t_fb) * 1e12
 let delay_upb_ps = (t_upb - t_ref) * 1e12
 let delay_dnb_ps = (t_dnb - t_fb) * 1e12
-let path_skew_ps = abs(delay_up_ps - delay_dn_ps)
-let switch_skew_ps = abs(delay_upb_ps - delay_dn_ps)
+let path_skew_ps = abs(delay_upb_ps - delay_dnb_ps)
+let switch_skew_ps = abs(delay_up_ps - delay_dn_ps)
 let reset_width_up_ps = (t_up_fall - t_up) * 1e12
 let reset_width_dn_ps = (t_dn_fall - t_dn) * 1e12
 let pfd_power_uw = -i_pfd * $vsup * 1e6
@@ -99,10 +100,15 @@ echo "reset_width_dn_ps = $&reset_width_dn_ps"
 echo "pfd_power_uw = $&pfd_power_uw"
 echo "pump_power_uw = $&pump_power_uw"
 
-* ---- pump charge per cycle against phase error ----
+* ---- charge per comparison against phase error ----
 * A positive error means fb lags. Charge is into vctrl, in fC.
+set errors = ( -400 -100 -20 -5 5 20 100 400 )
+set names = ( m400 m100 m20 m5 p5 p20 p100 p400 )
 set charges = ( )
-foreach error -20 -5 0 5 20 400 800
+set index = 0
+foreach error $errors
+  let index = $index + 1
+  set index = "$&index"
   let delay = 1e-9 + $error * 1e-12
   let fb_pulse = vector(7)
   let fb_pulse[0] = 0
@@ -113,24 +119,40 @@ foreach error -20 -5 0 5 20 400 800
   let fb_pulse[5] = 3.125e-9
   let fb_pulse[6] = 6.25e-9
   alter @Vfb_src[pulse] = fb_pulse
-  tran 1p $stop_v 0 2p
+  tran 1p $stop_v 0 5p
   meas tran charge integ i(Vhold) from=$start_v to=$end_v
   let charge_fc = charge * 1e15
-  echo "charge at $error ps: $&charge_fc fC"
+  echo "charge_$names[$index]_fc = $&charge_fc"
   set charges = ( $charges $&charge_fc )
 end
-let slope_near_ua = ($charges[4] - $charges[2]) / 10 * 1e3
-let slope_wide_ua = ($charges[5] - $charges[1]) / 40 * 1e3
-let slope_large_ua = ($charges[7] - $charges[6]) / 400 * 1e3
-let dead_zone_ratio = slope_near_ua / slope_wide_ua
-let gain_ratio = slope_near_ua / slope_large_ua
-let charge_zero_fc = $charges[3]
-let charge_offset_ps = abs(charge_zero_fc / slope_near_ua * 1e3)
-echo "charge_zero_fc = $&charge_zero_fc"
-echo "slope_near_ua = $&slope_near_ua"
-echo "slope_wide_ua = $&slope_wide_ua"
-echo "slope_large_ua = $&slope_large_ua"
-echo "dead_zone_ratio = $&dead_zone_ratio"
-echo "gain_ratio = $&gain_ratio"
+
+* One line Q = S dt + Q0 through all eight points, fitted on the relative error: Q/dt against
+* 1/dt is a straight line with intercept S and slope Q0.
+let error_ps = vector(8)
+let charge_fc = vector(8)
+let index = 0
+foreach value $charges
+  let charge_fc[index] = $value
+  let index = index + 1
+end
+let index = 0
+foreach value $errors
+  let error_ps[index] = $value
+  let index = index + 1
+end
+let inverse = 1 / error_ps
+let ratio = charge_fc / error_ps
+let mean_x = mean(inverse)
+let mean_y = mean(ratio)
+let q0 = (mean(inverse * ratio) - mean_x * mean_y) / (mean(inverse * inverse) - mean_x * mean_x)
+let s = mean_y - q0 * mean_x
+let deviation = abs(s * error_ps - (charge_fc - q0)) / abs(charge_fc - q0) * 100
+let pump_slope_ua = s * 1e3
+let pump_offset_fc = q0
+let pump_linearity_pct = vecmax(deviation)
+let charge_offset_ps = abs(q0 / s)
+echo "pump_slope_ua = $&pump_slope_ua"
+echo "pump_offset_fc = $&pump_offset_fc"
 echo "charge_offset_ps = $&charge_offset_ps"
+echo "pump_linearity_pct = $&pump_linearity_pct"
 .endc

@@ -40,7 +40,7 @@ Xquad  xin enable qrstb dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6
 
 * ---- phase detector, pump, filter and regulator ------------------------------
 Xpfd   ref fb up upb dn dnb vdd vss pfd
-Xcp    up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset vctrl ib_cp vdd vss cp
+Xcp    up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset vss vss vctrl ib_cp vdd vss cp
 Xlpf   vctrl vss lpf
 Xldo   ring_en vctrl vreg_r ib_ldor vdd vss ldo
 
