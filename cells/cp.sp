@@ -101,57 +101,131 @@ XMsd4     off4        icp3        vdd         vdd  sky130_fd_pr__pfet_01v8      
 XMsg4     on4         off4        vss         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
 XMsh4     on4         off4        vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum logic
 
+* A selected leg that is not running is parked on dump.
+XMpa0     park0       en          vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpb0     park0       en          vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum logic
+XMpc0     unpark0     park0       vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpd0     unpark0     park0       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum logic
+
+XMpa1     unpark1     park0       pstack1     vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpb1     pstack1     icp0        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpc1     unpark1     park0       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpd1     unpark1     icp0        vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpe1     park1       unpark1     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpf1     park1       unpark1     vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum logic
+
+XMpa2     unpark2     park0       pstack2     vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpb2     pstack2     icp1        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpc2     unpark2     park0       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpd2     unpark2     icp1        vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpe2     park2       unpark2     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpf2     park2       unpark2     vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum logic
+
+XMpa3     unpark3     park0       pstack3     vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpb3     pstack3     icp2        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpc3     unpark3     park0       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpd3     unpark3     icp2        vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpe3     park3       unpark3     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpf3     park3       unpark3     vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum logic
+
+XMpa4     unpark4     park0       pstack4     vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpb4     pstack4     icp3        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpc4     unpark4     park0       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpd4     unpark4     icp3        vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpe4     park4       unpark4     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
+XMpf4     park4       unpark4     vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum logic
+
 * ----------------------------------------------------------------------------
-* Leg gates
+* Cascode gates
 * ----------------------------------------------------------------------------
-* The PMOS gates are passed by an NMOS because vbp sits below a PMOS threshold.
-XMgp0     pgate0      on0         vbp         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhp0     pgate0      on0         vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgn0     ngate0      on0         ib          vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhn0     ngate0      off0        vss         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgp1     pgate1      on1         vbp         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhp1     pgate1      on1         vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgn1     ngate1      on1         ib          vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhn1     ngate1      off1        vss         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgp2     pgate2      on2         vbp         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhp2     pgate2      on2         vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgn2     ngate2      on2         ib          vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhn2     ngate2      off2        vss         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgp3     pgate3      on3         vbp         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhp3     pgate3      on3         vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgn3     ngate3      on3         ib          vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhn3     ngate3      off3        vss         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgp4     pgate4      on4         vbp         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhp4     pgate4      on4         vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
-XMgn4     ngate4      on4         ib          vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static, carries no current
-XMhn4     ngate4      off4        vss         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the leg off
+* A selected leg always runs, through its cascode to the switches or through a second
+* cascode to dump, and its gate stays on vbp or ib. Switching 0.9 pF of leg gates onto vbp
+* at enable starved the pump for 60 ns, and a leg that stopped left a kick on vbp and ib.
+XMgp0     pcas0       on0         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ passes vcasp, 0.5 V
+XMhp0     pcas0       on0         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the cascode off
+XMgn0     ncas0       on0         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ lvt, passes vcasn, 1.0 V, within 0.3 ns
+XMhn0     ncas0       off0        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the cascode off
+XMgp1     pcas1       on1         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhp1     pcas1       on1         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgn1     ncas1       on1         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhn1     ncas1       off1        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+XMgp2     pcas2       on2         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhp2     pcas2       on2         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgn2     ncas2       on2         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhn2     ncas2       off2        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+XMgp3     pcas3       on3         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhp3     pcas3       on3         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgn3     ncas3       on3         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhn3     ncas3       off3        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+XMgp4     pcas4       on4         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhp4     pcas4       on4         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgn4     ncas4       on4         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhn4     ncas4       off4        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+
+XMgq0     qcas0       park0       vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhq0     qcas0       park0       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgr0     rcas0       park0       vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhr0     rcas0       unpark0     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+XMgq1     qcas1       park1       vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhq1     qcas1       park1       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgr1     rcas1       park1       vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhr1     rcas1       unpark1     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+XMgq2     qcas2       park2       vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhq2     qcas2       park2       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgr2     rcas2       park2       vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhr2     rcas2       unpark2     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+XMgq3     qcas3       park3       vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhq3     qcas3       park3       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgr3     rcas3       park3       vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhr3     rcas3       unpark3     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+XMgq4     qcas4       park4       vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMhq4     qcas4       park4       vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
+XMgr4     rcas4       park4       vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMhr4     rcas4       unpark4     vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
+
+* The lines take the charge of the cascode gates when a code or en changes.
+XCbp      vbp         vdd         sky130_fd_pr__cap_mim_m3_1             w=44.4   l=44.4   $ 4 pF
+XCib      ib          vss         sky130_fd_pr__cap_mim_m3_1             w=44.4   l=44.4   $ 4 pF
+XCcasp    vcasp       vdd         sky130_fd_pr__cap_mim_m3_1             w=44.4   l=44.4   $ 4 pF
+XCcasn    vcasn       vss         sky130_fd_pr__cap_mim_m3_1             w=44.4   l=44.4   $ 4 pF
 
 * ----------------------------------------------------------------------------
 * Current legs
 * ----------------------------------------------------------------------------
-XMsp0     pleg0       pgate0      vdd         vdd  sky130_fd_pr__pfet_01v8      w=16     l=1     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ 4 uA unit at 0.25 uA/sq, vdsat near 0.1 V
-XMsp1     pleg1       pgate1      vdd         vdd  sky130_fd_pr__pfet_01v8      w=16     l=1     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ one unit
-XMsp2     pleg2       pgate2      vdd         vdd  sky130_fd_pr__pfet_01v8      w=32     l=1     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ 2 units
-XMsp3     pleg3       pgate3      vdd         vdd  sky130_fd_pr__pfet_01v8      w=64     l=1     nf=16  ad=9.28    as=10.44   pd=68.64   ps=77.22   $ 4 units
-XMsp4     pleg4       pgate4      vdd         vdd  sky130_fd_pr__pfet_01v8      w=128    l=1     nf=32  ad=18.56   as=19.72   pd=137.28  ps=145.86  $ 8 units
-XMsn0     nleg0       ngate0      vss         vss  sky130_fd_pr__nfet_01v8      w=8      l=2     nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ 4 uA unit, two ib fingers
-XMsn1     nleg1       ngate1      vss         vss  sky130_fd_pr__nfet_01v8      w=8      l=2     nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ one unit
-XMsn2     nleg2       ngate2      vss         vss  sky130_fd_pr__nfet_01v8      w=16     l=2     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ 2 units
-XMsn3     nleg3       ngate3      vss         vss  sky130_fd_pr__nfet_01v8      w=32     l=2     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ 4 units
-XMsn4     nleg4       ngate4      vss         vss  sky130_fd_pr__nfet_01v8      w=64     l=2     nf=16  ad=9.28    as=10.44   pd=68.64   ps=77.22   $ 8 units
+XMsp0     pleg0       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=16     l=1     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ 4 uA unit at 0.25 uA/sq, vdsat near 0.1 V
+XMsp1     pleg1       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=16     l=1     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ one unit
+XMsp2     pleg2       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=32     l=1     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ 2 units
+XMsp3     pleg3       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=64     l=1     nf=16  ad=9.28    as=10.44   pd=68.64   ps=77.22   $ 4 units
+XMsp4     pleg4       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=128    l=1     nf=32  ad=18.56   as=19.72   pd=137.28  ps=145.86  $ 8 units
+XMsn0     nleg0       ib          vss         vss  sky130_fd_pr__nfet_01v8      w=8      l=2     nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ 4 uA unit, two ib fingers
+XMsn1     nleg1       ib          vss         vss  sky130_fd_pr__nfet_01v8      w=8      l=2     nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ one unit
+XMsn2     nleg2       ib          vss         vss  sky130_fd_pr__nfet_01v8      w=16     l=2     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ 2 units
+XMsn3     nleg3       ib          vss         vss  sky130_fd_pr__nfet_01v8      w=32     l=2     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ 4 units
+XMsn4     nleg4       ib          vss         vss  sky130_fd_pr__nfet_01v8      w=64     l=2     nf=16  ad=9.28    as=10.44   pd=68.64   ps=77.22   $ 8 units
 
 * Each leg has its own cascode at the leg's current density, so the legs keep one drain
 * voltage at every code and the switch nodes see none of their capacitance.
-XMcp0     psource     vcasp       pleg0       vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 2 uA/um, moderate inversion
-XMcp1     psource     vcasp       pleg1       vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMcp0
-XMcp2     psource     vcasp       pleg2       vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58    $ as XMcp0
-XMcp3     psource     vcasp       pleg3       vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.5   nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ as XMcp0
-XMcp4     psource     vcasp       pleg4       vdd  sky130_fd_pr__pfet_01v8     w=16     l=0.5   nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ as XMcp0
-XMcn0     nsink       vcasn       nleg0       vss  sky130_fd_pr__nfet_01v8     w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 4 uA/um
-XMcn1     nsink       vcasn       nleg1       vss  sky130_fd_pr__nfet_01v8     w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ as XMcn0
-XMcn2     nsink       vcasn       nleg2       vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMcn0
-XMcn3     nsink       vcasn       nleg3       vss  sky130_fd_pr__nfet_01v8     w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58    $ as XMcn0
-XMcn4     nsink       vcasn       nleg4       vss  sky130_fd_pr__nfet_01v8     w=8      l=0.5   nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ as XMcn0
+XMcp0     psource     pcas0       pleg0       vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 2 uA/um, moderate inversion
+XMcp1     psource     pcas1       pleg1       vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMcp0
+XMcp2     psource     pcas2       pleg2       vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58    $ as XMcp0
+XMcp3     psource     pcas3       pleg3       vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.5   nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ as XMcp0
+XMcp4     psource     pcas4       pleg4       vdd  sky130_fd_pr__pfet_01v8     w=16     l=0.5   nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ as XMcp0
+XMcn0     nsink       ncas0       nleg0       vss  sky130_fd_pr__nfet_01v8     w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 4 uA/um
+XMcn1     nsink       ncas1       nleg1       vss  sky130_fd_pr__nfet_01v8     w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ as XMcn0
+XMcn2     nsink       ncas2       nleg2       vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMcn0
+XMcn3     nsink       ncas3       nleg3       vss  sky130_fd_pr__nfet_01v8     w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58    $ as XMcn0
+XMcn4     nsink       ncas4       nleg4       vss  sky130_fd_pr__nfet_01v8     w=8      l=0.5   nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ as XMcn0
+
+XMcq0     dump        qcas0       pleg0       vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ parks the leg, as XMcp0
+XMcq1     dump        qcas1       pleg1       vdd  sky130_fd_pr__pfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ parks the leg, as XMcp1
+XMcq2     dump        qcas2       pleg2       vdd  sky130_fd_pr__pfet_01v8     w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58    $ parks the leg, as XMcp2
+XMcq3     dump        qcas3       pleg3       vdd  sky130_fd_pr__pfet_01v8     w=8      l=0.5   nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ parks the leg, as XMcp3
+XMcq4     dump        qcas4       pleg4       vdd  sky130_fd_pr__pfet_01v8     w=16     l=0.5   nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ parks the leg, as XMcp4
+XMcr0     dump        rcas0       nleg0       vss  sky130_fd_pr__nfet_01v8     w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ parks the leg, as XMcn0
+XMcr1     dump        rcas1       nleg1       vss  sky130_fd_pr__nfet_01v8     w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ parks the leg, as XMcn1
+XMcr2     dump        rcas2       nleg2       vss  sky130_fd_pr__nfet_01v8     w=2      l=0.5          ad=0.58    as=0.58    pd=4.58    ps=4.58    $ parks the leg, as XMcn2
+XMcr3     dump        rcas3       nleg3       vss  sky130_fd_pr__nfet_01v8     w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58    $ parks the leg, as XMcn3
+XMcr4     dump        rcas4       nleg4       vss  sky130_fd_pr__nfet_01v8     w=8      l=0.5   nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ parks the leg, as XMcn4
 
 * ----------------------------------------------------------------------------
 * Steering switches
@@ -269,24 +343,24 @@ Cw_miller         miller      vss 2f
 Cw_sense_dump     sense_dump  vss 2f
 Cw_on0            on0         vss 2f
 Cw_off0           off0        vss 2f
-Cw_pgate0         pgate0      vss 3f
-Cw_ngate0         ngate0      vss 3f
+Cw_pcas0          pcas0       vss 2f
+Cw_ncas0          ncas0       vss 2f
 Cw_on1            on1         vss 2f
 Cw_off1           off1        vss 2f
-Cw_pgate1         pgate1      vss 3f
-Cw_ngate1         ngate1      vss 3f
+Cw_pcas1          pcas1       vss 2f
+Cw_ncas1          ncas1       vss 2f
 Cw_on2            on2         vss 2f
 Cw_off2           off2        vss 2f
-Cw_pgate2         pgate2      vss 3f
-Cw_ngate2         ngate2      vss 3f
+Cw_pcas2          pcas2       vss 2f
+Cw_ncas2          ncas2       vss 2f
 Cw_on3            on3         vss 2f
 Cw_off3           off3        vss 2f
-Cw_pgate3         pgate3      vss 3f
-Cw_ngate3         ngate3      vss 3f
+Cw_pcas3          pcas3       vss 2f
+Cw_ncas3          ncas3       vss 2f
 Cw_on4            on4         vss 2f
 Cw_off4           off4        vss 2f
-Cw_pgate4         pgate4      vss 3f
-Cw_ngate4         ngate4      vss 3f
+Cw_pcas4          pcas4       vss 2f
+Cw_ncas4          ncas4       vss 2f
 Cw_stack1         stack1      vss 1f
 Cw_stack2         stack2      vss 1f
 Cw_stack3         stack3      vss 1f
@@ -303,5 +377,29 @@ Cw_mid            mid         vss 1f
 Cw_low_s          low_s       vss 1f
 Cw_high_s         high_s      vss 1f
 Cw_mid_s          mid_s       vss 1f
+Cw_qcas0          qcas0       vss 2f
+Cw_qcas1          qcas1       vss 2f
+Cw_qcas2          qcas2       vss 2f
+Cw_qcas3          qcas3       vss 2f
+Cw_qcas4          qcas4       vss 2f
+Cw_rcas0          rcas0       vss 2f
+Cw_rcas1          rcas1       vss 2f
+Cw_rcas2          rcas2       vss 2f
+Cw_rcas3          rcas3       vss 2f
+Cw_rcas4          rcas4       vss 2f
+Cw_park0          park0       vss 1f
+Cw_park1          park1       vss 1f
+Cw_park2          park2       vss 1f
+Cw_park3          park3       vss 1f
+Cw_park4          park4       vss 1f
+Cw_unpark0        unpark0     vss 1f
+Cw_unpark1        unpark1     vss 1f
+Cw_unpark2        unpark2     vss 1f
+Cw_unpark3        unpark3     vss 1f
+Cw_unpark4        unpark4     vss 1f
+Cw_pstack1        pstack1     vss 1f
+Cw_pstack2        pstack2     vss 1f
+Cw_pstack3        pstack3     vss 1f
+Cw_pstack4        pstack4     vss 1f
 
 .ends cp

@@ -72,7 +72,14 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | The PFD's arm node rose to 0.5 V when reset released with ref high | Charge sharing from a precharged series node | Reset PMOS on the rail side of the arm node | benches/pfd.sp, tt |
 | up and upb misaligned by 19 to 50 ps at ss, -40 °C | A standard-threshold pass gate is slow with a PMOS threshold of 1.1 V | lvt pass gate | benches/pfd.sp, ss, -40 °C |
 | 47 ps path skew at ss | Unequal pump switch gates | Equal-area switches and identical drivers | benches/pfd.sp, ss |
-| PFD and pump slope near zero error of 1.30 to 1.41 times Icp | The NAND is about 6 ps slower when both inputs rise together, and the output fall delay grows with pulse length | Not fixed; the loop design takes the measured slope (doc/loop.md) | benches/pfd.sp, all corners |
+| PFD and pump slope near zero error of 1.30 to 1.41 times Icp (34.6 µA near lock against 25.0 µA beyond 400 ps at tt) | Two causes, each about half. The late input's pulse ended up to 10 ps early, because reset, tapped at the state node, began while the slow pass-gate node ahead of upb (200 ps to settle) was still rising; the NAND's slower coincident edge is common to both pulses and cancels. In the pump, dump moved by Icp Δt / 1 pF during a one-sided pulse, and the 0.2 pF switch node shared that step into vctrl at the next switching, so one side's charge fell by 0.13 fC when the other led by 100 ps | Reset tapped two stages down identical inverter chains with no pass gate, keeper gated from the first stage; per-leg cascodes and 4 pF on dump. Linearity from ±5 to ±400 ps is 4.1 to 4.4 % at tt, ss, ff and the crossings | benches/pfd.sp at every corner; the split came from runs that held the switch nodes at fixed voltages and that drove the pump from ideal-edged pulses, tt |
+| Wider pass gate before upb: up 30 ps later and the pulse-width error grew to 15 ps over 0 to 400 ps | The drive inverter then carried the upb inverter's gate through the pass gate | Pass gate removed | benches/pfd.sp variant, tt |
+| Up path of four inverters against three for dn: 26 ps skew at tt, 18 ps at ss, and sizing could not hold it over corners | upb must be active low and dn active high, one inversion apart | The pump steers the down current on dnb (dump switch off first), so both timing outputs are active low at the same stage of identical chains; 1.7 to 2.9 ps at every corner | benches/pfd.sp, tt and ss |
+| A cross-coupled pair to align the two polarities left 11 to 22 ps of skew and 2.4 ps of width error | The pair kept state from the previous edge | Abandoned for the dnb timing above | benches/pfd.sp variant, tt and ss |
+| Reset width 270 to 320 ps at ss with the reset tapped late | Each tap stage adds its delay to the width | Reset NAND 10 µm, state pull-up 9 µm; 161 to 286 ps over corners | benches/pfd.sp, ss |
+| For the first ten comparisons after en the pump gave 9, 4, 4, 2, 1, -0.4, -2.2, -0.7, -0.9 and 19 fC against 27 fC, then up to 52 fC (the first loop's start, L11) | en switched 0.9 pF of leg gates from the rails onto vbp and ib: vbp rose from 0.75 to 0.93 V and ib fell from 0.64 to 0.58 V, and the 0.42 µm pass devices took about 60 ns to slew the gates | Leg gates stay on vbp and ib; a leg is switched at its cascode gate | benches/pump_start.sp, tt |
+| Cutting the legs at their cascodes instead still gave 24 % more charge in the first comparison and a 10 % drift over 100 ns | A stopped leg's drain rose to vdd, and at enable its 60 fF emptied into vctrl while its channel charge kicked vbp | A selected leg never stops: with en low a second cascode parks its current on dump. First whole comparison within 3 to 8 % of settled at every corner | benches/pump_start.sp, tt |
+| Preset levels 11 to 15 mV low at tt | The level copy's PMOS mirror at l = 2 saw 1.1 V on its diode and 0.55 V at its output | l = 4 and a string 0.6 % long; every level within 3.4 mV over corners | benches/cp.sp, tt and the corners |
 | vctrl stuck about 200 mV high in preset | The idle buffer pair joined the two stage nodes through its floating tail | One gate of the idle pair grounded | benches/cp.sp, tt |
 | vmid kicked to 1.36 V at a 0 V start | The preset tail coupled into vmid | 1 pF on vmid | benches/cp.sp, tt |
 | Matching loop took 240 ns for 20 mV | 2 pF on the replica node | 0.2 pF | benches/cp.sp, tt |
