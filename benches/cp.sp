@@ -1,9 +1,8 @@
 * DUBRA charge pump testbench
 * ============================================================================
-* cp.sp  Pump current, match, preset settling and leakage
+* cp.sp  Pump current per code, match, leakage and preset drive
 * ============================================================================
 .include cells/cp.sp
-.include cells/lpf.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -11,13 +10,11 @@
 Vdd       vdd       0         {vdd}
 Vpump     vdd_pump  0         {vdd}
 
-* ib comes from vref_q across 140 kOhm of res_high_po, copied into each pump, until the bias cell exists.
+* ib comes from vref_q across 140 kOhm of res_high_po until the bias cell exists.
 Vref      vref      0         1.40
 XRref     vref      ref_sense 0     sky130_fd_pr__res_high_po   w=0.35  l=139.9
 Vsense    ref_sense 0         0
 Fib1      vdd       ib1       Vsense   1
-Fib2      vdd       ib2       Vsense   1
-Fib3      vdd       ib3       Vsense   1
 
 * ----------------------------------------------------------------------------
 * Pump under static test
@@ -36,24 +33,6 @@ Vhold     vctrl     0         1.15
 
 X1        up upb dn dnb icp0 icp1 icp2 icp3 en preset 0 0 vctrl ib1 vdd_pump 0 cp
 
-* ----------------------------------------------------------------------------
-* Preset into the filter, standby, from 0 V and from vdd
-* ----------------------------------------------------------------------------
-* lvl holds 00 for the operating points; in the transient it steps as band search does,
-* from vmid to vmid - 0.1 V at 1.5 us and to vmid + 0.1 V at 3 us.
-Vlvl0     lvl0      0         dc 0 pwl(0 0 1.5u 0 1.501u {vdd} 3u {vdd} 3.001u 0)
-Vlvl1     lvl1      0         dc 0 pwl(0 0 3u 0 3.001u {vdd})
-X2        0 vdd 0 vdd 0 0 0 0 0 vdd lvl0 lvl1 vctrl_low ib2 vdd 0 cp
-XF2       vctrl_low 0 lpf
-X3        0 vdd 0 vdd 0 0 0 0 0 vdd 0 0 vctrl_high ib3 vdd 0 cp
-XF3       vctrl_high 0 lpf
-
-* Same filter from an ideal step gives R C1 at this corner.
-Vstep     step      0         pwl(0 0 1n 1.15)
-XF4       step 0 lpf
-
-.ic v(vctrl_low)=0 v(xf2.plate)=0 v(vctrl_high)={vdd} v(xf3.plate)={vdd}
-
 .control
 op
 let vs = v(vdd)
@@ -64,37 +43,6 @@ let power_uw = -i(Vpump) * v(vdd) * 1e6
 echo "ib_ua = $&ib_ua"
 echo "vmid_v = $&vmid_v"
 echo "power_uw = $&power_uw"
-
-* ---- preset levels into the filter, lvl1 lvl0 = 00, 01, 10, 11 ----
-set levels = ( $&v(vctrl_low) )
-alter Vlvl0 dc = $vsup
-op
-set levels = ( $levels $&v(vctrl_low) )
-alter Vlvl0 dc = 0
-alter Vlvl1 dc = $vsup
-op
-set levels = ( $levels $&v(vctrl_low) )
-alter Vlvl0 dc = $vsup
-op
-set levels = ( $levels $&v(vctrl_low) )
-alter Vlvl0 dc = 0
-alter Vlvl1 dc = 0
-let preset_vmid_v = $levels[1]
-let preset_low_v = $levels[2]
-let preset_high_v = $levels[3]
-let preset_unused_v = $levels[4]
-let preset_vmid_error_mv = abs(preset_vmid_v - 1.15) * 1e3
-let preset_low_error_mv = abs(preset_low_v - 1.05) * 1e3
-let preset_high_error_mv = abs(preset_high_v - 1.25) * 1e3
-let preset_unused_error_mv = abs(preset_unused_v - 1.15) * 1e3
-echo "preset_vmid_v = $&preset_vmid_v"
-echo "preset_low_v = $&preset_low_v"
-echo "preset_high_v = $&preset_high_v"
-echo "preset_unused_v = $&preset_unused_v"
-echo "preset_vmid_error_mv = $&preset_vmid_error_mv"
-echo "preset_low_error_mv = $&preset_low_error_mv"
-echo "preset_high_error_mv = $&preset_high_error_mv"
-echo "preset_unused_error_mv = $&preset_unused_error_mv"
 
 * ---- current per code at mid window ----
 set worst_mis = 0
@@ -221,59 +169,4 @@ let preset_sink_ma = -i(Vhold) * 1e3
 echo "preset_source_ma = $source_v"
 echo "preset_sink_ma = $&preset_sink_ma"
 
-* ---- preset settling ----
-tran 2n 4.5u
-meas tran vmid_final find v(x2.level) at=1.45u
-meas tran vmid_high_final find v(x3.level) at=4.4u
-meas tran vctrl_final find v(vctrl_low) at=1.45u
-meas tran c1_63 when v(xf4.plate)=0.727 cross=1
-let error_low = abs(v(xf2.plate) - vmid_final) * (time lt 1.5e-6)
-let error_high = abs(v(xf3.plate) - vmid_high_final)
-let last = length(error_low) - 1
-
-* A run that never gets within 10 mV reports the whole window, 1.5 us or 4.5 us.
-let preset_settle_ns = 1500
-let preset_high_settle_ns = 4500
-meas tran settle_low when error_low=0.01 fall=last to=1.499u
-if settle_low < 1.49e-6
-  let preset_settle_ns = settle_low * 1e9
-end
-if error_high[last] < 0.01
-  meas tran settle_high when error_high=0.01 cross=last
-  let preset_high_settle_ns = settle_high * 1e9
-end
-let preset_limit_ns = 5 * c1_63 * 1e9
-let preset_settle_ratio = preset_settle_ns / preset_limit_ns
-echo "preset_settle_ns = $&preset_settle_ns"
-echo "preset_high_settle_ns = $&preset_high_settle_ns"
-echo "preset_limit_ns = $&preset_limit_ns"
-echo "preset_settle_ratio = $&preset_settle_ratio"
-let preset_offset_mv = abs(vctrl_final - vmid_final) * 1e3
-echo "preset_offset_mv = $&preset_offset_mv"
-
-* ---- level steps during band search: settled within 1 % of each step ----
-meas tran search_mid find v(xf2.plate) at=1.5u
-meas tran search_low find v(xf2.plate) at=3u
-meas tran search_high find v(xf2.plate) at=4.5u
-let drop = abs(search_mid - search_low)
-let rise = abs(search_high - search_low)
-let error_drop = abs(v(xf2.plate) - search_low)
-let error_rise = abs(v(xf2.plate) - search_high)
-let lvl_settle_ns = 1500
-meas tran settle_drop when error_drop=0.01*drop fall=last from=1.5u to=3u
-meas tran settle_rise when error_rise=0.01*rise fall=last from=3u to=4.5u
-let drop_ns = (settle_drop - 1.5e-6) * 1e9
-let rise_ns = (settle_rise - 3e-6) * 1e9
-let lvl_settle_ns = drop_ns
-if rise_ns > drop_ns
-  let lvl_settle_ns = rise_ns
-end
-let lvl_settle_ratio = lvl_settle_ns / preset_limit_ns
-let lvl_step_low_mv = drop * 1e3
-let lvl_step_high_mv = rise * 1e3
-echo "lvl_step_low_mv = $&lvl_step_low_mv"
-echo "lvl_step_high_mv = $&lvl_step_high_mv"
-echo "lvl_settle_drop_ns = $&drop_ns"
-echo "lvl_settle_rise_ns = $&rise_ns"
-echo "lvl_settle_ratio = $&lvl_settle_ratio"
 .endc

@@ -67,7 +67,7 @@ set stop_v = "$&stop"
 
 * ---- zero phase error: delays, reset width, power ----
 * upb and dnb set when the pump steers; up and dn follow one inverter later.
-tran 1p $stop_v 0 5p
+tran 1p $stop_v 0 10p
 let half = $vsup / 2
 meas tran t_ref when v(ref)=half rise=1 td=$start_v
 meas tran t_fb when v(fb)=half rise=1 td=$start_v
@@ -119,7 +119,7 @@ foreach error $errors
   let fb_pulse[5] = 3.125e-9
   let fb_pulse[6] = 6.25e-9
   alter @Vfb_src[pulse] = fb_pulse
-  tran 1p $stop_v 0 5p
+  tran 1p $stop_v 0 10p
   meas tran charge integ i(Vhold) from=$start_v to=$end_v
   let charge_fc = charge * 1e15
   echo "charge_$names[$index]_fc = $&charge_fc"

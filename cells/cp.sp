@@ -9,8 +9,8 @@
 XMib      ib_leg      ib          vss         vss  sky130_fd_pr__nfet_01v8     w=20     l=2     nf=5   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ 2 uA fingers at 1 uA/sq, shared by every sink
 XMibc     ib          vcasn       ib_leg      vss  sky130_fd_pr__nfet_01v8     w=2.5    l=0.5          ad=0.725   as=0.725   pd=5.58    ps=5.58    $ holds the diode at the legs' drain voltage
 
-* Cascode gates sit one device drop from 0.2 V across res_high_po, which carries a copy of ib,
-* so the legs keep 0.2 V at every corner and code.
+* Each cascode gate sits one device drop from 0.2 V across res_high_po carrying a copy of
+* ib, so the legs keep 0.2 V at every corner and code.
 XMcps     vcasp       ib          vss         vss  sky130_fd_pr__nfet_01v8     w=4      l=2            ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 2 uA
 XMcpd     vcasp       vcasp       casp_top    vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ current density of the P cascodes
 XRcp      vdd         casp_top    vss         sky130_fd_pr__res_high_po         w=0.35   l=100    $ 100 kOhm, 0.2 V
@@ -141,25 +141,25 @@ XMpf4     park4       unpark4     vdd         vdd  sky130_fd_pr__pfet_01v8     w
 * A selected leg always runs, through its cascode to the switches or through a second
 * cascode to dump, and its gate stays on vbp or ib. Switching 0.9 pF of leg gates onto vbp
 * at enable starved the pump for 60 ns, and a leg that stopped left a kick on vbp and ib.
-XMgp0     pcas0       on0         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ passes vcasp, 0.5 V
+XMgp0     pcas0       on0         vcasp       vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ wide, so psource's steps do not move the cascode gate
 XMhp0     pcas0       on0         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the cascode off
-XMgn0     ncas0       on0         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ lvt, passes vcasn, 1.0 V, within 0.3 ns
+XMgn0     ncas0       on0         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ lvt, wide, passes vcasn, 1.0 V
 XMhn0     ncas0       off0        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ holds the cascode off
-XMgp1     pcas1       on1         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMgp1     pcas1       on1         vcasp       vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ as XMgp0
 XMhp1     pcas1       on1         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
-XMgn1     ncas1       on1         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMgn1     ncas1       on1         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ as XMgn0
 XMhn1     ncas1       off1        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
-XMgp2     pcas2       on2         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMgp2     pcas2       on2         vcasp       vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ as XMgp0
 XMhp2     pcas2       on2         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
-XMgn2     ncas2       on2         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMgn2     ncas2       on2         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ as XMgn0
 XMhn2     ncas2       off2        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
-XMgp3     pcas3       on3         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMgp3     pcas3       on3         vcasp       vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ as XMgp0
 XMhp3     pcas3       on3         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
-XMgn3     ncas3       on3         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMgn3     ncas3       on3         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ as XMgn0
 XMhn3     ncas3       off3        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
-XMgp4     pcas4       on4         vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
+XMgp4     pcas4       on4         vcasp       vss  sky130_fd_pr__nfet_01v8     w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ as XMgp0
 XMhp4     pcas4       on4         vdd         vdd  sky130_fd_pr__pfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhp0
-XMgn4     ncas4       on4         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ as XMgn0
+XMgn4     ncas4       on4         vcasn       vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58       $ as XMgn0
 XMhn4     ncas4       off4        vss         vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMhn0
 
 XMgq0     qcas0       park0       vcasp       vss  sky130_fd_pr__nfet_01v8     w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ as XMgp0
@@ -262,7 +262,8 @@ XMbs      vbp         ib          vss         vss  sky130_fd_pr__nfet_01v8      
 XMpr      presetb     preset      vss         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum logic
 XMps      presetb     preset      vdd         vdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15         ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum logic
 
-* Only one input pair has its tail on. The run pair compares vctrl with dump, the preset pair the selected level with vctrl.
+* Only one input pair has its tail on. The run pair compares vctrl with dump, the preset
+* pair the selected level with vctrl.
 XMta      tail_run    gate_run    vss         vss  sky130_fd_pr__nfet_01v8      w=20     l=2     nf=5   ad=3.48    as=3.48    pd=25.74   ps=25.74   $ 10 uA
 XMtb      tail_preset gate_preset vss         vss  sky130_fd_pr__nfet_01v8      w=20     l=2     nf=5   ad=3.48    as=3.48    pd=25.74   ps=25.74   $ 10 uA, as XMta so the output stage stays balanced
 XMga      gate_run    presetb     ib          vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static
