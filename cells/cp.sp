@@ -14,7 +14,7 @@ XMibc     ib          vcasn       ib_leg      vss  sky130_fd_pr__nfet_01v8     w
 XMcps     vcasp       ib          vss         vss  sky130_fd_pr__nfet_01v8     w=4      l=2            ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 2 uA
 XMcpd     vcasp       vcasp       casp_top    vdd  sky130_fd_pr__pfet_01v8     w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58    $ current density of the P cascodes
 XRcp      vdd         casp_top    vss         sky130_fd_pr__res_high_po         w=0.35   l=100    $ 100 kOhm, 0.2 V
-XMcns     vcasn       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=8      l=1     nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ 2 uA, half a P unit
+XMcns     vcasn       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=16     l=2     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ 2 uA, half a P unit
 XMcnd     vcasn       vcasn       casn_bottom vss  sky130_fd_pr__nfet_01v8     w=0.5    l=0.5          ad=0.145   as=0.145   pd=1.58    ps=1.58    $ current density of the N cascodes
 XRcn      casn_bottom vss         vss         sky130_fd_pr__res_high_po         w=0.35   l=100    $ 100 kOhm, 0.2 V
 
@@ -192,11 +192,11 @@ XCcasn    vcasn       vss         sky130_fd_pr__cap_mim_m3_1             w=44.4 
 * ----------------------------------------------------------------------------
 * Current legs
 * ----------------------------------------------------------------------------
-XMsp0     pleg0       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=16     l=1     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ 4 uA unit at 0.25 uA/sq, vdsat near 0.1 V
-XMsp1     pleg1       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=16     l=1     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ one unit
-XMsp2     pleg2       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=32     l=1     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ 2 units
-XMsp3     pleg3       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=64     l=1     nf=16  ad=9.28    as=10.44   pd=68.64   ps=77.22   $ 4 units
-XMsp4     pleg4       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=128    l=1     nf=32  ad=18.56   as=19.72   pd=137.28  ps=145.86  $ 8 units
+XMsp0     pleg0       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=32     l=2     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ 4 uA unit at 0.25 uA/sq, 64 um2 for matching
+XMsp1     pleg1       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=32     l=2     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ one unit
+XMsp2     pleg2       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=64     l=2     nf=16  ad=9.28    as=10.44   pd=68.64   ps=77.22   $ 2 units
+XMsp3     pleg3       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=128    l=2     nf=32  ad=18.56   as=19.72   pd=137.3   ps=145.9   $ 4 units
+XMsp4     pleg4       vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=256    l=2     nf=64  ad=37.12   as=38.28   pd=274.6   ps=283.1   $ 8 units
 XMsn0     nleg0       ib          vss         vss  sky130_fd_pr__nfet_01v8      w=8      l=2     nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ 4 uA unit, two ib fingers
 XMsn1     nleg1       ib          vss         vss  sky130_fd_pr__nfet_01v8      w=8      l=2     nf=2   ad=1.16    as=2.32    pd=8.58    ps=17.16   $ one unit
 XMsn2     nleg2       ib          vss         vss  sky130_fd_pr__nfet_01v8      w=16     l=2     nf=4   ad=2.32    as=3.48    pd=17.16   ps=25.74   $ 2 units
@@ -239,7 +239,7 @@ XMdnd     dump        dnb         nsink       vss  sky130_fd_pr__nfet_01v8_lvt  
 * Matching loop
 * ----------------------------------------------------------------------------
 * A replica leg is held at vctrl by trimming vbp, so up equals down across the window.
-XMrp      replica_p   vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=64     l=1     nf=16  ad=9.28    as=10.44   pd=68.64   ps=77.22   $ four units, so its own mismatch counts half
+XMrp      replica_p   vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=128    l=2     nf=32  ad=18.56   as=19.72   pd=137.3   ps=145.9   $ four units, so its own mismatch counts half
 XMrs      replica     vss         replica_c   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6      l=0.35         ad=1.74    as=1.74    pd=12.58   ps=12.58   $ same switch drop as code 3
 XMrt      replica     vdd         replica_d   vss  sky130_fd_pr__nfet_01v8_lvt  w=6      l=0.35         ad=1.74    as=1.74    pd=12.58   ps=12.58   $ same switch drop as code 3
 XMrn      replica_n   ib          vss         vss  sky130_fd_pr__nfet_01v8      w=32     l=2     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ four units
@@ -253,7 +253,7 @@ XMat      amp_tail    ib          vss         vss  sky130_fd_pr__nfet_01v8      
 XMal      amp_left    amp_left    vdd         vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58   $ lvt, keeps the pair saturated
 XMar      amp_right   amp_right   vdd         vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58   $ balances XMal
 XMac      vbp         amp_left    vdd         vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58   $ 0 to 4 uA of correction
-XMbd      vbp         vbp         vdd         vdd  sky130_fd_pr__pfet_01v8      w=32     l=1     nf=8   ad=4.64    as=5.8     pd=34.32   ps=42.9    $ two units, 8 uA nominal
+XMbd      vbp         vbp         vdd         vdd  sky130_fd_pr__pfet_01v8     w=64     l=2     nf=16  ad=9.28    as=10.44   pd=68.64   ps=77.22   $ two units, 8 uA nominal
 XMbs      vbp         ib          vss         vss  sky130_fd_pr__nfet_01v8      w=20     l=2     nf=5   ad=3.48    as=3.48    pd=25.74   ps=25.74   $ 10 uA, so the diode gets 6 to 10 uA
 
 * ----------------------------------------------------------------------------

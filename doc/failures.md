@@ -84,7 +84,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | vctrl stuck about 200 mV high in preset | The idle buffer pair joined the two stage nodes through its floating tail | One gate of the idle pair grounded | benches/cp.sp, tt |
 | vmid kicked to 1.36 V at a 0 V start | The preset tail coupled into vmid | 1 pF on vmid | benches/cp.sp, tt |
 | Matching loop took 240 ns for 20 mV | 2 pF on the replica node | 0.2 pF | benches/cp.sp, tt |
-| Up and down mismatch of 1.7 to 5.2 % with the kit's mismatch models | A four-unit replica and the buffer pair still leave random error | Not fixed in the first cut; two of five seeds at tt miss 3 % | benches/cp.sp, tt, seeds 1 to 5 |
+| Up and down mismatch of 1.7 to 5.2 % with the kit's mismatch models, two of five seeds at tt over 3 % | The replica loop matches only the replica; a single 16 µm² P unit (code 0) strays from it by up to 4.7 % | P units of 32/2 in place of 16/1, the replica and the vbp diode with them; 1.4 to 2.5 % over seeds 1 to 5, code 0 the worst | `python3 benches/spice.py benches/cp.sp --corner tt --seed N`, N = 1 to 5 |
 
 ## 8. Doublers
 
