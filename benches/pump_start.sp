@@ -95,6 +95,14 @@ foreach case 1 2
   set latch_v = "$&latch_end"
   meas tran latched integ i(Vout) from=$enable_v to=$latch_v
   let latched_fc = latched * 1e15
+  set suffix = _fc
+  let index = 0
+  while index lt 10
+    let number = index + 1
+    let value = charges[index]
+    echo "$names[$case]_charge$&number$suffix = $&value"
+    let index = index + 1
+  end
 
   * The last three comparisons are the settled reference.
   let settled = mean(charges[19,21])

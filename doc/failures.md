@@ -77,7 +77,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | Up path of four inverters against three for dn: 26 ps skew at tt, 18 ps at ss, and sizing could not hold it over corners | upb must be active low and dn active high, one inversion apart | The pump steers the down current on dnb (dump switch off first), so both timing outputs are active low at the same stage of identical chains; 1.7 to 2.9 ps at every corner | benches/pfd.sp, tt and ss |
 | A cross-coupled pair to align the two polarities left 11 to 22 ps of skew and 2.4 ps of width error | The pair kept state from the previous edge | Abandoned for the dnb timing above | benches/pfd.sp variant, tt and ss |
 | Reset width 270 to 320 ps at ss with the reset tapped late | Each tap stage adds its delay to the width | Reset NAND 10 µm, state pull-up 9 µm; 161 to 286 ps over corners | benches/pfd.sp, ss |
-| For the first ten comparisons after en the pump gave 9, 4, 4, 2, 1, -0.4, -2.2, -0.7, -0.9 and 19 fC against 27 fC, then up to 52 fC (the first loop's start, L11) | en switched 0.9 pF of leg gates from the rails onto vbp and ib: vbp rose from 0.75 to 0.93 V and ib fell from 0.64 to 0.58 V, and the 0.42 µm pass devices took about 60 ns to slew the gates | Leg gates stay on vbp and ib; a leg is switched at its cascode gate | benches/pump_start.sp, tt |
+| For the first ten comparisons after en the pump gave 9, 4, 4, 2, 1, -0.4, -2.2, -0.7, -0.9 and 19 fC against 27 fC, then up to 52 fC (the first loop's start, L11) | en switched 0.9 pF of leg gates from the rails onto vbp and ib: vbp rose from 0.75 to 0.93 V and ib fell from 0.64 to 0.58 V, and the 0.42 µm pass devices took about 60 ns to slew the gates | Leg gates stay on vbp and ib; a leg is switched at its cascode gate | benches/pump_start.sp on the pump as it was before the change, tt |
 | Cutting the legs at their cascodes instead still gave 24 % more charge in the first comparison and a 10 % drift over 100 ns | A stopped leg's drain rose to vdd, and at enable its 60 fF emptied into vctrl while its channel charge kicked vbp | A selected leg never stops: with en low a second cascode parks its current on dump. First whole comparison within 3 to 8 % of settled at every corner | benches/pump_start.sp, tt |
 | Linearity fell from 4.1 to 4.7 % at tt once the cascode gates were switched | 0.42 µm pass devices between vcasp and the gates let psource's steps move each gate | 4 µm pass devices; 4.0 % at tt | benches/pfd.sp, tt |
 | Preset levels 11 to 15 mV low at tt | The level copy's PMOS mirror at l = 2 saw 1.1 V on its diode and 0.55 V at its output | l = 4 and a string 0.6 % long; every level within 3.4 mV over corners | benches/cp.sp, tt and the corners |
