@@ -62,7 +62,7 @@ Cw_up     up        0         3f
 Cw_upb    upb       0         3f
 Cw_dn     dn        0         3f
 Cw_dnb    dnb       0         3f
-X2        up upb dn dnb vdd 0 vdd 0 vdd 0 vctrl ib vdd 0 cp
+X2        up upb dn dnb vdd 0 vdd 0 vdd 0 0 0 vctrl ib vdd 0 cp
 Xlock     up dn strobe win vdd_lock 0 lockdet
 Cw_win    win       0         5f
 Vhold     vctrl     0         1.15
@@ -88,7 +88,7 @@ Cw_up_bare  up_bare   0       3f
 Cw_upb_bare upb_bare  0       3f
 Cw_dn_bare  dn_bare   0       3f
 Cw_dnb_bare dnb_bare  0       3f
-X4        up_bare upb_bare dn_bare dnb_bare vdd 0 vdd 0 vdd 0 vctrl ib_bare vdd 0 cp
+X4        up_bare upb_bare dn_bare dnb_bare vdd 0 vdd 0 vdd 0 0 0 vctrl ib_bare vdd 0 cp
 
 * ----------------------------------------------------------------------------
 * A lockdet that powers up with the idle PFD, on the same strobe

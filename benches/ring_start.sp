@@ -68,7 +68,7 @@ Vdnb    dnb      0        {vdd}
 * ----------------------------------------------------------------------------
 * Pump in preset, filter, regulator, ring and its loads
 * ----------------------------------------------------------------------------
-Xcp     up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset vctrl ib_cp vdd 0 cp
+Xcp     up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset 0 0 vctrl ib_cp vdd 0 cp
 Xlpf    vctrl 0 lpf
 Xldo    wake vctrl vreg ib_ldor vdd 0 ldo
 Xring   band0 band1 band2 osc vreg 0 ring

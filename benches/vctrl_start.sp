@@ -69,7 +69,7 @@ XMb2    ib_ldoq_b ib_ldoq_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 XMb3    ib_dly_b  ib_dly_b  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb4    ib_dcc_b  ib_dcc_b  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpfd_b  ref fb_b up upb dn dnb vdd 0 pfd
-Xcp_b   up upb dn dnb icp0 icp1 icp2 icp3 rel preset pump_b ib_cp_b vdd 0 cp
+Xcp_b   up upb dn dnb icp0 icp1 icp2 icp3 rel preset 0 0 pump_b ib_cp_b vdd 0 cp
 Vpump_b vctrl_b  pump_b   0
 Xlpf_b  vctrl_b 0 lpf
 Xldo_b  en vctrl_b vreg_b ib_ldor_b vdd 0 ldo

@@ -17,7 +17,7 @@ Xquad  xin enable qrstb dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6
 
 * ---- phase detector, pump and filter ---------------------------------------
 Xpfd   ref fb up upb dn dnb vdd vss pfd
-Xcp    up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset vctrl ib_cp vdd vss cp
+Xcp    up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset lvl0 lvl1 vctrl ib_cp vdd vss cp
 Xlpf   vctrl vss lpf
 
 * ---- regulated ring and feedback -------------------------------------------
