@@ -362,51 +362,75 @@ def echo(name, expression):
 AC_RANGE = (1e5, 2e8)
 
 
-def pump_and_filter(where, folder):
-    """Pump current per code, up and down at vmid, leakage, preset level, and the filter by AC."""
+def preset_levels(where, folder):
+    """vctrl with preset held, into the filter, at lvl 00, 01 and 10."""
     vdd = where["vdd"]
+    body = [
+        f"Vdd vdd 0 {vdd:g}",
+        f"Ven en 0 {vdd:g}",
+        *bias_lines(used=("ib_cp",)),
+        "Vlvl0 lvl0 0 0",
+        "Vlvl1 lvl1 0 0",
+        "Xcp 0 vdd 0 vdd 0 0 0 0 0 vdd lvl0 lvl1 vctrl ib_cp vdd 0 cp",
+        "Xlpf vctrl 0 lpf",
+        "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+        ".control",
+        "op",
+        *echo("level00", "v(vctrl)"),
+        f"alter Vlvl0 dc = {vdd:g}",
+        "op",
+        *echo("level01", "v(vctrl)"),
+        "alter Vlvl0 dc = 0",
+        f"alter Vlvl1 dc = {vdd:g}",
+        "op",
+        *echo("level10", "v(vctrl)"),
+        ".endc",
+    ]
+    found = run_values(body, folder, "preset", where, ["level00", "level01", "level10"])
+    levels = [found[name] for name in ("level00", "level01", "level10")]
+    if not levels[1] < levels[0] < levels[2]:
+        raise FitError(f"the preset levels {levels} do not fall in the order vmid - 0.1, vmid, vmid + 0.1 V")
+    return levels
+
+
+def pump_and_filter(where, folder):
+    """Pump current per code, up and down at the preset level, leakage at the top code, the three
+    preset levels, and the filter by AC, alone and as it sits on vctrl."""
+    vdd = where["vdd"]
+    levels = preset_levels(where, folder)
     body = [
         "* ---- supply and bias ----",
         f"Vdd vdd 0 {vdd:g}",
         f"Ven en 0 {vdd:g}",
         *bias_lines(used=("ib_cp", "ib_ldor")),
         "* ---- pump under static test, with the filter and the regulator's input on vctrl ----",
-        f"Vup up 0 0",
+        "Vup up 0 0",
         f"Vupb upb 0 {vdd:g}",
-        f"Vdn dn 0 0",
+        "Vdn dn 0 0",
         f"Vdnb dnb 0 {vdd:g}",
         corner.code_sources(corner.bits("icp", 0, 4), vdd),
         f"Vpump pump_en 0 {vdd:g}",
         "Vpreset preset 0 0",
-        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset vctrl ib_cp vdd 0 cp",
-        f"Vhold vctrl 0 dc {VMID} ac 1",
+        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset 0 0 vctrl ib_cp vdd 0 cp",
+        f"Vhold vctrl 0 dc {levels[0]:.6g} ac 1",
         "Xlpf vctrl 0 lpf",
         "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
         "Vband band 0 0",
         "Xring band band band osc vreg 0 ring",
         "* ---- filter alone ----",
-        f"Vfilter alone 0 dc {VMID} ac 1",
+        f"Vfilter alone 0 dc {levels[0]:.6g} ac 1",
         "Xalone alone 0 lpf",
-        "* ---- preset into the filter, pump off ----",
-        *bias_lines(suffix="_p", used=("ib_cp",)),
-        "Xcp_p 0 vdd 0 vdd 0 0 0 0 0 vdd vctrl_p ib_cp_p vdd 0 cp",
-        "Xlpf_p vctrl_p 0 lpf",
         ".control",
-        "op",
-        *echo("vmid", "v(xcp.vmid)"),
-        *echo("preset", "v(vctrl_p)"),
-        "let level = v(xcp.vmid)",
-        "alter Vhold dc = $&level",
-        "alter Vfilter dc = $&level",
     ]
     for code in range(16):
         body += [f"alter V{name} dc = {vdd * level:g}" for name, level in corner.bits("icp", code, 4).items()]
-        body += ["op", *echo(f"leak{code}", "i(vhold)"),
-                 f"alter Vup dc = {vdd:g}", "alter Vupb dc = 0", "op", *echo(f"up{code}", "i(vhold)"),
+        body += [f"alter Vup dc = {vdd:g}", "alter Vupb dc = 0", "op", *echo(f"up{code}", "i(vhold)"),
                  "alter Vup dc = 0", f"alter Vupb dc = {vdd:g}",
                  f"alter Vdn dc = {vdd:g}", "alter Vdnb dc = 0", "op", *echo(f"down{code}", "-i(vhold)"),
                  "alter Vdn dc = 0", f"alter Vdnb dc = {vdd:g}"]
     body += [
+        "op",
+        *echo("leak", "i(vhold)"),
         f"ac dec 10 {AC_RANGE[0]:g} {AC_RANGE[1]:g}",
         "let loaded_re = -real(i(vhold))",
         "let loaded_im = -imag(i(vhold))",
@@ -415,7 +439,7 @@ def pump_and_filter(where, folder):
         "wrdata filter.txt loaded_re loaded_im alone_re alone_im",
         ".endc",
     ]
-    names = ["vmid", "preset"] + [f"{kind}{code}" for code in range(16) for kind in ("leak", "up", "down")]
+    names = ["leak"] + [f"{kind}{code}" for code in range(16) for kind in ("up", "down")]
     found = run_values(body, folder, "pump", where, names)
     freq, columns = measure.read_columns(folder / "filter.txt", ["loaded_re", "loaded_im", "alone_re", "alone_im"])
     loaded = fit_filter(freq, columns["loaded_re"] + 1j * columns["loaded_im"])
@@ -424,8 +448,8 @@ def pump_and_filter(where, folder):
     down = np.array([found[f"down{code}"] for code in range(16)])
     if np.any(up <= 0) or np.any(down <= 0) or np.any(np.diff((up + down) / 2) <= 0):
         raise FitError("the pump's current does not rise with its code in both directions")
-    return {"vmid": found["vmid"], "preset": found["preset"], "up": up, "down": down,
-            "leak": np.array([found[f"leak{code}"] for code in range(16)]), "loaded": loaded, "alone": alone}
+    return {"preset": levels[0], "levels": levels, "up": up, "down": down, "leak": found["leak"],
+            "loaded": loaded, "alone": alone}
 
 
 # ---- charge per comparison ---------------------------------------------------
@@ -484,7 +508,7 @@ def pump_charge(where, folder, code, vmid):
         corner.code_sources(corner.bits("icp", code, 4), vdd),
         f"Vpump pump_en 0 {vdd:g}",
         "Vpreset preset 0 0",
-        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset vctrl ib_cp vdd 0 cp",
+        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 pump_en preset 0 0 vctrl ib_cp vdd 0 cp",
         f"Vhold vctrl 0 {vmid:.6g}",
         "Xlockdet up dn strobe win vdd 0 lockdet",
         "Vstrobe strobe 0 0",
@@ -737,7 +761,7 @@ def ring_copy(suffix, vdd, band, ratio, enable, level, preset, ripple, divider):
         f"Rdd{suffix} source{suffix} vdd{suffix} {SUPPLY_OHMS:g}",
         *bias_lines(enable="enable", suffix=suffix, vdd=f"vdd{suffix}", used=("ib_cp", "ib_ldor")),
         f"Xcp{suffix} 0 vdd{suffix} 0 vdd{suffix} {' '.join(f'icp{bit}' for bit in range(4))} "
-        f"{pump} vctrl{suffix} ib_cp{suffix} vdd{suffix} 0 cp",
+        f"{pump} 0 0 vctrl{suffix} ib_cp{suffix} vdd{suffix} 0 cp",
         f"Xlpf{suffix} vctrl{suffix} 0 lpf",
         f"Xldo{suffix} {enable} vctrl{suffix} vreg{suffix} ib_ldor{suffix} vdd{suffix} 0 ldo",
         *(f"Vb{bit}{suffix} b{bit}{suffix} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(3)),
@@ -1333,7 +1357,6 @@ def lockdet_window(where, folder):
 # parameter file
 # ============================================================================
 
-PRESET_STEP = 0.1
 GENERATED = "generated by benches/fit.py from block runs at its corner; do not edit"
 
 
@@ -1412,13 +1435,12 @@ def parameters(where, blocks):
     freq_hz, scaled = ring_table(ring)
     quad_section, quad_other = quad
     r, c1, c2 = pump["loaded"]
-    unmeasured = ["preset_levels_v[1]", "preset_levels_v[2]"]
+    unmeasured = []
     return {
         "extra": {
             "generated": GENERATED,
             "unmeasured": unmeasured,
             "notes": {
-                "preset_levels_v": "the pump holds vctrl at vmid only, so levels 01 and 10 are vmid -+ 0.1 V",
                 "lockdet.window_s": "the smaller of the windows with fb late and fb early (lockdet_window_s)",
                 "filter": "fitted at vctrl with the pump and the regulator's input on it; filter_alone is the cell alone",
                 "ring.freq_hz": f"bands {scaled} are measured at vmid only and follow the nearest ratio band's curve",
@@ -1453,12 +1475,12 @@ def parameters(where, blocks):
         "temp": where["temp"],
         "crystal_hz": 1 / CRYSTAL,
         "vmid": vmid,
-        "preset_levels_v": [vmid, vmid - PRESET_STEP, vmid + PRESET_STEP],
+        "preset_levels_v": list(pump["levels"]),
         "filter": {"r": r, "c1": c1, "c2": c2},
         "pump": {"current_a": [float(value) for value in currents],
                  "mismatch": float((pump["up"][code] - pump["down"][code]) / currents[code]),
                  "charge_code": code, "charge_error_s": charge["error_s"], "charge_c": charge["charge_c"],
-                 "leak_a": float(-pump["leak"][code])},
+                 "leak_a": float(-pump["leak"])},
         "pfd": {"reset_s": charge["reset_s"], "ref_delay_s": charge["ref_delay_s"], "fb_delay_s": charge["fb_delay_s"]},
         "regulator": {"dc_gain": dc_gain, "offset_v": float(np.mean(offsets)),
                       "f0_hz": float(np.mean([fit["f0_hz"] for fit in steps])),
@@ -1491,7 +1513,7 @@ def measure_blocks(where, folder):
 
     ring = timed("ring", ring_and_regulator, where, folder)
     pump = timed("pump", pump_and_filter, where, folder)
-    levels = [pump["preset"] - PRESET_STEP, pump["preset"] + PRESET_STEP]
+    levels = pump["levels"][1:]
     lock = ring["levels"][STEP_RATIO]
     low, high = (math.exp(np.interp(level, [stats["vctrl"] for stats in lock],
                                     [math.log(stats["freq"]) for stats in lock])) for level in levels)
