@@ -456,6 +456,7 @@ def pump_and_filter(where, folder):
 
 CHARGE_ERRORS_PS = (-400, -100, -20, -5, 0, 5, 20, 100, 400)
 CHARGE_REPEATS = 2
+HELD_ERROR_PS = 20
 CHARGE_STEP = 10e-12
 COMPARISON = 1 / FREF
 FIRST_EDGE = 2e-9
@@ -484,10 +485,11 @@ def pulse_points(rises, high, vdd):
 
 def pump_charge(where, folder, code, vmid):
     """Charge into vctrl per comparison against phase error at one code, and the PFD's delays and
-    reset width. Each error is held for two comparisons and the second is taken, because the
-    pump's charge follows the previous comparison's by up to 0.1 fC."""
+    reset width. Each error up to 20 ps is held for two comparisons and the second is taken,
+    because the pump's charge follows the previous comparison's by up to 0.1 fC."""
     vdd = where["vdd"]
-    errors = [0.0] + [error * 1e-12 for error in CHARGE_ERRORS_PS for _ in range(CHARGE_REPEATS)]
+    repeats = [CHARGE_REPEATS if abs(error) <= HELD_ERROR_PS else 1 for error in CHARGE_ERRORS_PS]
+    errors = [0.0] + [error * 1e-12 for error, count in zip(CHARGE_ERRORS_PS, repeats) for _ in range(count)]
     refs = FIRST_EDGE + COMPARISON * np.arange(len(errors))
     stop = refs[-1] + COMPARISON
     body = [
@@ -528,7 +530,7 @@ def pump_charge(where, folder, code, vmid):
     if len(ref) != len(errors) or len(fb) != len(errors):
         raise FitError(f"the charge run gave {len(ref)} reference and {len(fb)} feedback edges, not {len(errors)}")
     charges = window_integrals(time, wave["current"], ref - 0.25 * COMPARISON, ref + 0.75 * COMPARISON)
-    last = slice(CHARGE_REPEATS, len(errors), CHARGE_REPEATS)
+    last = np.cumsum(repeats)
     pairs = sorted(zip(fb[last] - ref[last], charges[last]))
 
     # The lead-in comparison starts the PFD from its power-up state and gives no pulse.
@@ -569,6 +571,10 @@ RING_COLUMNS = ["osc", "ck", "vreg", "current", "vctrl"]
 
 # Gate loads on fb and fbb of the PFD and detector inputs.
 FEEDBACK_LOADS = ["Cload_fb fb 0 11f", "Cload_fbb fbb 0 6f"]
+
+# obuf's input gates, where the rejection copies leave obuf out; its supply sensitivity comes
+# from the delay run.
+OBUF_INPUT = "Cobuf_ck ck 0 4f"
 
 # The divider's clock input, where the ring runs leave the divider out: its 127 devices all
 # switch at the ring's rate and made each run four times longer. Against the divider itself the
@@ -745,10 +751,10 @@ def ring_and_regulator(where, folder):
 
 PLACE_SETTLE = 30e-9
 START_AT = 5e-9
-RIPPLE_SETTLE = 10e-9
+VDD_LEAD = 5e-9
 
 
-def ring_copy(suffix, vdd, band, ratio, enable, level, preset, ripple, divider):
+def ring_copy(suffix, vdd, band, ratio, enable, level, preset, ripple, divider, output=True):
     """One copy of the ring path as it sits in the IP, on its own supply pin behind 1 ohm: bias,
     the pump with the filter from a level, the regulator, ring, lsring and obuf.
 
@@ -767,10 +773,12 @@ def ring_copy(suffix, vdd, band, ratio, enable, level, preset, ripple, divider):
         *(f"Vb{bit}{suffix} b{bit}{suffix} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(3)),
         f"Xring{suffix} b0{suffix} b1{suffix} b2{suffix} osc{suffix} vreg{suffix} 0 ring",
         f"Xls{suffix} osc{suffix} ck{suffix} vdd{suffix} 0 lsring",
-        f"Xobuf{suffix} ck{suffix} enable clkout{suffix} vdd{suffix} 0 obuf",
-        f"Cclkout{suffix} clkout{suffix} 0 200f",
         f".ic v(vctrl{suffix})={level:.5f} v(xlpf{suffix}.plate)={level:.5f} v(osc{suffix})=0",
     ]
+    if output:
+        lines += [f"Xobuf{suffix} ck{suffix} enable clkout{suffix} vdd{suffix} 0 obuf", f"Cclkout{suffix} clkout{suffix} 0 200f"]
+    else:
+        lines.append(OBUF_INPUT.replace("ck", f"ck{suffix}").replace("Cobuf_ck", f"Cobuf_ck{suffix}"))
     if divider:
         lines += [*(f"Vn{bit}{suffix} n{bit}{suffix} 0 {vdd * ((RATIO_BITS[ratio] >> bit) & 1):g}" for bit in range(2)),
                   f"Xdiv{suffix} ck{suffix} n0{suffix} n1{suffix} {enable} fb{suffix} fbb{suffix} vdd{suffix} 0 div",
@@ -792,17 +800,18 @@ def logic_levels(vdd, code):
 
 def supply_rejection(where, folder, bands, vlock, code):
     """Rejection from vdd to vreg_r at each ratio's lock point, with the filter on vctrl and the
-    ring as load, and the supply sensitivity of lsring and obuf beside it."""
+    ring as load, and the supply sensitivity of lsring beside it."""
     vdd = where["vdd"]
     body = logic_levels(vdd, code)
     for ratio in RATIOS:
-        body += ring_copy(f"_{ratio}", vdd, bands[ratio], ratio, "enable", vlock[ratio], False, RIPPLE_PP / 2, False)
+        body += ring_copy(f"_{ratio}", vdd, bands[ratio], ratio, "enable", vlock[ratio], False, RIPPLE_PP / 2, False,
+                          output=False)
     stop = PLACE_SETTLE + 1 / RIPPLE_HZ
-    names = " ".join(f"v({kind}_{ratio})" for ratio in RATIOS for kind in ("vreg", "vdd", "osc", "ck", "clkout", "vctrl"))
+    names = " ".join(f"v({kind}_{ratio})" for ratio in RATIOS for kind in ("vreg", "vdd", "osc", "ck", "vctrl"))
     body += [".options method=trap", ".control", f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
              f"wrdata psrr.txt {names}", ".endc"]
     spice.run("\n".join(body), folder, "psrr", where)
-    columns = [f"{kind}_{ratio}" for ratio in RATIOS for kind in ("vreg", "vdd", "osc", "ck", "clkout", "vctrl")]
+    columns = [f"{kind}_{ratio}" for ratio in RATIOS for kind in ("vreg", "vdd", "osc", "ck", "vctrl")]
     time, wave = measure.read_columns(folder / "psrr.txt", columns)
     window = (PLACE_SETTLE, stop)
     inside = (time >= window[0]) & (time <= window[1])
@@ -817,48 +826,66 @@ def supply_rejection(where, folder, bands, vlock, code):
             "psrr": ripple_phasor(centers, vreg, RIPPLE_HZ) / supply,
             "freq": (len(ck) - 1) / (ck[-1] - ck[0]), "vreg": float(vreg.mean()),
             "vctrl": float(np.mean(wave[f"vctrl_{ratio}"][inside])),
-            "lsring": delay_sensitivity(time, wave, f"osc_{ratio}", f"ck_{ratio}", f"vreg_{ratio}", window, supply, vdd),
-            "obuf": delay_sensitivity(time, wave, f"ck_{ratio}", f"clkout_{ratio}", None, window, supply, vdd)}
+            "lsring": delay_sensitivity(time, wave, f"osc_{ratio}", f"ck_{ratio}", f"vreg_{ratio}", window, supply, vdd)}
     return found
 
 
 def ring_start(where, folder, band, preset_level, code):
     """From ring_en rising, vctrl held by preset, to the end of the first crystal cycle with three
-    fb edges; then 50 mV of ripple on vdd for the supply sensitivity of div, lsring and obuf."""
+    fb edges."""
     vdd = where["vdd"]
     body = logic_levels(vdd, code) + [f"Vring_en ring_en 0 pwl(0 0 {START_AT:.4g} 0 {START_AT + 0.1e-9:.4g} {vdd:g})"]
     body += ring_copy("_start", vdd, band, STEP_RATIO, "ring_en", preset_level, True, 0, True)
     body += [".options method=trap"]
-    columns = ["vreg", "vdd", "osc", "ck", "clkout", "fb", "vctrl"]
-    save = "wrdata start.txt " + " ".join(f"v({name}_start)" for name in columns)
     session = spice.Session("\n".join(body), folder, "start", where)
     try:
         stop = START_AT + CRYSTAL
         session.command(f"stop when time > {stop:.6g}", f"tran {RING_STEP:.3g} 2u 0 {RING_STEP:.3g}")
-        started = None
         for cycles in range(1, 17):
-            session.command(save)
-            time, wave = measure.read_columns(folder / "start.txt", columns)
+            session.command("wrdata start.txt v(fb_start)")
+            time, wave = measure.read_columns(folder / "start.txt", ["fb"])
             try:
-                started = start_time(measure.crossings(time, wave["fb"], vdd / 2), START_AT, cycles=cycles)
-                break
+                return start_time(measure.crossings(time, wave["fb"], vdd / 2), START_AT, cycles=cycles)
             except measure.MeasureError:
                 stop += CRYSTAL
                 session.run_to(stop)
-        if started is None:
-            raise FitError("the ring gave no crystal cycle with three fb edges within 16 cycles of ring_en")
-        session.command(f"alter @Vdd_start[sin] = [ {vdd:g} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {stop:.6g} 0 0 ]")
-        window = (stop + RIPPLE_SETTLE, stop + RIPPLE_SETTLE + 1 / RIPPLE_HZ)
-        session.run_to(window[1])
-        session.command(save)
     finally:
         session.close()
-    time, wave = measure.read_columns(folder / "start.txt", columns)
-    supply = waveform_phasor(time, wave["vdd"], RIPPLE_HZ, window[0], 1)
-    inside = (time >= window[0]) & (time <= window[1])
-    return {"start_s": started, "vctrl": float(np.mean(wave["vctrl"][inside])),
-            "div": delay_sensitivity(time, wave, "ck", "fb", None, window, supply, vdd),
-            "lsring": delay_sensitivity(time, wave, "osc", "ck", "vreg", window, supply, vdd),
+    raise FitError("the ring gave no crystal cycle with three fb edges within 16 cycles of ring_en")
+
+
+def vdd_delays(where, folder, ratio):
+    """Delay and supply sensitivity of the divider and obuf, on a supply pin with 50 mV pk-pk at
+    20 MHz behind 1 ohm, clocked at the ratio's frequency by a driver as strong as lsring's output
+    stage, which sits on the same pin, so that ck's edges change with the ripple as lsring's do."""
+    vdd = where["vdd"]
+    period = 1 / (ratio * FREF)
+    body = [
+        f"Vclean clean 0 {vdd:g}",
+        f"Vdd source 0 sin({vdd:g} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g})",
+        f"Rdd source vdd {SUPPLY_OHMS:g}",
+        f"Ven enable 0 {vdd:g}",
+        f"Vck_src ck_src 0 pulse(0 {vdd:g} 0.5n {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6g} {period:.6g})",
+        "XMcka ck_mid ck_src clean clean sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XMckb ck_mid ck_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "XMckc ck ck_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
+        "XMckd ck ck_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        *(f"Vn{bit} n{bit} 0 {vdd * ((RATIO_BITS[ratio] >> bit) & 1):g}" for bit in range(2)),
+        "Xdiv ck n0 n1 enable fb fbb vdd 0 div",
+        *FEEDBACK_LOADS,
+        "Xobuf ck enable clkout vdd 0 obuf",
+        "Cclkout clkout 0 200f",
+        ".options method=trap",
+        ".control",
+        f"tran {RING_STEP:.3g} {VDD_LEAD + 1 / RIPPLE_HZ:.6g} 0 {RING_STEP:.3g}",
+        "wrdata delays.txt v(ck) v(fb) v(clkout) v(vdd)",
+        ".endc",
+    ]
+    spice.run("\n".join(body), folder, "delays", where)
+    time, wave = measure.read_columns(folder / "delays.txt", ["ck", "fb", "clkout", "vdd"])
+    window = (VDD_LEAD, VDD_LEAD + 1 / RIPPLE_HZ)
+    supply = waveform_phasor(time, wave["vdd"], RIPPLE_HZ, VDD_LEAD, 1)
+    return {"div": delay_sensitivity(time, wave, "ck", "fb", None, window, supply, vdd),
             "obuf": delay_sensitivity(time, wave, "ck", "clkout", None, window, supply, vdd)}
 
 
@@ -1140,7 +1167,7 @@ def quad_figures(found, vdd):
 # ============================================================================
 
 OFFSET_BRACKET = 200e-12
-OFFSET_RESOLUTION = 1e-12
+OFFSET_RESOLUTION = 1.5e-12
 STEP_CODES = 24
 STEP_BRACKET = 40e-12
 NOMINAL_OFS_STEP = 4.5e-12
@@ -1424,8 +1451,8 @@ def ring_table(ring):
 
 def parameters(where, blocks):
     """The model's parameter file from the block runs at one corner."""
-    pump, ring, charge, quad, place, start, found = (blocks[name] for name in
-                                                     ("pump", "ring", "charge", "quad", "place", "start", "detector"))
+    pump, ring, charge, quad, place, start, delays, found = (
+        blocks[name] for name in ("pump", "ring", "charge", "quad", "place", "start", "delays", "detector"))
     code = blocks["charge_code"]
     vmid = pump["preset"]
     currents = (pump["up"] + pump["down"]) / 2
@@ -1466,7 +1493,6 @@ def parameters(where, blocks):
             "strobe_after_clk40_s": found["strobe_after_clk40_s"],
             "clk40_to_edge1_s": quad_other["clk40_to_edge1_s"],
             "lsring_in_place_s_per_v": {str(ratio): place[ratio]["lsring"]["s_per_v"] for ratio in RATIOS},
-            "obuf_in_place_s_per_v": {str(ratio): place[ratio]["obuf"]["s_per_v"] for ratio in RATIOS},
             "lockdet_window_s": blocks["lockdet"],
             "cpu_s": blocks["cpu"],
         },
@@ -1485,19 +1511,19 @@ def parameters(where, blocks):
         "regulator": {"dc_gain": dc_gain, "offset_v": float(np.mean(offsets)),
                       "f0_hz": float(np.mean([fit["f0_hz"] for fit in steps])),
                       "zeta": float(np.mean([fit["zeta"] for fit in steps])), "zero_hz": None,
-                      "start_s": start["start_s"],
+                      "start_s": start,
                       "psrr_20mhz": {str(ratio): [abs(place[ratio]["psrr"]),
                                                   math.degrees(cmath.phase(place[ratio]["psrr"]))] for ratio in RATIOS}},
         "ring": {"vreg_v": list(GRID), "freq_hz": freq_hz},
-        "divider": {"delay_s": start["div"]["delay_s"], "lsring_delay_s": start["lsring"]["delay_s"]},
+        "divider": {"delay_s": delays["div"]["delay_s"], "lsring_delay_s": place[STEP_RATIO]["lsring"]["delay_s"]},
         "quad": quad_section,
         "detector": {"offset_s": found["offset_s"], "ofs_step_s": found["ofs_step_s"],
                      "strobe_delay_s": found["strobe_after_clk40_s"] - quad_other["clk40_to_edge1_s"]},
         "lockdet": {"window_s": min(blocks["lockdet"].values())},
         "supply": {"f_hz": RIPPLE_HZ, "pp_v": RIPPLE_PP, "lsref_s_per_v": quad_other["lsref_s_per_v"],
                    "pfd_s_per_v": found["pfd_ref_s_per_v"] - found["pfd_fb_s_per_v"],
-                   "lsring_s_per_v": start["lsring"]["s_per_v"], "div_s_per_v": start["div"]["s_per_v"],
-                   "obuf_s_per_v": start["obuf"]["s_per_v"]},
+                   "lsring_s_per_v": place[STEP_RATIO]["lsring"]["s_per_v"], "div_s_per_v": delays["div"]["s_per_v"],
+                   "obuf_s_per_v": delays["obuf"]["s_per_v"]},
     }
 
 
@@ -1521,6 +1547,7 @@ def measure_blocks(where, folder):
     timed("charge", pump_charge, where, folder, blocks["charge_code"], pump["preset"])
     timed("place", supply_rejection, where, folder, ring["bands"], ring["vlock"], blocks["charge_code"])
     timed("start", ring_start, where, folder, ring["bands"][STEP_RATIO], pump["preset"], blocks["charge_code"])
+    timed("delays", vdd_delays, where, folder, STEP_RATIO)
     found = timed("quad", quadrupler, where, folder)
     blocks["quad"] = quad_figures(found, where["vdd"])
     timed("detector", detector, where, folder, blocks["quad"][1]["clk40_to_edge1_s"])
