@@ -570,7 +570,8 @@ RATIO_BITS = {4: 0, 5: 1, 6: 2}
 RING_COLUMNS = ["osc", "ck", "vreg", "current", "vctrl"]
 
 # Gate loads on fb and fbb of the PFD and detector inputs.
-FEEDBACK_LOADS = ["Cload_fb fb 0 11f", "Cload_fbb fbb 0 6f"]
+def feedback_loads(suffix=""):
+    return [f"Cload_fb{suffix} fb{suffix} 0 11f", f"Cload_fbb{suffix} fbb{suffix} 0 6f"]
 
 # obuf's input gates, where the rejection copies leave obuf out; its supply sensitivity comes
 # from the delay run.
@@ -752,6 +753,9 @@ def ring_and_regulator(where, folder):
 PLACE_SETTLE = 30e-9
 START_AT = 5e-9
 VDD_LEAD = 5e-9
+# The start is counted in whole crystal cycles, so the run takes 25 ps steps, some forty a ring
+# cycle; at ff with 10 ps it took two minutes.
+START_STEP = 25e-12
 
 
 def ring_copy(suffix, vdd, band, ratio, enable, level, preset, ripple, divider, output=True):
@@ -782,7 +786,7 @@ def ring_copy(suffix, vdd, band, ratio, enable, level, preset, ripple, divider, 
     if divider:
         lines += [*(f"Vn{bit}{suffix} n{bit}{suffix} 0 {vdd * ((RATIO_BITS[ratio] >> bit) & 1):g}" for bit in range(2)),
                   f"Xdiv{suffix} ck{suffix} n0{suffix} n1{suffix} {enable} fb{suffix} fbb{suffix} vdd{suffix} 0 div",
-                  *(line.replace(" fb", f" fb{suffix}").replace("_fb", f"_fb{suffix}") for line in FEEDBACK_LOADS)]
+                  *feedback_loads(suffix)]
     else:
         lines.append(DIVIDER_INPUT.replace("ck", f"ck{suffix}").replace("Cdiv_ck", f"Cdiv_ck{suffix}"))
     return lines
@@ -840,7 +844,7 @@ def ring_start(where, folder, band, preset_level, code):
     session = spice.Session("\n".join(body), folder, "start", where)
     try:
         stop = START_AT + CRYSTAL
-        session.command(f"stop when time > {stop:.6g}", f"tran {RING_STEP:.3g} 2u 0 {RING_STEP:.3g}")
+        session.command(f"stop when time > {stop:.6g}", f"tran {START_STEP:.3g} 2u 0 {START_STEP:.3g}")
         for cycles in range(1, 17):
             session.command("wrdata start.txt v(fb_start)")
             time, wave = measure.read_columns(folder / "start.txt", ["fb"])
@@ -872,7 +876,7 @@ def vdd_delays(where, folder, ratio):
         "XMckd ck ck_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         *(f"Vn{bit} n{bit} 0 {vdd * ((RATIO_BITS[ratio] >> bit) & 1):g}" for bit in range(2)),
         "Xdiv ck n0 n1 enable fb fbb vdd 0 div",
-        *FEEDBACK_LOADS,
+        *feedback_loads(),
         "Xobuf ck enable clkout vdd 0 obuf",
         "Cclkout clkout 0 200f",
         ".options method=trap",
