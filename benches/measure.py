@@ -127,21 +127,96 @@ def edges_per_cycle(fb_edges, start, stop, period=CRYSTAL):
     return np.histogram(fb_edges, bounds)[0]
 
 
-def locked(ref_edges, fb_edges, start, stop, first_edge, drift_ps=5.0):
-    """Lock as the architecture defines it: exactly four fb edges in every crystal cycle of the
-    window, and the mean phase error of each cycle moves less than drift_ps over it."""
-    counts = edges_per_cycle(fb_edges, start, stop)
-    if np.any(counts != EDGES):
-        return False, float("inf")
+def cycle_means(ref_edges, fb_edges, start, cycles, period=CRYSTAL):
+    """Mean fb minus ref of each crystal cycle from start, over its compared reference edges.
+
+    A cycle with fewer than four compared edges gives nan."""
     pairs = phase_errors(ref_edges, fb_edges)
-    cycles = np.floor((pairs[:, 0] - first_edge + CRYSTAL / 8) / CRYSTAL)
-    inside = (pairs[:, 0] >= start) & (pairs[:, 0] < stop)
-    means = [pairs[inside & (cycles == cycle), 1].mean() for cycle in np.unique(cycles[inside])
-             if np.count_nonzero(inside & (cycles == cycle)) == EDGES]
-    if len(means) < 2:
-        return False, float("inf")
-    drift = (max(means) - min(means)) * 1e12
-    return drift < drift_ps, drift
+    means = []
+    for cycle in range(cycles):
+        low = start + cycle * period
+        chosen = pairs[(pairs[:, 0] >= low) & (pairs[:, 0] < low + period), 1]
+        means.append(float(chosen.mean()) if len(chosen) == EDGES else math.nan)
+    return np.array(means)
+
+
+def drift(means):
+    """How far the per-cycle mean phase error moves over a window (a magnitude, s)."""
+    means = np.asarray(means, float)
+    if means.ndim != 1 or len(means) < 2:
+        raise MeasureError("drift needs two or more cycle means")
+    if not np.all(np.isfinite(means)):
+        return math.inf
+    return float(means.max() - means.min())
+
+
+def lock_verdict(counts, means, wins, limit=5e-12):
+    """Lock over a window of crystal cycles: exactly four fb edges in each, cycle means that move
+    less than limit, and win = 1 from lockdet in each. Returns (locked, drift in s)."""
+    counts, wins = np.asarray(counts), np.asarray(wins)
+    if len(counts) < 2 or len(counts) != len(means) or len(wins) != len(counts):
+        raise MeasureError(f"lock needs one count, mean and win per cycle ({len(counts)}, {len(means)}, {len(wins)})")
+    if not np.all(np.isin(wins, (0, 1))):
+        raise MeasureError("win must read 0 or 1 in every cycle")
+    moved = drift(means)
+    return bool(np.all(counts == EDGES) and moved < limit and np.all(wins == 1)), moved
+
+
+def correction_right(step, expected):
+    """The pump's correction agrees with the phase error: the same sign as expected, and at
+    least half its size. A zero step fails."""
+    if not (math.isfinite(step) and math.isfinite(expected)) or expected == 0:
+        raise MeasureError("the expected correction must be finite and non-zero")
+    return step * expected > 0 and abs(step) >= abs(expected) / 2
+
+
+def filter_charges(time, plate, vctrl, instants, c1, c2):
+    """Charge that enters the filter between successive instants (C1 on plate, C2 on vctrl)."""
+    instants = np.asarray(instants, float)
+    if len(instants) < 2 or np.any(np.diff(instants) <= 0):
+        raise MeasureError("charge needs two or more rising instants")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("an instant lies outside the waveform")
+    held = c1 * np.interp(instants, time, plate) + c2 * np.interp(instants, time, vctrl)
+    return np.diff(held)
+
+
+# ---- loop filter and run length ---------------------------------------------
+
+def filter_values(frequency, v_vctrl, v_plate):
+    """R, C1 and C2 of the series R-C1, shunt C2 filter from a 1 A AC current into vctrl."""
+    if frequency <= 0 or not all(map(np.isfinite, (v_vctrl, v_plate))) or v_plate == 0:
+        raise MeasureError("filter values need a positive frequency and finite, non-zero voltages")
+    omega = 2 * math.pi * frequency
+    a, b = 1j * omega * v_vctrl, 1j * omega * v_plate
+    c2, c1 = np.linalg.solve([[a.real, b.real], [a.imag, b.imag]], [1.0, 0.0])
+    r = (v_vctrl - v_plate) / (1j * omega * c1 * v_plate)
+    if c1 <= 0 or c2 <= 0 or r.real <= 0 or abs(r.imag) > 1e-3 * r.real:
+        raise MeasureError(f"the filter does not read as series R-C1 with shunt C2 ({r}, {c1}, {c2})")
+    return float(r.real), float(c1), float(c2)
+
+
+def time_constants(r, c1, crossover):
+    """Slow and fast time constants (s) of the type-II loop with its zero at 1 / (R C1) and
+    crossover at crossover (Hz). Complex poles give their common decay time."""
+    zero = r * c1
+    m = 2 * math.pi * crossover * zero
+    if not m > 0:
+        raise MeasureError("time constants need a positive crossover and R C1")
+    if m < 4:
+        return 2 * zero / m, 2 * zero / m
+    root = math.sqrt(m * m - 4 * m)
+    return 2 * zero / (m - root), 2 * zero / (m + root)
+
+
+def run_length(slow, fast, step, tolerance_mv, floor=6e-12, tail=0.21, per_mv=96e-12, cycles=10):
+    """Length of a step run after the step: the fast settling (three fast time constants), the
+    slow tail of amplitude tail x step plus per_mv for each mV of preset tolerance down to floor,
+    and the lock window."""
+    amplitude = tail * step + per_mv * tolerance_mv
+    if slow <= 0 or fast <= 0 or amplitude <= floor:
+        raise MeasureError("run length needs positive time constants and a tail above the floor")
+    return 3 * fast + slow * math.log(amplitude / floor) + cycles * CRYSTAL
 
 
 # ---- ring ------------------------------------------------------------------

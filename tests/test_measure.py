@@ -23,14 +23,16 @@ def quad_edges(case):
     return case["start_ns"] * NS + np.arange(4) * 6.25 * NS + np.array(case["offsets_ps"]) * PS
 
 
-def loop_edges(offsets_ps, cycles, drift_ps=0.0, drop=None):
+def ramp_edges(ps_per_comparison, cycles):
+    """Reference edges on a 6.25 ns grid and fb edges whose error moves by a fixed amount at each comparison."""
+    ref = 2 * NS + np.arange(4 * cycles) * 6.25 * NS
+    return ref, ref + 100 * PS + np.arange(4 * cycles) * ps_per_comparison * PS
+
+
+def loop_edges(offsets_ps, cycles):
     data = DATA["loop"]
     ref = data["first_edge_ns"] * NS + np.arange(4 * cycles) * 6.25 * NS
-    slope = np.linspace(0, drift_ps, len(ref)) * PS
-    fb = ref + np.tile(np.array(offsets_ps) * PS, cycles) + slope
-    if drop is not None:
-        fb = np.delete(fb, drop)
-    return ref, fb
+    return ref, ref + np.tile(np.array(offsets_ps) * PS, cycles)
 
 
 # ---- waveforms -------------------------------------------------------------
@@ -75,6 +77,16 @@ class EdgeError(unittest.TestCase):
         backward_case = dict(DATA["quad"][1], offsets_ps=list(reversed(DATA["quad"][1]["offsets_ps"])))
         self.assertAlmostEqual(forward, measure.edge_error(quad_edges(backward_case)), delta=1e-18)
 
+    def test_unique_worst_at_edge_1_and_edge_4(self):
+        for case in DATA["quad_unique"]:
+            for order in ("forward", "reversed"):
+                offsets = case["offsets_ps"] if order == "forward" else case["offsets_ps"][::-1]
+                with self.subTest(case=case["name"], order=order):
+                    edges = quad_edges(dict(case, offsets_ps=offsets))
+                    self.assertAlmostEqual(measure.edge_error(edges) / PS, case["error_ps"], places=6)
+                    worst = int(np.argmax(np.abs(measure.edge_offsets(edges))))
+                    self.assertEqual(worst, case["worst_edge"] - 1 if order == "forward" else 4 - case["worst_edge"])
+
     def test_swapped_edge_fails(self):
         edges = quad_edges(DATA["quad"][0])
         edges[[1, 2]] = edges[[2, 1]]
@@ -118,15 +130,83 @@ class Loop(unittest.TestCase):
         _, per_index = measure.static_phase_error(ref, fb, 0, 1e-6, data["first_edge_ns"] * NS + 6.25 * NS)
         np.testing.assert_allclose(np.array(per_index) / PS, np.roll(data["fb_minus_ref_ps"], -1), atol=1e-6)
 
-    def test_lock(self):
-        data = DATA["loop"]
-        first = data["first_edge_ns"] * NS
-        ref, fb = loop_edges(data["fb_minus_ref_ps"], data["cycles"], drift_ps=2)
-        self.assertTrue(measure.locked(ref, fb, 0, 1e-6, first)[0])
-        ref, fb = loop_edges(data["fb_minus_ref_ps"], data["cycles"], drift_ps=10)
-        self.assertFalse(measure.locked(ref, fb, 0, 1e-6, first)[0])
-        ref, fb = loop_edges(data["fb_minus_ref_ps"], data["cycles"], drop=37)
-        self.assertFalse(measure.locked(ref, fb, 0, 1e-6, first)[0])
+    def test_drift_known_answers(self):
+        for case in DATA["drift"]:
+            with self.subTest(case=case["name"]):
+                ref, fb = ramp_edges(case["ps_per_comparison"], case["cycles"])
+                means = measure.cycle_means(ref, fb, ref[0] - 25 * NS / 8, case["cycles"])
+                self.assertAlmostEqual(measure.drift(means) / PS, case["drift_ps"], places=6)
+
+    def test_drift_missing_cycle(self):
+        ref, fb = ramp_edges(0.1, 10)
+        means = measure.cycle_means(ref, np.delete(fb, 13), ref[0] - 25 * NS / 8, 10)
+        self.assertTrue(np.isnan(means[3]))
+        self.assertEqual(measure.drift(means), float("inf"))
+        with self.assertRaises(measure.MeasureError):
+            measure.drift([1e-12])
+
+    def test_lock_verdict(self):
+        counts, wins = [4] * 10, [1] * 10
+        still = np.linspace(100, 104, 10) * PS
+        locked, moved = measure.lock_verdict(counts, still, wins)
+        self.assertTrue(locked)
+        self.assertAlmostEqual(moved / PS, 4, places=9)
+        moving = np.linspace(100, 106, 10) * PS
+        self.assertFalse(measure.lock_verdict(counts, moving, wins)[0])
+        self.assertFalse(measure.lock_verdict(counts, moving[::-1], wins)[0])
+        self.assertFalse(measure.lock_verdict([4] * 9 + [5], still, wins)[0])
+        self.assertFalse(measure.lock_verdict([3] + [4] * 9, still, wins)[0])
+        self.assertFalse(measure.lock_verdict(counts, still, [1] * 9 + [0])[0])
+        self.assertFalse(measure.lock_verdict(counts, np.where(np.arange(10) == 5, np.nan, still), wins)[0])
+
+    def test_lock_verdict_bad_input_fails(self):
+        counts, still = [4] * 10, np.full(10, 100 * PS)
+        for wins in ([1] * 9, [1] * 9 + [2], []):
+            with self.subTest(wins=wins), self.assertRaises(measure.MeasureError):
+                measure.lock_verdict(counts, still, wins)
+
+    def test_correction(self):
+        self.assertTrue(measure.correction_right(2.0e-3, 3.0e-3))
+        self.assertTrue(measure.correction_right(-1.6e-3, -3.0e-3))
+        self.assertFalse(measure.correction_right(0.0, 3.0e-3))
+        self.assertFalse(measure.correction_right(0.0, -3.0e-3))
+        self.assertFalse(measure.correction_right(-2.0e-3, 3.0e-3))
+        self.assertFalse(measure.correction_right(2.0e-3, -3.0e-3))
+        self.assertFalse(measure.correction_right(1.4e-3, 3.0e-3))
+        for expected in (0.0, float("nan")):
+            with self.subTest(expected=expected), self.assertRaises(measure.MeasureError):
+                measure.correction_right(1e-3, expected)
+
+    def test_filter_charges(self):
+        time = np.linspace(0, 50 * NS, 501)
+        plate = 1.15 + 1e-3 * np.floor(time / (10 * NS))
+        vctrl = plate + 2e-3 * (np.floor(time / (10 * NS)) % 2)
+        charges = measure.filter_charges(time, plate, vctrl, [5 * NS, 15 * NS, 25 * NS, 35 * NS], 48e-12, 0.75e-12)
+        np.testing.assert_allclose(charges / 1e-15, [48 + 0.75 * 3, 48 - 0.75 * 1, 48 + 0.75 * 3], atol=1e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.filter_charges(time, plate, vctrl, [5 * NS, 60 * NS], 48e-12, 0.75e-12)
+
+    def test_filter_values(self):
+        r, c1, c2, frequency = 3.8e3, 48e-12, 0.75e-12, 1e6
+        omega = 2 * np.pi * frequency
+        branch = r + 1 / (1j * omega * c1)
+        v_vctrl = 1 / (1j * omega * c2 + 1 / branch)
+        v_plate = v_vctrl / branch / (1j * omega * c1)
+        found = measure.filter_values(frequency, v_vctrl, v_plate)
+        np.testing.assert_allclose(found, (r, c1, c2), rtol=1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.filter_values(frequency, v_plate, v_vctrl)
+        with self.assertRaises(measure.MeasureError):
+            measure.filter_values(frequency, complex("nan"), v_plate)
+
+    def test_time_constants_and_length(self):
+        slow, fast = measure.time_constants(3.8e3, 48e-12, 8 / (2 * np.pi * 3.8e3 * 48e-12))
+        self.assertAlmostEqual(slow / (3.8e3 * 48e-12), 2 / (8 - np.sqrt(32)), places=9)
+        self.assertAlmostEqual(fast / (3.8e3 * 48e-12), 2 / (8 + np.sqrt(32)), places=9)
+        length = measure.run_length(155e-9, 29e-9, 1e-9, 3)
+        self.assertAlmostEqual(length / NS, 87 + 155 * np.log(498 / 6) + 250, places=6)
+        with self.assertRaises(measure.MeasureError):
+            measure.time_constants(3.8e3, 48e-12, 0)
 
     def test_counts(self):
         ref, fb = loop_edges([0, 0, 0, 0], 8)
