@@ -19,6 +19,8 @@ import spice  # noqa: E402
 
 ROOT = spice.ROOT
 RATIOS = (4, 5, 6)
+RATIO = 6
+RATIO_BITS = {4: 0, 5: 1, 6: 2}
 FREF = 160e6
 WINDOW = (0.75, 1.35)
 VMID = 1.15
@@ -38,6 +40,11 @@ def code_sources(levels, vdd):
     return "\n".join(f"V{name} {name} 0 {vdd * level:g}" for name, level in sorted(levels.items()))
 
 
+def control(net, source):
+    """A logic control driven with a real edge: its source through 1 kohm into 50 fF."""
+    return [f"V{net} {net}_set 0 {source}", f"R{net} {net}_set {net} 1k", f"C{net} {net} 0 50f"]
+
+
 def bias_loads():
     """Diode loads on bias outputs that the bench leaves unused."""
     return "\n".join(f"XMload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -48,50 +55,202 @@ def bias_loads():
 # ring: band edges, gain and band margin
 # ============================================================================
 
-LSRING_LOAD = "10f"
 SETTLE = 25e-9
-
-
-def ring_session(where, runs, folder, name):
-    """One ngspice run that visits (band, vctrl, stop, step) with alter and writes ck for each."""
-    vdd = where["vdd"]
-    body = [
-        "* ---- supply and bias ----",
-        f"Vdd vdd 0 {vdd:g}",
-        f"Ven en 0 {vdd:g}",
-        "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
-        bias_loads(),
-        "* ---- control voltage through the filter resistance ----",
-        f"Vctl vset 0 {VMID}",
-        "Rctl vset vctrl 3.8k",
-        "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
-        "Vsense vreg vring 0",
-        "* ---- ring, and lsring loaded as by div and obuf ----",
-        code_sources(bits("band", 0, 3), vdd),
-        "Xring band0 band1 band2 osc vring 0 ring",
-        "Xls osc ck vdd 0 lsring",
-        f"Cck ck 0 {LSRING_LOAD}",
-        ".ic v(osc)=0",
-        ".options method=trap",
-        ".control",
-    ]
-    for index, (band, vctrl, stop, step) in enumerate(runs):
-        for bit, level in bits("band", band, 3).items():
-            body.append(f"alter V{bit} dc = {vdd * level:g}")
-        body += [f"alter Vctl dc = {vctrl:g}", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
-                 f"wrdata {name}_{index}.txt v(ck) i(vsense) v(vreg)", "destroy all"]
-    body.append(".endc")
-    spice.run("\n".join(body), folder, name, where)
-    return [folder / f"{name}_{index}.txt" for index in range(len(runs))]
-
-
+RING_CYCLES = 10
+RING_STEPS = 50
 RING_COLUMNS = ["ck", "iring", "vreg"]
 
 
-def edges_after(path, vdd, settle=SETTLE):
-    time, wave = measure.read_columns(path, RING_COLUMNS)
-    edges = measure.crossings(time, wave["ck"], vdd / 2)
-    return edges[edges > settle], time[-1]
+class RingRuns:
+    """The ring on its regulator, lsring loaded by div and obuf as in the IP, visited one
+    (band, vctrl) point at a time in one ngspice session.
+
+    Each point's time step and length come from the points already run, so most points take
+    fifty steps a cycle for SETTLE and ten cycles. A point faster than its guess is run again,
+    and one slower than its guess is resumed until it has ten cycles."""
+
+    PROBE_STEP = 10e-12
+    PROBE_STOP = 70e-9
+    LONGEST = 5e-6
+    MAX_STEP = 50e-12
+
+    def __init__(self, where, folder, name="ring"):
+        self.where, self.folder, self.name = where, Path(folder), name
+        self.found, self.count = {}, 0
+        vdd = where["vdd"]
+        body = [
+            "* ---- supply and bias ----",
+            f"Vdd vdd 0 {vdd:g}",
+            f"Ven en 0 {vdd:g}",
+            "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
+            bias_loads(),
+            "* ---- control voltage through the filter resistance ----",
+            f"Vctl vset 0 {VMID}",
+            "Rctl vset vctrl 3.8k",
+            "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+            "Vsense vreg vring 0",
+            "* ---- ring, lsring, and its loads as in the IP ----",
+            code_sources({**bits("band", 0, 3), **bits("n", RATIO_BITS[RATIO], 2), "out_en": 1}, vdd),
+            *control("div_rstb", f"{vdd:g}"),
+            "Xring band0 band1 band2 osc vring 0 ring",
+            "Xls osc ck vdd 0 lsring",
+            "Xdiv ck n0 n1 div_rstb fb fbb vdd 0 div",
+            "Xobuf ck out_en clkout vdd 0 obuf",
+            "Cfb fb 0 15f",
+            "Cfbb fbb 0 10f",
+            "Cclkout clkout 0 200f",
+            ".ic v(osc)=0",
+            ".options method=trap klu",
+        ]
+        self.session = spice.Session("\n".join(body), self.folder, name, where)
+
+    def close(self):
+        self.session.close()
+
+    def guess(self, band, vctrl):
+        """An estimate of the frequency, high rather than low, from the points already run; None
+        before there is one to go by."""
+        found = self.found
+        below = [b for (b, v) in found if v == vctrl and b < band]
+        if below:
+            near = max(below)
+            # The band ratio seen at another vctrl carries over, with a little to spare.
+            ratios = [found[(band, v)] / found[(near, v)] for (b, v) in found if b == band and (near, v) in found]
+            return found[(near, vctrl)] * (1.05 * ratios[-1] if ratios else 1.0)
+        higher = [v for (b, v) in found if b == band and v > vctrl]
+        if higher:
+            return found[(band, min(higher))]
+        lower = [v for (b, v) in found if b == band and v < vctrl]
+        if lower:
+            near = max(lower)
+            return found[(band, near)] * math.exp(4.0 * (vctrl - near))
+        return None
+
+    def _write(self, index):
+        path = self.folder / f"{self.name}_{index}.txt"
+        self.session.command(f"wrdata {path.name} v(ck) i(vsense) v(vreg)")
+        time, wave = measure.read_columns(path, RING_COLUMNS)
+        edges = measure.crossings(time, wave["ck"], self.where["vdd"] / 2)
+        return path, edges[edges > SETTLE], time[-1]
+
+    def _start(self, band, vctrl, step, stop):
+        vdd = self.where["vdd"]
+        alters = [f"alter V{bit} dc = {vdd * level:g}" for bit, level in bits("band", band, 3).items()]
+        self.session.command(*alters, f"alter Vctl dc = {vctrl:g}", "delete all", "destroy all",
+                             f"stop when time > {stop:.6g}", f"tran {step:.4g} {self.LONGEST:g} 0 {step:.4g}")
+
+    def _now(self):
+        text = self.session.command("print time[length(time) - 1]")
+        return float(re.search(r"=\s*(\S+)", text).group(1))
+
+    def _run_for(self, length):
+        self.session.command("delete all", f"stop when time > {self._now() + length:.6g}", "resume")
+
+    def _run_to(self, time):
+        self.session.command("delete all", f"stop when time > {time:.6g}", "resume")
+        return self._now()
+
+    def _rises(self, name):
+        """Rising edges of ck and fb in the run so far."""
+        path = self.folder / f"{self.name}_{name}.txt"
+        self.session.command(f"wrdata {path.name} v(ck) v(fb)")
+        time, wave = measure.read_columns(path, ["ck", "fb"])
+        half = self.where["vdd"] / 2
+        return measure.crossings(time, wave["ck"], half), measure.crossings(time, wave["fb"], half)
+
+    def lock(self, band, vlock, target):
+        """The ring at vlock, run on from its point. The divider is held and released half a ck
+        cycle after a ck edge, which times its first fb edge. The state is then taken where a
+        run started from it, with the divider released the same way, gives its first fb at target."""
+        frequency, _ = self.point(band, vlock)
+        period = 1 / frequency
+        vdd = self.where["vdd"]
+
+        # release
+        self.session.command("alter Vdiv_rstb dc = 0")
+        self._run_for(3e-9)
+        ck, _ = self._rises("hold")
+        release = self._run_to(ck[-1] + 2.5 * period)
+        self.session.command(f"alter Vdiv_rstb dc = {vdd:g}")
+        self._run_for(RATIO * period + 3e-9)
+        ck, fb = self._rises("release")
+        fb = fb[fb > release]
+        if len(fb) == 0 or not np.any(ck < release):
+            raise BenchError("the divider gave no fb edge after its release at the lock point")
+        phase = (release - ck[ck < release][-1]) / period
+        before = ck[(ck > release) & (ck < fb[0])]
+        if len(before) == 0 or not 0 < fb[0] - before[-1] < period:
+            raise BenchError("the first fb edge after the release does not follow a ck edge within one cycle")
+
+        # state
+        delay = fb[0] - release
+        placement = (target - delay - phase * period) % period
+        taken = self._run_to(ck[-1] + 3 * period - placement)
+        state = session_state(self.session)
+        self._run_for(2 * period)
+        ck, _ = self._rises("after")
+        return RingLock(state.renamed(ring_node), ck[ck > taken][0] - taken, period, delay, phase,
+                        fb[0] - before[-1], len(before))
+
+    def point(self, band, vctrl):
+        """Frequency (Hz) at one point, and the file with ck, the ring's current and vreg."""
+        index, self.count = self.count, self.count + 1
+        guess = self.guess(band, vctrl)
+        if guess:
+            step = min(1 / (RING_STEPS * guess), self.MAX_STEP)
+            stop = SETTLE + (RING_CYCLES + 1) / guess
+        else:
+            step, stop = self.PROBE_STEP, self.PROBE_STOP
+        self._start(band, vctrl, step, stop)
+        path, edges, end = self._write(index)
+        for _ in range(3):
+            rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else 0.5 / (end - SETTLE)
+            if rate * step * 0.9 * RING_STEPS > 1:
+                # Faster than its guess: run again at fifty steps a cycle.
+                step = min(1 / (RING_STEPS * rate), self.MAX_STEP)
+                self._start(band, vctrl, step, SETTLE + (RING_CYCLES + 1) / rate)
+            elif len(edges) <= RING_CYCLES:
+                self.session.command("delete all", f"stop when time > {SETTLE + (RING_CYCLES + 1.5) / rate:.6g}",
+                                     "resume")
+            else:
+                break
+            path, edges, end = self._write(index)
+        else:
+            raise BenchError(f"{path.name}: the ring gave {len(edges)} clean edges at band {band}, vctrl {vctrl:g} V")
+        edges = edges[:RING_CYCLES + 1]
+        self.found[(band, vctrl)] = (len(edges) - 1) / (edges[-1] - edges[0])
+        return self.found[(band, vctrl)], path
+
+
+def ring_node(node):
+    """A node of the ring runs as it is named in the whole IP, or None where the IP sets it otherwise."""
+    top = {"osc": "xdut.osc", "ck": "xdut.ck", "vreg": "xdut.vreg_r", "clkout": "clkout"}
+    if node in top:
+        return top[node]
+    inner = {"xring.": "xdut.xring.", "xls.": "xdut.xlsr.", "xldo.": "xdut.xldo.", "xobuf.": "xdut.xobuf."}
+    for prefix, renamed in inner.items():
+        if node.startswith(prefix):
+            return renamed + node[len(prefix):]
+    return None
+
+
+class RingLock:
+    """The ring at its lock point: the state to start the loop from and where its edges fall."""
+
+    def __init__(self, state, first_ck, period, release_delay, release_phase, ck_to_fb, ck_count):
+        self.state, self.first_ck, self.period = state, first_ck, period
+        self.release_delay, self.release_phase = release_delay, release_phase
+        self.ck_to_fb, self.ck_count = ck_to_fb, ck_count
+
+    def release(self, target, earliest):
+        """When to release the divider so that its first fb edge rises at target, the first fb
+        from a release at the measured phase of ck that is no earlier than earliest."""
+        lead = self.release_delay + self.release_phase * self.period
+        cycles = round((target - lead - self.first_ck) / self.period)
+        release = self.first_ck + (cycles + self.release_phase) * self.period
+        if release < earliest:
+            raise BenchError(f"the divider would be released at {release * 1e9:.2f} ns, before {earliest * 1e9:.2f} ns")
+        return release, release + self.release_delay
 
 
 def ring_current(path, vdd, settle=SETTLE):
@@ -107,28 +266,13 @@ def ring_current(path, vdd, settle=SETTLE):
 
 
 def ring_deck(where, points, folder, name="ring"):
-    """Frequency at each (band, vctrl). A first pass of 70 ns finds the rate; slow or fast points
-    are run again, long enough for fifteen cycles and with fifty steps a cycle."""
-    vdd = where["vdd"]
-    first = ring_session(where, [(band, vctrl, 70e-9, 10e-12) for band, vctrl in points], folder, name)
-    found, files, again = {}, dict(enumerate(first)), []
-    for index, path in enumerate(first):
-        edges, stop = edges_after(path, vdd)
-        if len(edges) >= 16 and (len(edges) - 1) / (edges[-1] - edges[0]) <= 2e9:
-            found[index] = (len(edges) - 1) / (edges[-1] - edges[0])
-            continue
-        rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else 1 / (stop - SETTLE)
-        rate = max(rate, 30e6)
-        again.append((index, SETTLE + 16 / rate, min(1 / (50 * rate), 50e-12)))
-    if again:
-        runs = [(*points[index], stop, step) for index, stop, step in again]
-        for (index, _, _), path in zip(again, ring_session(where, runs, folder, name + "_again")):
-            edges, _ = edges_after(path, vdd)
-            if len(edges) < 6:
-                raise BenchError(f"{path.name}: the ring gave {len(edges)} clean edges at band {points[index][0]}, "
-                                 f"vctrl {points[index][1]:g} V")
-            found[index], files[index] = (len(edges) - 1) / (edges[-1] - edges[0]), path
-    return [found[index] for index in range(len(points))], [files[index] for index in range(len(points))]
+    """Frequency at each (band, vctrl), and the file of each run."""
+    runs = RingRuns(where, folder, name)
+    try:
+        found = [runs.point(band, vctrl) for band, vctrl in points]
+    finally:
+        runs.close()
+    return [frequency for frequency, _ in found], [path for _, path in found]
 
 
 def ring(where, folder):
@@ -167,6 +311,7 @@ def tuning(where, folder, table):
 
 QUAD_CYCLE = 2
 QUAD_STEP = 20e-12
+AMPLITUDES = (0.4, 1.2)
 
 
 class State:
@@ -192,7 +337,33 @@ class State:
         return [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
 
 
-def quad_lines(where, dcc, dly, detector=True, state=None):
+def session_state(session):
+    """Every node voltage of a paused transient at its last time point."""
+    listing = session.command("display")
+    nodes = [match.group(1) for match in re.finditer(r"^\s*(\S+)\s*:\s*voltage,", listing, re.M)
+             if "#" not in match.group(1)]
+    if not nodes:
+        raise BenchError("the session lists no node voltages")
+    session.command("let last = length(time) - 1")
+    found = {}
+    for start in range(0, len(nodes), 16):
+        text = session.command("print " + " ".join(f"v({node})[last]" for node in nodes[start:start + 16]))
+        for match in re.finditer(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", text, re.M):
+            found[match.group(1)] = float(match.group(2))
+    time = re.search(r"^time\[last\]\s*=\s*(\S+)", session.command("print time[last]"), re.M)
+    if time is None or set(found) != set(nodes):
+        raise BenchError("the session's state could not be read in full")
+    return State(float(time.group(1)), found)
+
+
+def crystal(amplitude, phase=0.0):
+    """The crystal as a sine of amplitude (V pk-pk) through 200 ohm and 2 pF into xin."""
+    return [f"Vxtal xtal 0 sin(0 {amplitude / 2:g} {1 / measure.CRYSTAL:g} 0 0 {phase:.6g})",
+            "Rxtal xtal xin 200",
+            "Cxtal xin 0 2p"]
+
+
+def quad_lines(where, dcc, dly, detector=True, state=None, amplitude=AMPLITUDES[0]):
     """The quadrupler with its regulator and bias, XIN through 200 ohm and 2 pF, loaded by pfd and bbpd.
 
     Without the detector its two inputs are stood in for by their gate capacitance. A load on ref or
@@ -208,10 +379,8 @@ def quad_lines(where, dcc, dly, detector=True, state=None):
         "Xbias enable ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
         "XMload_ib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XMload_ib_ldor ib_ldor ib_ldor 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "* ---- crystal, 0.8 V pk-pk, through 200 ohm and 2 pF ----",
-        f"Vxtal xtal 0 sin(0 0.4 40e6 0 0 {phase:.6g})",
-        "Rxtal xtal xin 200",
-        "Cxtal xin 0 2p",
+        "* ---- crystal ----",
+        *crystal(amplitude, phase),
         "* ---- quadrupler, held until the doubler's reset is released ----",
         f"Vqrstb qrstb 0 {release}",
         code_sources({**bits("dcc", dcc, 7), **bits("dly", dly, 10)}, vdd),
@@ -239,11 +408,11 @@ def quad_lines(where, dcc, dly, detector=True, state=None):
     return lines
 
 
-def quad_run(where, folder, dcc, dly, name, state, cycle=QUAD_CYCLE):
-    """Edge offsets and times (s) in a crystal cycle of a run from state, with the detector, and the
-    offsets of the cycle before. Cycles count from the state's own boundary."""
+def quad_run(where, folder, dcc, dly, name, state, amplitude, cycle=QUAD_CYCLE):
+    """The four reference edges (s) of one crystal cycle of a run from state, with the detector,
+    and those of the cycle before. Cycles count from the state's own boundary."""
     shift = state.offset()
-    body = quad_lines(where, dcc, dly, True, state) + [
+    body = quad_lines(where, dcc, dly, True, state, amplitude) + [
         ".options method=trap klu",
         ".control",
         f"tran {QUAD_STEP:.3g} {(cycle + 1) * measure.CRYSTAL + 6e-9 - shift:.5g} 0 {QUAD_STEP:.3g}",
@@ -253,9 +422,8 @@ def quad_run(where, folder, dcc, dly, name, state, cycle=QUAD_CYCLE):
     spice.run("\n".join(body), folder, name, where)
     time, wave = measure.read_columns(folder / f"{name}.txt", ["ref"])
     edges = measure.crossings(time, wave["ref"], where["vdd"] / 2)
-    chosen = measure.cycle_edges(edges, cycle * measure.CRYSTAL - shift)
-    before = measure.cycle_edges(edges, (cycle - 1) * measure.CRYSTAL - shift)
-    return measure.edge_offsets(chosen), chosen - cycle * measure.CRYSTAL + shift, measure.edge_offsets(before)
+    return (measure.cycle_edges(edges, cycle * measure.CRYSTAL - shift),
+            measure.cycle_edges(edges, (cycle - 1) * measure.CRYSTAL - shift))
 
 
 class Trims:
@@ -263,94 +431,127 @@ class Trims:
 
     Every trial is two crystal cycles of one transient: the codes change just after a rising
     zero crossing of XIN, one cycle settles and the next is measured. The squaring buffer's
-    coupling settles once, over SETTLE_CYCLES, before the first trial."""
+    coupling settles before the first trial and after a change of crystal amplitude, one cycle
+    at a time until two cycles in a row give the same edges."""
 
-    SETTLE_CYCLES = 8
+    SETTLE_LEAST = 3
+    SETTLE_MOST = 8
+    SETTLED = 1e-12
     CHANGE = 0.5e-9
 
-    def __init__(self, where, folder):
-        self.where, self.folder, self.runs = where, folder, {}
+    def __init__(self, where, folder, amplitude=AMPLITUDES[0]):
+        self.where, self.folder, self.amplitude = where, folder, amplitude
         self.session, self.cycle, self.codes = None, 0, None
+        self.runs, self.edges, self.settle_moved = {}, {}, {}
+
+    def close(self):
+        if self.session:
+            self.session.close()
 
     def _set(self, dcc, dly):
         levels = {**bits("dcc", dcc, 7), **bits("dly", dly, 10)}
         return [f"alter V{name} dc = {self.where['vdd'] * level:g}" for name, level in sorted(levels.items())]
 
-    def offsets(self, dcc, dly):
-        key = (dcc, dly)
-        if key in self.runs:
-            return self.runs[key]
-        if self.session is None:
-            body = quad_lines(self.where, dcc, dly, detector=False) + [".options method=trap klu"]
-            self.session = spice.Session("\n".join(body), self.folder, "trims", self.where)
-            self.cycle = self.SETTLE_CYCLES
-            self.session.command(f"stop when time > {self.cycle * measure.CRYSTAL + self.CHANGE:.6g}",
-                                 f"tran {QUAD_STEP:.3g} 20u 0 {QUAD_STEP:.3g}")
-        else:
-            # A coarse change moves dbl1's bias node, so it gets a second cycle to settle.
-            wait = 2 if self.codes and (self.codes[1] >> 8) != (dly >> 8) else 1
-            self.session.command(*self._set(dcc, dly))
-            self.cycle += wait + 1
-            self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
-        self.codes = key
+    def _edges(self):
+        """The four reference edges of the last whole crystal cycle, and that cycle's start."""
         begin = (self.cycle - 1) * measure.CRYSTAL
         half = self.where["vdd"] / 2
         text = self.session.command(*(f"meas tran edge{k} when v(ref)={half:g} rise={k} td={begin:.6g}" for k in range(1, 5)))
         found = spice.values(text)
         if any(f"edge{k}" not in found for k in range(1, 5)):
-            raise BenchError(f"the search found fewer than four reference edges at dcc {dcc}, dly {dly}")
-        edges = np.array([found[f"edge{k}"] for k in range(1, 5)])
-        self.runs[key] = measure.edge_offsets(edges)
+            raise BenchError(f"the search found fewer than four reference edges at codes {self.codes}")
+        return np.array([found[f"edge{k}"] for k in range(1, 5)]), begin
+
+    def _settle(self):
+        """Whole cycles at the present codes until two in a row agree within SETTLED."""
+        last, moved = None, math.inf
+        for _ in range(self.SETTLE_MOST):
+            self.cycle += 1
+            self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
+            edges, begin = self._edges()
+            offsets = measure.edge_offsets(edges)
+            if last is not None:
+                moved = float(np.max(np.abs(offsets - last)))
+                if moved < self.SETTLED and self.cycle >= self.SETTLE_LEAST:
+                    break
+            last = offsets
+        self.settle_moved[self.amplitude] = moved
+        return edges, begin
+
+    def offsets(self, dcc, dly):
+        key = (dcc, dly)
+        if key in self.runs:
+            return self.runs[key]
+        previous, self.codes = self.codes, key
+        if self.session is None:
+            body = quad_lines(self.where, dcc, dly, detector=False, amplitude=self.amplitude)
+            self.session = spice.Session("\n".join(body + [".options method=trap klu"]), self.folder, "trims", self.where)
+            self.cycle = 1
+            self.session.command(f"stop when time > {self.cycle * measure.CRYSTAL + self.CHANGE:.6g}",
+                                 f"tran {QUAD_STEP:.3g} 40u 0 {QUAD_STEP:.3g}")
+            edges, begin = self._settle()
+        else:
+            # A coarse change moves dbl1's bias node, so it gets a second cycle to settle.
+            wait = 2 if (previous[1] >> 8) != (dly >> 8) else 1
+            self.session.command(*self._set(dcc, dly))
+            self.cycle += wait + 1
+            self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
+            edges, begin = self._edges()
+        self.runs[key], self.edges[key] = measure.edge_offsets(edges), edges
         self.times = edges - begin
         return self.runs[key]
+
+    def switch(self, amplitude):
+        """Change the crystal amplitude at the next crystal boundary and let the input settle."""
+        self.cycle += 1
+        self.session.run_to(self.cycle * measure.CRYSTAL)
+        self.session.command(f"alter Vxtal sin = [ 0 {amplitude / 2:g} {1 / measure.CRYSTAL:g} 0 0 0 ]")
+        self.amplitude, self.runs, self.edges = amplitude, {}, {}
+        self._settle()
 
     def capture(self):
         """Node voltages at the next crystal boundary, where the figure run starts."""
         self.cycle += 1
         self.session.run_to(self.cycle * measure.CRYSTAL)
-        listing = self.session.command("display")
-        nodes = [match.group(1) for match in re.finditer(r"^\s*(\S+)\s*:\s*voltage,", listing, re.M)
-                 if "#" not in match.group(1)]
-        if not nodes:
-            raise BenchError("the search session lists no node voltages")
-        self.session.command("let last = length(time) - 1")
-        found = {}
-        for start in range(0, len(nodes), 16):
-            text = self.session.command("print " + " ".join(f"v({node})[last]" for node in nodes[start:start + 16]))
-            for match in re.finditer(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", text, re.M):
-                found[match.group(1)] = float(match.group(2))
-        time = re.search(r"^time\[last\]\s*=\s*(\S+)", self.session.command("print time[last]"), re.M)
-        if time is None or set(found) != set(nodes):
-            raise BenchError("the search session's state could not be read in full")
-        self.state = State(float(time.group(1)), found)
+        self.state = session_state(self.session)
+
+    def delay(self, coarse, fine):
+        """ΔT1, the time from edge 1 to edge 2, at dcc 64 (s)."""
+        offsets = self.offsets(64, coarse << 8 | fine)
+        return measure.CRYSTAL / measure.EDGES + offsets[1] - offsets[0]
 
     def coarse(self):
         """The shortest coarse setting whose longest fine code reaches the quarter period."""
         for coarse in range(4):
-            offsets = self.offsets(64, coarse << 8 | 255)
-            if offsets[1] - offsets[0] >= 0:
+            if self.delay(coarse, 255) >= measure.CRYSTAL / measure.EDGES:
                 return coarse
         raise BenchError("no coarse setting of dly reaches 6.25 ns")
 
-    def search(self):
-        try:
-            coarse = self.coarse()
-            dcc, fine = 0, 0
-            for step in range(8):
-                trial_fine = fine | 1 << (7 - step)
-                trial_dcc = dcc | (1 << (6 - step) if step < 7 else 0)
-                offsets = self.offsets(trial_dcc, coarse << 8 | trial_fine)
-                if offsets[1] - offsets[0] <= 0:
-                    fine = trial_fine
-                if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
-                    dcc = trial_dcc
-            found = self.fit(coarse, dcc, fine)
-            self.offsets(found[1], coarse << 8 | found[2])
-            self.capture()
-            return found
-        finally:
-            if self.session:
-                self.session.close()
+    def ranges(self, coarse):
+        """dly's coarse step and fine range (s), from trials at dcc 64 next to the chosen coarse setting."""
+        other = coarse - 1 if coarse else coarse + 1
+        fine_range = self.delay(coarse, 255) - self.delay(coarse, 0)
+        step = abs(self.delay(coarse, 255) - self.delay(other, 255))
+        return step, fine_range
+
+    def search(self, ranges=False):
+        """Codes for the present amplitude: (coarse, dcc, fine, fitted model), and with ranges the
+        coarse step and fine range as well. Ends with the state captured at the best codes."""
+        coarse = self.coarse()
+        found_ranges = self.ranges(coarse) if ranges else None
+        dcc, fine = 0, 0
+        for step in range(8):
+            trial_fine = fine | 1 << (7 - step)
+            trial_dcc = dcc | (1 << (6 - step) if step < 7 else 0)
+            offsets = self.offsets(trial_dcc, coarse << 8 | trial_fine)
+            if offsets[1] - offsets[0] <= 0:
+                fine = trial_fine
+            if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
+                dcc = trial_dcc
+        found = self.fit(coarse, dcc, fine)
+        self.offsets(found[1], coarse << 8 | found[2])
+        self.capture()
+        return (*found, found_ranges) if ranges else found
 
     def fit(self, coarse, dcc, fine, spread=4):
         """Fit each edge linearly in both codes over three trials, then take the best code near the search's."""
@@ -379,38 +580,61 @@ class Trims:
 DCC_LATER = 1
 
 
+def amplitude_name(amplitude):
+    return f"{amplitude:.1f}".replace(".", "v")
+
+
 def quad(where, folder):
-    trims = Trims(where, folder)
-    coarse, dcc, fine, slopes = trims.search()
-    dly = coarse << 8 | fine
-    final, _, before = quad_run(where, folder, dcc, dly, "quad_final", trims.state)
-    pretrim = trims.runs[(64, coarse << 8 | 128)]
-    print(f"edge_error_ps = {np.max(np.abs(final)) * 1e12:.4g}")
-    print(f"edge_error_pretrim_ps = {np.max(np.abs(pretrim)) * 1e12:.4g}")
-    print(f"settle_ps = {np.max(np.abs(final - before)) * 1e12:.4g}")
-    print(f"search_trials = {len(trims.runs)}")
-    print(f"search_edge_error_ps = {np.max(np.abs(trims.runs[(dcc, dly)])) * 1e12:.4g}")
-    for edge in range(measure.EDGES):
-        print(f"edge{edge + 1}_offset_ps = {final[edge] * 1e12:.4g}")
-        print(f"edge{edge + 1}_per_dcc_step_ps = {slopes[1][edge] * 1e12:.4g}")
-        print(f"edge{edge + 1}_per_dly_step_ps = {slopes[2][edge] * 1e12:.4g}")
-    print(f"dcc_step_ps = {abs(slopes[1][2] - slopes[1][0]) * 1e12:.4g}")
-    print(f"dly_step_ps = {abs(slopes[2][1] - slopes[2][0]) * 1e12:.4g}")
-    print(f"dcc_code = {dcc}")
-    print(f"dly_code = {coarse << 8 | fine}")
-    return coarse << 8 | fine, dcc
+    """Both crystal amplitudes, each trimmed by its own search in one session, then a figure
+    run with the detector from each search's state."""
+    trims, found = Trims(where, folder, AMPLITUDES[0]), {}
+    try:
+        for amplitude in AMPLITUDES:
+            if amplitude != trims.amplitude:
+                trims.switch(amplitude)
+            result = trims.search(ranges=not found)
+            if not found:
+                ranges = result[-1]
+            found[amplitude] = (*result[:4], trims.state, dict(trims.edges))
+    finally:
+        trims.close()
+
+    worst, pretrim = 0.0, 0.0
+    for amplitude, (coarse, dcc, fine, model, state, trials) in found.items():
+        name = amplitude_name(amplitude)
+        dly = coarse << 8 | fine
+        edges, before = quad_run(where, folder, dcc, dly, f"quad_{name}", state, amplitude)
+        error = measure.edge_error(edges)
+        error_mid = measure.edge_error(trials[(64, coarse << 8 | 128)])
+        worst, pretrim = max(worst, error), max(pretrim, error_mid)
+        offsets = measure.edge_offsets(edges)
+        print(f"edge_error_{name}_ps = {error * 1e12:.4g}")
+        print(f"edge_error_pretrim_{name}_ps = {error_mid * 1e12:.4g}")
+        print(f"settle_{name}_ps = {np.max(np.abs(offsets - measure.edge_offsets(before))) * 1e12:.4g}")
+        print(f"search_settle_{name}_ps = {trims.settle_moved[amplitude] * 1e12:.4g}")
+        print(f"search_trials_{name} = {len(trials)}")
+        for edge in range(measure.EDGES):
+            print(f"edge{edge + 1}_offset_{name}_ps = {offsets[edge] * 1e12:.4g}")
+            print(f"edge{edge + 1}_per_dcc_step_{name}_ps = {model[1][edge] * 1e12:.4g}")
+            print(f"edge{edge + 1}_per_dly_step_{name}_ps = {model[2][edge] * 1e12:.4g}")
+        print(f"dcc_step_{name}_ps = {abs(model[1][2] - model[1][0]) * 1e12:.4g}")
+        print(f"dly_step_{name}_ps = {abs(model[2][1] - model[2][0]) * 1e12:.4g}")
+        print(f"dcc_code_{name} = {dcc}")
+        print(f"dly_code_{name} = {dly}")
+    print(f"edge_error_ps = {worst * 1e12:.4g}")
+    print(f"edge_error_pretrim_ps = {pretrim * 1e12:.4g}")
+    print(f"dly_coarse_step_ns = {ranges[0] * 1e9:.4g}")
+    print(f"dly_fine_range_ns = {ranges[1] * 1e9:.4g}")
 
 
 # ============================================================================
 # loop: band search, trims, then the whole IP on transistors at 960 MHz
 # ============================================================================
 
-RATIO = 6
 CROSSOVER = 7e6
 FILTER_R = 3.8e3
 PUMP_SLOPE = 1.38
 FILTER_NODE = "xdut.xlpf.plate"
-RATIO_BITS = {4: 0, 5: 1, 6: 2}
 LOCK_WINDOW = 0.5e-6
 SETTLE_STOP = 1.5e-6
 SETTLE_STEP = 1e-9
@@ -452,7 +676,10 @@ class Loop:
         wanted = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * self.gain * target * PUMP_SLOPE)
         self.icp = min(max(round(wanted / 4e-6) - 1, 0), 15)
         trims = Trims(self.where, self.folder)
-        coarse, self.dcc, fine, _ = trims.search()
+        try:
+            coarse, self.dcc, fine, _ = trims.search()
+        finally:
+            trims.close()
         self.dly = coarse << 8 | fine
         self.state = trims.state.renamed(ip_node)
         self.edge1 = START_CYCLE * measure.CRYSTAL - self.state.offset() + trims.times[0]
