@@ -7,6 +7,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -628,239 +629,316 @@ def quad(where, folder):
 
 
 # ============================================================================
-# loop: band search, trims, then the whole IP on transistors at 960 MHz
+# loop: the whole IP on transistors at 960 MHz
 # ============================================================================
 
 CROSSOVER = 7e6
 FILTER_R = 3.8e3
 PUMP_SLOPE = 1.38
+PUMP_UNIT = 4e-6
+STEP = 1e-9
+PRESET_TOLERANCE_MV = 3
+LOCK_TOLERANCE = 2e-4
+LOOP_STEP = 20e-12
+LOCK_CYCLES = 10
+CHARGE_COMPARISONS = 10
+EARLIEST_RELEASE = 3e-9
+EARLIEST_STEP = 10e-9
+PUMP_LEAD = 1e-9
 FILTER_NODE = "xdut.xlpf.plate"
-LOCK_WINDOW = 0.5e-6
-SETTLE_STOP = 1.5e-6
-SETTLE_STEP = 1e-9
-SETTLE_MAX_STEP = 20e-12
-SHORT_STEP = 0.2e-9
-SHORT_CYCLES = 10
-SHORT_TAIL = 3e-9
-SHORT_LEAST_SUM = 100e-12
-FILTER_C1 = 48e-12
-DIVIDER_DELAY = 0.4e-9
-START_CYCLE = 1
+LOOP_COLUMNS = ["ref", "fb", "vctrl", "plate", "supply", "ck"]
+PINS = ("xin clkout enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1 "
+        "dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 "
+        "ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 qrstb ring_en pump_en preset div_rstb out_en "
+        "s1 s2 s3 s4 c0 c1 c2 c3 strobe").split()
 
-# The whole transistor loop took more than 30 minutes of CPU a corner in its first timed run
-# (README, CPU time), so every corner takes the specification's two-run form.
-TWO_RUN = {"tt", "ss", "ff"}
+
+def filter_values(where, folder, vctrl):
+    """R, C1 and C2 of the loop filter cell at the corner, from a 1 A AC current into vctrl at 1 MHz."""
+    body = [
+        "Iac 0 vctrl dc 0 ac 1",
+        f"Vbias vbias 0 {vctrl:.4f}",
+        "Rbias vbias vctrl 1g",
+        "Xlpf vctrl 0 lpf",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let vctrl_re = real(v(vctrl))",
+        "let vctrl_im = imag(v(vctrl))",
+        "let plate_re = real(v(xlpf.plate))",
+        "let plate_im = imag(v(xlpf.plate))",
+        "print vctrl_re vctrl_im plate_re plate_im",
+        ".endc",
+    ]
+    found = spice.values(spice.run("\n".join(body), folder, "lpf", where))
+    names = ("vctrl_re", "vctrl_im", "plate_re", "plate_im")
+    if any(name not in found for name in names):
+        raise BenchError("the filter's AC run printed no voltages")
+    return measure.filter_values(1e6, complex(found["vctrl_re"], found["vctrl_im"]),
+                                 complex(found["plate_re"], found["plate_im"]))
+
+
+def pump_current(where, folder, code, vctrl):
+    """Up and down currents (A) of the pump at a code, with vctrl held at the lock point."""
+    vdd = where["vdd"]
+    body = [
+        f"Vdd vdd 0 {vdd:g}",
+        f"Ven en 0 {vdd:g}",
+        "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
+        *(f"XMload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+          for net in ("ib_ldor", "ib_ldoq", "ib_dly", "ib_dcc")),
+        code_sources({**bits("icp", code, 4), "preset": 0, "up": 1, "upb": 0, "dn": 0, "dnb": 1}, vdd),
+        f"Vctl vctrl 0 {vctrl:.4f}",
+        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 en preset vctrl ib_cp vdd 0 cp",
+        ".control",
+        "op",
+        "let up_ua = i(Vctl) * 1e6",
+        "print up_ua",
+        "alter Vup dc = 0",
+        f"alter Vupb dc = {vdd:g}",
+        f"alter Vdn dc = {vdd:g}",
+        "alter Vdnb dc = 0",
+        "op",
+        "let dn_ua = -i(Vctl) * 1e6",
+        "print dn_ua",
+        ".endc",
+    ]
+    found = spice.values(spice.run("\n".join(body), folder, "pump", where))
+    if "up_ua" not in found or "dn_ua" not in found:
+        raise BenchError("the pump's DC run printed no currents")
+    return found["up_ua"] * 1e-6, found["dn_ua"] * 1e-6
+
+
+def ip_node(node):
+    """A node of the trim search's deck as it is named in the whole IP, or None where the IP differs.
+
+    The search's PFD has fb held low, so its up output is latched, as the IP's is while the
+    divider is held. Taking its state keeps the pump's switches still until the first fb edge."""
+    if node in ("xbias.cp_mid", "xbias.ldor_mid"):
+        return None
+    if node.startswith(("xquad.", "xbias.", "xpfd.")) or node in ("ref", "clk40", "vref_q", "ib_dly", "ib_dcc",
+                                                                    "ib_ldoq", "up", "upb", "dn", "dnb"):
+        return "xdut." + node
+    return "xin" if node == "xin" else None
 
 
 class Loop:
-    """Band, pump code and trims as the sequencer would set them, then the loop runs."""
+    """Band, pump code and trims as the sequencer would set them, then the whole IP runs from a
+    1 ns phase step (fb late) with the filter at the ring's lock point."""
 
     def __init__(self, where, folder):
-        self.where, self.folder, self.vdd = where, folder, where["vdd"]
+        self.where, self.folder, self.vdd = where, Path(folder), where["vdd"]
 
     def prepare(self):
-        """Band search at vmid, Kvco at vmid +- 0.1 V, the pump code, then the trims."""
-        target = RATIO * FREF
-        at_vmid = ring_deck(self.where, [(band, VMID) for band in range(BANDS)], self.folder, "search")[0]
-        self.band = min(range(BANDS), key=lambda band: abs(at_vmid[band] - target))
-        (low, high), files = ring_deck(self.where, [(self.band, VMID - 0.1), (self.band, VMID + 0.1)], self.folder, "gain")
-        self.gain = measure.gain(low, high, VMID - 0.1, VMID + 0.1)
-        self.vlock = VMID - 0.1 + math.log(target / low) / self.gain
-        if not WINDOW[0] <= self.vlock <= WINDOW[1]:
-            raise BenchError(f"band {self.band} holds {target / 1e6:g} MHz only at vctrl {self.vlock:.3f} V")
-        currents, supplies = zip(*(ring_current(path, self.vdd) for path in files))
-        self.iring = float(np.interp(self.vlock, [VMID - 0.1, VMID + 0.1], currents))
-        # The fitted oscillator runs on vreg_r, which sits a few mV off vctrl.
-        self.vreg = float(np.interp(self.vlock, [VMID - 0.1, VMID + 0.1], supplies))
-        # The PFD and pump deliver 1.30 to 1.41 times Icp per unit of phase near zero error (benches/pfd.sp).
-        wanted = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * self.gain * target * PUMP_SLOPE)
-        self.icp = min(max(round(wanted / 4e-6) - 1, 0), 15)
-        trims = Trims(self.where, self.folder)
+        """Trims first, since the quadrupler's state fixes when the step lands; then band, gain,
+        lock point and the ring's own state, the filter's values and the pump code."""
+        self.trim()
+        self.tune()
+
+    def trim(self):
+        trims = Trims(self.where, self.folder, AMPLITUDES[0])
         try:
             coarse, self.dcc, fine, _ = trims.search()
         finally:
             trims.close()
         self.dly = coarse << 8 | fine
-        self.state = trims.state.renamed(ip_node)
-        self.edge1 = START_CYCLE * measure.CRYSTAL - self.state.offset() + trims.times[0]
+        self.quad_state = trims.state.renamed(ip_node)
+        self.shift = trims.state.offset()
+
+        # step edge: the first reference edge late enough to release the divider before it
+        edges = trims.edges[(self.dcc, self.dly)]
+        edges = edges - math.floor(edges[0] / measure.CRYSTAL) * measure.CRYSTAL - self.shift
+        times = sorted(edge + cycle * measure.CRYSTAL for cycle in range(3) for edge in edges)
+        self.step_edge = next(time for time in times if time >= EARLIEST_STEP)
+
+    def tune(self):
+        # band, gain and lock point on the ring bench's deck
+        target = RATIO * FREF
+        ring = RingRuns(self.where, self.folder, "ring")
+        try:
+            at_vmid = [ring.point(band, VMID)[0] for band in range(BANDS)]
+            self.band = min(range(BANDS), key=lambda band: abs(at_vmid[band] - target))
+            low, _ = ring.point(self.band, VMID - 0.1)
+            high, _ = ring.point(self.band, VMID + 0.1)
+            self.gain = measure.gain(low, high, VMID - 0.1, VMID + 0.1)
+            self.vlock_interpolated = VMID - 0.1 + math.log(target / low) / self.gain
+
+            # ln f bends over the window, so the chord through vmid +- 0.1 V misses the lock point
+            # by several mV: a parabola through the three points starts a secant search on the
+            # ring at the lock point itself.
+            levels = [VMID - 0.1, VMID, VMID + 0.1]
+            curve = np.polyfit(levels, np.log([low, at_vmid[self.band], high]), 2)
+            roots = np.roots(curve - [0, 0, math.log(target)])
+            roots = roots[np.isreal(roots)].real
+            self.vlock = float(roots[np.argmin(np.abs(roots - self.vlock_interpolated))]) if len(roots) else self.vlock_interpolated
+            tried = [(VMID, math.log(at_vmid[self.band]))]
+            for _ in range(4):
+                lock = ring.lock(self.band, self.vlock, self.step_edge + STEP)
+                error = lock.period * target - 1
+                if abs(error) < LOCK_TOLERANCE:
+                    break
+                tried.append((self.vlock, -math.log(lock.period)))
+                (v0, f0), (v1, f1) = sorted(tried, key=lambda point: abs(point[0] - self.vlock))[:2]
+                slope = (f1 - f0) / (v1 - v0) if v1 != v0 else self.gain
+                self.vlock += (math.log(target) - (-math.log(lock.period))) / slope
+            else:
+                raise BenchError(f"the ring's lock point did not converge ({error * 100:.3f} % off)")
+            self.lock, self.ring_error = lock, error
+        finally:
+            ring.close()
+        if not WINDOW[0] <= self.vlock <= WINDOW[1]:
+            raise BenchError(f"band {self.band} holds {target / 1e6:g} MHz only at vctrl {self.vlock:.3f} V")
+
+        # filter, pump code and the run's length
+        self.r, self.c1, self.c2 = filter_values(self.where, self.folder, self.vlock)
+        wanted = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * self.gain * target * PUMP_SLOPE)
+        self.icp = min(max(round(wanted / PUMP_UNIT) - 1, 0), 15)
+        self.up, self.down = pump_current(self.where, self.folder, self.icp, self.vlock)
+        self.pump = (self.up + self.down) / 2
+        crossover = PUMP_SLOPE * self.pump * self.r * self.gain * FREF / (2 * math.pi)
+        self.slow, self.fast = measure.time_constants(self.r, self.c1, crossover)
+        self.length = measure.run_length(self.slow, self.fast, STEP, PRESET_TOLERANCE_MV)
 
     def codes(self):
         return {**bits("band", self.band, 3), **bits("icp", self.icp, 4), **bits("n", RATIO_BITS[RATIO], 2),
                 **bits("dly", self.dly, 10), **bits("dcc", self.dcc, 7), **bits("ofs", 64, 7),
-                "ring_en": 1, "preset": 0, "out_en": 1}
+                "ring_en": 1, "preset": 0, "out_en": 1, "qrstb": 1}
 
-    def sources(self, release):
-        """Sources, loads and the quadrupler's state from the end of the trim search."""
+    def run(self, name="loop"):
+        """The whole IP from the quadrupler's and the ring's states, the divider released so that
+        its first fb edge lands STEP after a reference edge, the pump enabled after that edge."""
         vdd = self.vdd
-        return [
+        self.release, self.first_fb = self.lock.release(self.step_edge + STEP, EARLIEST_RELEASE)
+        # The first fb edge resets the PFD, whose switching kicks vctrl by a few mV through the
+        # disabled pump. The pump is enabled 1 ns before the next reference edge, by when most of
+        # the kick has passed on to C1.
+        self.enable = self.step_edge + measure.CRYSTAL / measure.EDGES - PUMP_LEAD
+        self.stop = self.enable + self.length
+        state = State(0.0, {**self.quad_state.voltages, **self.lock.state.voltages,
+                            "xdut.vctrl": self.vlock, FILTER_NODE: self.vlock})
+        edge = f"pwl(0 0 {{at:.6g}} 0 {{end:.6g}} {vdd:g})"
+        body = [
+            "* ---- supply, enable and crystal ----",
             f"Vdd vdd 0 {vdd:g}",
             f"Ven enable 0 {vdd:g}",
-            f"Vxtal xtal 0 sin(0 0.4 40e6 0 0 {self.state.phase_deg():.6g})",
-            "Rxtal xtal xin 200",
-            "Cxtal xin 0 2p",
+            *crystal(AMPLITUDES[0], 360 * self.shift / measure.CRYSTAL),
+            "* ---- codes as the logic holds them, and its two timed enables ----",
             code_sources(self.codes(), vdd),
-            f"Vqrstb qrstb 0 {vdd:g}",
-            *self.state.lines(set()),
-            f"Vdiv div_rstb 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {vdd:g})",
-            f"Vpump pump_en 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {vdd:g})",
+            *control("div_rstb", edge.format(at=self.release, end=self.release + 10e-12)),
+            *control("pump_en", edge.format(at=self.enable, end=self.enable + 10e-12)),
             *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
-            ".include levels/quad.sp",
-        ]
-
-    PINS = ["+ dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6",
-            "+ ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 qrstb ring_en pump_en preset div_rstb"]
-
-    def transistors(self, step, cycles, name):
-        """The whole IP on transistors from vctrl at its lock value, fb lagging reference edge 1 by step."""
-        period = 1 / (RATIO * FREF)
-        release = self.edge1 + step - DIVIDER_DELAY - period / 2
-        stop = self.edge1 + cycles * measure.CRYSTAL / measure.EDGES + 2e-9
-        body = self.sources(release) + [
-            "Xdut xin clkout enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1",
-            *self.PINS[:1], self.PINS[1] + " out_en",
-            "+ s1 s2 s3 s4 c0 c1 c2 c3 strobe dubra",
             "Cclkout clkout 0 200f",
+            "* ---- the IP ----",
+            ".include levels/quad.sp",
             ".include levels/dubra.sp",
-            f".ic v(xdut.vctrl)={self.vlock:.4f} v({FILTER_NODE})={self.vlock:.4f} v(xdut.osc)=0",
+            "Xdut " + " ".join(PINS) + " dubra",
+            *state.lines({"vdd", "enable"}),
             ".options method=trap klu",
             ".control",
-            f"tran 20p {stop:.5g} 0 20p",
-            f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.ck) v({FILTER_NODE})",
+            f"tran {LOOP_STEP:.3g} {self.stop:.6g} 0 {LOOP_STEP:.3g}",
+            f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v({FILTER_NODE}) i(vdd) v(xdut.ck)",
             ".endc",
         ]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         spice.run("\n".join(body), self.folder, name, self.where)
-        return release, measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "supply", "ck", "plate"])
+        self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        return measure.read_columns(self.folder / f"{name}.txt", LOOP_COLUMNS)
 
-    def behavioural(self, step, delay, name):
-        """The settling run: every block on transistors but the ring and divider (benches/settle.sp)."""
-        period = 1 / (RATIO * FREF)
-        first_fb = self.edge1 + step
-        phase0 = (-RATIO * FREF * (first_fb - delay)) % RATIO
-        release = first_fb - 0.25 * RATIO * period
-        body = self.sources(release) + [
-            "Xdut xin enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1",
-            *self.PINS,
-            "+ s1 s2 s3 s4 c0 c1 c2 c3 strobe dubra_settle",
-            f"+ flock={RATIO * FREF:.6g} gain={self.gain:.5g} vlock={self.vreg:.5g} ratio={RATIO}",
-            f"+ delay={delay:.5g} phase0={phase0:.6g} iring={self.iring:.5g}",
-            ".include benches/settle.sp",
-            f".ic v(xdut.vctrl)={self.vlock:.4f} v(xdut.xlpf.plate)={self.vlock:.4f} v(xdut.xosc.dphase)=0",
-            ".options method=trap klu",
-            ".control",
-            # The doubler's ramp crossing takes no time-step control of its own, so edges 2 and 4
-            # carried 8 ps of numerical jitter with 50 ps steps.
-            f"tran {SETTLE_MAX_STEP:.3g} {SETTLE_STOP:.4g} 0 {SETTLE_MAX_STEP:.3g}",
-            f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl)",
-            ".endc",
-        ]
-        spice.run("\n".join(body), self.folder, name, self.where)
-        return measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl"])
+    def edge1_times(self, ref):
+        """Every edge 1: the first reference edge after each rising zero crossing of XIN."""
+        crossings = np.arange(1, math.floor(ref[-1] / measure.CRYSTAL) + 1) * measure.CRYSTAL - self.shift
+        found = [ref[ref >= crossing][0] for crossing in crossings if np.any(ref >= crossing)]
+        return np.array([edge for edge, crossing in zip(found, crossings) if edge < crossing + measure.CRYSTAL / 4])
 
-    def judge(self, time, wave):
-        ref = measure.crossings(time, wave["ref"], self.vdd / 2)
-        fb = measure.crossings(time, wave["fb"], self.vdd / 2)
-        start = time[-1] - LOCK_WINDOW
-        edge1 = first_edge(ref, start)
-        start = edge1 - measure.CRYSTAL / 8
-        stop = start + math.floor((time[-1] - start) / measure.CRYSTAL) * measure.CRYSTAL
-        is_locked, drift = measure.locked(ref, fb, start, stop, edge1)
-        mean, per_index = measure.static_phase_error(ref, fb, start, stop, edge1)
-        return ref, fb, is_locked, drift, mean, per_index, measure.phase_errors(ref, fb)[0][1]
+    def judge(self, time, wave, wins=None):
+        """Figures of the run: the step, start errors, first charges, and lock over the last ten
+        crystal cycles."""
+        vdd, figures = self.vdd, {}
+        ref = measure.crossings(time, wave["ref"], vdd / 2)
+        fb = measure.crossings(time, wave["fb"], vdd / 2)
+        pairs = measure.phase_errors(ref, fb)
 
+        first = pairs[np.argmin(np.abs(pairs[:, 0] - self.step_edge))]
+        if abs(first[0] - self.step_edge) > 0.1e-9 or first[0] + first[1] > self.enable:
+            raise BenchError("the first fb edge is not paired with the step's reference edge before the pump's enable")
+        figures["phase_step"] = first[1]
+        at_enable = np.interp(self.enable, time, wave["vctrl"]), np.interp(self.enable, time, wave["plate"])
+        figures["start_error_vctrl"], figures["start_error_plate"] = (value - self.vlock for value in at_enable)
 
-def ip_node(node):
-    """A node of the trim search's deck as it is named in the whole IP, or None where the IP differs."""
-    if node in ("xbias.cp_mid", "xbias.ldor_mid"):
-        return None
-    if node.startswith(("xquad.", "xbias.")) or node in ("ref", "clk40", "vref_q", "ib_dly", "ib_dcc", "ib_ldoq"):
-        return "xdut." + node
-    return "xin" if node == "xin" else None
+        # charge of the first comparisons after the pump's enable
+        compared = pairs[pairs[:, 0] > self.enable][:CHARGE_COMPARISONS + 1]
+        if len(compared) < CHARGE_COMPARISONS + 1:
+            raise BenchError("fewer than eleven comparisons after the pump's enable")
+        charges = measure.filter_charges(time, wave["plate"], wave["vctrl"], compared[:, 0] - 1e-9, self.c1, self.c2)
+        figures["charges"] = charges
+        figures["expected"] = self.pump * compared[:-1, 1]
 
-
-def first_edge(ref_edges, start):
-    """An edge 1: the first reference edge after a rising zero crossing of XIN (at whole crystal periods)."""
-    boundary = math.ceil(start / measure.CRYSTAL) * measure.CRYSTAL
-    return measure.cycle_edges(ref_edges, boundary)[0]
-
-
-def short_checks(loop, release, time, wave):
-    """Ten reference cycles on transistors: ck edges per fb period, the pump's correction and power."""
-    vdd = loop.vdd
-    ref = measure.crossings(time, wave["ref"], vdd / 2)
-    fb = measure.crossings(time, wave["fb"], vdd / 2)
-    ck = measure.crossings(time, wave["ck"], vdd / 2)
-    fb = fb[fb > release]
-    if len(fb) < SHORT_CYCLES - 2:
-        raise BenchError(f"the transistor run gave {len(fb)} fb edges after release")
-    counts = [np.count_nonzero((ck > first) & (ck <= second)) for first, second in zip(fb[:-1], fb[1:])]
-    # C1 integrates the pump's charge, so its step over the run follows the sum of the phase
-    # errors; the last comparison's charge needs about 3 R C2 to reach it.
-    pairs = measure.phase_errors(ref, fb)
-    pairs = pairs[(pairs[:, 0] > release) & (pairs[:, 0] < time[-1] - SHORT_TAIL)]
-    if len(pairs) < SHORT_CYCLES - 3:
-        raise BenchError(f"the transistor run gave {len(pairs)} comparisons after release")
-    plate = np.interp([pairs[0, 0] - 1e-9, pairs[-1, 0] + SHORT_TAIL], time, wave["plate"])
-    start, stop = fb[0], fb[-1]
-    power = -measure.mean_power(time, wave["supply"], vdd, start, stop)
-    delay = np.mean([edge - ck[ck < edge][-1] for edge in fb])
-    return {"counts": counts, "pairs": pairs, "plate_step": plate[1] - plate[0], "error_sum": float(pairs[:, 1].sum()),
-            "power": power, "delay": float(delay)}
+        # lock over the last ten crystal cycles
+        firsts = self.edge1_times(ref)
+        starts = firsts - measure.CRYSTAL / 8
+        usable = starts[starts + LOCK_CYCLES * measure.CRYSTAL <= time[-1] - 2e-9]
+        if len(usable) == 0:
+            raise BenchError("the run is shorter than its lock window")
+        start = usable[-1]
+        stop = start + LOCK_CYCLES * measure.CRYSTAL
+        counts = measure.edges_per_cycle(fb, start, stop)
+        means = measure.cycle_means(ref, fb, start, LOCK_CYCLES)
+        figures["locked"], figures["drift"] = measure.lock_verdict(counts, means, [1] * LOCK_CYCLES if wins is None else wins)
+        figures["counts"] = counts
+        figures["static"], figures["per_index"] = measure.static_phase_error(ref, fb, start, stop, start + measure.CRYSTAL / 8)
+        inside = (time >= start) & (time <= stop)
+        figures["vctrl_locked"] = float(np.mean(wave["vctrl"][inside]))
+        figures["power"] = -measure.mean_power(time, wave["supply"], vdd, start, stop)
+        figures["window"] = (start, stop)
+        return ref, fb, figures
 
 
 def loop(where, folder, plot=None):
     run = Loop(where, folder)
     run.prepare()
-    for name in ("band", "icp", "dly", "dcc"):
-        print(f"{name}_code = {getattr(run, name)}")
-    print(f"vlock_v = {run.vlock:.4g}")
+    print(f"band_code = {run.band}")
+    print(f"icp_code = {run.icp}")
+    print(f"dly_code = {run.dly}")
+    print(f"dcc_code = {run.dcc}")
     print(f"k_per_v = {run.gain:.4g}")
-    print(f"iring_ma = {run.iring * 1e3:.4g}")
-    print(f"vreg_lock_v = {run.vreg:.4g}")
+    print(f"vlock_interpolated_v = {run.vlock_interpolated:.5g}")
+    print(f"vlock_v = {run.vlock:.5g}")
+    print(f"ring_error_ppm = {run.ring_error * 1e6:.4g}")
+    print(f"filter_r_kohm = {run.r / 1e3:.5g}")
+    print(f"filter_c1_pf = {run.c1 * 1e12:.5g}")
+    print(f"filter_c2_pf = {run.c2 * 1e12:.5g}")
+    print(f"pump_up_ua = {run.up * 1e6:.5g}")
+    print(f"pump_down_ua = {run.down * 1e6:.5g}")
+    print(f"tau_slow_ns = {run.slow * 1e9:.4g}")
+    print(f"tau_fast_ns = {run.fast * 1e9:.4g}")
+    print(f"run_length_ns = {run.length * 1e9:.5g}")
+    print(f"divider_release_to_fb_ps = {run.lock.release_delay * 1e12:.4g}")
+    print(f"divider_ck_to_fb_ps = {run.lock.ck_to_fb * 1e12:.4g}")
+    print(f"divider_ck_edges_to_fb = {run.lock.ck_count}")
 
-    if where["name"] not in TWO_RUN:
-        release, (time, wave) = run.transistors(1e-9, 4 * round(1.5e-6 / measure.CRYSTAL), "loop")
-        ref, fb, is_locked, drift, mean, per_index, initial = run.judge(time, wave)
-        start = time[-1] - LOCK_WINDOW
-        power = -measure.mean_power(time, wave["supply"], run.vdd, start, time[-1])
-        print("note: every figure below is from the whole IP on transistors")
-    else:
-        release, (time, wave) = run.transistors(SHORT_STEP, SHORT_CYCLES, "short")
-        short = short_checks(run, release, time, wave)
-        count_right = all(count == RATIO for count in short["counts"])
-        first_error = short["pairs"][0, 1]
-        expected = PUMP_SLOPE * 4e-6 * (run.icp + 1) * short["error_sum"] / FILTER_C1
-        correction_right = abs(short["error_sum"]) > SHORT_LEAST_SUM and (short["plate_step"] > 0) == (expected > 0)
-        power = short["power"]
-        print(f"short_ck_per_fb_min = {min(short['counts'])}")
-        print(f"short_ck_per_fb_max = {max(short['counts'])}")
-        print(f"short_first_error_ps = {first_error * 1e12:.4g}")
-        print(f"short_error_sum_ps = {short['error_sum'] * 1e12:.4g}")
-        print(f"short_plate_step_mv = {short['plate_step'] * 1e3:.4g}")
-        print(f"short_plate_step_expected_mv = {expected * 1e3:.4g}")
-        print(f"short_count_right = {int(count_right)}")
-        print(f"short_correction_right = {int(correction_right)}")
-        print(f"divider_delay_ps = {short['delay'] * 1e12:.4g}")
-
-        time, wave = run.behavioural(SETTLE_STEP, short["delay"], "settle")
-        ref, fb, is_locked, drift, mean, per_index, initial = run.judge(time, wave)
-        is_locked = is_locked and count_right and correction_right
-        print("note: power and the short checks are from ten reference cycles on transistors; "
-              "lock and static phase error from the settling run with the fitted ring and divider")
-
-    print(f"phase_step_ps = {initial * 1e12:.4g}")
-    print(f"drift_ps = {drift:.4g}")
-    for index, value in enumerate(per_index):
+    time, wave = run.run()
+    ref, fb, figures = run.judge(time, wave)
+    print(f"pump_enable_ns = {run.enable * 1e9:.5g}")
+    print(f"stop_ns = {run.stop * 1e9:.5g}")
+    print(f"phase_step_ps = {figures['phase_step'] * 1e12:.4g}")
+    print(f"start_error_vctrl_mv = {figures['start_error_vctrl'] * 1e3:.4g}")
+    print(f"start_error_plate_mv = {figures['start_error_plate'] * 1e3:.4g}")
+    for index, (charge, expected) in enumerate(zip(figures["charges"], figures["expected"])):
+        print(f"charge{index + 1}_fc = {charge * 1e15:.4g}")
+        print(f"charge{index + 1}_expected_fc = {expected * 1e15:.4g}")
+    print(f"vctrl_locked_v = {figures['vctrl_locked']:.5g}")
+    print(f"vlock_error_pct = {abs(run.vlock / figures['vctrl_locked'] - 1) * 100:.4g}")
+    print(f"fb_per_cycle_min = {min(figures['counts'])}")
+    print(f"fb_per_cycle_max = {max(figures['counts'])}")
+    print(f"drift_ps = {figures['drift'] * 1e12:.4g}")
+    for index, value in enumerate(figures["per_index"]):
         print(f"phase_error_edge{index + 1}_ps = {value * 1e12:.4g}")
-    print(f"locked = {int(is_locked)}")
-    print(f"static_phase_error_ps = {abs(mean) * 1e12:.4g}")
-    print(f"power_mw = {power * 1e3:.4g}")
+    print(f"whole_run_cpu_min = {run.cpu / 60:.4g}")
+    print(f"locked = {int(figures['locked'])}")
+    print(f"static_phase_error_ps = {abs(figures['static']) * 1e12:.4g}")
+    print(f"power_mw = {figures['power'] * 1e3:.4g}")
     if plot:
         import plots
-        if where["name"] in TWO_RUN:
-            title = f"settling run, {where['name']}, 960 MHz: cells on transistors, ring and divider BEHAVIOURAL"
-        else:
-            title = f"whole IP on transistors, {where['name']}, 960 MHz"
-        plots.lock_transient(time, wave, ref, fb, run.vdd, plot, title)
+        plots.lock_transient(time, wave, ref, fb, run.vdd, plot, f"whole IP on transistors, {where['name']}, 960 MHz")
 
 
 # ============================================================================
@@ -875,7 +953,6 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int)
     parser.add_argument("--plot", help="loop only: write the lock transient to this PNG")
-    parser.add_argument("--whole", action="store_true", help="loop only: the whole IP on transistors for 1.5 us")
     parser.add_argument("--table", help="tuning only: the CSV to write")
     args = parser.parse_args()
     where = spice.corner(args.corner, args.vdd, args.temp, args.seed)
@@ -883,8 +960,6 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         if args.bench == "loop":
-            if args.whole:
-                TWO_RUN.discard(where["name"])
             loop(where, folder, args.plot)
         elif args.bench == "tuning":
             tuning(where, folder, args.table or folder / "tuning.csv")
