@@ -645,12 +645,13 @@ CHARGE_COMPARISONS = 10
 EARLIEST_RELEASE = 3e-9
 EARLIEST_STEP = 10e-9
 PUMP_LEAD = 1e-9
+WIN_READ = measure.CRYSTAL / 2
 FILTER_NODE = "xdut.xlpf.plate"
-LOOP_COLUMNS = ["ref", "fb", "vctrl", "plate", "supply", "ck"]
+LOOP_COLUMNS = ["ref", "fb", "vctrl", "plate", "supply", "ck", "strobe", "win"]
 PINS = ("xin clkout enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1 "
         "dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 "
-        "ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 qrstb ring_en pump_en preset div_rstb out_en "
-        "s1 s2 s3 s4 c0 c1 c2 c3 strobe").split()
+        "ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 qrstb ring_en pump_en preset lvl0 lvl1 div_rstb out_en "
+        "s1 s2 s3 s4 c0 c1 c2 c3 strobe win").split()
 
 
 def filter_values(where, folder, vctrl):
@@ -686,9 +687,10 @@ def pump_current(where, folder, code, vctrl):
         "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
         *(f"XMload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
           for net in ("ib_ldor", "ib_ldoq", "ib_dly", "ib_dcc")),
-        code_sources({**bits("icp", code, 4), "preset": 0, "up": 1, "upb": 0, "dn": 0, "dnb": 1}, vdd),
+        code_sources({**bits("icp", code, 4), **bits("lvl", 0, 2), "preset": 0, "up": 1, "upb": 0, "dn": 0, "dnb": 1}, vdd),
         f"Vctl vctrl 0 {vctrl:.4f}",
-        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 en preset vctrl ib_cp vdd 0 cp",
+        # by port name, since the pump's preset levels are being added to its ports
+        "Xcp " + " ".join({"ib": "ib_cp", "vss": "0"}.get(port, port) for port in spice.ports("cp")) + " cp",
         ".control",
         "op",
         "let up_ua = i(Vctl) * 1e6",
@@ -801,7 +803,7 @@ class Loop:
     def codes(self):
         return {**bits("band", self.band, 3), **bits("icp", self.icp, 4), **bits("n", RATIO_BITS[RATIO], 2),
                 **bits("dly", self.dly, 10), **bits("dcc", self.dcc, 7), **bits("ofs", 64, 7),
-                "ring_en": 1, "preset": 0, "out_en": 1, "qrstb": 1}
+                "ring_en": 1, "preset": 0, "lvl0": 0, "lvl1": 0, "out_en": 1, "qrstb": 1}
 
     def run(self, name="loop"):
         """The whole IP from the quadrupler's and the ring's states, the divider released so that
@@ -812,7 +814,8 @@ class Loop:
         # disabled pump. The pump is enabled 1 ns before the next reference edge, by when most of
         # the kick has passed on to C1.
         self.enable = self.step_edge + measure.CRYSTAL / measure.EDGES - PUMP_LEAD
-        self.stop = self.enable + self.length
+        # win for a crystal cycle is loaded at the strobe after it, so the run goes on past the window.
+        self.stop = self.enable + self.length + WIN_READ
         state = State(0.0, {**self.quad_state.voltages, **self.lock.state.voltages,
                             "xdut.vctrl": self.vlock, FILTER_NODE: self.vlock})
         edge = f"pwl(0 0 {{at:.6g}} 0 {{end:.6g}} {vdd:g})"
@@ -825,7 +828,7 @@ class Loop:
             code_sources(self.codes(), vdd),
             *control("div_rstb", edge.format(at=self.release, end=self.release + 10e-12)),
             *control("pump_en", edge.format(at=self.enable, end=self.enable + 10e-12)),
-            *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
+            *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe", "win")),
             "Cclkout clkout 0 200f",
             "* ---- the IP ----",
             ".include levels/quad.sp",
@@ -835,7 +838,7 @@ class Loop:
             ".options method=trap klu",
             ".control",
             f"tran {LOOP_STEP:.3g} {self.stop:.6g} 0 {LOOP_STEP:.3g}",
-            f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v({FILTER_NODE}) i(vdd) v(xdut.ck)",
+            f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v({FILTER_NODE}) i(vdd) v(xdut.ck) v(strobe) v(win)",
             ".endc",
         ]
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -849,12 +852,13 @@ class Loop:
         found = [ref[ref >= crossing][0] for crossing in crossings if np.any(ref >= crossing)]
         return np.array([edge for edge, crossing in zip(found, crossings) if edge < crossing + measure.CRYSTAL / 4])
 
-    def judge(self, time, wave, wins=None):
+    def judge(self, time, wave):
         """Figures of the run: the step, start errors, first charges, and lock over the last ten
-        crystal cycles."""
+        crystal cycles whose win can be read."""
         vdd, figures = self.vdd, {}
         ref = measure.crossings(time, wave["ref"], vdd / 2)
         fb = measure.crossings(time, wave["fb"], vdd / 2)
+        strobe = measure.crossings(time, wave["strobe"], vdd / 2)
         pairs = measure.phase_errors(ref, fb)
 
         first = pairs[np.argmin(np.abs(pairs[:, 0] - self.step_edge))]
@@ -872,18 +876,24 @@ class Loop:
         figures["charges"] = charges
         figures["expected"] = self.pump * compared[:-1, 1]
 
-        # lock over the last ten crystal cycles
-        firsts = self.edge1_times(ref)
-        starts = firsts - measure.CRYSTAL / 8
-        usable = starts[starts + LOCK_CYCLES * measure.CRYSTAL <= time[-1] - 2e-9]
-        if len(usable) == 0:
+        # The strobe after edge 1 of a cycle loads win for the comparisons since the strobe
+        # before, so the strobes one cycle on read the window's cycles, one comparison late.
+        def loads(start):
+            after = [strobe[strobe > start + (cycle + 1) * measure.CRYSTAL + measure.CRYSTAL / 8]
+                     for cycle in range(LOCK_CYCLES)]
+            return np.array([found[0] for found in after]) if all(len(found) for found in after) else None
+
+        starts = [start for start in self.edge1_times(ref) - measure.CRYSTAL / 8
+                  if loads(start) is not None and loads(start)[-1] + WIN_READ / 2 < time[-1]]
+        if not starts:
             raise BenchError("the run is shorter than its lock window")
-        start = usable[-1]
+        start = starts[-1]
         stop = start + LOCK_CYCLES * measure.CRYSTAL
+        wins = np.interp(loads(start) + WIN_READ / 2, time, wave["win"]) > vdd / 2
         counts = measure.edges_per_cycle(fb, start, stop)
         means = measure.cycle_means(ref, fb, start, LOCK_CYCLES)
-        figures["locked"], figures["drift"] = measure.lock_verdict(counts, means, [1] * LOCK_CYCLES if wins is None else wins)
-        figures["counts"] = counts
+        figures["locked"], figures["drift"] = measure.lock_verdict(counts, means, wins.astype(int))
+        figures["counts"], figures["wins"] = counts, wins
         figures["static"], figures["per_index"] = measure.static_phase_error(ref, fb, start, stop, start + measure.CRYSTAL / 8)
         inside = (time >= start) & (time <= stop)
         figures["vctrl_locked"] = float(np.mean(wave["vctrl"][inside]))
@@ -929,6 +939,7 @@ def loop(where, folder, plot=None):
     print(f"vlock_error_pct = {abs(run.vlock / figures['vctrl_locked'] - 1) * 100:.4g}")
     print(f"fb_per_cycle_min = {min(figures['counts'])}")
     print(f"fb_per_cycle_max = {max(figures['counts'])}")
+    print(f"win_cycles = {int(np.count_nonzero(figures['wins']))}")
     print(f"drift_ps = {figures['drift'] * 1e12:.4g}")
     for index, value in enumerate(figures["per_index"]):
         print(f"phase_error_edge{index + 1}_ps = {value * 1e12:.4g}")

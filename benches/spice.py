@@ -88,6 +88,19 @@ def cells():
     return "".join(f'.include "{path}"\n' for path in sorted((ROOT / "cells").glob("*.sp")))
 
 
+def ports(cell):
+    """The port names of a cell's subcircuit, from signoff's netlist or from cells/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        text = (ROOT / "cells" / f"{cell}.sp").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise SimulationError(f"no subcircuit {cell} in the netlist")
+    return [word for word in found.group(1).split() if "=" not in word and word.lower() != "params:"]
+
+
 # ---- runs ------------------------------------------------------------------
 
 def environment(folder):
