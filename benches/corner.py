@@ -310,7 +310,7 @@ def tuning(where, folder, table):
 # quad: trim search and edge error
 # ============================================================================
 
-QUAD_CYCLE = 2
+QUAD_CYCLE = 1
 QUAD_STEP = 20e-12
 AMPLITUDES = (0.4, 1.2)
 
@@ -437,7 +437,7 @@ class Trims:
 
     SETTLE_LEAST = 3
     SETTLE_MOST = 8
-    SETTLED = 1e-12
+    SETTLED = 3e-12
     CHANGE = 0.5e-9
 
     def __init__(self, where, folder, amplitude=AMPLITUDES[0]):
@@ -454,14 +454,14 @@ class Trims:
         return [f"alter V{name} dc = {self.where['vdd'] * level:g}" for name, level in sorted(levels.items())]
 
     def _edges(self):
-        """The four reference edges of the last whole crystal cycle, and that cycle's start."""
+        """The four reference edges of the last whole crystal cycle."""
         begin = (self.cycle - 1) * measure.CRYSTAL
         half = self.where["vdd"] / 2
         text = self.session.command(*(f"meas tran edge{k} when v(ref)={half:g} rise={k} td={begin:.6g}" for k in range(1, 5)))
         found = spice.values(text)
         if any(f"edge{k}" not in found for k in range(1, 5)):
             raise BenchError(f"the search found fewer than four reference edges at codes {self.codes}")
-        return np.array([found[f"edge{k}"] for k in range(1, 5)]), begin
+        return np.array([found[f"edge{k}"] for k in range(1, 5)])
 
     def _settle(self):
         """Whole cycles at the present codes until two in a row agree within SETTLED."""
@@ -469,7 +469,7 @@ class Trims:
         for _ in range(self.SETTLE_MOST):
             self.cycle += 1
             self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
-            edges, begin = self._edges()
+            edges = self._edges()
             offsets = measure.edge_offsets(edges)
             if last is not None:
                 moved = float(np.max(np.abs(offsets - last)))
@@ -477,11 +477,12 @@ class Trims:
                     break
             last = offsets
         self.settle_moved[self.amplitude] = moved
-        return edges, begin
+        return edges
 
-    def offsets(self, dcc, dly):
+    def offsets(self, dcc, dly, again=False):
+        """Edge offsets of one trial; again applies and measures codes already tried."""
         key = (dcc, dly)
-        if key in self.runs:
+        if key in self.runs and not again:
             return self.runs[key]
         previous, self.codes = self.codes, key
         if self.session is None:
@@ -490,16 +491,15 @@ class Trims:
             self.cycle = 1
             self.session.command(f"stop when time > {self.cycle * measure.CRYSTAL + self.CHANGE:.6g}",
                                  f"tran {QUAD_STEP:.3g} 40u 0 {QUAD_STEP:.3g}")
-            edges, begin = self._settle()
+            edges = self._settle()
         else:
             # A coarse change moves dbl1's bias node, so it gets a second cycle to settle.
             wait = 2 if (previous[1] >> 8) != (dly >> 8) else 1
             self.session.command(*self._set(dcc, dly))
             self.cycle += wait + 1
             self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
-            edges, begin = self._edges()
+            edges = self._edges()
         self.runs[key], self.edges[key] = measure.edge_offsets(edges), edges
-        self.times = edges - begin
         return self.runs[key]
 
     def switch(self, amplitude):
@@ -550,16 +550,30 @@ class Trims:
             if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
                 dcc = trial_dcc
         found = self.fit(coarse, dcc, fine)
-        self.offsets(found[1], coarse << 8 | found[2])
         self.capture()
         return (*found, found_ranges) if ranges else found
 
-    def fit(self, coarse, dcc, fine, spread=4):
-        """Fit each edge linearly in both codes over three trials, then take the best code near the search's."""
+    SPREAD = 4
+
+    @staticmethod
+    def best(model, dcc, fine, spread=SPREAD):
+        """The codes within two spreads of (dcc, fine) whose predicted worst edge is smallest."""
         def clip(code, top):
             return min(max(code, 0), top)
 
-        points = [(dcc, fine), (clip(dcc + spread, 127), fine), (dcc, clip(fine + spread, 255))]
+        def predicted(code):
+            edges = model[0] + model[1] * code[0] + model[2] * code[1]
+            return np.max(np.abs(edges - edges.mean()))
+
+        grid = [(d, f) for d in range(clip(dcc - 2 * spread, 127), clip(dcc + 2 * spread, 127) + 1)
+                for f in range(clip(fine - 2 * spread, 255), clip(fine + 2 * spread, 255) + 1)]
+        return min(grid, key=predicted)
+
+    def fit(self, coarse, dcc, fine, spread=SPREAD):
+        """Fit each edge linearly in both codes over three trials and take the best codes near the
+        search's. The fit is then moved onto the trial at those codes, and the codes that it then
+        predicts are tried as well; the better of the two trials is kept and applied last."""
+        points = [(dcc, fine), (min(dcc + spread, 127), fine), (dcc, min(fine + spread, 255))]
         if points[1][0] == dcc:
             points[1] = (dcc - spread, fine)
         if points[2][1] == fine:
@@ -568,14 +582,16 @@ class Trims:
         design = np.column_stack([np.ones(len(table)), table[:, 0], table[:, 1]])
         model = np.linalg.solve(design, table[:, 2:])
 
-        def predicted(code):
-            edges = model[0] + model[1] * code[0] + model[2] * code[1]
-            return np.max(np.abs(edges - edges.mean()))
-
-        grid = [(d, f) for d in range(clip(dcc - 2 * spread, 127), clip(dcc + 2 * spread, 127) + 1)
-                for f in range(clip(fine - 2 * spread, 255), clip(fine + 2 * spread, 255) + 1)]
-        best = min(grid, key=predicted)
-        return coarse, best[0], best[1], model
+        first = self.best(model, dcc, fine)
+        measured = self.offsets(first[0], coarse << 8 | first[1])
+        model[0] += measured - (model[0] + model[1] * first[0] + model[2] * first[1])
+        second = self.best(model, dcc, fine)
+        if second == first:
+            return coarse, first[0], first[1], model
+        if np.max(np.abs(self.offsets(second[0], coarse << 8 | second[1]))) < np.max(np.abs(measured)):
+            return coarse, second[0], second[1], model
+        self.offsets(first[0], coarse << 8 | first[1], again=True)
+        return coarse, first[0], first[1], model
 
 
 DCC_LATER = 1
