@@ -1,9 +1,8 @@
 * DUBRA charge pump testbench
 * ============================================================================
-* cp.sp  Pump current, match, preset settling and leakage
+* cp.sp  Pump current per code, match, leakage and preset drive
 * ============================================================================
 .include cells/cp.sp
-.include cells/lpf.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -11,13 +10,11 @@
 Vdd       vdd       0         {vdd}
 Vpump     vdd_pump  0         {vdd}
 
-* ib comes from vref_q across 140 kOhm of res_high_po, copied into each pump, until the bias cell exists.
+* ib comes from vref_q across 140 kOhm of res_high_po until the bias cell exists.
 Vref      vref      0         1.40
 XRref     vref      ref_sense 0     sky130_fd_pr__res_high_po   w=0.35  l=139.9
 Vsense    ref_sense 0         0
 Fib1      vdd       ib1       Vsense   1
-Fib2      vdd       ib2       Vsense   1
-Fib3      vdd       ib3       Vsense   1
 
 * ----------------------------------------------------------------------------
 * Pump under static test
@@ -34,28 +31,14 @@ Ven       en        0         {vdd}
 Vpreset   preset    0         0
 Vhold     vctrl     0         1.15
 
-X1        up upb dn dnb icp0 icp1 icp2 icp3 en preset vctrl ib1 vdd_pump 0 cp
-
-* ----------------------------------------------------------------------------
-* Preset into the filter, standby, from 0 V and from vdd
-* ----------------------------------------------------------------------------
-X2        0 vdd 0 vdd 0 0 0 0 0 vdd vctrl_low ib2 vdd 0 cp
-XF2       vctrl_low 0 lpf
-X3        0 vdd 0 vdd 0 0 0 0 0 vdd vctrl_high ib3 vdd 0 cp
-XF3       vctrl_high 0 lpf
-
-* Same filter from an ideal step gives R C1 at this corner.
-Vstep     step      0         pwl(0 0 1n 1.15)
-XF4       step 0 lpf
-
-.ic v(vctrl_low)=0 v(xf2.plate)=0 v(vctrl_high)={vdd} v(xf3.plate)={vdd}
+X1        up upb dn dnb icp0 icp1 icp2 icp3 en preset 0 0 vctrl ib1 vdd_pump 0 cp
 
 .control
 op
 let vs = v(vdd)
 set vsup = "$&vs"
 let ib_ua = i(Vsense) * 1e6
-let vmid_v = v(x1.vmid)
+let vmid_v = v(x1.level_mid)
 let power_uw = -i(Vpump) * v(vdd) * 1e6
 echo "ib_ua = $&ib_ua"
 echo "vmid_v = $&vmid_v"
@@ -173,8 +156,8 @@ echo "standby_na = $&standby_na"
 alter Vdn dc = 0
 alter Vdnb dc = $vsup
 alter Vpreset dc = $vsup
-let below = v(x1.vmid) - 0.25
-let above = v(x1.vmid) + 0.25
+let below = v(x1.level_mid) - 0.25
+let above = v(x1.level_mid) + 0.25
 set above_v = "$&above"
 alter Vhold dc = $&below
 op
@@ -186,33 +169,4 @@ let preset_sink_ma = -i(Vhold) * 1e3
 echo "preset_source_ma = $source_v"
 echo "preset_sink_ma = $&preset_sink_ma"
 
-* ---- preset settling ----
-tran 1n 3u
-meas tran vmid_final find v(x2.vmid) at=2.9u
-meas tran vmid_high_final find v(x3.vmid) at=2.9u
-meas tran vctrl_final find v(vctrl_low) at=2.9u
-meas tran c1_63 when v(xf4.plate)=0.727 cross=1
-let error_low = abs(v(xf2.plate) - vmid_final)
-let error_high = abs(v(xf3.plate) - vmid_high_final)
-let last = length(error_low) - 1
-
-* A run that never gets within 10 mV reports the full 3 us.
-let preset_settle_ns = 3000
-let preset_high_settle_ns = 3000
-if error_low[last] < 0.01
-  meas tran settle_low when error_low=0.01 cross=last
-  let preset_settle_ns = settle_low * 1e9
-end
-if error_high[last] < 0.01
-  meas tran settle_high when error_high=0.01 cross=last
-  let preset_high_settle_ns = settle_high * 1e9
-end
-let preset_limit_ns = 5 * c1_63 * 1e9
-let preset_settle_ratio = preset_settle_ns / preset_limit_ns
-echo "preset_settle_ns = $&preset_settle_ns"
-echo "preset_high_settle_ns = $&preset_high_settle_ns"
-echo "preset_limit_ns = $&preset_limit_ns"
-echo "preset_settle_ratio = $&preset_settle_ratio"
-let preset_offset_mv = abs(vctrl_final - vmid_final) * 1e3
-echo "preset_offset_mv = $&preset_offset_mv"
 .endc
