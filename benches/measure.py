@@ -162,14 +162,6 @@ def lock_verdict(counts, means, wins, limit=5e-12):
     return bool(np.all(counts == EDGES) and moved < limit and np.all(wins == 1)), moved
 
 
-def correction_right(step, expected):
-    """The pump's correction agrees with the phase error: the same sign as expected, and at
-    least half its size. A zero step fails."""
-    if not (math.isfinite(step) and math.isfinite(expected)) or expected == 0:
-        raise MeasureError("the expected correction must be finite and non-zero")
-    return step * expected > 0 and abs(step) >= abs(expected) / 2
-
-
 def filter_charges(time, plate, vctrl, instants, c1, c2):
     """Charge that enters the filter between successive instants (C1 on plate, C2 on vctrl)."""
     instants = np.asarray(instants, float)

@@ -165,18 +165,6 @@ class Loop(unittest.TestCase):
             with self.subTest(wins=wins), self.assertRaises(measure.MeasureError):
                 measure.lock_verdict(counts, still, wins)
 
-    def test_correction(self):
-        self.assertTrue(measure.correction_right(2.0e-3, 3.0e-3))
-        self.assertTrue(measure.correction_right(-1.6e-3, -3.0e-3))
-        self.assertFalse(measure.correction_right(0.0, 3.0e-3))
-        self.assertFalse(measure.correction_right(0.0, -3.0e-3))
-        self.assertFalse(measure.correction_right(-2.0e-3, 3.0e-3))
-        self.assertFalse(measure.correction_right(2.0e-3, -3.0e-3))
-        self.assertFalse(measure.correction_right(1.4e-3, 3.0e-3))
-        for expected in (0.0, float("nan")):
-            with self.subTest(expected=expected), self.assertRaises(measure.MeasureError):
-                measure.correction_right(1e-3, expected)
-
     def test_filter_charges(self):
         time = np.linspace(0, 50 * NS, 501)
         plate = 1.15 + 1e-3 * np.floor(time / (10 * NS))

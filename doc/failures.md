@@ -121,6 +121,11 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | The ten-cycle run judged the pump's correction wrong at ss and ff | The transistor ring ran about 1.5 % faster than the ring runs predict at vlock, so fb went from lagging to leading within two cycles and the first error's sign no longer said which way the pump should act | The plate step over the run is compared with the sum of the phase errors, which C1 integrates; both corners now agree in sign | the saved ten-cycle runs of `python3 benches/corner.py loop` at ss and ff |
 | At ss the settling run's mean phase error still moved 7.9 ps over the last 0.5 µs of a 1.2 µs run | A tail of about 0.7 µs after a 1.6 ns excursion | The settling run is 1.5 µs long, as planned, and the drift is now 2.3 ps | `python3 benches/corner.py loop --corner ss`, then `signoff sim signoff/dubra.toml loop --corner ss` |
 | The crossover rule gave pump code 8 at tt, for a crossover near 10 MHz | It took the PFD and pump as delivering Icp per unit of phase, while the PFD deck measures 1.30 to 1.41 times Icp near zero error | The rule divides by a slope of 1.38 and gives code 5 | benches/pfd.sp at every corner, then `python3 benches/corner.py loop --corner tt` |
+| The transistor ring in the IP ran 1 to 1.5 % faster than the ring runs predicted at vlock | The first suspect, lsring loaded by 10 fF, was not the cause: with div and obuf as its load the chord through vmid ± 0.1 V still gave 1.1571 V at tt. ln f bends over the window, and the ring's own 960 MHz point is 8.5 mV lower | The ring deck loads lsring with div and obuf, and the loop bench finds the lock point by a parabola through the three levels and a secant search on the ring at the point itself. The whole IP then settles within 0.16 % of vlock at tt | `python3 benches/corner.py loop --corner tt` |
+| The first fb edge of the whole-IP run rose 1473 ps after its reference edge, where 1000 ps was placed | The PFD latched up at the first reference edge while the divider was held, and the pump's switches, though disabled, pulled vctrl down by 34 mV. The ring ran 3 % slow for about 15 ns | The run starts from the trim search's PFD state, whose up is already latched with fb held low, as the IP's is while the divider is held. The step now measures 1001 to 1004 ps | `python3 benches/corner.py loop --corner tt`, a 100 ns run |
+| The first fb edge was placed from a fixed divider delay of 0.4 ns, while the divider took 208 to 357 ps from ck | A constant of the plan | The ring deck measures, at the lock point of each corner, the time from a release half a ck cycle after a ck edge to the first fb edge (740 to 898 ps, of which 220 to 376 ps from ck) | `python3 benches/corner.py loop` at tt, ss and ff |
+| vctrl stood 3.9 mV above vlock at tt and 3.4 mV at ss when the pump was enabled 1 ns after the first fb edge | The PFD's reset at the first fb edge kicks vctrl through the disabled pump, and the kick passes to C1 with R C2 (2.9 ns at tt, 3.8 ns at ss) | The pump is enabled 1 ns before the next reference edge; vctrl is then 1.5 mV off at tt | `python3 benches/corner.py loop` at tt and ss |
+| The first ten comparisons after the pump's enable delivered −8 to +15 fC into the filter, against 18 to 31 fC from Icp times the phase error, at every corner (finding L11 of the design review) | Not in the bench: the charge is read from C1 and C2 in the whole IP, so it lies in the PFD and the pump after their enable | Not fixed in the bench. The loop bench prints each comparison's charge beside its expected value | `python3 benches/corner.py loop` at tt, ss and ff |
 
 ## 10. Lock detector
 
