@@ -7,6 +7,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -19,6 +20,8 @@ import spice  # noqa: E402
 
 ROOT = spice.ROOT
 RATIOS = (4, 5, 6)
+RATIO = 6
+RATIO_BITS = {4: 0, 5: 1, 6: 2}
 FREF = 160e6
 WINDOW = (0.75, 1.35)
 VMID = 1.15
@@ -38,6 +41,11 @@ def code_sources(levels, vdd):
     return "\n".join(f"V{name} {name} 0 {vdd * level:g}" for name, level in sorted(levels.items()))
 
 
+def control(net, source):
+    """A logic control driven with a real edge: its source through 1 kohm into 50 fF."""
+    return [f"V{net} {net}_set 0 {source}", f"R{net} {net}_set {net} 1k", f"C{net} {net} 0 50f"]
+
+
 def bias_loads():
     """Diode loads on bias outputs that the bench leaves unused."""
     return "\n".join(f"XMload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -48,50 +56,202 @@ def bias_loads():
 # ring: band edges, gain and band margin
 # ============================================================================
 
-LSRING_LOAD = "10f"
 SETTLE = 25e-9
-
-
-def ring_session(where, runs, folder, name):
-    """One ngspice run that visits (band, vctrl, stop, step) with alter and writes ck for each."""
-    vdd = where["vdd"]
-    body = [
-        "* ---- supply and bias ----",
-        f"Vdd vdd 0 {vdd:g}",
-        f"Ven en 0 {vdd:g}",
-        "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
-        bias_loads(),
-        "* ---- control voltage through the filter resistance ----",
-        f"Vctl vset 0 {VMID}",
-        "Rctl vset vctrl 3.8k",
-        "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
-        "Vsense vreg vring 0",
-        "* ---- ring, and lsring loaded as by div and obuf ----",
-        code_sources(bits("band", 0, 3), vdd),
-        "Xring band0 band1 band2 osc vring 0 ring",
-        "Xls osc ck vdd 0 lsring",
-        f"Cck ck 0 {LSRING_LOAD}",
-        ".ic v(osc)=0",
-        ".options method=trap",
-        ".control",
-    ]
-    for index, (band, vctrl, stop, step) in enumerate(runs):
-        for bit, level in bits("band", band, 3).items():
-            body.append(f"alter V{bit} dc = {vdd * level:g}")
-        body += [f"alter Vctl dc = {vctrl:g}", f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
-                 f"wrdata {name}_{index}.txt v(ck) i(vsense) v(vreg)", "destroy all"]
-    body.append(".endc")
-    spice.run("\n".join(body), folder, name, where)
-    return [folder / f"{name}_{index}.txt" for index in range(len(runs))]
-
-
+RING_CYCLES = 10
+RING_STEPS = 50
 RING_COLUMNS = ["ck", "iring", "vreg"]
 
 
-def edges_after(path, vdd, settle=SETTLE):
-    time, wave = measure.read_columns(path, RING_COLUMNS)
-    edges = measure.crossings(time, wave["ck"], vdd / 2)
-    return edges[edges > settle], time[-1]
+class RingRuns:
+    """The ring on its regulator, lsring loaded by div and obuf as in the IP, visited one
+    (band, vctrl) point at a time in one ngspice session.
+
+    Each point's time step and length come from the points already run, so most points take
+    fifty steps a cycle for SETTLE and ten cycles. A point faster than its guess is run again,
+    and one slower than its guess is resumed until it has ten cycles."""
+
+    PROBE_STEP = 10e-12
+    PROBE_STOP = 70e-9
+    LONGEST = 5e-6
+    MAX_STEP = 50e-12
+
+    def __init__(self, where, folder, name="ring"):
+        self.where, self.folder, self.name = where, Path(folder), name
+        self.found, self.count = {}, 0
+        vdd = where["vdd"]
+        body = [
+            "* ---- supply and bias ----",
+            f"Vdd vdd 0 {vdd:g}",
+            f"Ven en 0 {vdd:g}",
+            "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
+            bias_loads(),
+            "* ---- control voltage through the filter resistance ----",
+            f"Vctl vset 0 {VMID}",
+            "Rctl vset vctrl 3.8k",
+            "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+            "Vsense vreg vring 0",
+            "* ---- ring, lsring, and its loads as in the IP ----",
+            code_sources({**bits("band", 0, 3), **bits("n", RATIO_BITS[RATIO], 2), "out_en": 1}, vdd),
+            *control("div_rstb", f"{vdd:g}"),
+            "Xring band0 band1 band2 osc vring 0 ring",
+            "Xls osc ck vdd 0 lsring",
+            "Xdiv ck n0 n1 div_rstb fb fbb vdd 0 div",
+            "Xobuf ck out_en clkout vdd 0 obuf",
+            "Cfb fb 0 15f",
+            "Cfbb fbb 0 10f",
+            "Cclkout clkout 0 200f",
+            ".ic v(osc)=0",
+            ".options method=trap klu",
+        ]
+        self.session = spice.Session("\n".join(body), self.folder, name, where)
+
+    def close(self):
+        self.session.close()
+
+    def guess(self, band, vctrl):
+        """An estimate of the frequency, high rather than low, from the points already run; None
+        before there is one to go by."""
+        found = self.found
+        below = [b for (b, v) in found if v == vctrl and b < band]
+        if below:
+            near = max(below)
+            # The band ratio seen at another vctrl carries over, with a little to spare.
+            ratios = [found[(band, v)] / found[(near, v)] for (b, v) in found if b == band and (near, v) in found]
+            return found[(near, vctrl)] * (1.05 * ratios[-1] if ratios else 1.0)
+        higher = [v for (b, v) in found if b == band and v > vctrl]
+        if higher:
+            return found[(band, min(higher))]
+        lower = [v for (b, v) in found if b == band and v < vctrl]
+        if lower:
+            near = max(lower)
+            return found[(band, near)] * math.exp(4.0 * (vctrl - near))
+        return None
+
+    def _write(self, index):
+        path = self.folder / f"{self.name}_{index}.txt"
+        self.session.command(f"wrdata {path.name} v(ck) i(vsense) v(vreg)")
+        time, wave = measure.read_columns(path, RING_COLUMNS)
+        edges = measure.crossings(time, wave["ck"], self.where["vdd"] / 2)
+        return path, edges[edges > SETTLE], time[-1]
+
+    def _start(self, band, vctrl, step, stop):
+        vdd = self.where["vdd"]
+        alters = [f"alter V{bit} dc = {vdd * level:g}" for bit, level in bits("band", band, 3).items()]
+        self.session.command(*alters, f"alter Vctl dc = {vctrl:g}", "delete all", "destroy all",
+                             f"stop when time > {stop:.6g}", f"tran {step:.4g} {self.LONGEST:g} 0 {step:.4g}")
+
+    def _now(self):
+        text = self.session.command("print time[length(time) - 1]")
+        return float(re.search(r"=\s*(\S+)", text).group(1))
+
+    def _run_for(self, length):
+        self.session.command("delete all", f"stop when time > {self._now() + length:.6g}", "resume")
+
+    def _run_to(self, time):
+        self.session.command("delete all", f"stop when time > {time:.6g}", "resume")
+        return self._now()
+
+    def _rises(self, name):
+        """Rising edges of ck and fb in the run so far."""
+        path = self.folder / f"{self.name}_{name}.txt"
+        self.session.command(f"wrdata {path.name} v(ck) v(fb)")
+        time, wave = measure.read_columns(path, ["ck", "fb"])
+        half = self.where["vdd"] / 2
+        return measure.crossings(time, wave["ck"], half), measure.crossings(time, wave["fb"], half)
+
+    def lock(self, band, vlock, target):
+        """The ring at vlock, run on from its point. The divider is held and released half a ck
+        cycle after a ck edge, which times its first fb edge. The state is then taken where a
+        run started from it, with the divider released the same way, gives its first fb at target."""
+        frequency, _ = self.point(band, vlock)
+        period = 1 / frequency
+        vdd = self.where["vdd"]
+
+        # release
+        self.session.command("alter Vdiv_rstb dc = 0")
+        self._run_for(3e-9)
+        ck, _ = self._rises("hold")
+        release = self._run_to(ck[-1] + 2.5 * period)
+        self.session.command(f"alter Vdiv_rstb dc = {vdd:g}")
+        self._run_for(RATIO * period + 3e-9)
+        ck, fb = self._rises("release")
+        fb = fb[fb > release]
+        if len(fb) == 0 or not np.any(ck < release):
+            raise BenchError("the divider gave no fb edge after its release at the lock point")
+        phase = (release - ck[ck < release][-1]) / period
+        before = ck[(ck > release) & (ck < fb[0])]
+        if len(before) == 0 or not 0 < fb[0] - before[-1] < period:
+            raise BenchError("the first fb edge after the release does not follow a ck edge within one cycle")
+
+        # state
+        delay = fb[0] - release
+        placement = (target - delay - phase * period) % period
+        taken = self._run_to(ck[-1] + 3 * period - placement)
+        state = session_state(self.session)
+        self._run_for(2 * period)
+        ck, _ = self._rises("after")
+        return RingLock(state.renamed(ring_node), ck[ck > taken][0] - taken, period, delay, phase,
+                        fb[0] - before[-1], len(before))
+
+    def point(self, band, vctrl):
+        """Frequency (Hz) at one point, and the file with ck, the ring's current and vreg."""
+        index, self.count = self.count, self.count + 1
+        guess = self.guess(band, vctrl)
+        if guess:
+            step = min(1 / (RING_STEPS * guess), self.MAX_STEP)
+            stop = SETTLE + (RING_CYCLES + 1) / guess
+        else:
+            step, stop = self.PROBE_STEP, self.PROBE_STOP
+        self._start(band, vctrl, step, stop)
+        path, edges, end = self._write(index)
+        for _ in range(3):
+            rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else 0.5 / (end - SETTLE)
+            if rate * step * 0.9 * RING_STEPS > 1:
+                # Faster than its guess: run again at fifty steps a cycle.
+                step = min(1 / (RING_STEPS * rate), self.MAX_STEP)
+                self._start(band, vctrl, step, SETTLE + (RING_CYCLES + 1) / rate)
+            elif len(edges) <= RING_CYCLES:
+                self.session.command("delete all", f"stop when time > {SETTLE + (RING_CYCLES + 1.5) / rate:.6g}",
+                                     "resume")
+            else:
+                break
+            path, edges, end = self._write(index)
+        else:
+            raise BenchError(f"{path.name}: the ring gave {len(edges)} clean edges at band {band}, vctrl {vctrl:g} V")
+        edges = edges[:RING_CYCLES + 1]
+        self.found[(band, vctrl)] = (len(edges) - 1) / (edges[-1] - edges[0])
+        return self.found[(band, vctrl)], path
+
+
+def ring_node(node):
+    """A node of the ring runs as it is named in the whole IP, or None where the IP sets it otherwise."""
+    top = {"osc": "xdut.osc", "ck": "xdut.ck", "vreg": "xdut.vreg_r", "clkout": "clkout"}
+    if node in top:
+        return top[node]
+    inner = {"xring.": "xdut.xring.", "xls.": "xdut.xlsr.", "xldo.": "xdut.xldo.", "xobuf.": "xdut.xobuf."}
+    for prefix, renamed in inner.items():
+        if node.startswith(prefix):
+            return renamed + node[len(prefix):]
+    return None
+
+
+class RingLock:
+    """The ring at its lock point: the state to start the loop from and where its edges fall."""
+
+    def __init__(self, state, first_ck, period, release_delay, release_phase, ck_to_fb, ck_count):
+        self.state, self.first_ck, self.period = state, first_ck, period
+        self.release_delay, self.release_phase = release_delay, release_phase
+        self.ck_to_fb, self.ck_count = ck_to_fb, ck_count
+
+    def release(self, target, earliest):
+        """When to release the divider so that its first fb edge rises at target, the first fb
+        from a release at the measured phase of ck that is no earlier than earliest."""
+        lead = self.release_delay + self.release_phase * self.period
+        cycles = round((target - lead - self.first_ck) / self.period)
+        release = self.first_ck + (cycles + self.release_phase) * self.period
+        if release < earliest:
+            raise BenchError(f"the divider would be released at {release * 1e9:.2f} ns, before {earliest * 1e9:.2f} ns")
+        return release, release + self.release_delay
 
 
 def ring_current(path, vdd, settle=SETTLE):
@@ -107,28 +267,13 @@ def ring_current(path, vdd, settle=SETTLE):
 
 
 def ring_deck(where, points, folder, name="ring"):
-    """Frequency at each (band, vctrl). A first pass of 70 ns finds the rate; slow or fast points
-    are run again, long enough for fifteen cycles and with fifty steps a cycle."""
-    vdd = where["vdd"]
-    first = ring_session(where, [(band, vctrl, 70e-9, 10e-12) for band, vctrl in points], folder, name)
-    found, files, again = {}, dict(enumerate(first)), []
-    for index, path in enumerate(first):
-        edges, stop = edges_after(path, vdd)
-        if len(edges) >= 16 and (len(edges) - 1) / (edges[-1] - edges[0]) <= 2e9:
-            found[index] = (len(edges) - 1) / (edges[-1] - edges[0])
-            continue
-        rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) >= 3 else 1 / (stop - SETTLE)
-        rate = max(rate, 30e6)
-        again.append((index, SETTLE + 16 / rate, min(1 / (50 * rate), 50e-12)))
-    if again:
-        runs = [(*points[index], stop, step) for index, stop, step in again]
-        for (index, _, _), path in zip(again, ring_session(where, runs, folder, name + "_again")):
-            edges, _ = edges_after(path, vdd)
-            if len(edges) < 6:
-                raise BenchError(f"{path.name}: the ring gave {len(edges)} clean edges at band {points[index][0]}, "
-                                 f"vctrl {points[index][1]:g} V")
-            found[index], files[index] = (len(edges) - 1) / (edges[-1] - edges[0]), path
-    return [found[index] for index in range(len(points))], [files[index] for index in range(len(points))]
+    """Frequency at each (band, vctrl), and the file of each run."""
+    runs = RingRuns(where, folder, name)
+    try:
+        found = [runs.point(band, vctrl) for band, vctrl in points]
+    finally:
+        runs.close()
+    return [frequency for frequency, _ in found], [path for _, path in found]
 
 
 def ring(where, folder):
@@ -165,8 +310,9 @@ def tuning(where, folder, table):
 # quad: trim search and edge error
 # ============================================================================
 
-QUAD_CYCLE = 2
+QUAD_CYCLE = 1
 QUAD_STEP = 20e-12
+AMPLITUDES = (0.4, 1.2)
 
 
 class State:
@@ -192,7 +338,33 @@ class State:
         return [".ic " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
 
 
-def quad_lines(where, dcc, dly, detector=True, state=None):
+def session_state(session):
+    """Every node voltage of a paused transient at its last time point."""
+    listing = session.command("display")
+    nodes = [match.group(1) for match in re.finditer(r"^\s*(\S+)\s*:\s*voltage,", listing, re.M)
+             if "#" not in match.group(1)]
+    if not nodes:
+        raise BenchError("the session lists no node voltages")
+    session.command("let last = length(time) - 1")
+    found = {}
+    for start in range(0, len(nodes), 16):
+        text = session.command("print " + " ".join(f"v({node})[last]" for node in nodes[start:start + 16]))
+        for match in re.finditer(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", text, re.M):
+            found[match.group(1)] = float(match.group(2))
+    time = re.search(r"^time\[last\]\s*=\s*(\S+)", session.command("print time[last]"), re.M)
+    if time is None or set(found) != set(nodes):
+        raise BenchError("the session's state could not be read in full")
+    return State(float(time.group(1)), found)
+
+
+def crystal(amplitude, phase=0.0):
+    """The crystal as a sine of amplitude (V pk-pk) through 200 ohm and 2 pF into xin."""
+    return [f"Vxtal xtal 0 sin(0 {amplitude / 2:g} {1 / measure.CRYSTAL:g} 0 0 {phase:.6g})",
+            "Rxtal xtal xin 200",
+            "Cxtal xin 0 2p"]
+
+
+def quad_lines(where, dcc, dly, detector=True, state=None, amplitude=AMPLITUDES[0]):
     """The quadrupler with its regulator and bias, XIN through 200 ohm and 2 pF, loaded by pfd and bbpd.
 
     Without the detector its two inputs are stood in for by their gate capacitance. A load on ref or
@@ -208,10 +380,8 @@ def quad_lines(where, dcc, dly, detector=True, state=None):
         "Xbias enable ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
         "XMload_ib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XMload_ib_ldor ib_ldor ib_ldor 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "* ---- crystal, 0.8 V pk-pk, through 200 ohm and 2 pF ----",
-        f"Vxtal xtal 0 sin(0 0.4 40e6 0 0 {phase:.6g})",
-        "Rxtal xtal xin 200",
-        "Cxtal xin 0 2p",
+        "* ---- crystal ----",
+        *crystal(amplitude, phase),
         "* ---- quadrupler, held until the doubler's reset is released ----",
         f"Vqrstb qrstb 0 {release}",
         code_sources({**bits("dcc", dcc, 7), **bits("dly", dly, 10)}, vdd),
@@ -239,11 +409,11 @@ def quad_lines(where, dcc, dly, detector=True, state=None):
     return lines
 
 
-def quad_run(where, folder, dcc, dly, name, state, cycle=QUAD_CYCLE):
-    """Edge offsets and times (s) in a crystal cycle of a run from state, with the detector, and the
-    offsets of the cycle before. Cycles count from the state's own boundary."""
+def quad_run(where, folder, dcc, dly, name, state, amplitude, cycle=QUAD_CYCLE):
+    """The four reference edges (s) of one crystal cycle of a run from state, with the detector,
+    and those of the cycle before. Cycles count from the state's own boundary."""
     shift = state.offset()
-    body = quad_lines(where, dcc, dly, True, state) + [
+    body = quad_lines(where, dcc, dly, True, state, amplitude) + [
         ".options method=trap klu",
         ".control",
         f"tran {QUAD_STEP:.3g} {(cycle + 1) * measure.CRYSTAL + 6e-9 - shift:.5g} 0 {QUAD_STEP:.3g}",
@@ -253,9 +423,8 @@ def quad_run(where, folder, dcc, dly, name, state, cycle=QUAD_CYCLE):
     spice.run("\n".join(body), folder, name, where)
     time, wave = measure.read_columns(folder / f"{name}.txt", ["ref"])
     edges = measure.crossings(time, wave["ref"], where["vdd"] / 2)
-    chosen = measure.cycle_edges(edges, cycle * measure.CRYSTAL - shift)
-    before = measure.cycle_edges(edges, (cycle - 1) * measure.CRYSTAL - shift)
-    return measure.edge_offsets(chosen), chosen - cycle * measure.CRYSTAL + shift, measure.edge_offsets(before)
+    return (measure.cycle_edges(edges, cycle * measure.CRYSTAL - shift),
+            measure.cycle_edges(edges, (cycle - 1) * measure.CRYSTAL - shift))
 
 
 class Trims:
@@ -263,101 +432,148 @@ class Trims:
 
     Every trial is two crystal cycles of one transient: the codes change just after a rising
     zero crossing of XIN, one cycle settles and the next is measured. The squaring buffer's
-    coupling settles once, over SETTLE_CYCLES, before the first trial."""
+    coupling settles before the first trial and after a change of crystal amplitude, one cycle
+    at a time until two cycles in a row give the same edges."""
 
-    SETTLE_CYCLES = 8
+    SETTLE_LEAST = 3
+    SETTLE_MOST = 8
+    SETTLED = 3e-12
     CHANGE = 0.5e-9
 
-    def __init__(self, where, folder):
-        self.where, self.folder, self.runs = where, folder, {}
+    def __init__(self, where, folder, amplitude=AMPLITUDES[0]):
+        self.where, self.folder, self.amplitude = where, folder, amplitude
         self.session, self.cycle, self.codes = None, 0, None
+        self.runs, self.edges, self.settle_moved = {}, {}, {}
+
+    def close(self):
+        if self.session:
+            self.session.close()
 
     def _set(self, dcc, dly):
         levels = {**bits("dcc", dcc, 7), **bits("dly", dly, 10)}
         return [f"alter V{name} dc = {self.where['vdd'] * level:g}" for name, level in sorted(levels.items())]
 
-    def offsets(self, dcc, dly):
-        key = (dcc, dly)
-        if key in self.runs:
-            return self.runs[key]
-        if self.session is None:
-            body = quad_lines(self.where, dcc, dly, detector=False) + [".options method=trap klu"]
-            self.session = spice.Session("\n".join(body), self.folder, "trims", self.where)
-            self.cycle = self.SETTLE_CYCLES
-            self.session.command(f"stop when time > {self.cycle * measure.CRYSTAL + self.CHANGE:.6g}",
-                                 f"tran {QUAD_STEP:.3g} 20u 0 {QUAD_STEP:.3g}")
-        else:
-            # A coarse change moves dbl1's bias node, so it gets a second cycle to settle.
-            wait = 2 if self.codes and (self.codes[1] >> 8) != (dly >> 8) else 1
-            self.session.command(*self._set(dcc, dly))
-            self.cycle += wait + 1
-            self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
-        self.codes = key
+    def _edges(self):
+        """The four reference edges of the last whole crystal cycle."""
         begin = (self.cycle - 1) * measure.CRYSTAL
         half = self.where["vdd"] / 2
         text = self.session.command(*(f"meas tran edge{k} when v(ref)={half:g} rise={k} td={begin:.6g}" for k in range(1, 5)))
         found = spice.values(text)
         if any(f"edge{k}" not in found for k in range(1, 5)):
-            raise BenchError(f"the search found fewer than four reference edges at dcc {dcc}, dly {dly}")
-        edges = np.array([found[f"edge{k}"] for k in range(1, 5)])
-        self.runs[key] = measure.edge_offsets(edges)
-        self.times = edges - begin
+            raise BenchError(f"the search found fewer than four reference edges at codes {self.codes}")
+        return np.array([found[f"edge{k}"] for k in range(1, 5)])
+
+    def _settle(self):
+        """Whole cycles at the present codes until two in a row agree within SETTLED."""
+        last, moved = None, math.inf
+        for _ in range(self.SETTLE_MOST):
+            self.cycle += 1
+            self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
+            edges = self._edges()
+            offsets = measure.edge_offsets(edges)
+            if last is not None:
+                moved = float(np.max(np.abs(offsets - last)))
+                if moved < self.SETTLED and self.cycle >= self.SETTLE_LEAST:
+                    break
+            last = offsets
+        self.settle_moved[self.amplitude] = moved
+        return edges
+
+    def offsets(self, dcc, dly, again=False):
+        """Edge offsets of one trial; again applies and measures codes already tried."""
+        key = (dcc, dly)
+        if key in self.runs and not again:
+            return self.runs[key]
+        previous, self.codes = self.codes, key
+        if self.session is None:
+            body = quad_lines(self.where, dcc, dly, detector=False, amplitude=self.amplitude)
+            self.session = spice.Session("\n".join(body + [".options method=trap klu"]), self.folder, "trims", self.where)
+            self.cycle = 1
+            self.session.command(f"stop when time > {self.cycle * measure.CRYSTAL + self.CHANGE:.6g}",
+                                 f"tran {QUAD_STEP:.3g} 40u 0 {QUAD_STEP:.3g}")
+            edges = self._settle()
+        else:
+            # A coarse change moves dbl1's bias node, so it gets a second cycle to settle.
+            wait = 2 if (previous[1] >> 8) != (dly >> 8) else 1
+            self.session.command(*self._set(dcc, dly))
+            self.cycle += wait + 1
+            self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
+            edges = self._edges()
+        self.runs[key], self.edges[key] = measure.edge_offsets(edges), edges
         return self.runs[key]
+
+    def switch(self, amplitude):
+        """Change the crystal amplitude at the next crystal boundary and let the input settle."""
+        self.cycle += 1
+        self.session.run_to(self.cycle * measure.CRYSTAL)
+        self.session.command(f"alter Vxtal sin = [ 0 {amplitude / 2:g} {1 / measure.CRYSTAL:g} 0 0 0 ]")
+        self.amplitude, self.runs, self.edges = amplitude, {}, {}
+        self._settle()
 
     def capture(self):
         """Node voltages at the next crystal boundary, where the figure run starts."""
         self.cycle += 1
         self.session.run_to(self.cycle * measure.CRYSTAL)
-        listing = self.session.command("display")
-        nodes = [match.group(1) for match in re.finditer(r"^\s*(\S+)\s*:\s*voltage,", listing, re.M)
-                 if "#" not in match.group(1)]
-        if not nodes:
-            raise BenchError("the search session lists no node voltages")
-        self.session.command("let last = length(time) - 1")
-        found = {}
-        for start in range(0, len(nodes), 16):
-            text = self.session.command("print " + " ".join(f"v({node})[last]" for node in nodes[start:start + 16]))
-            for match in re.finditer(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", text, re.M):
-                found[match.group(1)] = float(match.group(2))
-        time = re.search(r"^time\[last\]\s*=\s*(\S+)", self.session.command("print time[last]"), re.M)
-        if time is None or set(found) != set(nodes):
-            raise BenchError("the search session's state could not be read in full")
-        self.state = State(float(time.group(1)), found)
+        self.state = session_state(self.session)
+
+    def delay(self, coarse, fine):
+        """ΔT1, the time from edge 1 to edge 2, at dcc 64 (s)."""
+        offsets = self.offsets(64, coarse << 8 | fine)
+        return measure.CRYSTAL / measure.EDGES + offsets[1] - offsets[0]
 
     def coarse(self):
         """The shortest coarse setting whose longest fine code reaches the quarter period."""
         for coarse in range(4):
-            offsets = self.offsets(64, coarse << 8 | 255)
-            if offsets[1] - offsets[0] >= 0:
+            if self.delay(coarse, 255) >= measure.CRYSTAL / measure.EDGES:
                 return coarse
         raise BenchError("no coarse setting of dly reaches 6.25 ns")
 
-    def search(self):
-        try:
-            coarse = self.coarse()
-            dcc, fine = 0, 0
-            for step in range(8):
-                trial_fine = fine | 1 << (7 - step)
-                trial_dcc = dcc | (1 << (6 - step) if step < 7 else 0)
-                offsets = self.offsets(trial_dcc, coarse << 8 | trial_fine)
-                if offsets[1] - offsets[0] <= 0:
-                    fine = trial_fine
-                if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
-                    dcc = trial_dcc
-            found = self.fit(coarse, dcc, fine)
-            self.offsets(found[1], coarse << 8 | found[2])
-            self.capture()
-            return found
-        finally:
-            if self.session:
-                self.session.close()
+    def ranges(self, coarse):
+        """dly's coarse step and fine range (s), from trials at dcc 64 next to the chosen coarse setting."""
+        other = coarse - 1 if coarse else coarse + 1
+        fine_range = self.delay(coarse, 255) - self.delay(coarse, 0)
+        step = abs(self.delay(coarse, 255) - self.delay(other, 255))
+        return step, fine_range
 
-    def fit(self, coarse, dcc, fine, spread=4):
-        """Fit each edge linearly in both codes over three trials, then take the best code near the search's."""
+    def search(self, ranges=False):
+        """Codes for the present amplitude: (coarse, dcc, fine, fitted model), and with ranges the
+        coarse step and fine range as well. Ends with the state captured at the best codes."""
+        coarse = self.coarse()
+        found_ranges = self.ranges(coarse) if ranges else None
+        dcc, fine = 0, 0
+        for step in range(8):
+            trial_fine = fine | 1 << (7 - step)
+            trial_dcc = dcc | (1 << (6 - step) if step < 7 else 0)
+            offsets = self.offsets(trial_dcc, coarse << 8 | trial_fine)
+            if offsets[1] - offsets[0] <= 0:
+                fine = trial_fine
+            if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
+                dcc = trial_dcc
+        found = self.fit(coarse, dcc, fine)
+        self.capture()
+        return (*found, found_ranges) if ranges else found
+
+    SPREAD = 4
+
+    @staticmethod
+    def best(model, dcc, fine, spread=SPREAD):
+        """The codes within two spreads of (dcc, fine) whose predicted worst edge is smallest."""
         def clip(code, top):
             return min(max(code, 0), top)
 
-        points = [(dcc, fine), (clip(dcc + spread, 127), fine), (dcc, clip(fine + spread, 255))]
+        def predicted(code):
+            edges = model[0] + model[1] * code[0] + model[2] * code[1]
+            return np.max(np.abs(edges - edges.mean()))
+
+        grid = [(d, f) for d in range(clip(dcc - 2 * spread, 127), clip(dcc + 2 * spread, 127) + 1)
+                for f in range(clip(fine - 2 * spread, 255), clip(fine + 2 * spread, 255) + 1)]
+        return min(grid, key=predicted)
+
+    def fit(self, coarse, dcc, fine, spread=SPREAD):
+        """Fit each edge linearly in both codes over three trials and take the best codes near the
+        search's. The fit is then moved onto the trial at those codes, and the codes that it then
+        predicts are tried as well; the better of the two trials is kept and applied last."""
+        points = [(dcc, fine), (min(dcc + spread, 127), fine), (dcc, min(fine + spread, 255))]
         if points[1][0] == dcc:
             points[1] = (dcc - spread, fine)
         if points[2][1] == fine:
@@ -366,274 +582,390 @@ class Trims:
         design = np.column_stack([np.ones(len(table)), table[:, 0], table[:, 1]])
         model = np.linalg.solve(design, table[:, 2:])
 
-        def predicted(code):
-            edges = model[0] + model[1] * code[0] + model[2] * code[1]
-            return np.max(np.abs(edges - edges.mean()))
-
-        grid = [(d, f) for d in range(clip(dcc - 2 * spread, 127), clip(dcc + 2 * spread, 127) + 1)
-                for f in range(clip(fine - 2 * spread, 255), clip(fine + 2 * spread, 255) + 1)]
-        best = min(grid, key=predicted)
-        return coarse, best[0], best[1], model
+        first = self.best(model, dcc, fine)
+        measured = self.offsets(first[0], coarse << 8 | first[1])
+        model[0] += measured - (model[0] + model[1] * first[0] + model[2] * first[1])
+        second = self.best(model, dcc, fine)
+        if second == first:
+            return coarse, first[0], first[1], model
+        if np.max(np.abs(self.offsets(second[0], coarse << 8 | second[1]))) < np.max(np.abs(measured)):
+            return coarse, second[0], second[1], model
+        self.offsets(first[0], coarse << 8 | first[1], again=True)
+        return coarse, first[0], first[1], model
 
 
 DCC_LATER = 1
 
 
+def amplitude_name(amplitude):
+    return f"{amplitude:.1f}".replace(".", "v")
+
+
 def quad(where, folder):
-    trims = Trims(where, folder)
-    coarse, dcc, fine, slopes = trims.search()
-    dly = coarse << 8 | fine
-    final, _, before = quad_run(where, folder, dcc, dly, "quad_final", trims.state)
-    pretrim = trims.runs[(64, coarse << 8 | 128)]
-    print(f"edge_error_ps = {np.max(np.abs(final)) * 1e12:.4g}")
-    print(f"edge_error_pretrim_ps = {np.max(np.abs(pretrim)) * 1e12:.4g}")
-    print(f"settle_ps = {np.max(np.abs(final - before)) * 1e12:.4g}")
-    print(f"search_trials = {len(trims.runs)}")
-    print(f"search_edge_error_ps = {np.max(np.abs(trims.runs[(dcc, dly)])) * 1e12:.4g}")
-    for edge in range(measure.EDGES):
-        print(f"edge{edge + 1}_offset_ps = {final[edge] * 1e12:.4g}")
-        print(f"edge{edge + 1}_per_dcc_step_ps = {slopes[1][edge] * 1e12:.4g}")
-        print(f"edge{edge + 1}_per_dly_step_ps = {slopes[2][edge] * 1e12:.4g}")
-    print(f"dcc_step_ps = {abs(slopes[1][2] - slopes[1][0]) * 1e12:.4g}")
-    print(f"dly_step_ps = {abs(slopes[2][1] - slopes[2][0]) * 1e12:.4g}")
-    print(f"dcc_code = {dcc}")
-    print(f"dly_code = {coarse << 8 | fine}")
-    return coarse << 8 | fine, dcc
+    """Both crystal amplitudes, each trimmed by its own search in one session, then a figure
+    run with the detector from each search's state."""
+    trims, found = Trims(where, folder, AMPLITUDES[0]), {}
+    try:
+        for amplitude in AMPLITUDES:
+            if amplitude != trims.amplitude:
+                trims.switch(amplitude)
+            result = trims.search(ranges=not found)
+            if not found:
+                ranges = result[-1]
+            found[amplitude] = (*result[:4], trims.state, dict(trims.edges))
+    finally:
+        trims.close()
+
+    worst, pretrim = 0.0, 0.0
+    for amplitude, (coarse, dcc, fine, model, state, trials) in found.items():
+        name = amplitude_name(amplitude)
+        dly = coarse << 8 | fine
+        edges, before = quad_run(where, folder, dcc, dly, f"quad_{name}", state, amplitude)
+        error = measure.edge_error(edges)
+        error_mid = measure.edge_error(trials[(64, coarse << 8 | 128)])
+        worst, pretrim = max(worst, error), max(pretrim, error_mid)
+        offsets = measure.edge_offsets(edges)
+        print(f"edge_error_{name}_ps = {error * 1e12:.4g}")
+        print(f"edge_error_pretrim_{name}_ps = {error_mid * 1e12:.4g}")
+        print(f"settle_{name}_ps = {np.max(np.abs(offsets - measure.edge_offsets(before))) * 1e12:.4g}")
+        print(f"search_settle_{name}_ps = {trims.settle_moved[amplitude] * 1e12:.4g}")
+        print(f"search_trials_{name} = {len(trials)}")
+        for edge in range(measure.EDGES):
+            print(f"edge{edge + 1}_offset_{name}_ps = {offsets[edge] * 1e12:.4g}")
+            print(f"edge{edge + 1}_per_dcc_step_{name}_ps = {model[1][edge] * 1e12:.4g}")
+            print(f"edge{edge + 1}_per_dly_step_{name}_ps = {model[2][edge] * 1e12:.4g}")
+        print(f"dcc_step_{name}_ps = {abs(model[1][2] - model[1][0]) * 1e12:.4g}")
+        print(f"dly_step_{name}_ps = {abs(model[2][1] - model[2][0]) * 1e12:.4g}")
+        print(f"dcc_code_{name} = {dcc}")
+        print(f"dly_code_{name} = {dly}")
+    print(f"edge_error_ps = {worst * 1e12:.4g}")
+    print(f"edge_error_pretrim_ps = {pretrim * 1e12:.4g}")
+    print(f"dly_coarse_step_ns = {ranges[0] * 1e9:.4g}")
+    print(f"dly_fine_range_ns = {ranges[1] * 1e9:.4g}")
 
 
 # ============================================================================
-# loop: band search, trims, then the whole IP on transistors at 960 MHz
+# loop: the whole IP on transistors at 960 MHz
 # ============================================================================
 
-RATIO = 6
 CROSSOVER = 7e6
 FILTER_R = 3.8e3
 PUMP_SLOPE = 1.38
+PUMP_UNIT = 4e-6
+STEP = 1e-9
+PRESET_TOLERANCE_MV = 3
+LOCK_TOLERANCE = 2e-4
+LOOP_STEP = 20e-12
+LOCK_CYCLES = 10
+CHARGE_COMPARISONS = 10
+EARLIEST_RELEASE = 3e-9
+EARLIEST_STEP = 10e-9
+PUMP_LEAD = 1e-9
+WIN_READ = measure.CRYSTAL / 2
 FILTER_NODE = "xdut.xlpf.plate"
-RATIO_BITS = {4: 0, 5: 1, 6: 2}
-LOCK_WINDOW = 0.5e-6
-SETTLE_STOP = 1.5e-6
-SETTLE_STEP = 1e-9
-SETTLE_MAX_STEP = 20e-12
-SHORT_STEP = 0.2e-9
-SHORT_CYCLES = 10
-SHORT_TAIL = 3e-9
-SHORT_LEAST_SUM = 100e-12
-FILTER_C1 = 48e-12
-DIVIDER_DELAY = 0.4e-9
-START_CYCLE = 1
-
-# The whole transistor loop took more than 30 minutes of CPU a corner in its first timed run
-# (README, CPU time), so every corner takes the specification's two-run form.
-TWO_RUN = {"tt", "ss", "ff"}
+LOOP_COLUMNS = ["ref", "fb", "vctrl", "plate", "supply", "ck", "strobe", "win"]
+PINS = ("xin clkout enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1 "
+        "dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 "
+        "ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 qrstb ring_en pump_en preset lvl0 lvl1 div_rstb out_en "
+        "s1 s2 s3 s4 c0 c1 c2 c3 strobe win").split()
 
 
-class Loop:
-    """Band, pump code and trims as the sequencer would set them, then the loop runs."""
+def filter_values(where, folder, vctrl):
+    """R, C1 and C2 of the loop filter cell at the corner, from a 1 A AC current into vctrl at 1 MHz."""
+    body = [
+        "Iac 0 vctrl dc 0 ac 1",
+        f"Vbias vbias 0 {vctrl:.4f}",
+        "Rbias vbias vctrl 1g",
+        "Xlpf vctrl 0 lpf",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let vctrl_re = real(v(vctrl))",
+        "let vctrl_im = imag(v(vctrl))",
+        "let plate_re = real(v(xlpf.plate))",
+        "let plate_im = imag(v(xlpf.plate))",
+        "print vctrl_re vctrl_im plate_re plate_im",
+        ".endc",
+    ]
+    found = spice.values(spice.run("\n".join(body), folder, "lpf", where))
+    names = ("vctrl_re", "vctrl_im", "plate_re", "plate_im")
+    if any(name not in found for name in names):
+        raise BenchError("the filter's AC run printed no voltages")
+    return measure.filter_values(1e6, complex(found["vctrl_re"], found["vctrl_im"]),
+                                 complex(found["plate_re"], found["plate_im"]))
 
-    def __init__(self, where, folder):
-        self.where, self.folder, self.vdd = where, folder, where["vdd"]
 
-    def prepare(self):
-        """Band search at vmid, Kvco at vmid +- 0.1 V, the pump code, then the trims."""
-        target = RATIO * FREF
-        at_vmid = ring_deck(self.where, [(band, VMID) for band in range(BANDS)], self.folder, "search")[0]
-        self.band = min(range(BANDS), key=lambda band: abs(at_vmid[band] - target))
-        (low, high), files = ring_deck(self.where, [(self.band, VMID - 0.1), (self.band, VMID + 0.1)], self.folder, "gain")
-        self.gain = measure.gain(low, high, VMID - 0.1, VMID + 0.1)
-        self.vlock = VMID - 0.1 + math.log(target / low) / self.gain
-        if not WINDOW[0] <= self.vlock <= WINDOW[1]:
-            raise BenchError(f"band {self.band} holds {target / 1e6:g} MHz only at vctrl {self.vlock:.3f} V")
-        currents, supplies = zip(*(ring_current(path, self.vdd) for path in files))
-        self.iring = float(np.interp(self.vlock, [VMID - 0.1, VMID + 0.1], currents))
-        # The fitted oscillator runs on vreg_r, which sits a few mV off vctrl.
-        self.vreg = float(np.interp(self.vlock, [VMID - 0.1, VMID + 0.1], supplies))
-        # The PFD and pump deliver 1.30 to 1.41 times Icp per unit of phase near zero error (benches/pfd.sp).
-        wanted = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * self.gain * target * PUMP_SLOPE)
-        self.icp = min(max(round(wanted / 4e-6) - 1, 0), 15)
-        trims = Trims(self.where, self.folder)
-        coarse, self.dcc, fine, _ = trims.search()
-        self.dly = coarse << 8 | fine
-        self.state = trims.state.renamed(ip_node)
-        self.edge1 = START_CYCLE * measure.CRYSTAL - self.state.offset() + trims.times[0]
-
-    def codes(self):
-        return {**bits("band", self.band, 3), **bits("icp", self.icp, 4), **bits("n", RATIO_BITS[RATIO], 2),
-                **bits("dly", self.dly, 10), **bits("dcc", self.dcc, 7), **bits("ofs", 64, 7),
-                "ring_en": 1, "preset": 0, "out_en": 1}
-
-    def sources(self, release):
-        """Sources, loads and the quadrupler's state from the end of the trim search."""
-        vdd = self.vdd
-        return [
-            f"Vdd vdd 0 {vdd:g}",
-            f"Ven enable 0 {vdd:g}",
-            f"Vxtal xtal 0 sin(0 0.4 40e6 0 0 {self.state.phase_deg():.6g})",
-            "Rxtal xtal xin 200",
-            "Cxtal xin 0 2p",
-            code_sources(self.codes(), vdd),
-            f"Vqrstb qrstb 0 {vdd:g}",
-            *self.state.lines(set()),
-            f"Vdiv div_rstb 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {vdd:g})",
-            f"Vpump pump_en 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {vdd:g})",
-            *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe")),
-            ".include levels/quad.sp",
-        ]
-
-    PINS = ["+ dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 dly8 dly9 dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6",
-            "+ ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 qrstb ring_en pump_en preset div_rstb"]
-
-    def transistors(self, step, cycles, name):
-        """The whole IP on transistors from vctrl at its lock value, fb lagging reference edge 1 by step."""
-        period = 1 / (RATIO * FREF)
-        release = self.edge1 + step - DIVIDER_DELAY - period / 2
-        stop = self.edge1 + cycles * measure.CRYSTAL / measure.EDGES + 2e-9
-        body = self.sources(release) + [
-            "Xdut xin clkout enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1",
-            *self.PINS[:1], self.PINS[1] + " out_en",
-            "+ s1 s2 s3 s4 c0 c1 c2 c3 strobe dubra",
-            "Cclkout clkout 0 200f",
-            ".include levels/dubra.sp",
-            f".ic v(xdut.vctrl)={self.vlock:.4f} v({FILTER_NODE})={self.vlock:.4f} v(xdut.osc)=0",
-            ".options method=trap klu",
-            ".control",
-            f"tran 20p {stop:.5g} 0 20p",
-            f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) i(vdd) v(xdut.ck) v({FILTER_NODE})",
-            ".endc",
-        ]
-        spice.run("\n".join(body), self.folder, name, self.where)
-        return release, measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl", "supply", "ck", "plate"])
-
-    def behavioural(self, step, delay, name):
-        """The settling run: every block on transistors but the ring and divider (benches/settle.sp)."""
-        period = 1 / (RATIO * FREF)
-        first_fb = self.edge1 + step
-        phase0 = (-RATIO * FREF * (first_fb - delay)) % RATIO
-        release = first_fb - 0.25 * RATIO * period
-        body = self.sources(release) + [
-            "Xdut xin enable vdd 0 band0 band1 band2 icp0 icp1 icp2 icp3 n0 n1",
-            *self.PINS,
-            "+ s1 s2 s3 s4 c0 c1 c2 c3 strobe dubra_settle",
-            f"+ flock={RATIO * FREF:.6g} gain={self.gain:.5g} vlock={self.vreg:.5g} ratio={RATIO}",
-            f"+ delay={delay:.5g} phase0={phase0:.6g} iring={self.iring:.5g}",
-            ".include benches/settle.sp",
-            f".ic v(xdut.vctrl)={self.vlock:.4f} v(xdut.xlpf.plate)={self.vlock:.4f} v(xdut.xosc.dphase)=0",
-            ".options method=trap klu",
-            ".control",
-            # The doubler's ramp crossing takes no time-step control of its own, so edges 2 and 4
-            # carried 8 ps of numerical jitter with 50 ps steps.
-            f"tran {SETTLE_MAX_STEP:.3g} {SETTLE_STOP:.4g} 0 {SETTLE_MAX_STEP:.3g}",
-            f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl)",
-            ".endc",
-        ]
-        spice.run("\n".join(body), self.folder, name, self.where)
-        return measure.read_columns(self.folder / f"{name}.txt", ["ref", "fb", "vctrl"])
-
-    def judge(self, time, wave):
-        ref = measure.crossings(time, wave["ref"], self.vdd / 2)
-        fb = measure.crossings(time, wave["fb"], self.vdd / 2)
-        start = time[-1] - LOCK_WINDOW
-        edge1 = first_edge(ref, start)
-        start = edge1 - measure.CRYSTAL / 8
-        stop = start + math.floor((time[-1] - start) / measure.CRYSTAL) * measure.CRYSTAL
-        is_locked, drift = measure.locked(ref, fb, start, stop, edge1)
-        mean, per_index = measure.static_phase_error(ref, fb, start, stop, edge1)
-        return ref, fb, is_locked, drift, mean, per_index, measure.phase_errors(ref, fb)[0][1]
+def pump_current(where, folder, code, vctrl):
+    """Up and down currents (A) of the pump at a code, with vctrl held at the lock point."""
+    vdd = where["vdd"]
+    body = [
+        f"Vdd vdd 0 {vdd:g}",
+        f"Ven en 0 {vdd:g}",
+        "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
+        *(f"XMload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+          for net in ("ib_ldor", "ib_ldoq", "ib_dly", "ib_dcc")),
+        code_sources({**bits("icp", code, 4), **bits("lvl", 0, 2), "preset": 0, "up": 1, "upb": 0, "dn": 0, "dnb": 1}, vdd),
+        f"Vctl vctrl 0 {vctrl:.4f}",
+        # by port name, since the pump's preset levels are being added to its ports
+        "Xcp " + " ".join({"ib": "ib_cp", "vss": "0"}.get(port, port) for port in spice.ports("cp")) + " cp",
+        ".control",
+        "op",
+        "let up_ua = i(Vctl) * 1e6",
+        "print up_ua",
+        "alter Vup dc = 0",
+        f"alter Vupb dc = {vdd:g}",
+        f"alter Vdn dc = {vdd:g}",
+        "alter Vdnb dc = 0",
+        "op",
+        "let dn_ua = -i(Vctl) * 1e6",
+        "print dn_ua",
+        ".endc",
+    ]
+    found = spice.values(spice.run("\n".join(body), folder, "pump", where))
+    if "up_ua" not in found or "dn_ua" not in found:
+        raise BenchError("the pump's DC run printed no currents")
+    return found["up_ua"] * 1e-6, found["dn_ua"] * 1e-6
 
 
 def ip_node(node):
-    """A node of the trim search's deck as it is named in the whole IP, or None where the IP differs."""
+    """A node of the trim search's deck as it is named in the whole IP, or None where the IP differs.
+
+    The search's PFD has fb held low, so its up output is latched, as the IP's is while the
+    divider is held. Taking its state keeps the pump's switches still until the first fb edge."""
     if node in ("xbias.cp_mid", "xbias.ldor_mid"):
         return None
-    if node.startswith(("xquad.", "xbias.")) or node in ("ref", "clk40", "vref_q", "ib_dly", "ib_dcc", "ib_ldoq"):
+    if node.startswith(("xquad.", "xbias.", "xpfd.")) or node in ("ref", "clk40", "vref_q", "ib_dly", "ib_dcc",
+                                                                    "ib_ldoq", "up", "upb", "dn", "dnb"):
         return "xdut." + node
     return "xin" if node == "xin" else None
 
 
-def first_edge(ref_edges, start):
-    """An edge 1: the first reference edge after a rising zero crossing of XIN (at whole crystal periods)."""
-    boundary = math.ceil(start / measure.CRYSTAL) * measure.CRYSTAL
-    return measure.cycle_edges(ref_edges, boundary)[0]
+class Loop:
+    """Band, pump code and trims as the sequencer would set them, then the whole IP runs from a
+    1 ns phase step (fb late) with the filter at the ring's lock point."""
 
+    def __init__(self, where, folder):
+        self.where, self.folder, self.vdd = where, Path(folder), where["vdd"]
 
-def short_checks(loop, release, time, wave):
-    """Ten reference cycles on transistors: ck edges per fb period, the pump's correction and power."""
-    vdd = loop.vdd
-    ref = measure.crossings(time, wave["ref"], vdd / 2)
-    fb = measure.crossings(time, wave["fb"], vdd / 2)
-    ck = measure.crossings(time, wave["ck"], vdd / 2)
-    fb = fb[fb > release]
-    if len(fb) < SHORT_CYCLES - 2:
-        raise BenchError(f"the transistor run gave {len(fb)} fb edges after release")
-    counts = [np.count_nonzero((ck > first) & (ck <= second)) for first, second in zip(fb[:-1], fb[1:])]
-    # C1 integrates the pump's charge, so its step over the run follows the sum of the phase
-    # errors; the last comparison's charge needs about 3 R C2 to reach it.
-    pairs = measure.phase_errors(ref, fb)
-    pairs = pairs[(pairs[:, 0] > release) & (pairs[:, 0] < time[-1] - SHORT_TAIL)]
-    if len(pairs) < SHORT_CYCLES - 3:
-        raise BenchError(f"the transistor run gave {len(pairs)} comparisons after release")
-    plate = np.interp([pairs[0, 0] - 1e-9, pairs[-1, 0] + SHORT_TAIL], time, wave["plate"])
-    start, stop = fb[0], fb[-1]
-    power = -measure.mean_power(time, wave["supply"], vdd, start, stop)
-    delay = np.mean([edge - ck[ck < edge][-1] for edge in fb])
-    return {"counts": counts, "pairs": pairs, "plate_step": plate[1] - plate[0], "error_sum": float(pairs[:, 1].sum()),
-            "power": power, "delay": float(delay)}
+    def prepare(self):
+        """Trims first, since the quadrupler's state fixes when the step lands; then band, gain,
+        lock point and the ring's own state, the filter's values and the pump code."""
+        self.trim()
+        self.tune()
+
+    def trim(self):
+        trims = Trims(self.where, self.folder, AMPLITUDES[0])
+        try:
+            coarse, self.dcc, fine, _ = trims.search()
+        finally:
+            trims.close()
+        self.dly = coarse << 8 | fine
+        self.quad_state = trims.state.renamed(ip_node)
+        self.shift = trims.state.offset()
+
+        # step edge: the first reference edge late enough to release the divider before it
+        edges = trims.edges[(self.dcc, self.dly)]
+        edges = edges - math.floor(edges[0] / measure.CRYSTAL) * measure.CRYSTAL - self.shift
+        times = sorted(edge + cycle * measure.CRYSTAL for cycle in range(3) for edge in edges)
+        self.step_edge = next(time for time in times if time >= EARLIEST_STEP)
+
+    def tune(self):
+        # band, gain and lock point on the ring bench's deck
+        target = RATIO * FREF
+        ring = RingRuns(self.where, self.folder, "ring")
+        try:
+            at_vmid = [ring.point(band, VMID)[0] for band in range(BANDS)]
+            self.band = min(range(BANDS), key=lambda band: abs(at_vmid[band] - target))
+            low, _ = ring.point(self.band, VMID - 0.1)
+            high, _ = ring.point(self.band, VMID + 0.1)
+            self.gain = measure.gain(low, high, VMID - 0.1, VMID + 0.1)
+            self.vlock_interpolated = VMID - 0.1 + math.log(target / low) / self.gain
+
+            # ln f bends over the window, so the chord through vmid +- 0.1 V misses the lock point
+            # by several mV: a parabola through the three points starts a secant search on the
+            # ring at the lock point itself.
+            levels = [VMID - 0.1, VMID, VMID + 0.1]
+            curve = np.polyfit(levels, np.log([low, at_vmid[self.band], high]), 2)
+            roots = np.roots(curve - [0, 0, math.log(target)])
+            roots = roots[np.isreal(roots)].real
+            self.vlock = float(roots[np.argmin(np.abs(roots - self.vlock_interpolated))]) if len(roots) else self.vlock_interpolated
+            tried = [(VMID, math.log(at_vmid[self.band]))]
+            for _ in range(4):
+                lock = ring.lock(self.band, self.vlock, self.step_edge + STEP)
+                error = lock.period * target - 1
+                if abs(error) < LOCK_TOLERANCE:
+                    break
+                tried.append((self.vlock, -math.log(lock.period)))
+                (v0, f0), (v1, f1) = sorted(tried, key=lambda point: abs(point[0] - self.vlock))[:2]
+                slope = (f1 - f0) / (v1 - v0) if v1 != v0 else self.gain
+                self.vlock += (math.log(target) - (-math.log(lock.period))) / slope
+            else:
+                raise BenchError(f"the ring's lock point did not converge ({error * 100:.3f} % off)")
+            self.lock, self.ring_error = lock, error
+        finally:
+            ring.close()
+        if not WINDOW[0] <= self.vlock <= WINDOW[1]:
+            raise BenchError(f"band {self.band} holds {target / 1e6:g} MHz only at vctrl {self.vlock:.3f} V")
+
+        # filter, pump code and the run's length
+        self.r, self.c1, self.c2 = filter_values(self.where, self.folder, self.vlock)
+        wanted = 2 * math.pi * RATIO * CROSSOVER / (FILTER_R * self.gain * target * PUMP_SLOPE)
+        self.icp = min(max(round(wanted / PUMP_UNIT) - 1, 0), 15)
+        self.up, self.down = pump_current(self.where, self.folder, self.icp, self.vlock)
+        self.pump = (self.up + self.down) / 2
+        crossover = PUMP_SLOPE * self.pump * self.r * self.gain * FREF / (2 * math.pi)
+        self.slow, self.fast = measure.time_constants(self.r, self.c1, crossover)
+        self.length = measure.run_length(self.slow, self.fast, STEP, PRESET_TOLERANCE_MV)
+
+    def codes(self):
+        return {**bits("band", self.band, 3), **bits("icp", self.icp, 4), **bits("n", RATIO_BITS[RATIO], 2),
+                **bits("dly", self.dly, 10), **bits("dcc", self.dcc, 7), **bits("ofs", 64, 7),
+                "ring_en": 1, "preset": 0, "lvl0": 0, "lvl1": 0, "out_en": 1, "qrstb": 1}
+
+    def run(self, name="loop"):
+        """The whole IP from the quadrupler's and the ring's states, the divider released so that
+        its first fb edge lands STEP after a reference edge, the pump enabled after that edge."""
+        vdd = self.vdd
+        self.release, self.first_fb = self.lock.release(self.step_edge + STEP, EARLIEST_RELEASE)
+        # The first fb edge resets the PFD, whose switching kicks vctrl by a few mV through the
+        # disabled pump. The pump is enabled 1 ns before the next reference edge, by when most of
+        # the kick has passed on to C1.
+        self.enable = self.step_edge + measure.CRYSTAL / measure.EDGES - PUMP_LEAD
+        # win for a crystal cycle is loaded at the strobe after it, so the run goes on past the window.
+        self.stop = self.enable + self.length + WIN_READ
+        state = State(0.0, {**self.quad_state.voltages, **self.lock.state.voltages,
+                            "xdut.vctrl": self.vlock, FILTER_NODE: self.vlock})
+        edge = f"pwl(0 0 {{at:.6g}} 0 {{end:.6g}} {vdd:g})"
+        body = [
+            "* ---- supply, enable and crystal ----",
+            f"Vdd vdd 0 {vdd:g}",
+            f"Ven enable 0 {vdd:g}",
+            *crystal(AMPLITUDES[0], 360 * self.shift / measure.CRYSTAL),
+            "* ---- codes as the logic holds them, and its two timed enables ----",
+            code_sources(self.codes(), vdd),
+            *control("div_rstb", edge.format(at=self.release, end=self.release + 10e-12)),
+            *control("pump_en", edge.format(at=self.enable, end=self.enable + 10e-12)),
+            *(f"Cload_{net} {net} 0 5f" for net in ("s1", "s2", "s3", "s4", "c0", "c1", "c2", "c3", "strobe", "win")),
+            "Cclkout clkout 0 200f",
+            "* ---- the IP ----",
+            ".include levels/quad.sp",
+            ".include levels/dubra.sp",
+            "Xdut " + " ".join(PINS) + " dubra",
+            *state.lines({"vdd", "enable"}),
+            ".options method=trap klu",
+            ".control",
+            f"tran {LOOP_STEP:.3g} {self.stop:.6g} 0 {LOOP_STEP:.3g}",
+            f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v({FILTER_NODE}) i(vdd) v(xdut.ck) v(strobe) v(win)",
+            ".endc",
+        ]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        spice.run("\n".join(body), self.folder, name, self.where)
+        self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        return measure.read_columns(self.folder / f"{name}.txt", LOOP_COLUMNS)
+
+    def edge1_times(self, ref):
+        """Every edge 1: the first reference edge after each rising zero crossing of XIN."""
+        crossings = np.arange(1, math.floor(ref[-1] / measure.CRYSTAL) + 1) * measure.CRYSTAL - self.shift
+        found = [ref[ref >= crossing][0] for crossing in crossings if np.any(ref >= crossing)]
+        return np.array([edge for edge, crossing in zip(found, crossings) if edge < crossing + measure.CRYSTAL / 4])
+
+    def judge(self, time, wave):
+        """Figures of the run: the step, start errors, first charges, and lock over the last ten
+        crystal cycles whose win can be read."""
+        vdd, figures = self.vdd, {}
+        ref = measure.crossings(time, wave["ref"], vdd / 2)
+        fb = measure.crossings(time, wave["fb"], vdd / 2)
+        strobe = measure.crossings(time, wave["strobe"], vdd / 2)
+        pairs = measure.phase_errors(ref, fb)
+
+        first = pairs[np.argmin(np.abs(pairs[:, 0] - self.step_edge))]
+        if abs(first[0] - self.step_edge) > 0.1e-9 or first[0] + first[1] > self.enable:
+            raise BenchError("the first fb edge is not paired with the step's reference edge before the pump's enable")
+        figures["phase_step"] = first[1]
+        at_enable = np.interp(self.enable, time, wave["vctrl"]), np.interp(self.enable, time, wave["plate"])
+        figures["start_error_vctrl"], figures["start_error_plate"] = (value - self.vlock for value in at_enable)
+
+        # charge of the first comparisons after the pump's enable
+        compared = pairs[pairs[:, 0] > self.enable][:CHARGE_COMPARISONS + 1]
+        if len(compared) < CHARGE_COMPARISONS + 1:
+            raise BenchError("fewer than eleven comparisons after the pump's enable")
+        charges = measure.filter_charges(time, wave["plate"], wave["vctrl"], compared[:, 0] - 1e-9, self.c1, self.c2)
+        figures["charges"] = charges
+        figures["expected"] = self.pump * compared[:-1, 1]
+
+        # The strobe after edge 1 of a cycle loads win for the comparisons since the strobe
+        # before, so the strobes one cycle on read the window's cycles, one comparison late.
+        def loads(start):
+            after = [strobe[strobe > start + (cycle + 1) * measure.CRYSTAL + measure.CRYSTAL / 8]
+                     for cycle in range(LOCK_CYCLES)]
+            return np.array([found[0] for found in after]) if all(len(found) for found in after) else None
+
+        starts = [start for start in self.edge1_times(ref) - measure.CRYSTAL / 8
+                  if loads(start) is not None and loads(start)[-1] + WIN_READ / 2 < time[-1]]
+        if not starts:
+            raise BenchError("the run is shorter than its lock window")
+        start = starts[-1]
+        stop = start + LOCK_CYCLES * measure.CRYSTAL
+        wins = np.interp(loads(start) + WIN_READ / 2, time, wave["win"]) > vdd / 2
+        counts = measure.edges_per_cycle(fb, start, stop)
+        means = measure.cycle_means(ref, fb, start, LOCK_CYCLES)
+        figures["locked"], figures["drift"] = measure.lock_verdict(counts, means, wins.astype(int))
+        figures["counts"], figures["wins"] = counts, wins
+        figures["static"], figures["per_index"] = measure.static_phase_error(ref, fb, start, stop, start + measure.CRYSTAL / 8)
+        inside = (time >= start) & (time <= stop)
+        figures["vctrl_locked"] = float(np.mean(wave["vctrl"][inside]))
+        figures["power"] = -measure.mean_power(time, wave["supply"], vdd, start, stop)
+        figures["window"] = (start, stop)
+        return ref, fb, figures
 
 
 def loop(where, folder, plot=None):
     run = Loop(where, folder)
     run.prepare()
-    for name in ("band", "icp", "dly", "dcc"):
-        print(f"{name}_code = {getattr(run, name)}")
-    print(f"vlock_v = {run.vlock:.4g}")
+    print(f"band_code = {run.band}")
+    print(f"icp_code = {run.icp}")
+    print(f"dly_code = {run.dly}")
+    print(f"dcc_code = {run.dcc}")
     print(f"k_per_v = {run.gain:.4g}")
-    print(f"iring_ma = {run.iring * 1e3:.4g}")
-    print(f"vreg_lock_v = {run.vreg:.4g}")
+    print(f"vlock_interpolated_v = {run.vlock_interpolated:.5g}")
+    print(f"vlock_v = {run.vlock:.5g}")
+    print(f"ring_error_ppm = {run.ring_error * 1e6:.4g}")
+    print(f"filter_r_kohm = {run.r / 1e3:.5g}")
+    print(f"filter_c1_pf = {run.c1 * 1e12:.5g}")
+    print(f"filter_c2_pf = {run.c2 * 1e12:.5g}")
+    print(f"pump_up_ua = {run.up * 1e6:.5g}")
+    print(f"pump_down_ua = {run.down * 1e6:.5g}")
+    print(f"tau_slow_ns = {run.slow * 1e9:.4g}")
+    print(f"tau_fast_ns = {run.fast * 1e9:.4g}")
+    print(f"run_length_ns = {run.length * 1e9:.5g}")
+    print(f"divider_release_to_fb_ps = {run.lock.release_delay * 1e12:.4g}")
+    print(f"divider_ck_to_fb_ps = {run.lock.ck_to_fb * 1e12:.4g}")
+    print(f"divider_ck_edges_to_fb = {run.lock.ck_count}")
 
-    if where["name"] not in TWO_RUN:
-        release, (time, wave) = run.transistors(1e-9, 4 * round(1.5e-6 / measure.CRYSTAL), "loop")
-        ref, fb, is_locked, drift, mean, per_index, initial = run.judge(time, wave)
-        start = time[-1] - LOCK_WINDOW
-        power = -measure.mean_power(time, wave["supply"], run.vdd, start, time[-1])
-        print("note: every figure below is from the whole IP on transistors")
-    else:
-        release, (time, wave) = run.transistors(SHORT_STEP, SHORT_CYCLES, "short")
-        short = short_checks(run, release, time, wave)
-        count_right = all(count == RATIO for count in short["counts"])
-        first_error = short["pairs"][0, 1]
-        expected = PUMP_SLOPE * 4e-6 * (run.icp + 1) * short["error_sum"] / FILTER_C1
-        correction_right = abs(short["error_sum"]) > SHORT_LEAST_SUM and (short["plate_step"] > 0) == (expected > 0)
-        power = short["power"]
-        print(f"short_ck_per_fb_min = {min(short['counts'])}")
-        print(f"short_ck_per_fb_max = {max(short['counts'])}")
-        print(f"short_first_error_ps = {first_error * 1e12:.4g}")
-        print(f"short_error_sum_ps = {short['error_sum'] * 1e12:.4g}")
-        print(f"short_plate_step_mv = {short['plate_step'] * 1e3:.4g}")
-        print(f"short_plate_step_expected_mv = {expected * 1e3:.4g}")
-        print(f"short_count_right = {int(count_right)}")
-        print(f"short_correction_right = {int(correction_right)}")
-        print(f"divider_delay_ps = {short['delay'] * 1e12:.4g}")
-
-        time, wave = run.behavioural(SETTLE_STEP, short["delay"], "settle")
-        ref, fb, is_locked, drift, mean, per_index, initial = run.judge(time, wave)
-        is_locked = is_locked and count_right and correction_right
-        print("note: power and the short checks are from ten reference cycles on transistors; "
-              "lock and static phase error from the settling run with the fitted ring and divider")
-
-    print(f"phase_step_ps = {initial * 1e12:.4g}")
-    print(f"drift_ps = {drift:.4g}")
-    for index, value in enumerate(per_index):
+    time, wave = run.run()
+    ref, fb, figures = run.judge(time, wave)
+    print(f"pump_enable_ns = {run.enable * 1e9:.5g}")
+    print(f"stop_ns = {run.stop * 1e9:.5g}")
+    print(f"phase_step_ps = {figures['phase_step'] * 1e12:.4g}")
+    print(f"start_error_vctrl_mv = {figures['start_error_vctrl'] * 1e3:.4g}")
+    print(f"start_error_plate_mv = {figures['start_error_plate'] * 1e3:.4g}")
+    for index, (charge, expected) in enumerate(zip(figures["charges"], figures["expected"])):
+        print(f"charge{index + 1}_fc = {charge * 1e15:.4g}")
+        print(f"charge{index + 1}_expected_fc = {expected * 1e15:.4g}")
+    print(f"vctrl_locked_v = {figures['vctrl_locked']:.5g}")
+    print(f"vlock_error_pct = {abs(run.vlock / figures['vctrl_locked'] - 1) * 100:.4g}")
+    print(f"fb_per_cycle_min = {min(figures['counts'])}")
+    print(f"fb_per_cycle_max = {max(figures['counts'])}")
+    print(f"win_cycles = {int(np.count_nonzero(figures['wins']))}")
+    print(f"drift_ps = {figures['drift'] * 1e12:.4g}")
+    for index, value in enumerate(figures["per_index"]):
         print(f"phase_error_edge{index + 1}_ps = {value * 1e12:.4g}")
-    print(f"locked = {int(is_locked)}")
-    print(f"static_phase_error_ps = {abs(mean) * 1e12:.4g}")
-    print(f"power_mw = {power * 1e3:.4g}")
+    print(f"whole_run_cpu_min = {run.cpu / 60:.4g}")
+    print(f"locked = {int(figures['locked'])}")
+    print(f"static_phase_error_ps = {abs(figures['static']) * 1e12:.4g}")
+    print(f"power_mw = {figures['power'] * 1e3:.4g}")
     if plot:
         import plots
-        if where["name"] in TWO_RUN:
-            title = f"settling run, {where['name']}, 960 MHz: cells on transistors, ring and divider BEHAVIOURAL"
-        else:
-            title = f"whole IP on transistors, {where['name']}, 960 MHz"
-        plots.lock_transient(time, wave, ref, fb, run.vdd, plot, title)
+        plots.lock_transient(time, wave, ref, fb, run.vdd, plot, f"whole IP on transistors, {where['name']}, 960 MHz")
 
 
 # ============================================================================
@@ -648,7 +980,6 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int)
     parser.add_argument("--plot", help="loop only: write the lock transient to this PNG")
-    parser.add_argument("--whole", action="store_true", help="loop only: the whole IP on transistors for 1.5 us")
     parser.add_argument("--table", help="tuning only: the CSV to write")
     args = parser.parse_args()
     where = spice.corner(args.corner, args.vdd, args.temp, args.seed)
@@ -660,8 +991,6 @@ def main():
         return
     try:
         if args.bench == "loop":
-            if args.whole:
-                TWO_RUN.discard(where["name"])
             loop(where, folder, args.plot)
         elif args.bench == "tuning":
             tuning(where, folder, args.table or folder / "tuning.csv")
