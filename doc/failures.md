@@ -32,7 +32,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | At the top of the window (1.35 V, 2 mA, 1.71 V) the plain copy still rejects only -31.9 dB at ff, 125 °C and -33.9 to -36.0 dB at ss | With 0.36 V of headroom the pass device sits near triode and its gds is large | Not fixed; the ring copy's budget is judged at the lock points in place | benches/ldo.sp, ss and ff at 1.71 V |
 | The quadrupler copy rejects -32.2 to -38.7 dB at 20 MHz against -40 dB | vref_q carries -39.4 to -42.7 dB of the rail's ripple from the bias cell, which the follower passes at unity. With 0.31 V of headroom the pass device's gds also limits the copy's own rejection, which from a clean 1.40 V reference is -32.8 dB at ff, 125 °C, 1.71 V, -36.1 dB at ss and -43.3 dB at tt | Not fixed; three sizes of pass device (800/0.5, 800/0.7, 960/0.6 µm) gave -31.4, -31.6 and -32.6 dB at worst | benches/ldo.sp, every corner and ff at 1.71 V, 125 °C |
 | The regulator draws 1.23 mW of its own at tt (0.39 mW before), so the ring copy takes about 1.5 mW at 960 MHz against its 0.9 mW share | The 300 µA OTA tail and the 250 µA bleeder that the bandwidth at 0.2 mA and 125 °C needs; with 200 µA of tail or of bleeder it fell to 69 to 72 MHz | Not fixed; the power row keeps about 6 mW of room | `python3 benches/spice.py benches/ldo.sp --corner tt` |
-| vctrl dipped 10 to 57 mV in the first tens of ns of the first transistor loop runs | Not the regulator: with the regulator, ring, lsring, divider and filter alone vctrl moves 0.1 mV. With the PFD and pump added, vctrl dips 4.4 to 5.9 mV at the first reference edge while the pump is still disabled, and after the release the pump's dump node strays 88 to 112 mV and its sink node 230 to 350 mV from vctrl, so every switching shares charge into vctrl | Not fixed here; the cause lies in the pump | `python3 benches/spice.py benches/vctrl_start.sp --corner tt`, and ss and ff |
+| vctrl dipped 10 to 57 mV in the first tens of ns of the first transistor loop runs | Not the regulator: with the regulator, ring, lsring, divider and filter alone vctrl moves 0.1 mV. With the PFD and pump added, vctrl dips 4.4 to 5.9 mV at the first reference edge while the pump is still disabled, and after the release the pump's dump node strays 88 to 112 mV and its sink node 230 to 350 mV from vctrl, so every switching shares charge into vctrl | Fixed in the pump (section 7): its legs are biased and parked on the dump node while en is low. At tt vctrl now dips 4.87 mV at the first reference edge with the pump held, and the dump and sink nodes stray 18.8 and 75.7 mV, against 88 to 112 and 230 to 350 mV before | `python3 benches/spice.py benches/vctrl_start.sp --corner tt`, and ss and ff; after the fix `signoff sim signoff/dubra.toml vctrl_start --corner tt` |
 
 ## 3. Ring and lsring
 
