@@ -29,7 +29,7 @@ yet, the row of signoff/pending that holds it is named.
      - serious
      - dcc acts on the 40 MHz pair ahead of Doubler 1 and places ab's rising edge.
      - quad bench: each edge's move per dcc and dly step (dcc moves edges 3 and 4, dly edges 2
-       and 4). The cocotb convergence case waits for the logic (pending row ``logic``).
+       and 4); the logic bench's cold-start cases converge both trims (doc/logic.md, section 9).
    * - R2
      - Preset through R for 100 ns leaves half of C1's droop, so relock after a long standby
        takes 1.18 µs or more.
@@ -52,8 +52,8 @@ yet, the row of signoff/pending that holds it is named.
        trims.
      - serious
      - ofs trims the fb path over ±250 ps in steps of 4 ps or less, driven by the mean pattern.
-     - bbpd block deck: offset, ofs range and step. The 150 ps convergence case waits for the
-       logic (pending row ``logic``).
+     - bbpd block deck: offset, ofs range and step; the logic bench's case
+       detector_offset_150ps converges from a 150 ps offset.
    * - R5
      - 50 mV at -30 dB PSRR and the loop's peaking at 20 MHz give 44 to 51 ps against 40 ps.
      - serious
@@ -94,14 +94,13 @@ yet, the row of signoff/pending that holds it is named.
      - A 3-bit fb count wraps above 1.12 GHz at N = 4 during band search.
      - minor
      - c[3:0], a 4-bit Gray count.
-     - bbpd block deck counts; the band-search case waits for the logic (pending row
-       ``logic``).
+     - bbpd block deck counts; the logic bench's case band_search_above_1p2ghz_at_n4.
    * - R11
      - In standby the mean pattern reads -512 every window and ofs runs to its end.
      - minor
      - Calibration runs only while locked and drops windows that a hop, standby or loss of lock
        touches.
-     - waits for the logic (pending row ``logic``).
+     - the logic bench's case calibration_dropped_over_hops_and_standby.
    * - R12
      - The logic would enable the blocks that make its own clock, so from reset no edge
        arrives.
@@ -111,8 +110,8 @@ yet, the row of signoff/pending that holds it is named.
      - bias deck start-up on a 10 µs supply ramp with en tied to the rail; levels/dubra.sp
        wires the enable pin to bias, the quadrupler's regulator and the quadrupler, and the
        trim search of the quad and loop benches starts them from enable at time zero. A supply-ramp run to the first clean
-       strobe is not built yet (pending row ``ramp-deck``), nor is the logic's reset (pending row
-       ``logic``).
+       strobe is not built yet (pending row ``ramp-deck``). The logic bench's case
+       startup_waits_for_enable and the Icarus reset test cover the logic's reset.
    * - R13
      - A 3 µs transistor loop and a full trim sweep take 10 to 80 and 25 minutes a corner.
      - minor
