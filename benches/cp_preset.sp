@@ -71,6 +71,15 @@ echo "preset_low_error_mv = $&preset_low_error_mv"
 echo "preset_high_error_mv = $&preset_high_error_mv"
 echo "preset_unused_error_mv = $&preset_unused_error_mv"
 
+* ---- worst preset level ----
+let level_errors = vector(4)
+let level_errors[0] = preset_vmid_error_mv
+let level_errors[1] = preset_low_error_mv
+let level_errors[2] = preset_high_error_mv
+let level_errors[3] = preset_unused_error_mv
+let preset_level_error_mv = vecmax(level_errors)
+echo "preset_level_error_mv = $&preset_level_error_mv"
+
 * ---- preset settling ----
 tran 5n 4.5u
 meas tran vmid_final find v(x2.level) at=1.45u
