@@ -92,6 +92,14 @@ XDspare6 ib_spare6 ib_spare6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 Xqlow noisy vq6 out_qlow ib_qlow noisy 0 ldo
 Rqlow out_qlow 0 {vquad/0.3m}
 
+* quadrupler copy from a reference on the quiet rail, which leaves the copy's
+* own rejection with its kickback onto vref_q
+Xbias9 quiet cp9 ib_spare9 ib_qown dly9 dcc9 vq9 quiet 0 bias
+Xrx9 cp9 dly9 dcc9 0 receivers
+XDspare9 ib_spare9 ib_spare9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqown noisy vq9 out_qown ib_qown noisy 0 ldo
+Rqown out_qown 0 {vquad/1m}
+
 * reach at the bottom of the window with 2 mA
 Xbias8 noisy cp8 ib_floor ib_spare8 dly8 dcc8 vq8 noisy 0 bias
 Xrx8 cp8 dly8 dcc8 0 receivers
@@ -187,10 +195,12 @@ foreach celsius -40 125
   let ring_rej = db(v(out_ring))
   let quad_rej = db(v(out_quad))
   let qlow_rej = db(v(out_qlow))
+  let qown_rej = db(v(out_qown))
   let vref_q_rej = db(v(vq4))
   meas ac psrr_20mhz_db_$end find ring_rej at=20e6
   meas ac psrr_quad_20mhz_db_$end find quad_rej at=20e6
   meas ac psrr_quad_light_20mhz_db_$end find qlow_rej at=20e6
+  meas ac psrr_quad_own_20mhz_db_$end find qown_rej at=20e6
   meas ac vref_q_rej_20mhz_db_$end find vref_q_rej at=20e6
 end
 .endc

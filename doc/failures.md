@@ -31,6 +31,10 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | The in-place rejection moved by up to 1.4 dB with the start of its fit window | The regulator's answer to the ripple's onset lasts about 100 ns | The fit starts at 100 ns and spans three 20 MHz cycles; windows from 100 to 200 ns agree within 0.1 dB | `python3 benches/ldo_inplace.py --corner tt`, refitted over several windows |
 | At the top of the window (1.35 V, 2 mA, 1.71 V) the plain copy still rejects only -31.9 dB at ff, 125 °C and -33.9 to -36.0 dB at ss | With 0.36 V of headroom the pass device sits near triode and its gds is large | Not fixed; the ring copy's budget is judged at the lock points in place | benches/ldo.sp, ss and ff at 1.71 V |
 | The quadrupler copy rejects -32.2 to -38.7 dB at 20 MHz against -40 dB | vref_q carries -39.4 to -42.7 dB of the rail's ripple from the bias cell, which the follower passes at unity. With 0.31 V of headroom the pass device's gds also limits the copy's own rejection, which from a clean 1.40 V reference is -32.8 dB at ff, 125 °C, 1.71 V, -36.1 dB at ss and -43.3 dB at tt | Not fixed; three sizes of pass device (800/0.5, 800/0.7, 960/0.6 µm) gave -31.4, -31.6 and -32.6 dB at worst | benches/ldo.sp, every corner and ff at 1.71 V, 125 °C |
+| The quadrupler copy's own rejection at 1 mA, from a reference on a quiet rail (psrr_quad_own), is -33.2 dB at ff, 125 °C, 1.71 V, -34.5 dB at ss, 125 °C and -37.1 dB at ss, -40 °C, against -39.9 to -44.3 dB at 1.8 and 1.89 V | With its gate held quiet the pass device passes -16.1 dB of the rail at ff, 125 °C, 1.71 V. The Cz path and the OTA mirror's supply path cancel all but 14 % of it there, against 6 to 7 % at tt and ff. The remainder follows the pass device's gds/gm (0.10 at 0.33 V of drop and 125 °C, 0.04 at ff), and the OTA's gain at 20 MHz is set by the pass device's 1.8 pF Cgs, so a wider device loses in gate impedance what it gains in gds/gm. An ideal in-phase transconductance from the rail into vout, used only as a probe in a scratch deck, nulls the remainder to -45.0 dB at ff, 125 °C, 1.71 V with 0.9 mS, but wants 0.3 mS at tt and ff and reaches only -38.6 dB at ss, -40 °C | Not fixed after the three attempts below. A feedforward would have to track the pass device's gds and carry a quadrature part | benches/ldo.sp at tt, ss, ff and ff at 1.71 V, and a split-supply copy of the cell under build/ |
+| Attempt 1: a low-pass on vref_q in the bias cell (res_high_po and MIM) | With the V-to-I input on the filtered node, XMo2's Cgs couples its tail (-8.6 dB of the rail) onto vref_q, which stayed at -39.7 dB. With the V-to-I on the raw node and 2 pF on each side of 80 kΩ, vref_q fell to -50.8 dB, but the bias then took 1.97 µs from enable instead of 1.20 µs, because the extra charge outlasts the start-up kick. With 1 pF on each side of 160 kΩ the start was 1.50 µs and the regulator's kickback left vref_q at -44.8 dB. A 500 kΩ res_high_po in front of XMo2 alone left vref_q at -40.9 dB, so most of its ripple comes through XMpr's drain junction and overlap | Not kept. The copy reached -33.0 dB at ff, 125 °C, 1.71 V with the 2 pF filter, so the own rejection still limits | benches/ldo.sp at ff, 125 °C, 1.71 V, and benches/bias.sp at ss, -40 °C, 1.71 V |
+| Attempt 2: pass devices of 1200/0.6, 1600/0.6 and 1200/0.8 µm | As above, Cgs grows with the width | Not kept. Own rejection at ff, 125 °C, 1.71 V of -33.5, -32.7 and -32.0 dB, and at ss of -35.9, -35.3 and -33.1 dB | the split-supply copy at ff, 125 °C, 1.71 V and ss |
+| Attempt 3: the gate network and a feedforward | XCn 20 and 40 % larger gave -33.6 and -34.0 dB at ff, 125 °C, 1.71 V. Rz and Cz at the same zero (12 kΩ with 2.5 pF, 10 kΩ with 3 pF, 20 kΩ with 1.5 pF) gave -32.8, -32.5 and -33.5 dB. A 40/0.5 input pair gave -34.7 dB. A 0.02 to 0.06 pF MIM from vdd to the bleeder's gate, fed from ib through 100 kΩ, cancels a fixed share of the residue, so it helps when hot and hurts when cold: -35.5 to -38.1 dB at ff, 125 °C, 1.71 V, but -36.0 to -37.3 dB at ss, -40 °C, 1.71 V and -39.1 to -43.6 dB at ff | Not kept. The best worst case over the five points is -36.7 dB (0.04 pF feedforward) | the split-supply copy at tt, ss, ff and both crossings |
 | The regulator draws 1.23 mW of its own at tt (0.39 mW before), so the ring copy takes about 1.5 mW at 960 MHz against its 0.9 mW share | The 300 µA OTA tail and the 250 µA bleeder that the bandwidth at 0.2 mA and 125 °C needs; with 200 µA of tail or of bleeder it fell to 69 to 72 MHz | Not fixed; the power row keeps about 6 mW of room | `python3 benches/spice.py benches/ldo.sp --corner tt` |
 | vctrl dipped 10 to 57 mV in the first tens of ns of the first transistor loop runs | Not the regulator: with the regulator, ring, lsring, divider and filter alone vctrl moves 0.1 mV. With the PFD and pump added, vctrl dips 4.4 to 5.9 mV at the first reference edge while the pump is still disabled, and after the release the pump's dump node strays 88 to 112 mV and its sink node 230 to 350 mV from vctrl, so every switching shares charge into vctrl | Not fixed here; the cause lies in the pump | `python3 benches/spice.py benches/vctrl_start.sp --corner tt`, and ss and ff |
 
