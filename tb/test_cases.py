@@ -1,6 +1,8 @@
 # ============================================================================
 # test_cases.py  dubra_ctrl cases in closed loop with the model
 # ============================================================================
+import math
+
 import cocotb
 
 from harness import (RESET_CYCLES, Bench, ctrl_word, edge_offsets, gain_scaled_params,
@@ -76,7 +78,13 @@ async def cold_start(dut, name, amplitude="1.2", seed=1, **settings):
     params = load_params()
     bench = Bench(dut, params, seed=seed, amplitude=amplitude, **settings)
     await bench.start_up()
-    taken = await bench.wait_lock(COLD_LOCK, "phase lock from cold start")
+    return await calibrated_lock(bench, name)
+
+
+async def calibrated_lock(bench, name):
+    """Phase lock from wherever the bench stands, then the edge check of a cold start."""
+    await bench.wait_lock(COLD_LOCK, "phase lock from cold start")
+    locked_at = bench.cycle
     status = await bench.status()
     assert status["converged"], "lock without a converged calibration"
     assert not status["cal_fail"], "cal_fail on a part that calibrates"
@@ -91,7 +99,7 @@ async def cold_start(dut, name, amplitude="1.2", seed=1, **settings):
         await bench.run(WINDOW - AVERAGE)
     check_edges(samples, name)
     assert not bench.out["cal_fail"]
-    record_figure(f"{name}_lock_cycles", taken + RESET_CYCLES)
+    record_figure(f"{name}_lock_cycles", locked_at)
     record_figure(f"{name}_edge_at_lock_ps", at_lock / PS)
     record_figure(f"{name}_windows_to_edge_limit", window)
     return bench
@@ -411,6 +419,172 @@ async def standby_during_band_search(dut):
     assert bench.out["preset"] and not bench.out["pump_en"], "the pump ran while fb was not running"
     await bench.wait_lock(SEARCH_DONE + DWELL, "lock after the second search")
     assert (await bench.read("BAND2")) & 7 < good & 7, "the second search did not find a faster band"
+
+
+# ---- standby from lock -------------------------------------------------------------------
+
+def standby_hold(params):
+    """Strobe cycles for 7 R C1 with R 25 % and C1 20 % above the parameter file's."""
+    rc = 1.25 * params["filter"]["r"] * 1.2 * params["filter"]["c1"]
+    return math.ceil(7 * rc * params["crystal_hz"])
+
+
+def plate(bench):
+    """C1's plate voltage in the model."""
+    loop = bench.loop
+    return loop.vmid + loop.system.output("plate", loop.modes)
+
+
+async def locked_part(dut, params, ratio=2):
+    bench = Bench(dut, params)
+    await bench.start_up()
+    await bench.written_start(ratio, ideal_trims(params))
+    await bench.wait_lock(SEARCH_DONE + DWELL, "lock from written trims")
+    await bench.run(DWELL)
+    return bench
+
+
+def watch_exit(bench):
+    """Records, per strobe cycle, the enables that standby exit must order."""
+    seen = {}
+
+    def watch(b):
+        seen[b.cycle] = {"ring_en": b.out["ring_en"], "preset": b.out["preset"],
+                         "pump_en": b.out["pump_en"], "lock": b.out["lock"], "count": b.obs.count}
+    bench.monitors.append(watch)
+    return seen
+
+
+def check_wake(seen, leave, relocked, label):
+    """Preset held and the pump off from the exit edge until a crystal cycle has
+    shown three or more fb edges."""
+    assert seen[leave]["ring_en"] and seen[leave]["preset"] and not seen[leave]["pump_en"], \
+        f"{label}: exit edge gives {seen[leave]}"
+    assert not seen[leave]["lock"], f"{label}: lock was not cleared at the exit"
+    pumped = [cycle for cycle in range(leave, relocked + 1) if seen[cycle]["pump_en"]]
+    assert pumped, f"{label}: lock without the pump"
+    first = pumped[0]
+    assert seen[first - 1]["count"] >= 3, \
+        f"{label}: pump enabled at cycle {first} after a cycle of {seen[first - 1]['count']} fb edges"
+    assert all(seen[cycle]["preset"] for cycle in range(leave, first)), \
+        f"{label}: preset released before the pump was enabled"
+
+
+async def standby_and_exit(bench, ratio, hold, label):
+    """Standby for hold cycles from lock, then the exit timed to lock, which must
+    hold for DWELL cycles with the trims unchanged."""
+    seen = watch_exit(bench)
+    held = trims(bench)
+    bench.queue("CTRL", ctrl_word(ratio, standby=1))
+    await bench.step()
+    await bench.run(hold - 1)
+    bench.queue("CTRL", ctrl_word(ratio))
+    await bench.step()
+    await bench.step()
+    entry, leave = bench.writes[-2][0] + 1, bench.writes[-1][0] + 1
+    assert leave - entry == hold, f"{label}: standby lasted {leave - entry} cycles, {hold} wanted"
+    assert not seen[entry]["ring_en"] and seen[entry]["preset"] and not seen[entry]["pump_en"], \
+        f"{label}: standby edge gives {seen[entry]}"
+    await bench.wait_lock(STANDBY_RELOCK, f"{label}: relock")
+    check_wake(seen, leave, bench.cycle, label)
+    assert trims(bench) == held, f"{label}: trims {trims(bench)} after standby, {held} before"
+    cycles = bench.cycle - leave
+    bench.monitors.append(lock_held)
+    await bench.run(DWELL)
+    bench.monitors.remove(lock_held)
+    return cycles
+
+
+@cocotb.test()
+async def standby_one_strobe(dut):
+    """Standby set and cleared on consecutive edges from lock at N = 6 and N = 4: the
+    ring stops for one cycle, and its exit must still wait for fb and relock in 1 us."""
+    params = load_params()
+    bench = await locked_part(dut, params)
+    for ratio in (2, 0):
+        if bench.out["n"] != ratio:
+            await bench.write("CTRL", ctrl_word(ratio))
+            await bench.wait_lock(HOP_RELOCK, "lock after the hop")
+            await bench.run(DWELL)
+        cycles = await standby_and_exit(bench, ratio, 1, f"one-strobe standby at N = {RATIOS[ratio]}")
+        record_figure(f"standby_one_strobe_n{RATIOS[ratio]}_cycles", cycles)
+
+
+@cocotb.test()
+async def standby_long_from_lock(dut):
+    """Standby of 7 R C1 at the high ends of R and C1, from lock at N = 6 and N = 4:
+    preset must bring C1's plate to vmid, and the exit relocks from there in 1 us."""
+    params = load_params()
+    hold = standby_hold(params)
+    bench = await locked_part(dut, params)
+    for ratio in (2, 0):
+        if bench.out["n"] != ratio:
+            await bench.write("CTRL", ctrl_word(ratio))
+            await bench.wait_lock(HOP_RELOCK, "lock after the hop")
+            await bench.run(DWELL)
+        label = f"standby of {hold} cycles at N = {RATIOS[ratio]}"
+        locked_plate = plate(bench)
+        ends = []
+
+        def before_exit(b):
+            if not b.out["ring_en"] and not b.out["div_rstb"]:
+                ends.append(plate(b))
+        bench.monitors.append(before_exit)
+        cycles = await standby_and_exit(bench, ratio, hold, label)
+        bench.monitors.remove(before_exit)
+        assert len(ends) == hold, f"{label}: {len(ends)} cycles in standby"
+        assert abs(ends[-1] - params["vmid"]) < 1e-3, \
+            f"{label}: C1 at {ends[-1]:.4f} V at the exit, vmid {params['vmid']:.3f} V"
+        record_figure(f"standby_long_n{RATIOS[ratio]}_cycles", cycles)
+        record_figure(f"standby_long_n{RATIOS[ratio]}_plate_step_mv", 1e3 * (locked_plate - ends[-1]))
+
+
+# ---- first strobe after reset ---------------------------------------------------------------
+
+async def write_at_first_edge(dut, params, value):
+    """Enable, then a CTRL write presented to the first strobe edge out of reset,
+    the edge on which start's reset level also starts the sequencer."""
+    bench = Bench(dut, params)
+    await bench.power_up()
+    await bench.run(RESET_CYCLES - 1)
+    bench.queue("CTRL", value)
+    await bench.run(2)
+    assert bench.writes[-1][0] + 1 == RESET_CYCLES + 1 == bench.cycle
+    return bench
+
+
+async def loop_closes_from_cold_code(bench, label):
+    """The first cycle with the pump on must carry the cold-start dly code."""
+    await bench.run_until(lambda b: b.out["pump_en"], SEARCH_DONE + 2 * 64, f"{label}: the loop closing")
+    assert bench.out["dly"] == 0x0FF, \
+        f"{label}: the loop closed at dly {bench.out['dly']:#05x}, not the cold-start code 0x0ff"
+
+
+@cocotb.test()
+async def first_strobe_after_reset(dut):
+    """A write on the first edge out of reset meets start's reset level on that
+    edge. start low must keep the ring off, and standby must not cost the
+    calibrator its cold-start code, so each part then calibrates and locks."""
+    params = load_params()
+
+    # ---- start low on the first edge ----
+    bench = await write_at_first_edge(dut, params, ctrl_word(2, start=0))
+    rose = []
+    bench.monitors.append(lambda b: rose.append(b.cycle) if b.out["ring_en"] else None)
+    await bench.run(DWELL)
+    assert not rose, f"ring_en rose at cycle {rose[0]} with start written low on the first edge"
+    assert (await bench.status())["state"] == "IDLE"
+    await bench.write("CTRL", ctrl_word(2))
+    await loop_closes_from_cold_code(bench, "start low")
+    await bench.power_down()
+
+    # ---- standby on the first edge ----
+    bench = await write_at_first_edge(dut, params, ctrl_word(2, standby=1))
+    assert not bench.out["ring_en"], "ring_en rose with standby written on the first edge"
+    await bench.run(DWELL)
+    await bench.write("CTRL", ctrl_word(2))
+    await loop_closes_from_cold_code(bench, "standby")
+    await calibrated_lock(bench, "first_edge_standby")
 
 
 # ---- start-up ---------------------------------------------------------------------------
