@@ -652,8 +652,11 @@ module dubra_ctrl (
 
     always_ff @(posedge strobe or negedge rst_n) begin
         if (!rst_n) begin
+            // Reset to the cold-start code rather than waiting for IDLE to load it.
+            // A standby written on the first edge out of reset skips IDLE, and dly 0
+            // can put edge 2 ahead of strobe.
             cal_phase    <= CAL_COARSE;
-            dly          <= 10'd0;
+            dly          <= {2'b00, 8'hff};
             dcc          <= 7'd64;
             ofs          <= 7'd64;
             window_count <= 9'd0;

@@ -158,3 +158,12 @@ block runs lie in its run folder, and from short runs of its decks where the row
 | With the reworked regulator, vreg_r still moved 2 mV within a ring window at the bottom of the tuning range at ss | The regulator's load-step tail (its lead zero near 5 MHz) at a tenth of the ring's current at vmid | Levels settle 25 ns, band changes at 0.75 V 40 ns, and frequency and vreg_r are averaged over the same ring cycles, so a pair stays consistent; a window that moves more than 5 mV fails | `signoff sim signoff/dubra.toml model --corner ss`, before and after |
 | After the crystal's amplitude changed between 1.2 and 0.4 V pk-pk, ε moved by 260 ps and settled over several crystal cycles | The squaring buffer's bias, with a time constant of about 1.4 crystal cycles | Four cycles of settling, and the 0.4 V pk-pk figures taken from the later trial at settled codes | the model bench's quadrupler run at tt |
 | After a move of dly by a hundred fine units or more, ΔT1 drifted by 4 to 6 ps a crystal cycle for several cycles | dbl1's bias line recovers slowly from a large change of the steered units | The first trial at the calibrator's codes waits two more cycles | 26 cycles of the model bench's quadrupler session at tt and ss with coarse and fine changes |
+
+## 12. Control logic
+
+The rows below come from the logic bench on the model's test parameters
+(tests/cases/model_params_tt.json), with no corner, run as `python3 tb/logic_bench.py --only CASE`.
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| With standby written on the first strobe edge out of reset and cleared 120 cycles later, the loop closed at dly 0x000 instead of the cold-start code 0x0ff, and phase lock took 27 538 cycles against 15 154 | dly was reset to 0 and took its cold-start code only on an edge that left IDLE with start high and standby low. start is high from reset, so on that first edge the standby write sent the sequencer straight to STANDBY and the load never happened | dly is reset to 0x0ff, and IDLE still reloads it when start returns before calibration has finished | first_strobe_after_reset |

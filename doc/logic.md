@@ -35,7 +35,7 @@ The ports are listed below. Every output is reset while enable is low.
 | band          | out | 3     | 0     | Ring band |
 | icp           | out | 4     | 5     | Pump code |
 | n             | out | 2     | 2     | Divider ratio code (0, 1, 2 for 4, 5, 6) |
-| dly           | out | 10    | 0     | Doubler 1 delay: dly[9:8] coarse, dly[7:0] fine |
+| dly           | out | 10    | 0x0ff | Doubler 1 delay: dly[9:8] coarse, dly[7:0] fine |
 | dcc           | out | 7     | 64    | Duty corrector |
 | ofs           | out | 7     | 64    | Detector offset trim |
 | ring_en       | out | 1     | 0     | Ring regulator enable |
@@ -60,7 +60,7 @@ ratio change moves n, band and icp on that same edge.
 | 0    | CTRL     | [1:0] ratio, [2] standby, [3] cal_en, [4] start          | ratio 2, cal_en 1, start 1 | read, write |
 | 1–3  | BAND0..2 | [2:0] band, [3] found                                    | 0              | read, write |
 | 4–6  | ICP0..2  | [3:0] pump code                                          | 5              | read, write |
-| 7    | TRIM     | [9:0] dly, [16:10] dcc, [23:17] ofs                      | 0, 64, 64      | read, write |
+| 7    | TRIM     | [9:0] dly, [16:10] dcc, [23:17] ofs                      | 0x0ff, 64, 64  | read, write |
 | 8    | STATUS   | [0] lock, [1] flock, [2] lol, [3] cal_fail, [4] search_done, [7:5] state, [9] converged, [12:10] calibrator phase | 0 | read |
 
 A ratio field of 3 is ignored and the ratio stays. start low holds the sequencer in IDLE with
