@@ -539,6 +539,41 @@ async def standby_long_from_lock(dut):
         record_figure(f"standby_long_n{RATIOS[ratio]}_plate_step_mv", 1e3 * (locked_plate - ends[-1]))
 
 
+@cocotb.test()
+async def standby_exit_filter_at_rails(dut):
+    """A part given its codes in standby while the filter starts at 0 V and at vdd
+    (R2): after 7 R C1 of standby the exit at N = 6 relocks in 1 us."""
+    params = load_params()
+    hold = standby_hold(params)
+    bench = await locked_part(dut, params)
+    bands = [await bench.read(f"BAND{ratio}") for ratio in range(3)]
+    icps = [await bench.read(f"ICP{ratio}") for ratio in range(3)]
+    trim = split_trim(await bench.read("TRIM"))
+    await bench.power_down()
+
+    for rail in (0.0, params["vdd"]):
+        label = f"exit with the filter from {rail:.2f} V"
+        bench = Bench(dut, params, vctrl0=rail, plate0=rail)
+        await bench.start_up()
+        bench.queue("CTRL", ctrl_word(2, standby=1, cal_en=0))
+        for index in range(3):
+            bench.queue(f"BAND{index}", bands[index])
+            bench.queue(f"ICP{index}", icps[index])
+        bench.queue("TRIM", trim_word(*trim))
+        while bench.pending:
+            await bench.step()
+        await bench.run(hold)
+        assert abs(plate(bench) - params["vmid"]) < 1e-3, f"{label}: C1 at {plate(bench):.4f} V"
+        seen = watch_exit(bench)
+        leave = await bench.write("CTRL", ctrl_word(2, cal_en=0))
+        await bench.wait_lock(STANDBY_RELOCK, f"{label}: relock")
+        check_wake(seen, leave, bench.cycle, label)
+        record_figure(f"standby_rail_{rail:.1f}v_cycles", bench.cycle - leave)
+        bench.monitors.append(lock_held)
+        await bench.run(DWELL)
+        await bench.power_down()
+
+
 # ---- first strobe after reset ---------------------------------------------------------------
 
 async def write_at_first_edge(dut, params, value):
