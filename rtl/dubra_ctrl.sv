@@ -50,15 +50,15 @@ module dubra_ctrl (
     // is 2 pi fc = Ieff R dfb/dV, and Ieff = q' (code + 1) / (charge_code + 1)
     // with q' the pump's charge slope at its charge code, so
     //   code + 1 = 2 pi fc 64 dV (charge_code + 1) / (R fxtal q' D) = PUMP_GAIN / D.
-    // With the nominal tt parameters (fc 7 MHz, dV 0.2 V, R 3.8 kOhm,
-    // fxtal 40 MHz, q' 33.1 uA at code 5) PUMP_GAIN is 671; tb/constants.py
+    // With the fitted tt parameters (fc 7 MHz, dV 0.1975 V, R 3.825 kOhm,
+    // fxtal 40 MHz, q' 31.9 uA at code 6) PUMP_GAIN is 797; tb/constants.py
     // repeats the derivation from the parameter file.
-    localparam int PUMP_GAIN       = 671;
+    localparam int PUMP_GAIN       = 797;
 
     // A dly carry moves the fine code the other way by the coarse step in fine
-    // codes: mean over coarse codes and both crystal amplitudes of
-    // (dt1_s[k + 1] - dt1_s[k]) / fine_step_s, from the nominal tt parameters.
-    localparam int COARSE_STEP     = 112;
+    // codes. dbl1's coarse bits steer 150 and 300 fine units, so the step is
+    // 150 codes and a carry leaves the ramp current where it was.
+    localparam int COARSE_STEP     = 150;
 
     localparam int WINDOW_CYCLES   = 256;
     localparam int BLANK_CYCLES    = 32;

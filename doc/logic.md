@@ -144,8 +144,10 @@ for ofs, that fb is seen leading.
 | dly  | 2 and 4        | ΔT1 longer by 8.9 ps (fine_step_s)     | 3 c2 − (c1 + c3 + c4)        | edge 2 late               | down (DLY_SENSE = −1) |
 | ofs  | fb as the detector sees it | fb later by 4 ps (ofs_step_s) | c1 + c2 + c3 + c4 − 512    | fb seen leading           | up (OFS_SENSE = +1) |
 
-From cold start the sequencer sets dly to coarse 0 with the fine code at 255, and the
-calibrator searches in the order below. Each search step is one window.
+dly leaves reset at coarse 0 with the fine code at 255, and IDLE loads that code again when
+start returns before the calibrator has reached TRACK. A reset value is used rather than a load on
+leaving IDLE, because a standby written on the first edge out of reset sends the sequencer
+straight to STANDBY. The calibrator searches in the order below. Each search step is one window.
 
 | Phase     | Trim | Steps                  | Action |
 |-----------|------|------------------------|--------|
