@@ -60,6 +60,12 @@ module dubra_ctrl (
     // 150 codes and a carry leaves the ramp current where it was.
     localparam int COARSE_STEP     = 150;
 
+    // The three-to-one pattern balances at a ΔT1 error equal to ε, so every dcc
+    // step moves that balance by dcc_step_s. dly takes the same move in fine codes,
+    // 16 x dcc_step_s / fine_step_s here, so dcc's own pattern is not left blind
+    // while dly catches up one fine step a window.
+    localparam int DCC_TO_FINE_Q4  = 35;
+
     localparam int WINDOW_CYCLES   = 256;
     localparam int BLANK_CYCLES    = 32;
     localparam int THRESHOLD       = 32;
@@ -624,6 +630,16 @@ module dubra_ctrl (
         off_end[OFS]  = dir[OFS] != 2'sd0 && !at_end[OFS];
     end
 
+    function automatic logic signed [10:0] follow_dcc(input logic [6:0] from, input logic [6:0] to);
+        logic signed [15:0] scaled;
+        scaled = 16'((int'(to) - int'(from)) * DCC_TO_FINE_Q4);
+        follow_dcc = scaled >= 0 ? 11'((scaled + 16'sd8) >>> 4) : -11'((-scaled + 16'sd8) >>> 4);
+    endfunction
+
+    function automatic logic [7:0] clamp_fine(input logic signed [10:0] code);
+        clamp_fine = code < 0 ? 8'd0 : code > 11'sd255 ? 8'd255 : code[7:0];
+    endfunction
+
     function automatic logic [6:0] step_code(input logic [6:0] code, input logic signed [1:0] d,
                                              input logic [6:0] size);
         logic [7:0] moved;
@@ -649,6 +665,25 @@ module dubra_ctrl (
             step_fine = code;
         end
     endfunction
+
+    logic [6:0]         dcc_search, dcc_track;
+    logic signed [10:0] fine_search, fine_track;
+    logic [9:0]         dly_track;
+
+    always_comb begin
+        dcc_search  = step_code(dcc, dir[DCC], search_step);
+        dcc_track   = step_code(dcc, move[DCC], 7'd1);
+        fine_search = 11'(int'(dly[7:0]) + int'(follow_dcc(dcc, dcc_search)));
+        fine_track  = 11'(int'(dly[7:0]) + int'(move[DLY]) + int'(follow_dcc(dcc, dcc_track)));
+
+        // carry between fine and coarse, by the coarse step in fine codes
+        if (fine_track > 11'sd255 && dly[9:8] != 2'd3)
+            dly_track = {dly[9:8] + 2'd1, 8'(fine_track - 11'(COARSE_STEP))};
+        else if (fine_track < 0 && dly[9:8] != 2'd0)
+            dly_track = {dly[9:8] - 2'd1, 8'(fine_track + 11'(COARSE_STEP))};
+        else
+            dly_track = {dly[9:8], clamp_fine(fine_track)};
+    end
 
     always_ff @(posedge strobe or negedge rst_n) begin
         if (!rst_n) begin
@@ -737,7 +772,8 @@ module dubra_ctrl (
                     end
 
                     CAL_DCC: begin
-                        dcc         <= step_code(dcc, dir[DCC], search_step);
+                        dcc         <= dcc_search;
+                        dly[7:0]    <= clamp_fine(fine_search);
                         search_step <= search_step >> 1;
                         if (search_step == 7'd1) begin
                             search_step <= 7'd16;
@@ -756,7 +792,8 @@ module dubra_ctrl (
                     end
 
                     CAL_DCC2: begin
-                        dcc         <= step_code(dcc, dir[DCC], search_step);
+                        dcc         <= dcc_search;
+                        dly[7:0]    <= clamp_fine(fine_search);
                         search_step <= search_step >> 1;
                         if (search_step == 7'd1)
                             cal_phase <= CAL_TRACK;
@@ -764,14 +801,9 @@ module dubra_ctrl (
 
                     // ---- single steps, dly carries between fine and coarse ----
                     default: begin
-                        dcc <= step_code(dcc, move[DCC], 7'd1);
+                        dcc <= dcc_track;
                         ofs <= step_code(ofs, move[OFS], 7'd1);
-                        if (move[DLY] > 0 && dly[7:0] == 8'hff && dly[9:8] != 2'd3)
-                            dly <= {dly[9:8] + 2'd1, 8'(255 - COARSE_STEP)};
-                        else if (move[DLY] < 0 && dly[7:0] == 8'h00 && dly[9:8] != 2'd0)
-                            dly <= {dly[9:8] - 2'd1, 8'(COARSE_STEP)};
-                        else
-                            dly[7:0] <= step_fine(dly[7:0], move[DLY], 7'd1);
+                        dly <= dly_track;
 
                         for (int t = 0; t < 3; t++) begin
                             if (move[t] != 2'sd0)

@@ -71,6 +71,17 @@ def coarse_step(params):
     return sum(steps) / len(steps)
 
 
+def dcc_to_fine(params):
+    """Fine codes of dly that move ΔT1 as far as one dcc code moves ε, mean over both
+    amplitudes, with its sign."""
+    ratios = []
+    for amplitude, quad in params["quad"].items():
+        if quad["fine_step_s"] == 0:
+            raise ValueError(f"quad {amplitude}: fine_step_s is zero")
+        ratios.append(quad["dcc_step_s"] / quad["fine_step_s"])
+    return sum(ratios) / len(ratios)
+
+
 def senses(params):
     """Code step for a positive pattern, per trim."""
     def one_sign(values, name):
@@ -90,7 +101,8 @@ def settle_cycles(params):
 
 
 def derived(params):
-    values = {"PUMP_GAIN": round(pump_gain(params)), "COARSE_STEP": round(coarse_step(params))}
+    values = {"PUMP_GAIN": round(pump_gain(params)), "COARSE_STEP": round(coarse_step(params)),
+              "DCC_TO_FINE_Q4": round(16 * dcc_to_fine(params))}
     values.update(senses(params))
     return values
 
@@ -131,6 +143,7 @@ def main():
     print(f"level_step_v = {level_step(params):.4f}")
     print(f"pump_gain = {pump_gain(params):.1f}")
     print(f"coarse_step_codes = {coarse_step(params):.2f}")
+    print(f"dcc_to_fine_codes = {dcc_to_fine(params):.3f}")
     print(f"settle_cycles = {settle_cycles(params):.1f}")
     for name, value in senses(params).items():
         print(f"{name.lower()} = {value}")

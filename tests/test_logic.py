@@ -56,6 +56,20 @@ class DesignConstants(unittest.TestCase):
         with self.assertRaises(ValueError):
             constants.coarse_step(params)
 
+    def test_dcc_to_fine_known_answer(self):
+        # 7 ps of dcc over 8.9 ps of fine step
+        self.assertAlmostEqual(constants.dcc_to_fine(fresh()), 7 / 8.9, places=9)
+        self.assertEqual(constants.derived(fresh())["DCC_TO_FINE_Q4"], 13)
+        params = fresh()
+        params["quad"]["1.2"]["dcc_step_s"] *= 2
+        self.assertAlmostEqual(constants.dcc_to_fine(params), 1.5 * 7 / 8.9, places=9)
+        for quad in params["quad"].values():
+            quad["dcc_step_s"] = -abs(quad["dcc_step_s"])
+        self.assertLess(constants.derived(params)["DCC_TO_FINE_Q4"], 0)
+        params["quad"]["0.4"]["fine_step_s"] = 0.0
+        with self.assertRaises(ValueError):
+            constants.dcc_to_fine(params)
+
     def test_senses_follow_signs(self):
         self.assertEqual(constants.senses(fresh()), {"DCC_SENSE": 1, "DLY_SENSE": -1, "OFS_SENSE": 1})
         params = fresh()
