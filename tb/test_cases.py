@@ -171,6 +171,7 @@ async def cal_fail_flagged_and_standby_relock(dut):
     await bench.start_up()
     await bench.run_until(lambda b: b.out["cal_fail"], COLD_LOCK, "cal_fail")
     assert bench.out["dcc"] in (0, 127), f"cal_fail with dcc at {bench.out['dcc']}"
+    record_figure("cal_fail_cycles", bench.cycle)
     await bench.wait_lock(FLOCK + DWELL, "lock by count after cal_fail")
 
     await bench.write("CTRL", ctrl_word(2, standby=1))

@@ -14,7 +14,7 @@ then 16 counted strobe cycles, so the logic leaves reset on the 18th rising stro
 enable rises and the sequencer starts on the 19th. The blocks that make strobe (bias, the
 quadrupler's regulator and the quadrupler) are enabled by the pin itself, not by the logic.
 
-Yosys (read_slang, `synth -top dubra_ctrl`) maps the design to 2923 generic cells with 291
+Yosys (read_slang, `synth -top dubra_ctrl`) maps the design to 3286 generic cells with 291
 flip-flops, no latch, and `check -assert` clean.
 
 ## 2. Ports
@@ -160,10 +160,13 @@ straight to STANDBY. The calibrator searches in the order below. Each search ste
 | TRACK     | all  | 1                      | every window, for as long as the calibrator runs |
 
 dcc's pattern reads zero whenever the dly error exceeds the dcc error, since the middle two
-edges then straddle the decision point, so one pass often leaves dcc where its first step put it.
-The second pass starts from a dly that has followed dcc's new error. In TRACK a dly step past
-fine 255 moves the coarse code up and the fine code down by COARSE_STEP, and a step below fine 0
-moves them the other way. dly runs from its shortest coarse setting up.
+edges then straddle the decision point. The three-to-one pattern holds the ΔT1 error at ε, so
+after a dcc step dly lies beyond the new ε until it catches up. Every dcc step therefore moves
+the fine code with it, in the search and in TRACK, by DCC_TO_FINE_Q4 / 16 fine codes per dcc
+code (rounded), which moves ΔT1 as far as the step moves ε. In the search the fine code stops at
+0 and 255. In TRACK the fine code's target is its own step plus the follow, and a target past
+255 moves the coarse code up and the fine code down by COARSE_STEP, while a target below 0 moves
+them the other way. dly runs from its shortest coarse setting up.
 
 The calibration has converged when each trim has reversed its step direction in TRACK at least
 once. A trim that walks onto its code while the others dither can sit inside its threshold for
@@ -179,14 +182,16 @@ until reset, and the trims are kept across hops and standby.
 
 The constants below are localparams of rtl/dubra_ctrl.sv. `python3 tb/constants.py --params FILE`
 derives the ones that come from the model's parameters and reports any that differ from the RTL.
-The values here are from tests/cases/model_params_tt.json.
+The values here are from model/nominal_tt.json, the parameters fitted at typical by
+`make model-params`.
 
 | Constant       | Value | Derivation |
 |----------------|-------|------------|
-| SETTLE_CYCLES  | 56    | 5 R C1 at R 25 % and C1 20 % above 3.8 kΩ and 48 pF (36.5 cycles at nominal) |
+| SETTLE_CYCLES  | 56    | 5 R C1 at R 25 % and C1 20 % above 3.8 kΩ and 48 pF (36.7 cycles at the fitted values) |
 | COUNT_CYCLES   | 64    | band search's count window |
-| PUMP_GAIN      | 671   | 2 π × 7 MHz × 64 × 0.2 V × 6 / (3.8 kΩ × 40 MHz × 33.1 µA), q' over ±5 ps at code 5 |
-| COARSE_STEP    | 112   | mean of (dt1_s[k + 1] − dt1_s[k]) / fine_step_s over k and both amplitudes (1.0 ns / 8.9 ps) |
+| PUMP_GAIN      | 797   | 2 π × 7 MHz × 64 × 0.1975 V × 7 / (3.825 kΩ × 40 MHz × 31.9 µA), q' over ±5 ps at code 6 |
+| COARSE_STEP    | 150   | mean of (dt1_s[k + 1] − dt1_s[k]) / fine_step_s over k and both amplitudes, since dbl1's coarse bits steer 150 and 300 fine units |
+| DCC_TO_FINE_Q4 | 35    | 16 × dcc_step_s / fine_step_s, mean of both amplitudes (16 × 5.96 ps / 2.76 ps) |
 | WINDOW_CYCLES  | 256   | count window |
 | BLANK_CYCLES   | 32    | settling after a trim step, about 1 µs |
 | THRESHOLD      | 32    | counts that a pattern must exceed |
@@ -205,39 +210,56 @@ prints failures, reset_unknown_outputs, cal_fail_flagged, hop_pairs and standby_
 cannot run counts as a failure.
 
 The harness takes its parameter file from DUBRA_PARAMS, else model/nominal_tt.json, else
-tests/cases/model_params_tt.json. The fitted file did not exist when the results below were run,
-so they are on the test file, and they say so. Both Icarus 12 and Icarus 13 build and run the
-design and the benches.
+tests/cases/model_params_tt.json. The results below are on model/nominal_tt.json, the parameters
+fitted at typical. Both Icarus 12 and Icarus 13 build and run the design and the benches.
 
 The reset test (tb/reset_tb.sv) holds enable low with strobe stopped, then runs 400 strobe cycles
 and drops enable again, and checks all 18 outputs for x or z at every step. The cases and the
-results of the last run on tests/cases/model_params_tt.json are listed below.
+results of `make logic` on model/nominal_tt.json are listed below.
 
 | Case | Covers | Result |
 |------|--------|--------|
 | reset test | unknown outputs | pass, 0 of 18 outputs unknown in 403 checks |
-| cold_start_edge_errors_low | ε −200 ps, dly ends near coarse 0 | pass, lock at 13 306 cycles, edges within 5.0 ps |
-| cold_start_edge_errors_high | ε +200 ps, dly ends at coarse 3 | pass, lock at 13 880 cycles, edges within 6.5 ps |
-| cold_start_quiet | C1, no detector jitter | pass, lock at 15 032 cycles, edges within 11.0 ps |
-| cold_start_detector_jitter | C1, 5 ps rms | pass, lock at 15 320 cycles, edges within 6.5 ps |
-| top_coarse_setting | P2, 0.4 V pk-pk | pass, coarse 3, lock at 15 608 cycles, edges within 10.7 ps |
-| detector_offset_150ps | R4 | pass, ofs 24 takes up 160 ps, edges within 3.5 ps |
-| cal_fail_flagged_and_standby_relock | calibration that cannot succeed, C3 | pass, cal_fail set, relock 14 cycles (0.35 µs) after standby |
+| cold_start_edge_errors_low | ε −200 ps, dly ends near coarse 0 | pass, lock at 13 018 cycles, edges within 8.9 ps |
+| cold_start_edge_errors_high | ε +200 ps, dly ends at coarse 3 | pass, lock at 14 746 cycles, edges within 10.9 ps |
+| cold_start_quiet | C1, no detector jitter | pass, lock at 13 306 cycles, edges within 10.3 ps |
+| cold_start_detector_jitter | C1, 5 ps rms | pass, lock at 13 306 cycles, edges within 5.7 ps |
+| top_coarse_setting | P2, 0.4 V pk-pk | pass, coarse 3, lock at 14 458 cycles, edges within 13.3 ps |
+| detector_offset_150ps | R4 | pass, lock at 15 610 cycles, edges within 9.2 ps |
+| cal_fail_flagged_and_standby_relock | calibration that cannot succeed, C3 | pass, cal_fail set at 16 761 cycles, relock 10 cycles (0.25 µs) after standby |
 | fast_ring_dead_pump_never_locks | P1 | pass, no lock in 4000 cycles at 4.08 fb edges a cycle |
-| calibration_dropped_over_hops_and_standby | R11 | pass, first step 351 and 357 cycles after hop and standby, nothing moved in 4000 cycles of standby |
-| dt1_drift_across_coarse_boundary | C2 | pass, carry up to dly 662 and down to dly 363, lock held |
+| calibration_dropped_over_hops_and_standby | R11 | pass, first step 351 and 353 cycles after hop and standby, nothing moved in 4000 cycles of standby |
+| dt1_drift_across_coarse_boundary | C2 | pass, carry up to dly 632 and down to dly 392, lock held |
 | band_search_above_1p2ghz_at_n4 | R10 | pass, band 5 chosen with band 0 at 12 fb edges a cycle |
-| pump_code_k2 | P3, K = 2 /V | pass, code 6 at every ratio, fc 6.88 to 7.36 MHz, margin 59.5° or more |
-| pump_code_k3 | P3, K = 3 /V | pass, codes 3 and 4, fc 6.30 to 7.54 MHz, margin 59.0° or more |
+| pump_code_k2 | P3, K = 2 /V | pass, codes 6, 7 and 7, fc 6.45 to 6.92 MHz, margin 61.5° or more |
+| pump_code_k3 | P3, K = 3 /V | pass, code 4 at every ratio, fc 6.53 to 6.83 MHz, margin 61.6° or more |
 | standby_during_band_search | C4 | pass |
+| standby_one_strobe | standby set and cleared on consecutive edges from lock, N = 6 and 4 | pass, relock 12 and 21 cycles |
+| standby_long_from_lock | standby of 78 cycles from lock, N = 6 and 4 | pass, relock 16 and 24 cycles, C1 at vmid within 1 mV after moving 12.9 and −16.8 mV |
+| standby_exit_filter_at_rails | R2, filter from 0 V and from vdd, N = 6 | pass, relock 16 cycles from each rail |
+| first_strobe_after_reset | start low, then standby, written on the first edge out of reset | pass, ring off while start is low, loop closes at dly 0x0ff both times, lock at 13 428 cycles, edges within 10.3 ps |
 | startup_waits_for_enable | R12 | pass |
-| hop_schedule | six ordered pairs, three standby exits | pass, hops 9 to 20 cycles, exits 14 to 26 cycles |
+| hop_schedule | six ordered pairs, three standby exits | pass, hops 10 to 22 cycles, exits 16 to 24 cycles |
 
 Each cold-start case requires lock within 48 000 cycles, a converged calibration, lock held
 afterwards, and the four edges within 15 ps of their mean over 64 cycles, within 40 windows of
 lock. A hop must relock within 80 cycles (2 µs) and a standby exit within 40 (1 µs). The run
-(`make logic`) took 2.9 minutes of CPU and 1.6 minutes on two cores. The hop schedule writes its
-register sequence to register_sequence.txt in its run folder.
+(`make logic`) took 2.8 minutes of CPU and 1.4 minutes on two cores, and
+`signoff sim signoff/dubra.toml logic --corner tt` printed the same five figures (failures 0,
+reset_unknown_outputs 0, cal_fail_flagged 1, hop_pairs 6, standby_exits 3) in 3.2 minutes of CPU.
+The hop schedule writes its register sequence to register_sequence.txt in its run folder.
+
+The long standby lasts 7 R C1 with R 25 % and C1 20 % above the fitted values (77.1 cycles,
+rounded up). Every standby exit must hold preset with the pump off from the exit edge until a
+crystal cycle has shown three or more fb edges. In the rail case the bands, pump codes and trims
+of a locked part are written with cal_en low during standby, after the filter has started at the
+rail. The first-edge case presents a CTRL write to the 19th strobe edge after enable, the first
+out of reset, on which start's reset level also starts the sequencer.
+
+With the fault tests/faults/dly_pattern_edge_swap.patch applied to a copy of the tree, the same
+bench gave failures 9 and cal_fail_flagged 0 (every cold start, top_coarse_setting,
+detector_offset_150ps, the cal_fail case, the C2 drift and first_strobe_after_reset fail), in
+3.4 minutes of CPU.
 
 `python3 tb/relock.py --params FILE` gives the model bench its relock figures. In one run it
 starts the logic cold and lets it band-search, calibrate and lock at ratio code 2, then walks the
@@ -247,8 +269,8 @@ at the rail, writes the bands, pump codes and trims that the cold start found (w
 holds standby for 64 cycles, and exits. The cold start is what a part does, and the written
 trims are that same part's own calibrated codes, so neither start is better than the part would
 be. Each time runs from the edge that takes the write to the first edge with lock set, and lock
-must then hold for 400 cycles. On the test parameters it printed relock_ratio_us = 0.500 and
-relock_standby_us = 0.650.
+must then hold for 400 cycles. On model/nominal_tt.json it printed relock_ratio_us = 0.575 and
+relock_standby_us = 0.600, in 0.3 minutes of CPU.
 
 ## 10. Additions to the plan
 
@@ -264,3 +286,5 @@ of section 9, and each needs the design review that changes to the architecture 
 | Reset released on the 18th strobe edge | two synchronizer stages ahead of the 16 counted cycles |
 | start as a level, set at reset | the part starts by itself after enable, and start low parks it with its codes |
 | lol cleared when lock returns, at a hop and on leaving RUN | it marks a lock lost by the loss rule, not one cleared on purpose |
+| dly follows every dcc step by DCC_TO_FINE_Q4 / 16 fine codes per dcc code | with the fitted fine step under half the dcc step, dcc's search took only its first step, and the cal_fail case had not set cal_fail after 48 000 cycles |
+| dly reset to the cold-start code 0x0ff | a standby written on the first strobe edge out of reset skipped IDLE's load, and the loop closed at dly 0 |
