@@ -235,7 +235,7 @@ results of `make logic` on model/nominal_tt.json are listed below.
 | pump_code_k3 | P3, K = 3 /V | pass, code 4 at every ratio, fc 6.53 to 6.83 MHz, margin 61.6° or more |
 | standby_during_band_search | C4 | pass |
 | standby_one_strobe | standby set and cleared on consecutive edges from lock, N = 6 and 4 | pass, relock 12 and 21 cycles |
-| standby_long_from_lock | standby of 78 cycles from lock, N = 6 and 4 | pass, relock 16 and 24 cycles, C1 at vmid within 1 mV after moving 12.9 and −16.8 mV |
+| standby_long_from_lock | standby of 78 cycles from lock, N = 6 and 4 | pass, relock 16 and 24 cycles, C1 brought to vmid within 1 mV from 12.9 mV above and 16.8 mV below |
 | standby_exit_filter_at_rails | R2, filter from 0 V and from vdd, N = 6 | pass, relock 16 cycles from each rail |
 | first_strobe_after_reset | start low, then standby, written on the first edge out of reset | pass, ring off while start is low, loop closes at dly 0x0ff both times, lock at 13 428 cycles, edges within 10.3 ps |
 | startup_waits_for_enable | R12 | pass |
