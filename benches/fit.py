@@ -1664,6 +1664,50 @@ def report(params, rows, lines=print):
     lines(f"spur_40mhz_dbc = {max(row['spur'] for row in rows.values()):.4g}")
 
 
+# ---- cases of the plan's second review ----------------------------------------
+
+FINE_CODES = 255
+PRESET_STEP = 0.1
+PRESET_CODES = ("00", "01", "10")
+
+
+def review_figures(params):
+    """lockdet's window each way, dbl1's fine range against its largest coarse step, the pump's
+    preset level errors, as (name, value) pairs in the printed units.
+
+    The fine range takes the smaller of the two measured fine steps (the mean over the coarse
+    codes and the local one at the calibrator's codes), so the overlap is not flattered."""
+    extra, quad = params["extra"], params["quad"]["1.2"]
+    window = extra["lockdet_window_s"]
+    dt1 = np.asarray(quad["dt1_s"], float)
+    steps = np.array([quad["fine_step_s"], extra["fine_step_local_s"]], float)
+    levels = np.asarray(params["preset_levels_v"], float)
+    values = [window["late"], window["early"], *dt1, *steps, *levels]
+    if not np.all(np.isfinite(np.asarray(values, float))):
+        raise FitError("a figure of the review cases is not finite")
+    if len(dt1) != 4 or np.any(np.diff(dt1) <= 0) or np.any(steps <= 0):
+        raise FitError("dt1 must rise over the four coarse codes and the fine steps must be positive")
+    if len(levels) != len(PRESET_CODES):
+        raise FitError(f"{len(levels)} preset levels, not {len(PRESET_CODES)}")
+    coarse_step = float(np.max(np.diff(dt1)))
+    fine_range = FINE_CODES * float(np.min(steps))
+    targets = np.array([VMID, VMID - PRESET_STEP, VMID + PRESET_STEP])
+    errors = np.abs(levels - targets)
+    found = [("lockdet_window_lag_ps", window["late"] * 1e12),
+             ("lockdet_window_lead_ps", window["early"] * 1e12),
+             ("dbl1_coarse_step_ps", coarse_step * 1e12),
+             ("dbl1_fine_range_ps", fine_range * 1e12),
+             ("dbl1_fine_overlap_ps", (fine_range - coarse_step) * 1e12)]
+    found += [(f"pump_preset_error_{code}_mv", error * 1e3) for code, error in zip(PRESET_CODES, errors)]
+    found.append(("pump_preset_error_max_mv", float(np.max(errors)) * 1e3))
+    return found
+
+
+def review(params, lines=print):
+    for name, value in review_figures(params):
+        lines(f"{name} = {value:.4g}")
+
+
 def bench(where, folder):
     """The model bench: block runs, the parameter file, the relock bench, then the model's rows
     with the bands and pump codes that the logic chose in its cold start.
@@ -1685,6 +1729,7 @@ def bench(where, folder):
             print("note: the relock bench failed, so bands and pump codes follow the logic's rule on the model")
         blocks["cpu"]["relock"] = round(cpu_seconds() - before, 1)
         report(params, figures(params, chosen))
+        review(params)
         for line in notes:
             print(f"note: {line}")
         if found:
@@ -1714,6 +1759,7 @@ def main():
         write(params, args.write)
         print("note: bands and pump codes follow the logic's rule on the model")
         report(params, figures(params))
+        review(params)
     except (spice.SimulationError, measure.MeasureError, FitError, ValueError) as error:
         sys.exit(f"fit failed: {error}")
 

@@ -384,5 +384,61 @@ class Report(unittest.TestCase):
             fit.report(self.params(), rows, lambda line: None)
 
 
+class ReviewCases(unittest.TestCase):
+
+    def params(self, chord=7.2 * PS, local=8.0 * PS, levels=(1.152, 1.045, 1.257)):
+        return {"extra": {"lockdet_window_s": {"late": 320 * PS, "early": 290 * PS}, "fine_step_local_s": local},
+                "quad": {"1.2": {"dt1_s": [3.5 * NS, 4.5 * NS, 5.7 * NS, 6.8 * NS], "fine_step_s": chord}},
+                "preset_levels_v": list(levels)}
+
+    def found(self, params):
+        return dict(fit.review_figures(params))
+
+    def test_known_values(self):
+        found = self.found(self.params())
+        self.assertAlmostEqual(found["lockdet_window_lag_ps"], 320)
+        self.assertAlmostEqual(found["lockdet_window_lead_ps"], 290)
+        self.assertAlmostEqual(found["dbl1_coarse_step_ps"], 1200)
+        self.assertAlmostEqual(found["dbl1_fine_range_ps"], 255 * 7.2)
+        self.assertAlmostEqual(found["dbl1_fine_overlap_ps"], 255 * 7.2 - 1200)
+        self.assertAlmostEqual(found["pump_preset_error_00_mv"], 2)
+        self.assertAlmostEqual(found["pump_preset_error_01_mv"], 5)
+        self.assertAlmostEqual(found["pump_preset_error_10_mv"], 7)
+        self.assertAlmostEqual(found["pump_preset_error_max_mv"], 7)
+
+    def test_smaller_fine_step_in_either_order(self):
+        for chord, local in ((4 * PS, 6 * PS), (6 * PS, 4 * PS)):
+            with self.subTest(chord=chord, local=local):
+                found = self.found(self.params(chord, local))
+                self.assertAlmostEqual(found["dbl1_fine_range_ps"], 1020)
+                self.assertAlmostEqual(found["dbl1_fine_overlap_ps"], -180)
+
+    def test_worst_level_in_either_order(self):
+        for levels in ((1.158, 1.051, 1.250), (1.150, 1.058, 1.249)):
+            with self.subTest(levels=levels):
+                self.assertAlmostEqual(self.found(self.params(levels=levels))["pump_preset_error_max_mv"], 8)
+
+    def test_swapped_levels_fail_their_row(self):
+        found = self.found(self.params(levels=(1.15, 1.25, 1.05)))
+        self.assertAlmostEqual(found["pump_preset_error_01_mv"], 200)
+        self.assertAlmostEqual(found["pump_preset_error_max_mv"], 200)
+
+    def test_missing_or_garbled_input_fails(self):
+        params = self.params()
+        del params["extra"]["lockdet_window_s"]["early"]
+        with self.assertRaises(KeyError):
+            fit.review_figures(params)
+        params = self.params()
+        params["quad"]["1.2"]["dt1_s"][2] = math.nan
+        with self.assertRaises(Error):
+            fit.review_figures(params)
+        params = self.params()
+        params["quad"]["1.2"]["dt1_s"].reverse()
+        with self.assertRaises(Error):
+            fit.review_figures(params)
+        with self.assertRaises(Error):
+            fit.review_figures(self.params(levels=(1.15, 1.05)))
+
+
 if __name__ == "__main__":
     unittest.main()
