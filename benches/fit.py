@@ -705,7 +705,8 @@ def ring_and_regulator(where, folder):
 
         session.set(band=chosen[RATIOS[0]], vctrl=GRID[0])
         session.start()
-        for level in GRID:
+        # vmid is on the grid, and the sweep above has already measured the ratio bands there
+        for level in (level for level in GRID if level != VMID):
             session.set(vctrl=level)
             settle = BOTTOM_SETTLE if level == GRID[0] else LEVEL_SETTLE
             for ratio in RATIOS:
@@ -715,17 +716,19 @@ def ring_and_regulator(where, folder):
                 # the regulator takes some 40 ns to settle after a band change at ss
                 settle = BOTTOM_BAND_SETTLE if level == GRID[0] else BAND_SETTLE
         time, wave = session.waves()
-        levels = {ratio: [level_stats(time, wave, *windows[(ratio, level)], vdd) for level in GRID]
+        levels = {ratio: [at_vmid[chosen[ratio]] if level == VMID else
+                          level_stats(time, wave, *windows[(ratio, level)], vdd) for level in GRID]
                   for ratio in RATIOS}
         vlock = {ratio: lock_point(GRID, [stats["freq"] for stats in levels[ratio]], ratio * FREF)
                  for ratio in RATIOS}
+        # The step ratio comes last, so its lock window also leads into the step.
         settle = TOP_SETTLE
-        for ratio in sorted(RATIOS, key=lambda ratio: -vlock[ratio]):
+        others = sorted((ratio for ratio in RATIOS if ratio != STEP_RATIO), key=lambda ratio: -vlock[ratio])
+        for ratio in [*others, STEP_RATIO]:
             session.set(band=chosen[ratio], vctrl=vlock[ratio])
             windows[(ratio, "lock")] = session.window(settle)
             settle = LOCK_SETTLE
-        session.set(band=chosen[STEP_RATIO], vctrl=vlock[STEP_RATIO])
-        windows["step"] = session.window(LOCK_SETTLE)
+        windows["step"] = windows[(STEP_RATIO, "lock")]
         session.set(vctrl=vlock[STEP_RATIO] + REGULATOR_STEP)
         rise = session.time
         session.run(REGULATOR_RECORD)
@@ -1016,10 +1019,11 @@ class QuadSession:
         self.session.close()
 
 
-def ripple_cycles(session, onset_cycle):
+def ripple_cycles(session, onset_cycle, last=False):
     """50 mV pk-pk at 20 MHz from just after a crystal boundary, two measured cycles, then the same
     ripple shifted by 90 degrees from a moment where both sines agree, two more; ripple off at a
-    zero of the second sine. Returns the measured cycles; the session is left paused mid-cycle."""
+    zero of the second sine, unless this is the session's last use. Returns the measured cycles;
+    the session is left paused mid-cycle."""
     onset = onset_cycle * CRYSTAL + CHANGE
     session.ripple(onset, 0)
     session.hold(2)
@@ -1031,6 +1035,8 @@ def ripple_cycles(session, onset_cycle):
     session.pause(session.cycle * CRYSTAL + CHANGE)
     session.hold(1)
     session.hold(1)
+    if last:
+        return [trial["cycle"] for trial in session.trials[-4:]]
     session.pause(onset + (math.ceil((session.cycle * CRYSTAL - onset) * RIPPLE_HZ - 0.25) + 0.25) / RIPPLE_HZ)
     session.ripple_off()
     session.cycle += 1
@@ -1107,7 +1113,8 @@ def quadrupler(where, folder):
                 base = edges
             if (session.codes[0], session.codes[1] & 255) != (best["dcc"], best["fine"]):
                 session.trial(best["dcc"], coarse << 8 | best["fine"])
-            found[amplitude] = {"best": best, "start": start, "ripple": ripple_cycles(session, session.cycle)}
+            ripple = ripple_cycles(session, session.cycle, last=amplitude == "0.4")
+            found[amplitude] = {"best": best, "start": start, "ripple": ripple}
         time, wave = session.waves()
     finally:
         session.close()
@@ -1171,6 +1178,7 @@ def quad_figures(found, vdd):
 # ============================================================================
 
 OFFSET_BRACKET = 200e-12
+OFFSET_GUESS = 48e-12
 OFFSET_RESOLUTION = 1.5e-12
 STEP_CODES = 24
 STEP_BRACKET = 40e-12
@@ -1278,7 +1286,12 @@ def detector(where, folder, clk40_lead):
     try:
         for _ in range(LEAD_IN):
             session.compare(0.0)
-        middle = session.threshold(-OFFSET_BRACKET, OFFSET_BRACKET)
+        # Most corners put the offset within OFFSET_GUESS, which saves three comparisons; an end
+        # that reads wrong sends the search to the whole bracket.
+        try:
+            middle = session.threshold(-OFFSET_GUESS, OFFSET_GUESS)
+        except measure.MeasureError:
+            middle = session.threshold(-OFFSET_BRACKET, OFFSET_BRACKET)
         thresholds = {64: middle}
         session.set_code(64 + STEP_CODES)
         session.compare(0.0)
