@@ -705,8 +705,7 @@ def ring_and_regulator(where, folder):
 
         session.set(band=chosen[RATIOS[0]], vctrl=GRID[0])
         session.start()
-        # vmid is on the grid, and the sweep above has already measured the ratio bands there
-        for level in (level for level in GRID if level != VMID):
+        for level in GRID:
             session.set(vctrl=level)
             settle = BOTTOM_SETTLE if level == GRID[0] else LEVEL_SETTLE
             for ratio in RATIOS:
@@ -716,8 +715,7 @@ def ring_and_regulator(where, folder):
                 # the regulator takes some 40 ns to settle after a band change at ss
                 settle = BOTTOM_BAND_SETTLE if level == GRID[0] else BAND_SETTLE
         time, wave = session.waves()
-        levels = {ratio: [at_vmid[chosen[ratio]] if level == VMID else
-                          level_stats(time, wave, *windows[(ratio, level)], vdd) for level in GRID]
+        levels = {ratio: [level_stats(time, wave, *windows[(ratio, level)], vdd) for level in GRID]
                   for ratio in RATIOS}
         vlock = {ratio: lock_point(GRID, [stats["freq"] for stats in levels[ratio]], ratio * FREF)
                  for ratio in RATIOS}
