@@ -1284,7 +1284,7 @@ def detector(where, folder, clk40_lead):
     try:
         for _ in range(LEAD_IN):
             session.compare(0.0)
-        # Most corners put the offset within OFFSET_GUESS, which saves three comparisons; an end
+        # Most corners put the offset within OFFSET_GUESS, which saves three comparisons. An end
         # that reads wrong sends the search to the whole bracket.
         try:
             middle = session.threshold(-OFFSET_GUESS, OFFSET_GUESS)
@@ -1675,7 +1675,7 @@ def report(params, rows, lines=print):
     lines(f"spur_40mhz_dbc = {max(row['spur'] for row in rows.values()):.4g}")
 
 
-# ---- cases of the plan's second review ----------------------------------------
+# ---- lock window, dly overlap and preset levels ------------------------------
 
 FINE_CODES = 255
 PRESET_STEP = 0.1
