@@ -158,3 +158,7 @@ block runs lie in its run folder, and from short runs of its decks where the row
 | With the reworked regulator, vreg_r still moved 2 mV within a ring window at the bottom of the tuning range at ss | The regulator's load-step tail (its lead zero near 5 MHz) at a tenth of the ring's current at vmid | Levels settle 25 ns, band changes at 0.75 V 40 ns, and frequency and vreg_r are averaged over the same ring cycles, so a pair stays consistent; a window that moves more than 5 mV fails | `signoff sim signoff/dubra.toml model --corner ss`, before and after |
 | After the crystal's amplitude changed between 1.2 and 0.4 V pk-pk, ε moved by 260 ps and settled over several crystal cycles | The squaring buffer's bias, with a time constant of about 1.4 crystal cycles | Four cycles of settling, and the 0.4 V pk-pk figures taken from the later trial at settled codes | the model bench's quadrupler run at tt |
 | After a move of dly by a hundred fine units or more, ΔT1 drifted by 4 to 6 ps a crystal cycle for several cycles | dbl1's bias line recovers slowly from a large change of the steered units | The first trial at the calibrator's codes waits two more cycles | 26 cycles of the model bench's quadrupler session at tt and ss with coarse and fine changes |
+| The model bench took 8.7 to 11.5 CPU-minutes a corner against the 6 that CI's budget allows | Each run is bound by its largest time step. The quadrupler session runs 36.5 crystal cycles at 20 ps, the three rejection copies run 80 ns at 10 ps with a 206-device pump each, and the ring session runs 0.92 µs at 10 ps | Three cuts that change no figure take about 2 % of the CPU time. Not met, with the attempts in doc/model.md, section 6 | `/usr/bin/time signoff sim signoff/dubra.toml model --corner C`, tt, ss and ff |
+| A regulator step record of 20 ns in place of 30 ns raised the fitted dc gain from 1.005 to 1.023, moved every pump code at tt to 5 and bandwidth_min from 5.75 to 5.48 MHz | The shorter record cuts off the regulator's slow tail (its lead zero near 5 MHz) | The record stays 30 ns | `signoff sim signoff/dubra.toml model --corner tt`, before and after |
+| Ratio 6's pump code at tt moves between 6 and 5 when the regulator's fitted dc gain moves by 0.12 % (1.0050 to 1.0062), which the order of the ring session's lock points alone does. bandwidth_min is then 5.75 or 5.44 MHz | D for ratio 6 is 103 or 104, one count from the boundary of the logic's pump rule | Not fixed. Both codes meet bandwidth_low, and the figures in doc/model.md are at code 5 | `signoff sim signoff/dubra.toml model --corner tt` before and after the lock order changed, and model_pump_code on both parameter files |
+| In place, with the string's current from the bias cell, the preset levels are 7.8 to 10.3 mV low at ff and 7.2 to 8.1 mV high at ss, so lvl 10 misses the 10 mV of P3 at ff by 0.28 mV | All three levels move together by 0.6 to 0.8 %, which points to the string's reference current. Inferred, not traced | Not fixed; pump_preset_error stays open at ff | `signoff sim signoff/dubra.toml model --corner C`, tt, ss and ff |
