@@ -33,7 +33,7 @@ one thread, and every clock and data input is driven through real gates with 50 
 
 The table below gives every row that the model bench prints, with its bound, at each corner. Each
 figure is from `signoff sim signoff/dubra.toml model --corner C` on the schematic (estimated wire
-loads) at commit 20c5617, whose logic has PUMP_GAIN 671. The project rows of section 4 are marked
+loads) at commit 22288e5, whose logic has PUMP_GAIN 671. The project rows of section 4 are marked
 P1 to P4.
 
 | Row                      | Bound          | tt          | ss          | ff          |
@@ -124,7 +124,7 @@ each run, measured with /usr/bin/time on `signoff sim`, is given below.
 
 | Run (commit)                              | tt        | ss        | ff        |
 |-------------------------------------------|-----------|-----------|-----------|
-| Section 3 runs (20c5617)                  | 11.5 min  | 8.7 min   | 10.2 min  |
+| Section 3 runs (22288e5)                  | 11.5 min  | 8.7 min   | 10.2 min  |
 | First runs of the cuts (a21a23e)          | 11.1 min  | 10.9 min  | stopped   |
 | `make model-params`, fit only (f8bab31)   | 9.8 min   | not run   | not run   |
 | Runs at 7c481eb, read from their logs     | 10.0 min  | 9.8 min   | stopped   |
