@@ -719,13 +719,14 @@ def ring_and_regulator(where, folder):
                   for ratio in RATIOS}
         vlock = {ratio: lock_point(GRID, [stats["freq"] for stats in levels[ratio]], ratio * FREF)
                  for ratio in RATIOS}
+        # The step ratio comes last, so its lock window also leads into the step.
         settle = TOP_SETTLE
-        for ratio in sorted(RATIOS, key=lambda ratio: -vlock[ratio]):
+        others = sorted((ratio for ratio in RATIOS if ratio != STEP_RATIO), key=lambda ratio: -vlock[ratio])
+        for ratio in [*others, STEP_RATIO]:
             session.set(band=chosen[ratio], vctrl=vlock[ratio])
             windows[(ratio, "lock")] = session.window(settle)
             settle = LOCK_SETTLE
-        session.set(band=chosen[STEP_RATIO], vctrl=vlock[STEP_RATIO])
-        windows["step"] = session.window(LOCK_SETTLE)
+        windows["step"] = windows[(STEP_RATIO, "lock")]
         session.set(vctrl=vlock[STEP_RATIO] + REGULATOR_STEP)
         rise = session.time
         session.run(REGULATOR_RECORD)
@@ -1016,10 +1017,11 @@ class QuadSession:
         self.session.close()
 
 
-def ripple_cycles(session, onset_cycle):
+def ripple_cycles(session, onset_cycle, last=False):
     """50 mV pk-pk at 20 MHz from just after a crystal boundary, two measured cycles, then the same
     ripple shifted by 90 degrees from a moment where both sines agree, two more; ripple off at a
-    zero of the second sine. Returns the measured cycles; the session is left paused mid-cycle."""
+    zero of the second sine, unless this is the session's last use. Returns the measured cycles;
+    the session is left paused mid-cycle."""
     onset = onset_cycle * CRYSTAL + CHANGE
     session.ripple(onset, 0)
     session.hold(2)
@@ -1031,6 +1033,8 @@ def ripple_cycles(session, onset_cycle):
     session.pause(session.cycle * CRYSTAL + CHANGE)
     session.hold(1)
     session.hold(1)
+    if last:
+        return [trial["cycle"] for trial in session.trials[-4:]]
     session.pause(onset + (math.ceil((session.cycle * CRYSTAL - onset) * RIPPLE_HZ - 0.25) + 0.25) / RIPPLE_HZ)
     session.ripple_off()
     session.cycle += 1
@@ -1107,7 +1111,8 @@ def quadrupler(where, folder):
                 base = edges
             if (session.codes[0], session.codes[1] & 255) != (best["dcc"], best["fine"]):
                 session.trial(best["dcc"], coarse << 8 | best["fine"])
-            found[amplitude] = {"best": best, "start": start, "ripple": ripple_cycles(session, session.cycle)}
+            ripple = ripple_cycles(session, session.cycle, last=amplitude == "0.4")
+            found[amplitude] = {"best": best, "start": start, "ripple": ripple}
         time, wave = session.waves()
     finally:
         session.close()
@@ -1171,6 +1176,7 @@ def quad_figures(found, vdd):
 # ============================================================================
 
 OFFSET_BRACKET = 200e-12
+OFFSET_GUESS = 48e-12
 OFFSET_RESOLUTION = 1.5e-12
 STEP_CODES = 24
 STEP_BRACKET = 40e-12
@@ -1278,7 +1284,12 @@ def detector(where, folder, clk40_lead):
     try:
         for _ in range(LEAD_IN):
             session.compare(0.0)
-        middle = session.threshold(-OFFSET_BRACKET, OFFSET_BRACKET)
+        # Most corners put the offset within OFFSET_GUESS, which saves three comparisons. An end
+        # that reads wrong sends the search to the whole bracket.
+        try:
+            middle = session.threshold(-OFFSET_GUESS, OFFSET_GUESS)
+        except measure.MeasureError:
+            middle = session.threshold(-OFFSET_BRACKET, OFFSET_BRACKET)
         thresholds = {64: middle}
         session.set_code(64 + STEP_CODES)
         session.compare(0.0)
@@ -1664,6 +1675,50 @@ def report(params, rows, lines=print):
     lines(f"spur_40mhz_dbc = {max(row['spur'] for row in rows.values()):.4g}")
 
 
+# ---- lock window, dly overlap and preset levels ------------------------------
+
+FINE_CODES = 255
+PRESET_STEP = 0.1
+PRESET_CODES = ("00", "01", "10")
+
+
+def review_figures(params):
+    """lockdet's window each way, dbl1's fine range against its largest coarse step, the pump's
+    preset level errors, as (name, value) pairs in the printed units.
+
+    The fine range takes the smaller of the two measured fine steps (the mean over the coarse
+    codes and the local one at the calibrator's codes), so the overlap is not flattered."""
+    extra, quad = params["extra"], params["quad"]["1.2"]
+    window = extra["lockdet_window_s"]
+    dt1 = np.asarray(quad["dt1_s"], float)
+    steps = np.array([quad["fine_step_s"], extra["fine_step_local_s"]], float)
+    levels = np.asarray(params["preset_levels_v"], float)
+    values = [window["late"], window["early"], *dt1, *steps, *levels]
+    if not np.all(np.isfinite(np.asarray(values, float))):
+        raise FitError("a figure of the review cases is not finite")
+    if len(dt1) != 4 or np.any(np.diff(dt1) <= 0) or np.any(steps <= 0):
+        raise FitError("dt1 must rise over the four coarse codes and the fine steps must be positive")
+    if len(levels) != len(PRESET_CODES):
+        raise FitError(f"{len(levels)} preset levels, not {len(PRESET_CODES)}")
+    coarse_step = float(np.max(np.diff(dt1)))
+    fine_range = FINE_CODES * float(np.min(steps))
+    targets = np.array([VMID, VMID - PRESET_STEP, VMID + PRESET_STEP])
+    errors = np.abs(levels - targets)
+    found = [("lockdet_window_lag_ps", window["late"] * 1e12),
+             ("lockdet_window_lead_ps", window["early"] * 1e12),
+             ("dbl1_coarse_step_ps", coarse_step * 1e12),
+             ("dbl1_fine_range_ps", fine_range * 1e12),
+             ("dbl1_fine_overlap_ps", (fine_range - coarse_step) * 1e12)]
+    found += [(f"pump_preset_error_{code}_mv", error * 1e3) for code, error in zip(PRESET_CODES, errors)]
+    found.append(("pump_preset_error_max_mv", float(np.max(errors)) * 1e3))
+    return found
+
+
+def review(params, lines=print):
+    for name, value in review_figures(params):
+        lines(f"{name} = {value:.4g}")
+
+
 def bench(where, folder):
     """The model bench: block runs, the parameter file, the relock bench, then the model's rows
     with the bands and pump codes that the logic chose in its cold start.
@@ -1685,6 +1740,7 @@ def bench(where, folder):
             print("note: the relock bench failed, so bands and pump codes follow the logic's rule on the model")
         blocks["cpu"]["relock"] = round(cpu_seconds() - before, 1)
         report(params, figures(params, chosen))
+        review(params)
         for line in notes:
             print(f"note: {line}")
         if found:
@@ -1714,6 +1770,7 @@ def main():
         write(params, args.write)
         print("note: bands and pump codes follow the logic's rule on the model")
         report(params, figures(params))
+        review(params)
     except (spice.SimulationError, measure.MeasureError, FitError, ValueError) as error:
         sys.exit(f"fit failed: {error}")
 
