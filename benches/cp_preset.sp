@@ -2,20 +2,29 @@
 * ============================================================================
 * cp_preset.sp  Preset levels, settling into the filter and level steps
 * ============================================================================
+.include cells/bias.sp
 .include cells/cp.sp
 .include cells/lpf.sp
+.include cells/ldo.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
 Vdd       vdd       0         {vdd}
+Ven       en        0         {vdd}
 
-* ib comes from vref_q across 140 kOhm of res_high_po, copied into each pump, until the bias cell exists.
-Vref      vref      0         1.40
-XRref     vref      ref_sense 0     sky130_fd_pr__res_high_po   w=0.35  l=139.9
-Vsense    ref_sense 0         0
-Fib2      vdd       ib2       Vsense   1
-Fib3      vdd       ib3       Vsense   1
+* Each pump takes ib from its own bias cell, as in the IP, so the levels carry the spread
+* of vref_q and of the V-to-I copy.
+Xbias2    en ib2 ib_ldor2 ib_ldoq2 ib_dly2 ib_dcc2 vref_q2 vdd 0 bias
+Xbias3    en ib3 ib_ldor3 ib_ldoq3 ib_dly3 ib_dcc3 vref_q3 vdd 0 bias
+
+* unused bias outputs
+XMload2a  ib_ldoq2  ib_ldoq2  0  0  sky130_fd_pr__nfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMload2b  ib_dly2   ib_dly2   0  0  sky130_fd_pr__nfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMload2c  ib_dcc2   ib_dcc2   0  0  sky130_fd_pr__nfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMload3a  ib_ldoq3  ib_ldoq3  0  0  sky130_fd_pr__nfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMload3b  ib_dly3   ib_dly3   0  0  sky130_fd_pr__nfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMload3c  ib_dcc3   ib_dcc3   0  0  sky130_fd_pr__nfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
 * Preset into the filter, standby, from 0 V and from vdd
@@ -26,8 +35,10 @@ Vlvl0     lvl0      0         dc 0 pwl(0 0 1.5u 0 1.501u {vdd} 3u {vdd} 3.001u 0
 Vlvl1     lvl1      0         dc 0 pwl(0 0 3u 0 3.001u {vdd})
 X2        0 vdd 0 vdd 0 0 0 0 0 vdd lvl0 lvl1 vctrl_low ib2 vdd 0 cp
 XF2       vctrl_low 0 lpf
+Xldo2     en vctrl_low vreg2 ib_ldor2 vdd 0 ldo
 X3        0 vdd 0 vdd 0 0 0 0 0 vdd 0 0 vctrl_high ib3 vdd 0 cp
 XF3       vctrl_high 0 lpf
+Xldo3     en vctrl_high vreg3 ib_ldor3 vdd 0 ldo
 
 * Same filter from an ideal step gives R C1 at this corner.
 Vstep     step      0         pwl(0 0 1n 1.15)
