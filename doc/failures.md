@@ -97,6 +97,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | Cutting the legs at their cascodes instead still gave 24 % more charge in the first comparison and a 10 % drift over 100 ns | A stopped leg's drain rose to vdd, and at enable its 60 fF emptied into vctrl while its channel charge kicked vbp | A selected leg never stops: with en low a second cascode parks its current on dump. First whole comparison within 3 to 8 % of settled at every corner | benches/pump_start.sp, tt |
 | Linearity fell from 4.1 to 4.7 % at tt once the cascode gates were switched | 0.42 µm pass devices between vcasp and the gates let psource's steps move each gate | 4 µm pass devices; 4.0 % at tt | benches/pfd.sp, tt |
 | Preset levels 11 to 15 mV low at tt | The level copy's PMOS mirror at l = 2 saw 1.1 V on its diode and 0.55 V at its output | l = 4 and a string 0.6 % long; every level within 3.4 mV over corners | benches/cp.sp, tt and the corners |
+| The preset levels missed 10 mV with ib from the bias cell (10.3 mV at ff and at ss, -40 °C, and 20.3 mV at ff, 125 °C, 1.71 V), while the cp_preset deck with an ideal 1.40 V reference gave 1.1 to 1.5 mV | Each level is vref_q times a resistor ratio, and vref_q spreads from 1.386 V (ff) to 1.410 V (ss), 1.7 % or ±10.7 mV at 1.25 V on its own. The V-to-I copy adds -0.6 to +0.3 % and up to 5 mV of OTA offset at ss, -40 °C. | The deck now takes ib from the bias cell. Not fixed in the circuit: a string 0.5 % longer gave -14.2 to +13.5 mV, a 1/13.4 µm cascode-diode tap in the bias gave -33.9 to +11.7 mV, and Rp 4.6 % shorter cut the vref_q spread to 1.55 % but left -35.8 to -9.5 mV. The level needs a reference within about ±0.5 % | `signoff sim signoff/dubra.toml cp_preset --corner ff`, and at ss, -40 °C and ff, 125 °C, 1.71 V. The attempts ran an operating-point deck of bias, cp, lpf and ldo (not kept) at tt, ss, ff and both crossings |
 | vctrl stuck about 200 mV high in preset | The idle buffer pair joined the two stage nodes through its floating tail | One gate of the idle pair grounded | benches/cp.sp, tt |
 | vmid kicked to 1.36 V at a 0 V start | The preset tail coupled into vmid | 1 pF on vmid | benches/cp.sp, tt |
 | Matching loop took 240 ns for 20 mV | 2 pF on the replica node | 0.2 pF | benches/cp.sp, tt |
