@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import os
 import re
@@ -766,7 +767,8 @@ class Loop:
         edges = trims.edges[(self.dcc, self.dly)]
         edges = edges - math.floor(edges[0] / measure.CRYSTAL) * measure.CRYSTAL - self.shift
         times = sorted(edge + cycle * measure.CRYSTAL for cycle in range(3) for edge in edges)
-        self.step_edge = next(time for time in times if time >= EARLIEST_STEP)
+        position = next(index for index, time in enumerate(times) if time >= EARLIEST_STEP)
+        self.step_edge, self.step_index = times[position], position % measure.EDGES + 1
 
     def tune(self):
         # band, gain and lock point on the ring bench's deck
@@ -801,6 +803,8 @@ class Loop:
             else:
                 raise BenchError(f"the ring's lock point did not converge ({error * 100:.3f} % off)")
             self.lock, self.ring_error = lock, error
+            self.tuning = [(VMID - 0.1, low), (VMID, at_vmid[self.band]), (VMID + 0.1, high),
+                           (self.vlock, 1 / lock.period)]
         finally:
             ring.close()
         if not WINDOW[0] <= self.vlock <= WINDOW[1]:
@@ -918,6 +922,97 @@ class Loop:
         return ref, fb, figures
 
 
+# ============================================================================
+# loop: the model's step response against the transistor run
+# ============================================================================
+
+MODEL_BASE = ROOT / "model/nominal_tt.json"
+MODEL_AMPLITUDE = "0.4"
+
+
+def tuning_parabola(points, vlock):
+    """ln f against vctrl as a parabola about the lock point, exact at the point whose level is
+    vlock and a least-squares fit through the others. Returns (ln f at vlock, slope, curvature)."""
+    anchor = [frequency for level, frequency in points if level == vlock]
+    others = [(level, frequency) for level, frequency in points if level != vlock]
+    if len(anchor) != 1 or len(others) < 2 or min(frequency for _, frequency in points) <= 0:
+        raise BenchError("the tuning parabola needs the lock point and two other positive frequencies")
+    offsets = np.array([level - vlock for level, _ in others])
+    rise = np.log([frequency for _, frequency in others]) - math.log(anchor[0])
+    slope, curvature = np.linalg.lstsq(np.column_stack([offsets, offsets ** 2]), rise, rcond=None)[0]
+    return math.log(anchor[0]), float(slope), float(curvature)
+
+
+def band_curve(points, vlock, grid, vmid, offset, dc_gain):
+    """The band's frequency on the model's vreg_r grid, from the parabola over the measured span
+    of vctrl and its end tangents beyond, through the model's static regulator."""
+    center, slope, curvature = tuning_parabola(points, vlock)
+    low, high = min(level for level, _ in points), max(level for level, _ in points)
+
+    def log_frequency(vctrl):
+        edge = min(max(vctrl, low), high)
+        value = center + slope * (edge - vlock) + curvature * (edge - vlock) ** 2
+        return value + (slope + 2 * curvature * (edge - vlock)) * (vctrl - edge)
+
+    return [math.exp(log_frequency(vmid + (vreg - vmid - offset) / dc_gain)) for vreg in grid]
+
+
+def model_parameters(run, where, base):
+    """The nominal parameter file with what the loop bench measured at this corner put in.
+
+    Overridden: filter R, C1 and C2; the pump's charge curve and currents scaled to the mean of
+    the measured up and down currents at its code, and its mismatch from them; the band's tuning
+    curve through the ring runs and the lock point; the divider's delay from ck to fb."""
+    params = json.loads(json.dumps(base))
+    params["corner"], params["vdd"], params["temp"] = where["name"], where["vdd"], where["temp"]
+    params["filter"] = {"r": run.r, "c1": run.c1, "c2": run.c2}
+
+    pump = params["pump"]
+    scale = run.pump / pump["current_a"][run.icp]
+    pump["current_a"] = [current * scale for current in pump["current_a"]]
+    pump["charge_c"] = [charge * scale for charge in pump["charge_c"]]
+    pump["mismatch"] = (run.up - run.down) / run.pump
+
+    regulator = params["regulator"]
+    params["ring"]["freq_hz"][run.band] = band_curve(run.tuning, run.vlock, params["ring"]["vreg_v"], params["vmid"],
+                                                     regulator["offset_v"], regulator["dc_gain"])
+    params["ring"].pop("current_a", None)
+    params["divider"]["delay_s"] = run.lock.ck_to_fb
+    params.setdefault("extra", {})["overrides"] = ("filter, pump.current_a, pump.charge_c, pump.mismatch, "
+                                                   f"ring.freq_hz[{run.band}], divider.delay_s from the loop bench")
+    return params
+
+
+def model_comparison(run, figures, ref, fb):
+    """The model's phase error after the same step, from the transistor run's own start, against
+    the transistors' one, each as its mean over every crystal cycle from the step to the end of
+    the lock window."""
+    sys.path.insert(0, str(ROOT))
+    from model import analysis
+    from model.params import load, validate
+
+    try:
+        params = validate(model_parameters(run, run.where, load(MODEL_BASE)))
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the model's parameters: {error}") from None
+    cycles = int(math.floor((figures["window"][1] - run.step_edge) / measure.CRYSTAL))
+    transistor = measure.comparison_slots(ref, fb, run.step_edge, measure.EDGES * cycles)
+    try:
+        model = analysis.step_response(params, RATIO, run.icp, figures["phase_step"], cycles, band=run.band,
+                                       amplitude=MODEL_AMPLITUDE,
+                                       vctrl0=run.vlock + figures["start_error_vctrl"],
+                                       plate0=run.vlock + figures["start_error_plate"],
+                                       first_edge=run.step_index)
+    except ValueError as error:
+        raise BenchError(f"the model's step response: {error}") from None
+    gap = measure.cycle_gap_pct(model, transistor, figures["phase_step"])
+    means = [errors.reshape(-1, measure.EDGES).mean(axis=1) for errors in (model, transistor)]
+    worst = int(np.argmax(np.abs(means[0] - means[1])))
+    center, slope, _ = tuning_parabola(run.tuning, run.vlock)
+    return {"gap": gap, "worst_cycle": worst + 1, "cycles": cycles, "model_means": means[0],
+            "transistor_means": means[1], "k_lock": slope}
+
+
 def loop(where, folder, plot=None):
     run = Loop(where, folder)
     run.prepare()
@@ -952,7 +1047,7 @@ def loop(where, folder, plot=None):
         print(f"charge{index + 1}_fc = {charge * 1e15:.4g}")
         print(f"charge{index + 1}_expected_fc = {expected * 1e15:.4g}")
     print(f"vctrl_locked_v = {figures['vctrl_locked']:.5g}")
-    print(f"vlock_error_pct = {abs(run.vlock / figures['vctrl_locked'] - 1) * 100:.4g}")
+    print(f"vlock_agreement_pct = {(figures['vctrl_locked'] / run.vlock - 1) * 100:.4g}")
     print(f"fb_per_cycle_min = {min(figures['counts'])}")
     print(f"fb_per_cycle_max = {max(figures['counts'])}")
     print(f"win_cycles = {int(np.count_nonzero(figures['wins']))}")
@@ -963,6 +1058,22 @@ def loop(where, folder, plot=None):
     print(f"locked = {int(figures['locked'])}")
     print(f"static_phase_error_ps = {abs(figures['static']) * 1e12:.4g}")
     print(f"power_mw = {figures['power'] * 1e3:.4g}")
+
+    # A model that cannot run leaves model_error_pct unprinted, so its row fails as not
+    # measured while the transistor rows above are still judged.
+    try:
+        compared = model_comparison(run, figures, ref, fb)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"note: no model comparison: {error}")
+        print(f"bench loop: no model comparison: {error}", file=sys.stderr)
+    else:
+        print(f"k_lock_per_v = {compared['k_lock']:.4g}")
+        print(f"model_cycles = {compared['cycles']}")
+        for cycle in range(min(CHARGE_COMPARISONS, compared["cycles"])):
+            print(f"model_cycle{cycle + 1}_ps = {compared['model_means'][cycle] * 1e12:.4g}")
+            print(f"transistor_cycle{cycle + 1}_ps = {compared['transistor_means'][cycle] * 1e12:.4g}")
+        print(f"model_error_worst_cycle = {compared['worst_cycle']}")
+        print(f"model_error_pct = {compared['gap']:.4g}")
     if plot:
         import plots
         plots.lock_transient(time, wave, ref, fb, run.vdd, plot, f"whole IP on transistors, {where['name']}, 960 MHz")

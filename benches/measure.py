@@ -162,6 +162,37 @@ def lock_verdict(counts, means, wins, limit=5e-12):
     return bool(np.all(counts == EDGES) and moved < limit and np.all(wins == 1)), moved
 
 
+def comparison_slots(ref_edges, fb_edges, first, count, period=CRYSTAL):
+    """fb minus ref in count slots of one comparison each, slot 0 at the reference edge nearest
+    first; nan where a slot holds no compared edge."""
+    pairs = phase_errors(ref_edges, fb_edges)
+    spacing = period / EDGES
+    slots = np.full(count, np.nan)
+    for ref, error in pairs:
+        slot = (ref - first) / spacing
+        index = int(round(slot))
+        if abs(slot - index) < 0.25 and 0 <= index < count:
+            slots[index] = error
+    return slots
+
+
+def cycle_gap_pct(model_errors, transistor_errors, step):
+    """Largest gap between two phase-error transients, each taken as the mean of every EDGES
+    successive comparisons from the step, in percent of the step."""
+    model_errors = np.asarray(model_errors, float)
+    transistor_errors = np.asarray(transistor_errors, float)
+    if model_errors.ndim != 1 or model_errors.shape != transistor_errors.shape:
+        raise MeasureError("the two transients must be lists of the same length")
+    if len(model_errors) < EDGES or len(model_errors) % EDGES:
+        raise MeasureError(f"a transient must hold whole crystal cycles of {EDGES} comparisons")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(transistor_errors))):
+        raise MeasureError("a transient has a missing comparison")
+    if not math.isfinite(step) or step == 0:
+        raise MeasureError("the step must be a finite, non-zero time")
+    gaps = model_errors.reshape(-1, EDGES).mean(axis=1) - transistor_errors.reshape(-1, EDGES).mean(axis=1)
+    return float(100 * np.max(np.abs(gaps)) / abs(step))
+
+
 def filter_charges(time, plate, vctrl, instants, c1, c2):
     """Charge that enters the filter between successive instants (C1 on plate, C2 on vctrl)."""
     instants = np.asarray(instants, float)

@@ -206,6 +206,69 @@ class Loop(unittest.TestCase):
             measure.static_phase_error([1 * NS], [2 * NS], 0, 1e-6, 1 * NS)
 
 
+# ---- model agreement -------------------------------------------------------
+
+class Agreement(unittest.TestCase):
+
+    def setUp(self):
+        case = DATA["agreement"]
+        self.step = case["step_ps"] * PS
+        self.model = np.array(case["model_ps"]) * PS
+        self.transistor = np.array(case["transistor_ps"]) * PS
+
+    def test_known_answer(self):
+        gap = measure.cycle_gap_pct(self.model, self.transistor, self.step)
+        self.assertAlmostEqual(gap, DATA["agreement"]["gap_pct"], places=9)
+
+    def test_both_orders(self):
+        forward = measure.cycle_gap_pct(self.model, self.transistor, self.step)
+        self.assertAlmostEqual(measure.cycle_gap_pct(self.transistor, self.model, self.step), forward, places=12)
+        cycles = len(self.model) // 4
+        reversed_cycles = lambda values: values.reshape(cycles, 4)[::-1].ravel()
+        self.assertAlmostEqual(measure.cycle_gap_pct(reversed_cycles(self.model), reversed_cycles(self.transistor),
+                                                     self.step), forward, places=12)
+
+    def test_index_offsets_cancel_within_a_cycle(self):
+        offsets = np.tile([30, -30, 10, -10], len(self.transistor) // 4) * PS
+        self.assertAlmostEqual(measure.cycle_gap_pct(self.transistor + offsets, self.transistor, self.step), 0,
+                               places=9)
+
+    def test_factor_of_two(self):
+        self.assertAlmostEqual(measure.cycle_gap_pct(self.model, self.transistor, 2 * self.step), 1.75, places=9)
+        self.assertAlmostEqual(measure.cycle_gap_pct(2 * self.transistor, self.transistor, self.step), 73.75,
+                               places=9)
+
+    def test_swapped_sign(self):
+        self.assertAlmostEqual(measure.cycle_gap_pct(self.transistor, self.transistor, self.step), 0, places=12)
+        self.assertAlmostEqual(measure.cycle_gap_pct(-self.transistor, self.transistor, self.step), 147.5, places=9)
+        self.assertAlmostEqual(measure.cycle_gap_pct(self.model, self.transistor, -self.step), 3.5, places=9)
+
+    def test_garbled_input_fails(self):
+        model, transistor, step = self.model, self.transistor, self.step
+        spoilt = transistor.copy()
+        spoilt[5] = np.nan
+        for name, arguments in (("lengths differ", (model[:8], transistor, step)),
+                                ("part of a cycle", (model[:10], transistor[:10], step)),
+                                ("empty", ([], [], step)),
+                                ("missing comparison", (model, spoilt, step)),
+                                ("zero step", (model, transistor, 0.0)),
+                                ("two dimensions", (model.reshape(3, 4), transistor.reshape(3, 4), step))):
+            with self.subTest(name), self.assertRaises(measure.MeasureError):
+                measure.cycle_gap_pct(*arguments)
+
+    def test_slots(self):
+        ref = 2 * NS + np.arange(16) * 6.25 * NS
+        errors = (1000 - 50 * np.arange(16)) * PS
+        fb = np.delete(ref + errors, 6)
+        slots = measure.comparison_slots(ref, fb, ref[4] + 0.3 * NS, 8)
+        np.testing.assert_allclose(slots[[0, 1, 3, 4, 5, 6, 7]] / PS, (errors[[4, 5, 7, 8, 9, 10, 11]]) / PS, atol=1e-6)
+        self.assertTrue(np.isnan(slots[2]))
+        late = measure.comparison_slots(ref, ref - errors, ref[0], 4)
+        np.testing.assert_allclose(late / PS, -errors[:4] / PS, atol=1e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.comparison_slots(ref[:1], fb, ref[0], 4)
+
+
 # ---- ring ------------------------------------------------------------------
 
 class Bands(unittest.TestCase):

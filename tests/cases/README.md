@@ -9,5 +9,5 @@ The cases below are written for the measurement tests. Each has a known answer.
 | wave_short_row.txt        | wave_good.txt with one value missing                                    | must fail |
 | wave_time_backwards.txt   | wave_good.txt with two rows exchanged                                   | must fail |
 | wave_empty.txt            | nothing                                                                 | must fail |
-| edges.json                | quadrupler edge offsets, loop phase errors per index, bands and targets | as given in the file |
+| edges.json                | quadrupler edge offsets, loop phase errors per index, bands and targets, and a model and transistor step transient | as given in the file |
 | model_params_tt.json      | loop model parameters at tt from the first loop's recorded figures, the rest at the architecture's nominal values; written by model_params_tt.py | as given in the file |
