@@ -311,7 +311,6 @@ def tuning(where, folder, table):
 # quad: trim search and edge error
 # ============================================================================
 
-QUAD_CYCLE = 1
 QUAD_STEP = 20e-12
 AMPLITUDES = (0.4, 1.2)
 
@@ -410,31 +409,34 @@ def quad_lines(where, dcc, dly, detector=True, state=None, amplitude=AMPLITUDES[
     return lines
 
 
-def quad_run(where, folder, dcc, dly, name, state, amplitude, cycle=QUAD_CYCLE):
-    """The four reference edges (s) of one crystal cycle of a run from state, with the detector,
-    and those of the cycle before. Cycles count from the state's own boundary."""
+def quad_run(where, folder, dcc, dly, name, state, amplitude, last_edge):
+    """The four reference edges (s) of the first crystal cycle of a run from state, with the
+    detector, run until 0.5 ns after last_edge (s past the crystal boundary). The cycle counts
+    from the state's own boundary."""
     shift = state.offset()
+    if not 0 < last_edge < measure.CRYSTAL:
+        raise BenchError("the last edge of the figure run's cycle lies outside the cycle")
     body = quad_lines(where, dcc, dly, True, state, amplitude) + [
         ".options method=trap klu",
         ".control",
-        f"tran {QUAD_STEP:.3g} {(cycle + 1) * measure.CRYSTAL + 6e-9 - shift:.5g} 0 {QUAD_STEP:.3g}",
+        f"tran {QUAD_STEP:.3g} {min(last_edge + 0.5e-9, measure.CRYSTAL) - shift:.5g} 0 {QUAD_STEP:.3g}",
         f"wrdata {name}.txt v(ref)",
         ".endc",
     ]
     spice.run("\n".join(body), folder, name, where)
     time, wave = measure.read_columns(folder / f"{name}.txt", ["ref"])
     edges = measure.crossings(time, wave["ref"], where["vdd"] / 2)
-    return (measure.cycle_edges(edges, cycle * measure.CRYSTAL - shift),
-            measure.cycle_edges(edges, (cycle - 1) * measure.CRYSTAL - shift))
+    return measure.cycle_edges(edges, -shift)
 
 
 class Trims:
-    """Successive approximation on dly (fine) and dcc, then a linear fit over codes around the best.
+    """A root search on dly (fine) and dcc, then a linear fit over codes around the best.
 
     Every trial is two crystal cycles of one transient: the codes change just after a rising
     zero crossing of XIN, one cycle settles and the next is measured. The squaring buffer's
     coupling settles before the first trial and after a change of crystal amplitude, one cycle
-    at a time until two cycles in a row give the same edges."""
+    at a time until two cycles in a row give the same edges. The node voltages at the start of
+    a kept trial's measured cycle are saved, for runs that start from them."""
 
     SETTLE_LEAST = 3
     SETTLE_MOST = 8
@@ -444,7 +446,8 @@ class Trims:
     def __init__(self, where, folder, amplitude=AMPLITUDES[0]):
         self.where, self.folder, self.amplitude = where, folder, amplitude
         self.session, self.cycle, self.codes = None, 0, None
-        self.runs, self.edges, self.settle_moved = {}, {}, {}
+        self.runs, self.edges, self.settle_moved, self.fitted, self.states = {}, {}, {}, {}, {}
+        self.state = None
 
     def close(self):
         if self.session:
@@ -480,10 +483,11 @@ class Trims:
         self.settle_moved[self.amplitude] = moved
         return edges
 
-    def offsets(self, dcc, dly, again=False):
-        """Edge offsets of one trial; again applies and measures codes already tried."""
+    def offsets(self, dcc, dly, again=False, keep=False):
+        """Edge offsets of one trial; again applies and measures codes already tried, and keep
+        saves the state at the start of the measured cycle."""
         key = (dcc, dly)
-        if key in self.runs and not again:
+        if key in self.runs and not again and (key in self.states or not keep):
             return self.runs[key]
         previous, self.codes = self.codes, key
         if self.session is None:
@@ -497,25 +501,28 @@ class Trims:
             # A coarse change moves dbl1's bias node, so it gets a second cycle to settle.
             wait = 2 if (previous[1] >> 8) != (dly >> 8) else 1
             self.session.command(*self._set(dcc, dly))
-            self.cycle += wait + 1
+            self.cycle += wait
+            if keep:
+                self.session.run_to(self.cycle * measure.CRYSTAL)
+                self.states[key] = session_state(self.session)
+            self.cycle += 1
             self.session.run_to(self.cycle * measure.CRYSTAL + self.CHANGE)
             edges = self._edges()
         self.runs[key], self.edges[key] = measure.edge_offsets(edges), edges
         return self.runs[key]
 
     def switch(self, amplitude):
-        """Change the crystal amplitude at the next crystal boundary and let the input settle."""
-        self.cycle += 1
-        self.session.run_to(self.cycle * measure.CRYSTAL)
+        """Change the crystal amplitude and let the input settle at the present codes."""
+        # The amplitude changes CHANGE after a zero crossing, a step of some 50 mV at XIN
+        # that the input's settle absorbs, rather than a cycle later.
         self.session.command(f"alter Vxtal sin = [ 0 {amplitude / 2:g} {1 / measure.CRYSTAL:g} 0 0 0 ]")
-        self.amplitude, self.runs, self.edges = amplitude, {}, {}
-        self._settle()
+        self.amplitude, self.runs, self.edges, self.states = amplitude, {}, {}, {}
+        edges = self._settle()
+        self.runs[self.codes], self.edges[self.codes] = measure.edge_offsets(edges), edges
 
-    def capture(self):
-        """Node voltages at the next crystal boundary, where the figure run starts."""
-        self.cycle += 1
-        self.session.run_to(self.cycle * measure.CRYSTAL)
-        self.state = session_state(self.session)
+    def capture(self, coarse, dcc, fine):
+        """The saved state of the chosen codes, where the figure run starts."""
+        self.state = self.states[(dcc, coarse << 8 | fine)]
 
     def delay(self, coarse, fine):
         """ΔT1, the time from edge 1 to edge 2, at dcc 64 (s)."""
@@ -529,30 +536,52 @@ class Trims:
                 return coarse
         raise BenchError("no coarse setting of dly reaches 6.25 ns")
 
-    def ranges(self, coarse):
-        """dly's coarse step and fine range (s), from trials at dcc 64 next to the chosen coarse setting."""
-        other = coarse - 1 if coarse else coarse + 1
-        fine_range = self.delay(coarse, 255) - self.delay(coarse, 0)
-        step = abs(self.delay(coarse, 255) - self.delay(other, 255))
-        return step, fine_range
-
-    def search(self, ranges=False):
-        """Codes for the present amplitude: (coarse, dcc, fine, fitted model), and with ranges the
-        coarse step and fine range as well. Ends with the state captured at the best codes."""
+    def search(self):
+        """Codes for the present amplitude: (coarse, dcc, fine, fitted model). Ends with the
+        state captured at the best codes."""
         coarse = self.coarse()
-        found_ranges = self.ranges(coarse) if ranges else None
-        dcc, fine = 0, 0
-        for step in range(8):
-            trial_fine = fine | 1 << (7 - step)
-            trial_dcc = dcc | (1 << (6 - step) if step < 7 else 0)
-            offsets = self.offsets(trial_dcc, coarse << 8 | trial_fine)
-            if offsets[1] - offsets[0] <= 0:
-                fine = trial_fine
-            if step < 7 and DCC_LATER * (offsets[2] - offsets[0]) <= 0:
-                dcc = trial_dcc
+        self.offsets(64, coarse << 8 | 128)
+        dcc, fine = self.roots(coarse)
         found = self.fit(coarse, dcc, fine)
-        self.capture()
-        return (*found, found_ranges) if ranges else found
+        self.capture(*found[:3])
+        return found
+
+    def follow(self, previous):
+        """Codes for the present amplitude, starting from another amplitude's result (coarse, dcc,
+        fine, fitted model). The settled trial at those codes moves the model's intercept, and
+        the codes that it then predicts over the whole range are tried and refined as in fit.
+        A prediction at an end of the fine range falls back to the full search."""
+        coarse, dcc, fine, model = previous
+        measured = self.offsets(dcc, coarse << 8 | fine)
+        self.offsets(64, coarse << 8 | 128)
+        moved = model.copy()
+        moved[0] += measured - (model[0] + model[1] * dcc + model[2] * fine)
+        start = self.best(moved, 64, 128, spread=64)
+        if start[1] in (0, 255):
+            return self.search()
+        self.fitted[self.amplitude] = False
+        found = self.refine(coarse, moved, start)
+        self.capture(*found[:3])
+        return found
+
+    def _tried(self, coarse):
+        return {(d, dly & 255): offsets for (d, dly), offsets in self.runs.items() if dly >> 8 == coarse}
+
+    def roots(self, coarse):
+        """dcc and fine codes nearest the roots of edge 3's and edge 2's offsets against edge 1.
+
+        Edge 2 against edge 1 is ΔT1 and depends on the fine code alone, and edge 3 against
+        edge 1 is the duty error and depends on dcc alone, so every trial at this coarse setting
+        is a point on both curves and one trial moves both searches."""
+        for trial in range(ROOT_TRIALS + 1):
+            tried = self._tried(coarse)
+            fine, fine_done = next_code([(f, o[1] - o[0]) for (_, f), o in tried.items()], 255, FINE_GUESS)
+            dcc, dcc_done = next_code([(d, DCC_LATER * (o[2] - o[0])) for (d, _), o in tried.items()], 127, DCC_GUESS)
+            if fine_done and dcc_done:
+                break
+            if trial < ROOT_TRIALS:
+                self.offsets(dcc, coarse << 8 | fine)
+        return dcc, fine
 
     SPREAD = 4
 
@@ -571,28 +600,110 @@ class Trims:
         return min(grid, key=predicted)
 
     def fit(self, coarse, dcc, fine, spread=SPREAD):
-        """Fit each edge linearly in both codes over three trials and take the best codes near the
-        search's. The fit is then moved onto the trial at those codes, and the codes that it then
-        predicts are tried as well; the better of the two trials is kept and applied last."""
-        points = [(dcc, fine), (min(dcc + spread, 127), fine), (dcc, min(fine + spread, 255))]
-        if points[1][0] == dcc:
-            points[1] = (dcc - spread, fine)
-        if points[2][1] == fine:
-            points[2] = (dcc, fine - spread)
-        table = np.array([(d, f, *self.offsets(d, coarse << 8 | f)) for d, f in points], float)
-        design = np.column_stack([np.ones(len(table)), table[:, 0], table[:, 1]])
-        model = np.linalg.solve(design, table[:, 2:])
+        """Fit each edge linearly in both codes over the trials within two spreads of (dcc, fine),
+        then refine from the best codes near the start. Where those trials do not span both
+        codes, the one nearest the start (or the start itself) is joined by trials a spread away
+        from it in dcc and in fine."""
+        tried = self._tried(coarse)
+        model = local_model(tried, (dcc, fine), 2 * spread)
+        if model is None:
+            near = [code for code in tried if max(abs(code[0] - dcc), abs(code[1] - fine)) <= spread]
+            anchor = min(near, key=lambda code: abs(code[0] - dcc) + abs(code[1] - fine)) if near else (dcc, fine)
+            for d, f in (anchor,
+                         (anchor[0] + spread if anchor[0] + spread <= 127 else anchor[0] - spread, anchor[1]),
+                         (anchor[0], anchor[1] + spread if anchor[1] + spread <= 255 else anchor[1] - spread)):
+                self.offsets(d, coarse << 8 | f)
+            model = local_model(self._tried(coarse), (dcc, fine), 2 * spread)
+        if model is None:
+            raise BenchError(f"the trials near codes {dcc}, {fine} do not span both codes")
+        self.fitted[self.amplitude] = True
+        return self.refine(coarse, model, self.best(model, dcc, fine))
 
-        first = self.best(model, dcc, fine)
-        measured = self.offsets(first[0], coarse << 8 | first[1])
+    def refine(self, coarse, model, first):
+        """Try the model's best codes, move the model onto that trial, and try the codes that it
+        then predicts as well. The better of the two trials is kept and applied last."""
+        measured = self.offsets(first[0], coarse << 8 | first[1], keep=True)
+        model = model.copy()
         model[0] += measured - (model[0] + model[1] * first[0] + model[2] * first[1])
-        second = self.best(model, dcc, fine)
+        second = self.best(model, *first)
         if second == first:
             return coarse, first[0], first[1], model
-        if np.max(np.abs(self.offsets(second[0], coarse << 8 | second[1]))) < np.max(np.abs(measured)):
+        if np.max(np.abs(self.offsets(second[0], coarse << 8 | second[1], keep=True))) < np.max(np.abs(measured)):
             return coarse, second[0], second[1], model
-        self.offsets(first[0], coarse << 8 | first[1], again=True)
+        self.offsets(first[0], coarse << 8 | first[1], again=True, keep=True)
         return coarse, first[0], first[1], model
+
+
+ROOT_TRIALS = 6
+CLOSE = 16
+NEAR = 4e-12
+FINE_GUESS = 32
+DCC_GUESS = 16
+
+
+def next_code(points, top, guess, close=CLOSE, near=NEAR):
+    """The next code to try for the root of a rising function of one code (0 to top), from
+    (code, value) points, and whether the search is done. It is done once a tried code gives
+    near (s) or less, which is then returned, once the root is bracketed by tried codes close or
+    fewer apart, the interpolated root being returned, or once it lies beyond an end code that
+    has been tried."""
+    if not points:
+        raise BenchError("a root search needs one or more trials")
+    values = dict(points)
+    nearest = min(values, key=lambda code: abs(values[code]))
+    if abs(values[nearest]) <= near:
+        return nearest, True
+    below = [code for code, value in values.items() if value <= 0]
+    above = [code for code, value in values.items() if value > 0]
+    if below and above:
+        low, high = max(below), min(above)
+        if high < low:
+            raise BenchError("the trim curve does not rise with its code")
+
+        # The secant through the two points nearest the root converges faster than the
+        # bracket's own chord on a curved delay. Where it leaves the bracket, the chord is used.
+        first, second = sorted(values, key=lambda code: abs(values[code]))[:2]
+        guess = math.nan
+        if values[first] != values[second]:
+            guess = first - values[first] * (first - second) / (values[first] - values[second])
+        if not low <= guess <= high:
+            guess = low - values[low] * (high - low) / (values[high] - values[low])
+        if high - low <= close:
+            return min(max(round(guess), low), high), True
+        return min(max(round(guess), low + 1), high - 1), False
+    if not above and top in values:
+        return top, True
+    if not below and 0 in values:
+        return 0, True
+
+    # one side only: step from the point nearest the root along the secant, or by guess
+    ordered = sorted(values, key=lambda code: abs(values[code]))
+    nearest = ordered[0]
+    step = guess if below else -guess
+    if len(ordered) > 1 and values[ordered[1]] != values[nearest]:
+        slope = (values[nearest] - values[ordered[1]]) / (nearest - ordered[1])
+        if slope > 0:
+            step = -values[nearest] / slope
+    code = min(max(round(nearest + step), 0), top)
+    if code == nearest:
+        code = min(max(nearest + (1 if below else -1), 0), top)
+    return code, False
+
+
+def local_model(tried, center, reach):
+    """Each edge's offset as a + b dcc + c fine, by least squares over the trials within reach
+    codes of center in both codes, or None where those trials do not span both codes by two or
+    more codes each way."""
+    near = [(d, f, *offsets) for (d, f), offsets in tried.items()
+            if abs(d - center[0]) <= reach and abs(f - center[1]) <= reach]
+    if len(near) < 3:
+        return None
+    table = np.array(near, float)
+    codes = table[:, :2] - table[:, :2].mean(axis=0)
+    if np.linalg.svd(codes, compute_uv=False)[-1] < 2:
+        return None
+    design = np.column_stack([np.ones(len(table)), table[:, 0], table[:, 1]])
+    return np.linalg.lstsq(design, table[:, 2:], rcond=None)[0]
 
 
 DCC_LATER = 1
@@ -603,16 +714,17 @@ def amplitude_name(amplitude):
 
 
 def quad(where, folder):
-    """Both crystal amplitudes, each trimmed by its own search in one session, then a figure
-    run with the detector from each search's state."""
+    """Both crystal amplitudes trimmed in one session, the second from the first's codes, then
+    a figure run with the detector from each amplitude's state."""
     trims, found = Trims(where, folder, AMPLITUDES[0]), {}
     try:
         for amplitude in AMPLITUDES:
             if amplitude != trims.amplitude:
                 trims.switch(amplitude)
-            result = trims.search(ranges=not found)
-            if not found:
-                ranges = result[-1]
+            if found:
+                result = trims.follow(found[AMPLITUDES[0]][:4])
+            else:
+                result = trims.search()
             found[amplitude] = (*result[:4], trims.state, dict(trims.edges))
     finally:
         trims.close()
@@ -621,28 +733,33 @@ def quad(where, folder):
     for amplitude, (coarse, dcc, fine, model, state, trials) in found.items():
         name = amplitude_name(amplitude)
         dly = coarse << 8 | fine
-        edges, before = quad_run(where, folder, dcc, dly, f"quad_{name}", state, amplitude)
+        searched_edges = trials[(dcc, dly)]
+        last_edge = searched_edges[-1] - math.floor(searched_edges[0] / measure.CRYSTAL) * measure.CRYSTAL
+        edges = quad_run(where, folder, dcc, dly, f"quad_{name}", state, amplitude, last_edge)
         error = measure.edge_error(edges)
         error_mid = measure.edge_error(trials[(64, coarse << 8 | 128)])
         worst, pretrim = max(worst, error), max(pretrim, error_mid)
         offsets = measure.edge_offsets(edges)
+        searched = measure.edge_offsets(searched_edges)
         print(f"edge_error_{name}_ps = {error * 1e12:.4g}")
         print(f"edge_error_pretrim_{name}_ps = {error_mid * 1e12:.4g}")
-        print(f"settle_{name}_ps = {np.max(np.abs(offsets - measure.edge_offsets(before))) * 1e12:.4g}")
+        print(f"detector_shift_{name}_ps = {np.max(np.abs(offsets - searched)) * 1e12:.4g}")
         print(f"search_settle_{name}_ps = {trims.settle_moved[amplitude] * 1e12:.4g}")
         print(f"search_trials_{name} = {len(trials)}")
         for edge in range(measure.EDGES):
             print(f"edge{edge + 1}_offset_{name}_ps = {offsets[edge] * 1e12:.4g}")
-            print(f"edge{edge + 1}_per_dcc_step_{name}_ps = {model[1][edge] * 1e12:.4g}")
-            print(f"edge{edge + 1}_per_dly_step_{name}_ps = {model[2][edge] * 1e12:.4g}")
-        print(f"dcc_step_{name}_ps = {abs(model[1][2] - model[1][0]) * 1e12:.4g}")
-        print(f"dly_step_{name}_ps = {abs(model[2][1] - model[2][0]) * 1e12:.4g}")
+
+        # The second amplitude moves the first one's model, so its steps are the first's.
+        if trims.fitted[amplitude]:
+            for edge in range(measure.EDGES):
+                print(f"edge{edge + 1}_per_dcc_step_{name}_ps = {model[1][edge] * 1e12:.4g}")
+                print(f"edge{edge + 1}_per_dly_step_{name}_ps = {model[2][edge] * 1e12:.4g}")
+            print(f"dcc_step_{name}_ps = {abs(model[1][2] - model[1][0]) * 1e12:.4g}")
+            print(f"dly_step_{name}_ps = {abs(model[2][1] - model[2][0]) * 1e12:.4g}")
         print(f"dcc_code_{name} = {dcc}")
         print(f"dly_code_{name} = {dly}")
     print(f"edge_error_ps = {worst * 1e12:.4g}")
     print(f"edge_error_pretrim_ps = {pretrim * 1e12:.4g}")
-    print(f"dly_coarse_step_ns = {ranges[0] * 1e9:.4g}")
-    print(f"dly_fine_range_ns = {ranges[1] * 1e9:.4g}")
 
 
 # ============================================================================
@@ -775,8 +892,15 @@ class Loop:
         target = RATIO * FREF
         ring = RingRuns(self.where, self.folder, "ring")
         try:
-            at_vmid = [ring.point(band, VMID)[0] for band in range(BANDS)]
-            self.band = min(range(BANDS), key=lambda band: abs(at_vmid[band] - target))
+            # Each band adds capacitance, so the search stops at the first band below the target.
+            at_vmid = []
+            for band in range(BANDS):
+                at_vmid.append(ring.point(band, VMID)[0])
+                if band and at_vmid[-1] >= at_vmid[-2]:
+                    raise BenchError(f"band {band} runs no slower than band {band - 1} at vmid")
+                if at_vmid[-1] < target:
+                    break
+            self.band = min(range(len(at_vmid)), key=lambda band: abs(at_vmid[band] - target))
             low, _ = ring.point(self.band, VMID - 0.1)
             high, _ = ring.point(self.band, VMID + 0.1)
             self.gain = measure.gain(low, high, VMID - 0.1, VMID + 0.1)

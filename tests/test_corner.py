@@ -8,6 +8,8 @@ import sys
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
@@ -64,6 +66,58 @@ class Tuning(unittest.TestCase):
         self.assertAlmostEqual(math.log(curve[0] / parabola(1.05)), low_slope * (low_level - 1.05), places=9)
         self.assertLess(curve[0], curve[1])
         self.assertLess(curve[1], curve[2])
+
+
+class TrimSearch(unittest.TestCase):
+
+    @staticmethod
+    def search(curve, top, guess, start):
+        points = [(code, curve(code)) for code in start]
+        for trial in range(12):
+            code, done = corner.next_code(points, top, guess)
+            if done:
+                return code, trial
+            points.append((code, curve(code)))
+        return code, None
+
+    def test_root_of_a_curved_delay(self):
+        # 1/I delay of a starved stage, 2.8 ps a code near its root at code 183.4
+        curve = lambda code: 2.8e-12 * (1 / 256 - 1 / (256 + code) - (1 / 256 - 1 / 439.4)) / (1 / 439.4 - 1 / 440.4)
+        code, trials = self.search(curve, 255, 32, [128, 255])
+        self.assertLessEqual(abs(code - 183.4), 2)
+        self.assertLessEqual(trials, 4)
+
+    def test_root_from_one_side(self):
+        for root in (20.7, 100.2):
+            with self.subTest(root=root):
+                code, trials = self.search(lambda code: 6.5e-12 * (code - root), 127, 16, [64])
+                self.assertLessEqual(abs(code - root), 1)
+                self.assertLessEqual(trials, 3)
+
+    def test_root_beyond_an_end(self):
+        self.assertEqual(self.search(lambda code: (code + 10.0) * 1e-12, 127, 16, [64])[0], 0)
+        self.assertEqual(self.search(lambda code: (code - 200.0) * 1e-12, 127, 16, [64])[0], 127)
+
+    def test_done_near_the_root(self):
+        self.assertEqual(corner.next_code([(40, -30e-12), (70, 3e-12)], 127, 16), (70, True))
+        self.assertEqual(corner.next_code([(40, -30e-12), (70, 5e-12)], 127, 16), (66, False))
+        self.assertEqual(corner.next_code([(60, -30e-12), (70, 5e-12)], 127, 16), (69, True))
+
+    def test_falling_curve_fails(self):
+        with self.assertRaises(corner.BenchError):
+            corner.next_code([(10, 5e-11), (20, -5e-11)], 127, 16)
+        with self.assertRaises(corner.BenchError):
+            corner.next_code([], 127, 16)
+
+    def test_local_model(self):
+        truth = np.array([[1.0, -2.0, 3.0, -2.0], [-3.0, -3.0, 3.0, 3.0], [-1.0, 1.0, -1.0, 1.0]]) * 1e-12
+        trials = {(d, f): truth[0] + truth[1] * d + truth[2] * f for d, f in ((60, 180), (64, 180), (60, 184), (90, 90))}
+        model = corner.local_model(trials, (61, 181), 8)
+        np.testing.assert_allclose(model, truth, atol=1e-18)
+        in_line = {code: trials[code] for code in ((60, 180), (64, 180), (90, 90))}
+        self.assertIsNone(corner.local_model(in_line, (61, 181), 8))
+        diagonal = {(60 + k, 180 + k): truth[0] for k in range(3)}
+        self.assertIsNone(corner.local_model(diagonal, (61, 181), 8))
 
 
 class Parameters(unittest.TestCase):
