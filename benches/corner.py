@@ -511,12 +511,13 @@ class Trims:
         self.runs[key], self.edges[key] = measure.edge_offsets(edges), edges
         return self.runs[key]
 
-    def switch(self, amplitude):
-        """Change the crystal amplitude and let the input settle at the present codes."""
+    def switch(self, amplitude, dcc, dly):
+        """Change the crystal amplitude and the codes together, and let the input settle."""
         # The amplitude changes CHANGE after a zero crossing, a step of some 50 mV at XIN
         # that the input's settle absorbs, rather than a cycle later.
-        self.session.command(f"alter Vxtal sin = [ 0 {amplitude / 2:g} {1 / measure.CRYSTAL:g} 0 0 0 ]")
-        self.amplitude, self.runs, self.edges, self.states = amplitude, {}, {}, {}
+        self.session.command(*self._set(dcc, dly),
+                             f"alter Vxtal sin = [ 0 {amplitude / 2:g} {1 / measure.CRYSTAL:g} 0 0 0 ]")
+        self.amplitude, self.codes, self.runs, self.edges, self.states = amplitude, (dcc, dly), {}, {}, {}
         edges = self._settle()
         self.runs[self.codes], self.edges[self.codes] = measure.edge_offsets(edges), edges
 
@@ -546,19 +547,16 @@ class Trims:
         self.capture(*found[:3])
         return found
 
-    def follow(self, previous):
+    def follow(self, previous, reference):
         """Codes for the present amplitude, starting from another amplitude's result (coarse, dcc,
-        fine, fitted model). The settled trial at those codes moves the model's intercept, and
-        the codes that it then predicts over the whole range are tried and refined as in fit.
-        A prediction at an end of the fine range falls back to the full search."""
-        coarse, dcc, fine, model = previous
-        measured = self.offsets(dcc, coarse << 8 | fine)
-        self.offsets(64, coarse << 8 | 128)
+        fine, fitted model) and its offsets at mid codes (reference). The move between the two
+        amplitudes at mid codes, mostly the squaring buffer's duty, is added to the model's
+        intercept to choose dcc, while the fine code starts where it was, because that move
+        differs with the fine code by some tens of ps. The start is then refined as in fit."""
+        coarse, _, fine, model = previous
         moved = model.copy()
-        moved[0] += measured - (model[0] + model[1] * dcc + model[2] * fine)
-        start = self.best(moved, 64, 128, spread=64)
-        if start[1] in (0, 255):
-            return self.search()
+        moved[0] += self.offsets(64, coarse << 8 | 128) - reference
+        start = min(((dcc, fine) for dcc in range(128)), key=lambda code: self.predicted(moved, code))
         self.fitted[self.amplitude] = False
         found = self.refine(coarse, moved, start)
         self.capture(*found[:3])
@@ -586,18 +584,20 @@ class Trims:
     SPREAD = 4
 
     @staticmethod
-    def best(model, dcc, fine, spread=SPREAD):
+    def predicted(model, code):
+        """The model's worst edge offset at (dcc, fine)."""
+        edges = model[0] + model[1] * code[0] + model[2] * code[1]
+        return np.max(np.abs(edges - edges.mean()))
+
+    @classmethod
+    def best(cls, model, dcc, fine, spread=SPREAD):
         """The codes within two spreads of (dcc, fine) whose predicted worst edge is smallest."""
         def clip(code, top):
             return min(max(code, 0), top)
 
-        def predicted(code):
-            edges = model[0] + model[1] * code[0] + model[2] * code[1]
-            return np.max(np.abs(edges - edges.mean()))
-
         grid = [(d, f) for d in range(clip(dcc - 2 * spread, 127), clip(dcc + 2 * spread, 127) + 1)
                 for f in range(clip(fine - 2 * spread, 255), clip(fine + 2 * spread, 255) + 1)]
-        return min(grid, key=predicted)
+        return min(grid, key=lambda code: cls.predicted(model, code))
 
     def fit(self, coarse, dcc, fine, spread=SPREAD):
         """Fit each edge linearly in both codes over the trials within two spreads of (dcc, fine),
@@ -719,10 +719,11 @@ def quad(where, folder):
     trims, found = Trims(where, folder, AMPLITUDES[0]), {}
     try:
         for amplitude in AMPLITUDES:
-            if amplitude != trims.amplitude:
-                trims.switch(amplitude)
             if found:
-                result = trims.follow(found[AMPLITUDES[0]][:4])
+                first = found[AMPLITUDES[0]]
+                middle = first[0] << 8 | 128
+                trims.switch(amplitude, 64, middle)
+                result = trims.follow(first[:4], measure.edge_offsets(first[5][(64, middle)]))
             else:
                 result = trims.search()
             found[amplitude] = (*result[:4], trims.state, dict(trims.edges))
