@@ -92,8 +92,8 @@ sequencer would, on the block decks at the same corner, in the order below.
 
 | Step                          | Deck                                                        | Result |
 |-------------------------------|-------------------------------------------------------------|--------|
-| Trim search at 0.4 V pk-pk    | quadrupler with its regulator and bias, PFD with fb held low | dly, dcc, node voltages at a crystal boundary |
-| Band search at vmid           | ring on its regulator, lsring loaded by div and obuf (the ring bench's deck) | band |
+| Trim search at 0.4 V pk-pk    | quadrupler with its regulator and bias, PFD with fb held low (section 7) | dly, dcc, node voltages at the start of the kept trial's measured crystal cycle |
+| Band search at vmid           | ring on its regulator, lsring loaded by div and obuf (the ring bench's deck), from band 0 to the first band below 960 MHz | band |
 | Gain at vmid ± 0.1 V          | as above                                                    | K, and the pump code of section 3 |
 | Lock point                    | as above, a parabola through the three levels, then a secant search at the point itself | vlock, with the ring within 0.02 % of 960 MHz |
 | Divider release, ring state   | as above, at vlock                                          | time from the release to the first fb edge, node voltages of ring, lsring, regulator and obuf |
@@ -118,31 +118,170 @@ of each cycle moves less than 5 ps over them, and lockdet gives win = 1 in each.
 error is the mean over the four edge indices over the same cycles, and the power is drawn from
 vdd over them.
 
-The results below are from the schematic, from `python3 benches/corner.py loop --corner C` on
-the IP without lockdet, so win is not yet checked. CPU times were taken with the machine shared,
-which changes them by up to a factor of two.
+The results below are from the schematic, from `signoff sim signoff/dubra.toml loop --corner C
+--out build/final/loop_C` on the whole IP with lockdet. CPU times are user time from
+/usr/bin/time, with the machine shared by other runs, which moved the same quadrupler run by up
+to a third.
 
-| Quantity                                  | tt          | ss          | ff          |
-|-------------------------------------------|-------------|-------------|-------------|
-| Band, pump code                           | 3, 5        | 2, 5        | 5, 5        |
-| Trim codes dly, dcc                       | 474, 88     | 193, 87     | 831, 84     |
-| vlock from the chord, from the ring       | 1.1571 V, 1.1486 V | 1.1804 V, 1.1745 V | 1.1580 V, 1.1486 V |
-| R, C1                                     | 3.800 kΩ, 48.01 pF | 4.543 kΩ, 53.66 pF | 3.185 kΩ, 42.63 pF |
-| Icp up, down                              | 24.72, 24.72 µA | 21.29, 21.27 µA | 28.86, 28.96 µA |
-| τs, τf                                    | 154.8, 27.6 ns | 218.4, 25.4 ns | 104.0, 31.7 ns |
-| Run length after the pump's enable        | 1017 ns     | 1291 ns     | 805 ns      |
-| Divider release to first fb, ck to fb     | 800, 280 ps | 898, 376 ps | 740, 220 ps |
-| Phase step                                | 1001 ps     | 1001 ps     | 1004 ps     |
-| vctrl settled, against vlock              | 1.1504 V, 0.16 % | 1.1770 V, 0.21 % | 1.1501 V, 0.13 % |
-| Drift over the last ten cycles            | 1.5 ps      | 0.05 ps     | 2.7 ps      |
-| Static phase error                        | 7.7 ps      | 23.0 ps     | 2.4 ps      |
-| Power                                     | 4.31 mW     | 4.00 mW     | 4.82 mW     |
-| Locked                                    | 1           | 1           | 1           |
-| CPU time of the IP run, of the bench      | 17.0 min, not recorded | 31.1 min, 37.1 min | 23.0 min, 30.4 min |
+| Quantity                                  | tt                  | ss                  | ff                  |
+|-------------------------------------------|---------------------|---------------------|---------------------|
+| Band, pump code                           | 3, 5                | 2, 5                | 5, 5                |
+| Trim codes dly, dcc                       | 630, 100            | 215, 97             | 915, 96             |
+| vlock (ring's own 960 MHz point)          | 1.1567 V            | 1.1855 V            | 1.1557 V            |
+| K at vmid ± 0.1 V, at vlock               | 2.085, 2.06 /V      | 2.098, 1.996 /V     | 2.049, 2.027 /V     |
+| R, C1, C2                                 | 3.800 kΩ, 48.01 pF, 0.75 pF | 4.543 kΩ, 53.66 pF, 0.84 pF | 3.185 kΩ, 42.63 pF, 0.66 pF |
+| Icp up, down                              | 23.95, 23.89 µA     | 20.76, 20.66 µA     | 27.79, 27.80 µA     |
+| τs, τf                                    | 154.2, 28.28 ns     | 218.1, 25.65 ns     | 102.8, 32.98 ns     |
+| Run length after the pump's enable        | 1016 ns             | 1291 ns             | 803 ns              |
+| Divider release to first fb, ck to fb     | 801, 281 ps         | 897, 376 ps         | 741, 220 ps         |
+| Phase step                                | 1005 ps             | 999 ps              | 1001 ps             |
+| Start error of vctrl, plate (±3 mV)       | 1.72, 0.07 mV       | 2.69, 0.07 mV       | 1.35, 0.09 mV       |
+| vctrl settled, against vlock (±0.3 %)     | 1.1574 V, +0.055 %  | 1.1863 V, +0.068 %  | 1.1562 V, +0.039 %  |
+| fb edges a cycle, cycles with win = 1     | 4, 10 of 10         | 4, 10 of 10    | 4, 10 of 10         |
+| Drift over the last ten cycles (< 5 ps)   | 7.92 ps             | 0.96 ps             | 5.24 ps             |
+| Locked                                    | 0                   | 1                   | 0                   |
+| Static phase error                        | 17.6 ps             | 35.4 ps             | 17.1 ps             |
+| Power                                     | 6.20 mW             | 5.83 mW             | 6.90 mW             |
+| Model error (≤ 20 %), worst cycle         | 2.39 %, 4 of 40     | 2.90 %, 49 of 51    | 1.76 %, 3 of 31     |
+| CPU of the IP run, of the bench           | 21.4, 24.1 min      | 24.0, 26.9 min      | 22.0, 25.9 min      |
 
-The pump does not deliver its charge for the first comparisons after its enable (finding L11 of
-the design review). The table below gives the charge into the filter, C1 times the plate's step
-plus C2 times vctrl's, at each of the first ten comparisons, against Icp times the phase error.
+Every cycle of the lock window holds four fb edges and win = 1 at all three corners, but the
+loop is judged locked at ss only. At tt and ff the cycle means wander by 5 to 8 ps over some
+300 ns, so they move 7.9 and 5.2 ps over the last ten cycles against 5 ps, while ss approaches its
+static error within 1 ps. The cause is not established, and lock at tt and ff stays open
+(doc/failures.md, section 9).
+
+The pump now delivers its charge from the first comparison after its enable (finding L11 of the
+design review). The table below gives each of the first ten comparisons' charge into the filter,
+C1 times the plate's step plus C2 times vctrl's, against Icp times the phase error. From the
+third comparison on the charge runs 0.4 to 1.1 fC above Icp times the error, because the pump's
+curve crosses zero at the static phase error (17 to 35 ps, some 0.4 to 0.7 fC) and its slope near
+zero is about 1.38 Icp.
 
 | Comparison | tt: charge, expected | ss: charge, expected | ff: charge, expected |
 |------------|----------------------|----------------------|----------------------|
+| 1          | 21.97, 23.43 fC      | 19.35, 20.29 fC      | 25.31, 27.01 fC      |
+| 2          | 19.73, 20.17 fC      | 17.54, 17.80 fC      | 22.60, 22.70 fC      |
+| 3          | 16.98, 16.60 fC      | 15.01, 14.72 fC      | 18.99, 18.77 fC      |
+| 4          | 13.98, 13.29 fC      | 12.47, 11.92 fC      | 15.55, 15.06 fC      |
+| 5          | 11.03, 10.25 fC      | 10.18, 9.31 fC       | 12.34, 11.67 fC      |
+| 6          | 8.48, 7.84 fC        | 8.05, 7.03 fC        | 9.20, 8.80 fC        |
+| 7          | 6.92, 6.03 fC        | 6.47, 5.31 fC        | 7.35, 6.83 fC        |
+| 8          | 5.14, 4.31 fC        | 5.04, 3.92 fC        | 5.32, 4.70 fC        |
+| 9          | 3.30, 2.71 fC        | 3.77, 2.64 fC        | 3.26, 2.77 fC        |
+| 10         | 2.16, 1.60 fC        | 2.61, 1.50 fC        | 2.09, 1.40 fC        |
+
+## 6. Model against the transistor loop
+
+After the transistor run the loop bench runs the edge-by-edge model (model/) on the same step.
+Its parameters are those of model/nominal_tt.json, with the quantities below replaced by what the
+bench measured at the running corner.
+
+| Parameter                          | Taken from                                                              |
+|------------------------------------|-------------------------------------------------------------------------|
+| corner, vdd, temp                  | the running corner                                                      |
+| filter.r, filter.c1, filter.c2     | the filter's AC run                                                     |
+| pump.charge_c, pump.current_a      | scaled by the mean of the measured up and down currents over the file's current at the pump code |
+| pump.mismatch                      | up minus down over their mean                                           |
+| ring.freq_hz of the chosen band    | ln f as a parabola in vctrl through the ring runs at vmid and vmid ± 0.1 V, exact at the lock point, mapped onto vreg_r by the file's static regulator |
+| divider.delay_s                    | ck to fb at the lock point                                              |
+
+The model starts in the transistor run's own state. vctrl and the plate sit at vlock plus the
+start errors that the transistor run shows at the pump's enable, the first fb edge is late by the
+measured phase step at a reference edge of the same index, and the pump is held until that
+comparison has passed. The trims sit at the model's best codes, since both quadruplers are
+trimmed.
+
+model_error_pct is the largest gap between the two phase-error transients, each taken as the
+mean of the four comparisons in every crystal cycle from the step to the end of the lock window,
+in percent of the step. The mean over a crystal cycle removes the quadrupler's residual edge
+offsets, which differ between the transistors and the model's fit by a few ps each.
+
+The mean phase error of the first ten crystal cycles from the step is listed below, the model's
+first and the transistors' second. At tt and ff the largest gap falls in the undershoot, and at
+ss at the end of the run, where the transistors settle at their static phase error.
+
+| Cycle | tt                | ss                | ff                |
+|-------|-------------------|-------------------|-------------------|
+| 1     | 886, 880 ps      | 887, 887 ps      | 879, 866 ps      |
+| 2     | 376, 391 ps      | 390, 405 ps      | 375, 381 ps      |
+| 3     | 76, 99 ps        | 96, 106 ps       | 67, 84 ps        |
+| 4     | -61, -36 ps      | -33, -25 ps      | -84, -67 ps      |
+| 5     | -114, -95 ps     | -83, -72 ps      | -145, -134 ps    |
+| 6     | -129, -116 ps    | -99, -89 ps      | -160, -151 ps    |
+| 7     | -125, -113 ps    | -100, -93 ps     | -150, -146 ps    |
+| 8     | -114, -102 ps    | -94, -91 ps      | -132, -130 ps    |
+| 9     | -100, -93 ps     | -86, -86 ps      | -110, -112 ps    |
+| 10    | -87, -82 ps      | -78, -81 ps      | -89, -96 ps      |
+
+## 7. Trim search
+
+The quad bench and the loop bench trim the quadrupler with one search, run in a single ngspice
+session that stops, changes codes and resumes. A trial changes the codes just after a rising zero
+crossing of XIN, lets one crystal cycle settle and measures the next. The first cycle after a
+change is off by up to 51 ps, while the second lies within 1 ps of the third (ss, seed 5). The
+session opens with a settle of up to eight cycles, until two cycles in a row agree within 3 ps,
+and settles the same way after a change of crystal amplitude.
+
+The search at the first amplitude (0.4 V pk-pk) runs in the steps below.
+
+| Step           | Trials              | Result                                                             |
+|----------------|---------------------|--------------------------------------------------------------------|
+| Coarse setting | dcc 64, fine 255, from coarse 0 up | the shortest coarse setting that reaches 6.25 ns    |
+| Mid codes      | dcc 64, fine 128    | the pre-trim edge error                                            |
+| Root search    | 2 to 4              | the fine code that puts edge 2 on edge 1's grid, and the dcc code that does so for edge 3 |
+| Linear fit     | 0 to 3              | each edge's offset as a + b dcc + c fine over the trials within 8 codes |
+| Refinement     | 1 or 2              | the fit's best codes, then the codes it predicts once moved onto that trial |
+
+Edge 2 against edge 1 is ΔT1 and depends on the fine code alone, and edge 3 against edge 1 is
+the duty error and depends on dcc alone. Every trial is therefore a point on both curves and
+advances both searches. A search ends when a trial lands within 4 ps of its root, or when tried
+codes 16 or fewer apart bracket the root. The fit then reaches 8 codes from the root in each code.
+
+The second amplitude (1.2 V pk-pk) is applied together with mid codes, so the settle that follows
+gives its pre-trim figure. The move between the amplitudes at mid codes, added to the first
+amplitude's model, picks dcc. The fine code starts where the first amplitude left it, because that
+move changes with the fine code. Moving both codes by it left one trial 18 fine codes off and its
+edge error at 29.1 ps. The refinement then runs as above.
+
+The node voltages at the start of each refinement trial's measured cycle are kept. The figure
+run with the detector starts from the chosen trial's state and simulates that one cycle, and
+detector_shift_*_ps gives how far its edge offsets lie from the search's. The bench no longer
+measures dly's coarse step and fine range, which benches/dbl1.sp prints for every coarse setting
+at every corner (dly_coarse_step_ns, dly_fine_range_ns, dly_overlap_ns).
+
+The five mismatch samples at ss gave the figures below, from `signoff sim -j 1
+signoff/dubra.toml quad --corner ss --samples 5 --out build/final/quad_ss` on the schematic.
+The pre-trim figure is the worse of the two amplitudes at mid codes.
+
+| Sample | Edge error, 0.4 V | Edge error, 1.2 V | Pre-trim | dcc, dly at 0.4 V | dcc, dly at 1.2 V | Trials, 0.4 V and 1.2 V |
+|--------|-------------------|-------------------|----------|-------------------|-------------------|-------------------------|
+| 1      | 1.76 ps          | 5.65 ps           | 262 ps   | 48, 254           | 92, 255           | 7, 3                    |
+| 2      | 1.94 ps          | 3.56 ps           | 175 ps   | 91, 187           | 90, 192           | 7, 3                    |
+| 3      | 4.58 ps          | 6.55 ps           | 212 ps   | 82, 215           | 91, 221           | 7, 3                    |
+| 4      | 3.11 ps          | 5.14 ps           | 260 ps   | 111, 197          | 88, 203           | 10, 3                   |
+| 5      | 10.53 ps         | 10.10 ps          | 128 ps   | 58, 177           | 82, 180           | 8, 3                    |
+
+The second amplitude ends 1.6 to 3.9 ps worse than the first in four samples of five, because
+its refinement has two trials and the first amplitude's slopes. The worst edge, 10.53 ps in
+sample 5 at 0.4 V pk-pk, is the same sample's worst with the earlier search (10.22 ps), which
+points to that sample's own asymmetry rather than the search. In sample 1 both amplitudes end at
+the top of coarse setting 0 (fine codes 254 and 255), where the calibrator would carry into the
+next coarse setting, while the bench keeps the coarse setting that its first trials chose.
+
+## 8. CPU time
+
+The CPU time of the loop and quad benches is listed below, as user time from /usr/bin/time of
+the whole `signoff sim` run. The earlier figures are from the same commands on the previous
+search, with the machine shared in the same way.
+
+| Run                            | Earlier    | Now        |
+|--------------------------------|------------|------------|
+| loop, tt                       | 24.9 min   | 24.1 min   |
+| loop, ss                       | 27.5 min   | 26.9 min   |
+| loop, ff                       | 27.2 min   | 25.9 min   |
+| quad, ss, five samples         | 40.8 min   | 19.2 min   |
+
+The loop bench's own run of the IP is unchanged in length, so its saving is the trim search and
+the band search, which stops at the first band below 960 MHz (seven ring runs at ss against
+twelve).
