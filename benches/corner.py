@@ -750,7 +750,7 @@ def quad(where, folder):
         for edge in range(measure.EDGES):
             print(f"edge{edge + 1}_offset_{name}_ps = {offsets[edge] * 1e12:.4g}")
 
-        # The second amplitude moves the first one's model, so its steps are the first's.
+        # steps only where the amplitude has a fit of its own
         if trims.fitted[amplitude]:
             for edge in range(measure.EDGES):
                 print(f"edge{edge + 1}_per_dcc_step_{name}_ps = {model[1][edge] * 1e12:.4g}")
