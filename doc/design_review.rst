@@ -146,8 +146,9 @@ findings below.
      - lockdet deck: window of 320 to 323 ps at tt, 355 to 364 ps at ss and 286 to 289 ps at ff,
        fb late and early. Logic bench case fast_ring_dead_pump_never_locks (no lock in 4000
        cycles). Relock figures are timed to the logic's lock bit (tb/relock.py in the model
-       bench). The loop bench reads win, but the results recorded in the loop design document
-       (section 5) were run on the IP without lockdet.
+       bench). The loop bench reads win from lockdet, 1 in each of the last ten cycles at tt, ss
+       and ff. The model bench's rows lockdet_window_lag and lockdet_window_lead (250 to 400 ps)
+       give 317.9 and 319.6 ps at tt, 353.0 and 356.5 ps at ss, 284.5 and 286.2 ps at ff.
    * - P2
      - dly's coarse bits are set before the ring runs, with nothing to measure. A setting that
        spans 3.5 to 6.0 ns leaves 6.25 ns out of reach and every edge 125 ps off, while the
@@ -158,9 +159,10 @@ findings below.
        COARSE phase holds fine at 255 and steps the coarse code up while the pattern asks for a
        longer ΔT1, and the fine search follows. cal_fail marks dly held at 0, or at coarse 3 with
        fine 255.
-     - dbl1 deck at tt, ss, ff, both crossings and ss with seeds 1 to 5. The quad bench prints
-       dly_coarse_step_ns and dly_fine_range_ns. Logic bench cases top_coarse_setting and
-       cold_start_edge_errors_high end at coarse 3. The carry constant is open (C2).
+     - dbl1 deck at tt, ss, ff, both crossings and ss with seeds 1 to 5, which prints the
+       coarse step and the fine range. The model bench's row dbl1_fine_overlap (above 0) gives
+       185.0, 200.0 and 167.1 ps at tt, ss and ff. Logic bench cases top_coarse_setting and
+       cold_start_edge_errors_high end at coarse 3, and COARSE_STEP is 150 (C2).
    * - P3
      - cp has one preset level, so Kvco cannot be measured and the pump keeps a default code. A
        part with K = 2 /V in place of 3 /V crosses at 4.7 MHz, under the 5 MHz row, while the
@@ -169,11 +171,12 @@ findings below.
      - lvl1 lvl0 select vmid − 0.1 V, vmid and vmid + 0.1 V. Band search counts the chosen band
        at both outer levels, and the logic sets each ratio's pump code from the difference. The
        model bench takes the bands and pump codes that the logic chose in its own cold start.
-     - cp and cp_preset decks, every level within 3.4 mV over the corners. Logic bench cases pump_code_k2
-       and pump_code_k3 (fc 6.30 to 7.54 MHz, margin 59.0° or more). PUMP_GAIN (671) comes from
-       the test parameter file, and tb/constants.py compares it with a fitted one. The model's
-       bandwidth and margin rows are in pending (``dubra:spec:bandwidth_*``,
-       ``dubra:spec:phase_margin``).
+     - Logic bench cases pump_code_k2 and pump_code_k3. PUMP_GAIN (797) comes from the fitted
+       typical parameters (model/nominal_tt.json). The model bench gives 5.437 to 6.285 MHz and
+       61.9° or more at tt, ss and ff. The rows preset_level_error (cp_preset deck with the bias
+       cell) and pump_preset_error (model bench) hold each level within 10 mV. Both miss at ff
+       (10.28 mV), because the levels scale with vref_q, which spreads 1.7 % over the corners.
+       They are open in pending.
    * - P4
      - On standby exit the pump charges the filter until the ring runs (24 µA into 49 pF for
        0.15 µs adds 74 mV, about 22 % in frequency). No bench timed the ring's start, and the
@@ -183,19 +186,20 @@ findings below.
        edges, then releases preset and enables the pump. After 16 cycles without one, band
        search restarts. The model holds the ring for the measured start time after ring_en.
      - ring_start deck, 50 ns from enable to a running fb at tt, at -40 and 125 °C. The model
-       bench prints ring_start_ns at each corner and relock_standby_us (0.650 µs on the test
-       parameter file).
+       bench's row ring_start (150 ns or less) gives 50 ns at tt, ss and ff, and relock_standby
+       gives 0.625, 0.75 and 0.625 µs. The logic bench's case standby_exit_filter_at_rails
+       checks that preset holds until a cycle shows three fb edges.
    * - P5
      - At 0.4 V pk-pk the crystal crosses the squaring threshold at 50 mV/ns. With -30 dB from
        the quadrupler's regulator the supply jitter comes to about 41 ps, where a bench at
        1.2 V pk-pk shows under 4 ps.
      - serious
      - Every quadrupler figure is taken at 0.4 and 1.2 V pk-pk and the worse is used. The
-       quadrupler regulator reaches -32.2 to -38.7 dB at 20 MHz, not the -40 dB of the plan.
-     - Quad and model benches at both amplitudes. The row is open. The model bench gives
-       42.3 ps at tt, 48.5 ps at ss and 29.5 ps at ff against 40 ps, with lsring, the divider
-       and obuf the largest path (design failures log, section 11). It is held by pending rows
-       ``dubra:spec:supply_jitter`` and ``budget-ldo-quad-psrr``.
+       quadrupler regulator reaches -32.2 to -38.0 dB at 20 MHz, not the -40 dB of the plan
+       (three attempts in the design failures log, section 2).
+     - Quad and model benches at both amplitudes. The model bench gives 37.86 ps at tt,
+       37.20 ps at ss and 31.74 ps at ff against 40 ps, the worse amplitude at each. The
+       regulator's budget is open in pending (``budget-ldo-quad-psrr``).
 
 3. Review of the first loop
 ===========================
@@ -219,7 +223,10 @@ deck rerun at ss and the pfd deck at ff. The findings are listed below.
      - The loop bench runs the whole IP of levels/dubra.sp on transistors at every corner from a
        1 ns step. The pump is enabled 1 ns before the reference edge that follows the first fb
        edge. The two-run form and its sign check are removed.
-     - Loop bench at tt, ss and ff, locked = 1 at each (loop design document, section 5).
+     - Loop bench at tt, ss and ff (loop design document, section 5). Every one of the last
+       ten cycles has four fb edges and win = 1 at each corner, but the cycle means move 7.9 ps
+       at tt and 5.2 ps at ff against 5 ps, so lock is 1 only at ss. Open in pending
+       (``dubra:spec:lock_typical``, ``dubra:spec:lock_corners``).
    * - L2
      - The PFD and pump gave 1.40 Icp within ±20 ps and about 1.0 Icp beyond at ff, so after a
        hop the loop crossed near 4.8 MHz.
@@ -236,29 +243,31 @@ deck rerun at ss and the pfd deck at ff. The findings are listed below.
        measured in place, with the filter on vctrl and the running ring as load.
      - benches/ldo_inplace.py, -43.0 to -48.4 dB at 20 MHz over the corners and crossings. The
        model bench's rejection run keeps the pump on vctrl and gives only -35.7 dB at tt and
-       -33.4 to -34.0 dB at ss, because the pump couples vdd onto vctrl at -35.0 dB. This is
-       open, and only ``dubra:spec:supply_jitter`` holds it in pending.
+       -33.4 to -34.0 dB at ss, because the pump couples vdd onto vctrl at -35.0 dB. The
+       supply-jitter row includes it and is met. The in-loop figure is open in pending
+       (``budget-ring-psrr-in-loop``).
    * - L4
      - The two-run form saved 15 % of CPU, while the whole loop fits in 30 minutes.
      - serious
      - The two-run form is dropped. The whole-IP run lasts 805 to 1291 ns after the pump's
        enable.
-     - Loop bench, IP run of 17.0 min at tt, 31.1 min at ss and 23.0 min at ff on a shared
-       machine.
+     - Loop bench, IP run of 21.4 min at tt, 24.0 min at ss and 22.0 min at ff, and 24.1 to
+       26.9 min for the whole bench, on a shared machine.
    * - L5
      - The settling run's divider delay was removed by phase0, and its ring load was a resistor
        with about a third of the ring's small-signal load.
      - moderate
      - The settling run is gone (L4). The model puts the lsring and divider delays in the phase
        path and fits the regulator's response with the ring as its load.
-     - Model bench. The model's agreement with the transistor loop is open, because the loop
-       bench prints no model_error_pct yet (``dubra:spec:model_agreement``).
+     - Loop bench, model_error_pct of 2.39 % at tt, 2.90 % at ss and 1.76 % at ff against
+       20 %, the model run from the bench's own figures at each corner.
    * - L6
      - The ring bench loaded lsring with 10 fF, and the IP's ring ran 1 to 1.5 % fast.
      - moderate
      - lsring is loaded with div and obuf. Most of the error was the bend of ln f across the
        window, so the loop bench finds vlock by a secant search on the ring at the point itself.
-     - Loop bench vlock_error_pct, 0.16 % at tt, 0.21 % at ss and 0.13 % at ff, against 0.3 %.
+     - Loop bench vlock_agreement_pct, 0.055 % at tt, 0.068 % at ss and 0.039 % at ff, against
+       0.3 %.
    * - L7
      - The top band reaches 1.56 GHz or more at ss, while div was shown to 1.5 GHz.
      - moderate
@@ -295,9 +304,9 @@ deck rerun at ss and the pfd deck at ff. The findings are listed below.
        cascode parks its current on dump.
      - pump_start deck, first whole comparison within 3 to 8 % of a settled one at every corner.
        In the vctrl_start deck at tt vctrl dips 4.87 mV with the pump held, and dump and the sink
-       node stray 18.8 mV and 75.7 mV from vctrl (88 to 112 mV and 230 to 350 mV before). The loop
-       bench prints the charge of the first ten comparisons. Its table in the loop design
-       document has no rows yet.
+       node stray 18.8 mV and 75.7 mV from vctrl (88 to 112 mV and 230 to 350 mV before). In
+       the loop bench the first comparison gives 21.97 fC against 23.43 fC at tt, 19.35 against
+       20.29 fC at ss and 25.31 against 27.01 fC at ff (loop design document, section 5).
 
 4. Review of the changed plan
 =============================
@@ -330,10 +339,9 @@ the plan alone. Findings C1 to C5 are listed below.
      - serious
      - The calibrator runs on flock. A carry moves the fine code the other way by COARSE_STEP.
      - Logic bench case dt1_drift_across_coarse_boundary (carry up to dly 662 and down to 363,
-       lock held), run on the test parameter file. COARSE_STEP is 112 in rtl/dubra_ctrl.sv,
-       derived from that file (1.0 ns over 8.9 ps), while dbl1's coarse step is 150 fine codes,
-       so on the cell a carry moves ΔT1 by about 0.2 ns. This is open, and no pending row holds
-       it.
+       lock held). COARSE_STEP is 150 in rtl/dubra_ctrl.sv, from the fitted typical parameters,
+       as dbl1's coarse bits steer 150 and 300 fine units. The model still treats the fine code
+       as linear with its mean step, so its own carries are less exact than the cell's.
    * - C3
      - With cal_fail set, lock after 64 good cycles takes 0.15 + 1.6 µs after standby, against
        1 µs.
@@ -354,8 +362,9 @@ the plan alone. Findings C1 to C5 are listed below.
      - moderate
      - Filter nodes start within ±3 mV of the lock point, and the run length follows from the
        measured τ.
-     - Loop bench prints start_error_vctrl_mv, start_error_plate_mv and run_length_ns (805 to
-       1291 ns).
+     - Loop bench prints start_error_vctrl_mv (1.72, 2.69 and 1.35 mV at tt, ss and ff),
+       start_error_plate_mv and run_length_ns. The tail still moves the cycle means by more
+       than 5 ps at tt and ff (L1).
 
 Five further cases of the same review, D1 to D5, are listed below. D1 to D3 do not stand
 against the design as built.
@@ -396,10 +405,10 @@ against the design as built.
      - Standby cases are missing: a standby of one strobe cycle, a standby of 7 R C1 or more
        from lock, and the start level set at reset against the first strobe after reset.
      - moderate
-     - Stands in part. Standby exits at every ratio, from 0 V and from vdd, are already covered.
-     - hop_schedule, standby_during_band_search and cal_fail_flagged_and_standby_relock in the
-       logic bench, and tb/relock.py. The three cases above are not in the logic bench yet, and
-       no pending row holds them.
+     - The cases were added. The write on the first strobe out of reset failed (dly stayed at
+       0x000), and dly now resets to its cold-start code 0x0ff.
+     - Logic bench cases standby_one_strobe, standby_long_from_lock, first_strobe_after_reset
+       and standby_exit_filter_at_rails, with hop_schedule and tb/relock.py.
    * - D5
      - The quadrupler regulator's PSRR, the PFD and pump's offset and the ring regulator's power
        miss their shares of the plan's budgets.
