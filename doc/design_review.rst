@@ -363,8 +363,8 @@ the plan alone. Findings C1 to C5 are listed below.
      - Filter nodes start within ±3 mV of the lock point, and the run length follows from the
        measured τ.
      - Loop bench prints start_error_vctrl_mv (1.72, 2.69 and 1.35 mV at tt, ss and ff),
-       start_error_plate_mv and run_length_ns. The tail still moves the cycle means by more
-       than 5 ps at tt and ff (L1).
+       start_error_plate_mv and run_length_ns. The cycle means still move by more than 5 ps
+       over the last ten cycles at tt and ff (L1).
 
 Five further cases of the same review, D1 to D5, are listed below. D1 to D3 do not stand
 against the design as built.
