@@ -432,17 +432,18 @@ and the last column gives what the benches measured.
      - ring path 22, quadrupler path 7, vdd-domain delays 8. Total 37 ps.
      - ring path 9 (K × PSRR of 0.015 /V at -43.0 dB in place), quadrupler path 17 (-32.2 dB),
        vdd-domain delays 8. Total 34 ps.
-     - Model bench 42.3 ps at tt, 48.5 ps at ss, 29.5 ps at ff. Each path alone gives 16 to
-       22 ps (ring), 9 to 18 ps (quadrupler) and 33 to 46 ps (lsring, div and obuf).
+     - Model bench 37.86 ps at tt, 37.20 ps at ss, 31.74 ps at ff. At tt and ratio 4 each
+       path alone gives 19.9 ps (ring), 10.3 ps (quadrupler) and 29.5 ps (vdd-domain delays).
    * - Static phase error (200 ps)
      - pump mismatch 10, offset and leakage 10, PFD skew 15, charge sharing 10. Total 45 ps.
      - pump mismatch 7 (2.5 % of a 286 ps reset), offset and leakage 10, PFD and pump charge at
        zero error 44. Total 61 ps.
-     - Loop bench 7.7 ps at tt, 23.0 ps at ss, 2.4 ps at ff.
+     - Loop bench 17.6 ps at tt, 35.4 ps at ss, 17.1 ps at ff.
    * - Power at 960 MHz (12 mW)
      - ring regulator 0.9, six other shares 7.0. Total 7.9 mW.
      - ring regulator 1.5. Total 8.5 mW.
-     - Loop bench 4.31 mW at tt.
+     - Loop bench 6.20 mW at tt.
 
-The hand shares for supply jitter do not hold. The model's path runs put lsring, the divider and
-obuf at four to six times their share, so the supply-jitter row stays open.
+The hand shares for supply jitter do not hold. The model's path runs put the vdd-domain delays
+(lsring, the divider and obuf) at about four times their share. The paths do not add in phase,
+and the row is met with 5 % of margin at tt.
