@@ -130,7 +130,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | The first fb edge of the whole-IP run rose 1473 ps after its reference edge, where 1000 ps was placed | The PFD latched up at the first reference edge while the divider was held, and the pump's switches, though disabled, pulled vctrl down by 34 mV. The ring ran 3 % slow for about 15 ns | The run starts from the trim search's PFD state, whose up is already latched with fb held low, as the IP's is while the divider is held. The step now measures 1001 to 1004 ps | `python3 benches/corner.py loop --corner tt`, a 100 ns run |
 | The first fb edge was placed from a fixed divider delay of 0.4 ns, while the divider took 208 to 357 ps from ck | A constant of the plan | The ring deck measures, at the lock point of each corner, the time from a release half a ck cycle after a ck edge to the first fb edge (740 to 898 ps, of which 220 to 376 ps from ck) | `python3 benches/corner.py loop` at tt, ss and ff |
 | vctrl stood 3.9 mV above vlock at tt and 3.4 mV at ss when the pump was enabled 1 ns after the first fb edge | The PFD's reset at the first fb edge kicks vctrl through the disabled pump, and the kick passes to C1 with R C2 (2.9 ns at tt, 3.8 ns at ss) | The pump is enabled 1 ns before the next reference edge; vctrl is then 1.5 mV off at tt | `python3 benches/corner.py loop` at tt and ss |
-| The first ten comparisons after the pump's enable delivered −8 to +15 fC into the filter, against 18 to 31 fC from Icp times the phase error, at every corner (finding L11 of the design review) | Not in the bench: the charge is read from C1 and C2 in the whole IP, so it lies in the PFD and the pump after their enable | Not fixed in the bench. The loop bench prints each comparison's charge beside its expected value | `python3 benches/corner.py loop` at tt, ss and ff |
+| The first ten comparisons after the pump's enable delivered −8 to +15 fC into the filter, against 18 to 31 fC from Icp times the phase error, at every corner (finding L11 of the design review) | Not in the bench: the charge is read from C1 and C2 in the whole IP, so it lies in the PFD and the pump after their enable | Fixed in the pump (section 7), whose legs are now biased and parked on dump while en is low. The first comparison now gives 21.97 fC against 23.43 fC at tt, 19.35 against 20.29 fC at ss and 25.31 against 27.01 fC at ff, and the bench prints each comparison's charge beside its expected value | `python3 benches/corner.py loop` at tt, ss and ff |
 | The quad bench took 40.8 CPU minutes for five mismatch samples at ss, against 20 | Each amplitude ran eight steps of successive approximation and a three-point fit, the second amplitude repeated the whole search and re-ran the codes it had just settled at, and two trials measured dly's coarse step and fine range, which benches/dbl1.sp already prints | A root search on each code's own edge pair, a fit from the trials near the roots, the second amplitude started from the first one's model, and a figure run of the one measured cycle. Sample 5 now takes 36 crystal cycles of search against 75, and 230 s of CPU against 460 s | `signoff sim signoff/dubra.toml quad --corner ss --samples 5`; sample 5 alone with benches/corner.py quad at ss, seed 5 |
 | The second amplitude's search landed 18 fine codes off, with 29.1 ps of edge error at ss, seed 5 | Its start took the move between the two amplitudes at mid codes (fine 128) as equal at every fine code, but the move differs by tens of ps at fine 177 | Only dcc is taken from that move, and the fine code starts at the first amplitude's; the same sample reads 10.1 ps | benches/corner.py quad at ss, seed 5 |
 | The whole IP was judged unlocked at tt and ff: every one of the last ten cycles held four fb edges and win = 1, but their mean phase error moved 7.9 ps at tt and 5.2 ps at ff against 5 ps (8.1 and 5.1 ps in the runs before), while ss moved 1.0 ps | Not established. At tt and ff the cycle means wander by 5 to 8 ps over some 300 ns, and two tt runs with the same codes wander differently. Near lock each comparison leaves 0.1 to 0.4 fC in the filter, which scatters by 0.12 fC rms about a line in the phase error, about 5 ps of phase, and the reference's own cycle means move by 1 ps at tt against 0.1 ps at ss. The run takes 10 to 20 ps steps through the PFD's pulses at the default reltol of 1e-3 | Not fixed. A run with reltol 1e-4 in the IP deck was stopped after 41 CPU minutes of its IP run (21 at the default) before its lock window, so that setting does not fit the bench's budget | `signoff sim signoff/dubra.toml loop --corner tt` and `--corner ff`; `python3 benches/corner.py loop --corner tt` with reltol 1e-4 in the IP run, stopped |
