@@ -25,6 +25,12 @@ signoff: | build
 sim:
 	$(PYTHON) benches/corner.py loop --corner tt --plot doc/lock_transient.png
 
+# ---- lock transient of a kept loop bench run at typical ---------------------
+# RUN is the run folder of `signoff sim signoff/dubra.toml loop --corner tt`, e.g.
+# build/loop_tt/spec/loop/tt
+lock-plot:
+	$(PYTHON) benches/plots.py lock $(RUN)/loop.txt doc/lock_transient.png --vdd 1.8 --title "whole IP on transistors, schematic, tt, 960 MHz"
+
 # ---- the logic's closed-loop cases and reset test --------------------------
 logic: | build
 	$(PYTHON) tb/logic_bench.py
@@ -36,7 +42,7 @@ model-params: | build
 # ---- figures of the datasheet ----------------------------------------------
 plots: | build
 	$(PYTHON) benches/corner.py tuning --corner tt --table build/tuning_tt.csv
-	$(PYTHON) benches/plots.py build/tuning_tt.csv doc/tuning_curves.png --title "ring tuning curves, schematic, tt, 25 °C, 1.8 V"
+	$(PYTHON) benches/plots.py tuning build/tuning_tt.csv doc/tuning_curves.png --title "ring tuning curves, schematic, tt, 25 °C, 1.8 V"
 
 clean:
 	rm -rf build

@@ -53,15 +53,33 @@ def tuning_curves(table, path, title):
     plt.close(figure)
 
 
+LOOP_COLUMNS = ["ref", "fb", "vctrl", "plate", "supply", "ck", "strobe", "win"]
+
+
 def main():
-    parser = argparse.ArgumentParser(description="tuning curves from a ring sweep table")
-    parser.add_argument("table", help="CSV of band, vctrl_v, freq_mhz")
-    parser.add_argument("png")
-    parser.add_argument("--title", default="ring tuning curves")
+    parser = argparse.ArgumentParser(description="datasheet figures")
+    figures = parser.add_subparsers(dest="figure", required=True)
+    tuning = figures.add_parser("tuning", help="tuning curves from a ring sweep table")
+    tuning.add_argument("table", help="CSV of band, vctrl_v, freq_mhz")
+    tuning.add_argument("png")
+    tuning.add_argument("--title", default="ring tuning curves")
+    lock = figures.add_parser("lock", help="lock transient from a loop bench run's loop.txt")
+    lock.add_argument("waves", help="loop.txt of a loop bench run folder")
+    lock.add_argument("png")
+    lock.add_argument("--vdd", type=float, required=True)
+    lock.add_argument("--title", default="whole IP on transistors, tt, 960 MHz")
     args = parser.parse_args()
-    with open(args.table) as stream:
-        rows = [(int(row["band"]), float(row["vctrl_v"]), float(row["freq_mhz"])) for row in csv.DictReader(stream)]
-    tuning_curves(rows, args.png, args.title)
+
+    if args.figure == "tuning":
+        with open(args.table) as stream:
+            rows = [(int(row["band"]), float(row["vctrl_v"]), float(row["freq_mhz"])) for row in csv.DictReader(stream)]
+        tuning_curves(rows, args.png, args.title)
+        return
+
+    time, wave = measure.read_columns(args.waves, LOOP_COLUMNS)
+    ref = measure.crossings(time, wave["ref"], args.vdd / 2)
+    fb = measure.crossings(time, wave["fb"], args.vdd / 2)
+    lock_transient(time, wave, ref, fb, args.vdd, args.png, args.title)
 
 
 if __name__ == "__main__":
