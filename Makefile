@@ -25,6 +25,12 @@ signoff: | build
 sim:
 	$(PYTHON) benches/corner.py loop --corner tt --plot doc/lock_transient.png
 
+# ---- the transistor loop at a 10 ps step, longer than CI allows -------------
+# At the loop bench's 20 ps step the cycle means wander about 3 ps each way at tt and ff.
+CORNER ?= tt
+loop-fine:
+	$(PYTHON) benches/corner.py loop --corner $(CORNER) --loop-step 10e-12
+
 # ---- lock transient of a kept loop bench run at typical ---------------------
 # RUN is the run folder of `signoff sim signoff/dubra.toml loop --corner tt`, e.g.
 # build/loop_tt/spec/loop/tt

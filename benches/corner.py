@@ -862,8 +862,9 @@ class Loop:
     """Band, pump code and trims as the sequencer would set them, then the whole IP runs from a
     1 ns phase step (fb late) with the filter at the ring's lock point."""
 
-    def __init__(self, where, folder):
+    def __init__(self, where, folder, step_limit=LOOP_STEP):
         self.where, self.folder, self.vdd = where, Path(folder), where["vdd"]
+        self.step_limit = step_limit
 
     def prepare(self):
         """Trims first, since the quadrupler's state fixes when the step lands; then band, gain,
@@ -982,7 +983,7 @@ class Loop:
             *state.lines({"vdd", "enable"}),
             ".options method=trap klu",
             ".control",
-            f"tran {LOOP_STEP:.3g} {self.stop:.6g} 0 {LOOP_STEP:.3g}",
+            f"tran {self.step_limit:.3g} {self.stop:.6g} 0 {self.step_limit:.3g}",
             f"wrdata {name}.txt v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v({FILTER_NODE}) i(vdd) v(xdut.ck) v(strobe) v(win)",
             ".endc",
         ]
@@ -1138,8 +1139,8 @@ def model_comparison(run, figures, ref, fb):
             "transistor_means": means[1], "k_lock": slope}
 
 
-def loop(where, folder, plot=None):
-    run = Loop(where, folder)
+def loop(where, folder, plot=None, step=LOOP_STEP):
+    run = Loop(where, folder, step)
     run.prepare()
     print(f"band_code = {run.band}")
     print(f"icp_code = {run.icp}")
@@ -1217,6 +1218,8 @@ def main():
     parser.add_argument("--seed", type=int)
     parser.add_argument("--plot", help="loop only: write the lock transient to this PNG")
     parser.add_argument("--table", help="tuning only: the CSV to write")
+    parser.add_argument("--loop-step", type=float, default=LOOP_STEP,
+                        help="loop only: largest time step of the IP run (s)")
     args = parser.parse_args()
     where = spice.corner(args.corner, args.vdd, args.temp, args.seed)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / f"{args.bench}_{where['name']}_{where['temp']:g}")
@@ -1227,7 +1230,7 @@ def main():
         return
     try:
         if args.bench == "loop":
-            loop(where, folder, args.plot)
+            loop(where, folder, args.plot, args.loop_step)
         elif args.bench == "tuning":
             tuning(where, folder, args.table or folder / "tuning.csv")
         else:
