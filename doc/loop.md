@@ -148,8 +148,24 @@ to a third.
 Every cycle of the lock window holds four fb edges and win = 1 at all three corners, but the
 loop is judged locked at ss only. At tt and ff the cycle means wander by 5 to 8 ps over some
 300 ns, so they move 7.9 and 5.2 ps over the last ten cycles against 5 ps, while ss approaches its
-static error within 1 ps. The cause is not established, and lock at tt and ff stays open
-(doc/failures.md, section 9).
+static error within 1 ps. The wander comes from the simulator's time step: at the 20 ps limit the
+ring's period at tt varies by about 0.2 ps from one crystal cycle to the next while ref stays
+within 1 ps. The same run at tt with a 10 ps limit (`make loop-fine`) settles smoothly and is
+locked, as the table below shows, but takes longer than the 30 CPU-minutes a corner that the
+whole run may take, so lock at tt and ff stays open (doc/failures.md, section 9).
+
+| Quantity at tt, 10 ps limit               | Value            |
+|-------------------------------------------|------------------|
+| Drift over the last ten cycles (< 5 ps)   | 2.75 ps          |
+| Locked                                    | 1                |
+| Static phase error                        | 22.9 ps          |
+| vctrl settled, against vlock              | +0.024 %         |
+| Model error (≤ 20 %)                      | 1.79 %           |
+| Power                                     | 6.20 mW          |
+| CPU of the IP run, of the bench           | 36.4, 39.8 min   |
+
+These figures are from the schematic, from `signoff sim signoff/dubra.toml loop --corner tt` with
+the IP run's step limit at 10 ps.
 
 The pump now delivers its charge from the first comparison after its enable (finding L11 of the
 design review). The table below gives each of the first ten comparisons' charge into the filter,
