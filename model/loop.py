@@ -18,6 +18,8 @@ RATIOS = {0: 4, 1: 5, 2: 6}
 NAN = float("nan")
 REFINE_V = 4e-3
 PANELS = 4
+CROSSING_ITERATIONS = 60
+CROSSING_RESOLUTION = 1e-15
 
 
 @dataclass
@@ -386,19 +388,38 @@ class Loop:
         return vreg
 
     def _crossing(self, goal, h_max, u, v0, f0, k0):
-        """Time into the segment at which the ring phase reaches goal, by Newton's method.
+        """Time into the segment at which the ring phase reaches goal, by Newton's method kept
+        inside a bracket.
 
         Returns None when the phase does not reach goal within h_max.
         """
+        low, high = 0.0, None
         h = min(max((goal - self.phase) / f0, 0.0), h_max)
-        for _ in range(8):
+        for _ in range(CROSSING_ITERATIONS):
             modes, gained, now = self._segment(h, u, v0, f0, k0)
             miss = self.phase + gained - goal
             if abs(miss) < 1e-6:
                 return h, modes, now
-            if h >= h_max and miss < 0:
-                return None
-            h = min(max(h - miss / now[1], 0.0), h_max)
+            if miss < 0:
+                if h >= h_max:
+                    return None
+                low = h
+            else:
+                high = h
+
+            # The gained phase can jump within a segment (0.04 cycles in a cold start on the ff
+            # fit), so a bracket narrowed to CROSSING_RESOLUTION takes its late end as the crossing.
+            if high is not None and high - low <= CROSSING_RESOLUTION:
+                modes, _, now = self._segment(high, u, v0, f0, k0)
+                return high, modes, now
+
+            # A bend of f(vreg) can throw Newton's step past the root and back, so a step
+            # that leaves the bracket is replaced by its midpoint.
+            step = h - miss / now[1]
+            if high is None:
+                h = min(step, h_max) if step > low else (low + h_max) / 2
+            else:
+                h = step if low < step < high else (low + high) / 2
         raise RuntimeError(f"ring phase crossing did not converge ({miss:.3g} cycles off)")
 
     def _advance(self, until):
