@@ -226,7 +226,7 @@ deck rerun at ss and the pfd deck at ff. The findings are listed below.
      - Loop bench at tt, ss and ff (loop design document, section 5). Every one of the last
        ten cycles has four fb edges and win = 1 at each corner, but the cycle means move 7.9 ps
        at tt and 5.2 ps at ff against 5 ps, so lock is 1 only at ss. The wander is the 20 ps
-       step's; at 10 ps tt locks with 2.75 ps, in 39.8 CPU-minutes. Open in pending
+       step's; at 10 ps tt and ff lock with 2.75 and 0.39 ps, in 39.8 and 36.7 CPU-minutes. Open in pending
        (``dubra:spec:lock_typical``, ``dubra:spec:lock_corners``).
    * - L2
      - The PFD and pump gave 1.40 Icp within ±20 ps and about 1.0 Icp beyond at ff, so after a

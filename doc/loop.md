@@ -151,21 +151,22 @@ loop is judged locked at ss only. At tt and ff the cycle means wander by 5 to 8 
 static error within 1 ps. The wander comes from the simulator's time step: at the 20 ps limit the
 ring's period at tt varies by about 0.2 ps from one crystal cycle to the next while ref stays
 within 1 ps. The same run at tt with a 10 ps limit (`make loop-fine`) settles smoothly and is
-locked, as the table below shows, but takes longer than the 30 CPU-minutes a corner that the
-whole run may take, so lock at tt and ff stays open (doc/failures.md, section 9).
+locked, as is ff, as the table below shows. The whole run at 10 ps takes longer than the
+30 CPU-minutes a corner that it may take, so lock at tt and ff stays open in CI
+(doc/failures.md, section 9).
 
-| Quantity at tt, 10 ps limit               | Value            |
-|-------------------------------------------|------------------|
-| Drift over the last ten cycles (< 5 ps)   | 2.75 ps          |
-| Locked                                    | 1                |
-| Static phase error                        | 22.9 ps          |
-| vctrl settled, against vlock              | +0.024 %         |
-| Model error (≤ 20 %)                      | 1.79 %           |
-| Power                                     | 6.20 mW          |
-| CPU of the IP run, of the bench           | 36.4, 39.8 min   |
+| Quantity, 10 ps limit                     | tt               | ff               |
+|-------------------------------------------|------------------|------------------|
+| Drift over the last ten cycles (< 5 ps)   | 2.75 ps          | 0.39 ps          |
+| Locked                                    | 1                | 1                |
+| Static phase error                        | 22.9 ps          | 22.6 ps          |
+| vctrl settled, against vlock              | +0.024 %         | +0.012 %         |
+| Model error (≤ 20 %)                      | 1.79 %           | 2.00 %           |
+| Power                                     | 6.20 mW          | 6.89 mW          |
+| CPU of the IP run, of the bench           | 36.4, 39.8 min   | 32.3, 36.7 min   |
 
-These figures are from the schematic, from `signoff sim signoff/dubra.toml loop --corner tt` with
-the IP run's step limit at 10 ps.
+These figures are from the schematic: at tt from `signoff sim signoff/dubra.toml loop --corner
+tt` with the IP run's step limit at 10 ps, at ff from `make loop-fine CORNER=ff`.
 
 The pump now delivers its charge from the first comparison after its enable (finding L11 of the
 design review). The table below gives each of the first ten comparisons' charge into the filter,
