@@ -133,7 +133,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | The first ten comparisons after the pump's enable delivered −8 to +15 fC into the filter, against 18 to 31 fC from Icp times the phase error, at every corner (finding L11 of the design review) | Not in the bench: the charge is read from C1 and C2 in the whole IP, so it lies in the PFD and the pump after their enable | Fixed in the pump (section 7), whose legs are now biased and parked on dump while en is low. The first comparison now gives 21.97 fC against 23.43 fC at tt, 19.35 against 20.29 fC at ss and 25.31 against 27.01 fC at ff, and the bench prints each comparison's charge beside its expected value | `python3 benches/corner.py loop` at tt, ss and ff |
 | The quad bench took 40.8 CPU minutes for five mismatch samples at ss, against 20 | Each amplitude ran eight steps of successive approximation and a three-point fit, the second amplitude repeated the whole search and re-ran the codes it had just settled at, and two trials measured dly's coarse step and fine range, which benches/dbl1.sp already prints | A root search on each code's own edge pair, a fit from the trials near the roots, the second amplitude started from the first one's model, and a figure run of the one measured cycle. Sample 5 now takes 36 crystal cycles of search against 75, and 230 s of CPU against 460 s | `signoff sim signoff/dubra.toml quad --corner ss --samples 5`; sample 5 alone with benches/corner.py quad at ss, seed 5 |
 | The second amplitude's search landed 18 fine codes off, with 29.1 ps of edge error at ss, seed 5 | Its start took the move between the two amplitudes at mid codes (fine 128) as equal at every fine code, but the move differs by tens of ps at fine 177 | Only dcc is taken from that move, and the fine code starts at the first amplitude's; the same sample reads 10.1 ps | benches/corner.py quad at ss, seed 5 |
-| The whole IP was judged unlocked at tt and ff: every one of the last ten cycles held four fb edges and win = 1, but their mean phase error moved 7.9 ps at tt and 5.2 ps at ff against 5 ps (8.1 and 5.1 ps in the runs before), while ss moved 1.0 ps | The simulator's time step. At the IP run's 20 ps limit (about 50 steps a ring cycle) the ring's period at tt varies by about 0.2 ps from one crystal cycle to the next, so fb wanders about 3 ps each way while ref stays within 1 ps. The same run at a 10 ps limit settles smoothly, with cycle means that move 2.75 ps over the last ten cycles (locked), and 36.4 CPU-minutes for its IP run against 21.4 | Not fixed in CI. A run in two parts, settling at 20 ps and the last twelve cycles at 10 ps from the first part's node voltages, was tried at tt and ff: the ring ran about 1 ps a period faster at 10 ps than at 20 ps, a step of 0.1 % in frequency that the loop then took longer than the window to absorb (drift 13.5 ps at tt). The whole run at 10 ps exceeds 30 CPU-minutes a corner and CI's budget, so the specification's two-run form at 10 ps is what remains. A run with reltol 1e-4 at 20 ps was stopped after 41 CPU-minutes of its IP run, before its lock window. `make loop-fine CORNER=C` runs the whole IP at 10 ps | `signoff sim signoff/dubra.toml loop --corner tt` and `--corner ff` at 20 ps; the same at tt with a 10 ps limit (39.8 CPU-minutes for the bench); the two-part runs at tt and ff |
+| The whole IP was judged unlocked at tt and ff: every one of the last ten cycles held four fb edges and win = 1, but their mean phase error moved 7.9 ps at tt and 5.2 ps at ff against 5 ps (8.1 and 5.1 ps in the runs before), while ss moved 1.0 ps | The simulator's time step. At the IP run's 20 ps limit (about 50 steps a ring cycle) the ring's period at tt varies by about 0.2 ps from one crystal cycle to the next, so fb wanders about 3 ps each way while ref stays within 1 ps. The same run at a 10 ps limit settles smoothly, with cycle means that move 2.75 ps over the last ten cycles at tt and 0.39 ps at ff (locked), and 36.4 and 32.3 CPU-minutes for its IP run against 21.4 and 22.0 | Not fixed in CI. A run in two parts, settling at 20 ps and the last twelve cycles at 10 ps from the first part's node voltages, was tried at tt and ff: the ring ran about 1 ps a period faster at 10 ps than at 20 ps, a step of 0.1 % in frequency that the loop then took longer than the window to absorb (drift 13.5 ps at tt). The whole run at 10 ps exceeds 30 CPU-minutes a corner and CI's budget, so the specification's two-run form at 10 ps is what remains. A run with reltol 1e-4 at 20 ps was stopped after 41 CPU-minutes of its IP run, before its lock window. `make loop-fine CORNER=C` runs the whole IP at 10 ps | `signoff sim signoff/dubra.toml loop --corner tt` and `--corner ff` at 20 ps; the same at tt with a 10 ps limit (39.8 CPU-minutes for the bench); `make loop-fine CORNER=ff` (36.7 CPU-minutes); the two-part runs at tt and ff |
 
 ## 10. Lock detector
 
