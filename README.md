@@ -9,8 +9,12 @@ regulator. The ring is three inverters with a 3-bit capacitor band bank, and a T
 the loop at 4, 5 or 6.
 
 Every analog block is a hand-written transistor subcircuit on the kit's sky130_fd_pr devices, with
-junction areas and estimated wire loads. The logic, the edge-by-edge model and the ring's layout
-are not built yet (section 4).
+junction areas and estimated wire loads. A lock detector (lockdet) checks every comparison against
+a phase window. The control logic (dubra_ctrl, synthesisable SystemVerilog) runs the start-up,
+band search, lock detection, standby, ratio hops and the background trims. An edge-by-edge
+Python model of the loop is fitted at each corner from short block runs and gives the
+specification's loop rows. The ring's layout, the logic's OpenROAD flow and the model's random
+jitter are not built yet (section 4).
 
 ## 1. Block diagram
 
@@ -28,7 +32,7 @@ The signal path and the supply domains are shown below.
                                                                       +------+   +-----+ +--------+ +------+
                                                      s[4:1], c[3:0], strobe |  ^ ofs         |  ^ band
                                                                             v  |          +------+
-                                                               logic (not built yet)      | obuf |--> CLKOUT
+                                                        dubra_ctrl, lockdet (win)         | obuf |--> CLKOUT
                                                                                           +------+
 ```
 
@@ -37,43 +41,60 @@ pins and control bits are those of levels/dubra.sp.
 
 ## 2. Results
 
-The table below gives each row of the specification with the figure that the CI run of this tree
-printed. Every figure is from the schematic (transistor cells with estimated wire loads), unless it says
-otherwise. Each names its run: `signoff sim signoff/dubra.toml BENCH --corner C` prints the same
-lines as the sign-off run.
+The table below gives each row of the specification at every corner that it names. Every figure
+is from the schematic (transistor cells with estimated wire loads) and names its bench. The model
+rows come from the edge-by-edge model, fitted at that corner from the model bench's own block
+runs. The figures were printed by the sign-off run of commit 3514794 on a clean
+clone (`make check` with an empty HOME), except where a row says otherwise. `signoff sim
+signoff/dubra.toml BENCH --corner C` prints the same lines.
 
-| Row (limit)                                  | tt                 | ss                 | ff                 | Source, run |
-|----------------------------------------------|--------------------|--------------------|--------------------|-------------|
-| Band margin, 1.71 V, -40 and 125 °C (≥ 5 %)  | 54.4 %             | 62.4 %             | 46.5 %             | schematic, ring bench |
-| Quadrupler edge error after trim (≤ 15 ps)   | not required       | 2.3 to 5.9 ps      | not required       | schematic, quad bench, five mismatch seeds |
-| Quadrupler edge error before trim (printed)  | not run            | 179 to 321 ps      | not run            | schematic, quad bench, five mismatch seeds |
-| Lock on transistors (1 = locked)             | 1                  | 1                  | 1                  | schematic, loop bench, two-run form |
-| Static phase error (≤ 200 ps)                | 4.3 ps             | 8.5 ps             | 7.6 ps             | schematic, loop bench, settling run |
-| Power at 960 MHz (≤ 12 mW)                   | 4.21 mW            | not required       | not required       | schematic, loop bench, ten-cycle run |
-| Integrated jitter, supply jitter, bandwidth, phase margin, relock, spur | not built | not built | not built | model, not built yet |
-| Model against transistors (≤ 20 %)           | not built          | not built          | not built          | model, not built yet |
+| Row (limit)                                   | tt           | ss           | ff           | Source |
+|-----------------------------------------------|--------------|--------------|--------------|--------|
+| Band margin, 1.71 V, -40 and 125 °C (≥ 5 %)   | 60.4 %       | 61.6 %       | 49.6 %       | ring bench |
+| Quadrupler edge error after trim (≤ 15 ps)    | not required | 3.56 to 10.53 ps | not required | quad bench, five mismatch seeds, worse of 0.4 and 1.2 V pk-pk |
+| Quadrupler edge error before trim (printed)   | not run      | 128 to 262 ps | not run     | quad bench, five mismatch seeds |
+| Lock on transistors (1 = locked)              | 0, missed    | 1            | 0, missed    | loop bench, whole IP |
+| Static phase error (≤ 200 ps)                 | 17.6 ps      | 35.4 ps      | 17.1 ps      | loop bench, whole IP |
+| Power at 960 MHz (≤ 12 mW)                    | 6.20 mW      | 5.83 mW      | 6.90 mW      | loop bench, whole IP |
+| Model against transistors (≤ 20 %)            | 2.39 %       | 2.90 %       | 1.76 %       | loop bench, model run from the bench's own figures |
+| Supply jitter, 50 mV at 20 MHz (≤ 40 ps)      | 38.37 ps     | 37.87 ps     | 31.97 ps     | model bench |
+| Loop bandwidth, lowest ratio (≥ 5 MHz)        | 6.68 MHz     | 6.92 MHz     | 6.64 MHz     | model bench |
+| Loop bandwidth, highest ratio (≤ 12 MHz)      | 7.18 MHz     | 7.57 MHz     | 7.22 MHz     | model bench |
+| Phase margin (≥ 50°)                          | 60.96°       | 57.11°       | 61.93°       | model bench |
+| Relock after a ratio hop (≤ 2 µs)             | 0.550 µs     | 0.525 µs     | 0.575 µs     | model bench and the logic in Icarus |
+| Relock after standby (≤ 1 µs)                 | 0.600 µs     | 0.700 µs     | 0.600 µs     | model bench and the logic in Icarus |
+| 40 MHz spur (stretch, ≤ -40 dBc)              | -50.24 dBc   | -53.17 dBc   | -46.15 dBc   | model bench |
+| Integrated random jitter (≤ 10 ps)            | not built    | not required | not required | model estimate, not built |
+| Logic bench: failures, reset unknowns (0, 0)  | 0, 0         |              |              | logic bench (RTL, no corner) |
+| Logic bench: cal_fail flagged, hop pairs, standby exits (1, 6, 3) | 1, 6, 3 | | | logic bench (RTL, no corner) |
+| Flow slack and violations                     | not built    |              |              | OpenROAD flow, not built |
 
-The band-margin figure is the worse of the two temperatures. Lock at every corner comes from the
-specification's two-run form, because the whole IP on transistors took 39.5 minutes of CPU at
-typical. The ten-cycle run on transistors checks the count and the sign of the pump's
-correction, and gives the power. The settling run, with a BEHAVIOURAL ring and divider fitted at
-the corner, gives lock and the static phase error (doc/loop.md, section 5).
+The band margin is the worse of the two temperatures. In that sign-off run the model bench's
+relock run failed at ff on a crossing search of the model, so its two relock rows printed nothing
+there. The search was fixed in commit f313640, and the ff figures above come from
+`signoff sim signoff/dubra.toml model --corner ff` on that commit (doc/failures.md, section 11).
 
-The per-corner loop values, also from the schematic and the loop bench, are listed below.
+The loop is not judged locked at tt and ff. Each of the last ten crystal cycles holds four fb
+edges and win = 1 at every corner, but at the loop bench's 20 ps step the cycle means wander about
+3 ps each way, and they move 7.9 ps at tt and 5.2 ps at ff against 5 ps. The same run at tt with a
+10 ps step (`make loop-fine`) is locked, with a drift of 2.75 ps, a static phase error of 22.9 ps
+and a model error of 1.79 %, and so is ff (0.39 ps, 22.6 ps, 2.00 %), but they take 39.8 and 36.7
+CPU-minutes (doc/loop.md, section 5).
 
-| Quantity                                   | tt        | ss        | ff        |
-|--------------------------------------------|-----------|-----------|-----------|
-| Band for 960 MHz                           | 3         | 2         | 5         |
-| vctrl at 960 MHz (vlock)                   | 1.157 V   | 1.181 V   | 1.158 V   |
-| K at vmid                                  | 2.056 /V  | 2.058 /V  | 2.024 /V  |
-| Pump code                                  | 5         | 5         | 5         |
-| Trim codes dly, dcc                        | 474, 83   | 193, 85   | 831, 81   |
-| ck edges per fb period, ten-cycle run      | 6 to 6    | 6 to 6    | 6 to 6    |
-| C1 step against summed phase error         | -1.31 mV, -3532 ps | -0.33 mV, -342 ps | -1.80 mV, -3456 ps |
-| Phase step at the start of the settling run | 1144 ps  | 1181 ps   | 1161 ps   |
-| Drift of the mean over the last 0.5 µs     | 0.47 ps   | 2.26 ps   | 2.94 ps   |
-| Phase error per edge index 1 to 4          | -1.9, 6.7, 7.4, 4.9 ps | -9.8, -5.3, -6.5, -12.4 ps | 6.6, 10.3, 8.3, 5.4 ps |
-| Power at 960 MHz                           | 4.21 mW   | 3.92 mW   | 4.73 mW   |
+The project's own rows, which hold the review cases of the plan (doc/design_review.rst), are
+listed below from the same sign-off run.
+
+| Row (limit)                                   | tt        | ss        | ff        | Source |
+|-----------------------------------------------|-----------|-----------|-----------|--------|
+| lockdet window, fb late (250 to 400 ps)       | 317.9 ps  | 353.0 ps  | 284.5 ps  | model bench |
+| lockdet window, fb early (250 to 400 ps)      | 319.6 ps  | 356.5 ps  | 286.2 ps  | model bench |
+| dbl1 fine range beyond the coarse step (> 0)  | 185.0 ps  | 200.0 ps  | 167.1 ps  | model bench |
+| Pump preset levels in place (≤ 10 mV)         | 6.99 mV   | 8.11 mV   | 10.28 mV, missed | model bench |
+| Pump preset levels, block deck (≤ 10 mV)      | 6.99 mV   | 8.11 mV   | 10.28 mV, missed | cp_preset deck with the bias cell |
+| Ring start from enable (≤ 150 ns)             | 50 ns     | 50 ns     | 50 ns     | model bench |
+
+The lock transient at tt is shown in doc/lock_transient.png (`make lock-plot`, from the loop
+bench's tt run), and the ring's tuning curves in doc/tuning_curves.png (`make plots`).
 
 ## 3. Sign-off
 
@@ -83,55 +104,80 @@ every configuration in signoff/. The last line of a sign-off run is its verdict,
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints.
 
-| Command       | What it does                                                             |
-|---------------|--------------------------------------------------------------------------|
-| `make check`  | the test command of CI: unit tests, then the sign-off of every configuration |
-| `make test`   | unit tests of the measurements (benches/measure.py)                      |
-| `make sim`    | the loop bench at typical, with the lock transient in doc/lock_transient.png |
-| `make plots`  | the ring tuning sweep at typical and doc/tuning_curves.png               |
+| Command                   | What it does                                                          |
+|---------------------------|-----------------------------------------------------------------------|
+| `make check`              | the test command of CI: unit tests, then the sign-off of every configuration |
+| `make test`               | unit tests of the measurements, the model, the fit and the logic's constants |
+| `make logic`              | the logic bench: the Icarus reset test and the cocotb cases around the model |
+| `make model-params`       | the model fit at typical, written to model/nominal_tt.json             |
+| `make sim`                | the loop bench at typical, with the lock transient in doc/lock_transient.png |
+| `make loop-fine CORNER=C` | the loop bench with a 10 ps step, about 40 CPU-minutes a corner        |
+| `make lock-plot RUN=DIR`  | doc/lock_transient.png from a kept loop bench run folder               |
+| `make plots`              | the ring tuning sweep at typical and doc/tuning_curves.png             |
 
-CI runs .ci/run, which installs make, ngspice and rsync where they are missing, and numpy and
-matplotlib through pip, then runs `make check`.
+CI runs .ci/run, which installs make, ngspice, rsync and Icarus where they are missing, and
+numpy, matplotlib and cocotb through pip, then runs `make check`.
 
-The time of each sign-off bench is listed below, one ngspice thread a run. The CPU time was
-measured with `signoff sim` on this tree, and the run time in the CI run of this tree on a clean
-clone, where the sign-off ran the corners and seeds side by side on 8 cores and took 52.5 minutes
-in all (`make check`, ending SIGNOFF OPEN).
+The CPU time of each sign-off bench is listed below, one ngspice thread a run, as user time of
+`signoff sim` on this tree's benches. A fault reruns its row's bench at every corner that the row
+names.
 
-| Bench | Corners and seeds                       | CPU time, signoff sim          | Run time in CI, each run     |
-|-------|-----------------------------------------|--------------------------------|------------------------------|
-| ring  | tt, ss, ff, each at -40 and 125 °C      | 9.2 to 9.6 min a corner        | 5.0 to 5.9 min               |
-| quad  | ss, five mismatch seeds                 | 30.9 min for the five          | 6.9 to 7.7 min               |
-| loop  | tt, ss, ff                              | 42.4, 41.2 and 47.6 min        | 41.6, 39.4 and 46.6 min      |
+| Bench or fault             | Corners and seeds                  | CPU time                          |
+|----------------------------|------------------------------------|-----------------------------------|
+| ring                       | tt, ss, ff, each at -40 and 125 °C | 5.4, 6.3 and 7.4 min              |
+| quad                       | ss, five mismatch seeds            | 19.2 min for the five             |
+| loop                       | tt, ss, ff                         | 24.1, 26.9 and 25.9 min           |
+| model                      | tt, ss, ff                         | 10.9, 10.8 and 11.3 min           |
+| logic                      | one run, no corner                 | 3.2 min                           |
+| cp_preset                  | tt, ss, ff                         | 0.2, 0.15 and 0.3 min             |
+| fault dly_pattern_edge_swap | the logic bench once              | 3.4 min                           |
+| fault cp_level_decode_swap | cp_preset at tt, ss, ff            | about 0.6 min                     |
+| fault lpf_half_resistor    | the model bench at tt, ss, ff      | about 33 min                      |
 
-The loop bench is the longest, so CI runs about 53 minutes against the 30 that it aims at.
+The model bench's times are its own count of ngspice CPU in the sign-off run. The others are user
+time of `signoff sim` or `python3 benches/corner.py` runs of the same bench code. The whole CI run of commit 3514794 (.ci/run on a
+clean clone with an empty HOME, every bench, corner, seed and fault) took 192.3 CPU-minutes
+(11407 s user and 129 s system) and 58.0 minutes of wall time on 8 cores, against an aim of
+30 minutes. Three runs of up to 40 CPU-minutes each shared the machine with it for part of that
+time. The loop bench's three corners are the longest runs and start only once the ring, quad
+and model runs free a core, so they set the wall time.
 
 ## 4. Open items
 
-Everything below is listed in signoff/pending.
+Everything below is listed in signoff/pending, which CI prints.
 
-- The edge-by-edge model, so every row marked "model" (jitter, supply jitter, bandwidth, phase
-  margin, relock) and the model's agreement with the transistor loop.
-- The logic (dubra_ctrl), its self-checking bench, the reset test and the OpenROAD flow.
-- The ring's layout, its DRC, LVS and extraction.
-- The four planted faults.
-
-Every row of the specification that this tree builds is met at every corner it runs. The plan's
-own block budgets that are not met yet, which no row of the specification holds, are listed in
-signoff/pending under keys that begin with budget- (the ring regulator's PSRR and bandwidth, the
-detector's ofs range and step, the pump's mismatch, the squaring buffer's duty error with
-mismatch, the delay step with mismatch, and the pump's single preset level). Not every block
-deck has been run at the crossings of the specification's ranges, and the 10 µs supply-ramp deck
-is not built.
+- Lock on transistors at tt and ff. At the loop bench's 20 ps step the cycle means wander about
+  3 ps each way, and they move 7.9 ps at tt and 5.2 ps at ff over the last ten cycles against
+  5 ps. At 10 ps the tt and ff runs lock (drift 2.75 and 0.39 ps) but take 39.8 and 36.7
+  CPU-minutes, over the 30 that a whole run may take a corner. The specification's two-run form
+  at 10 ps is not built.
+- The preset levels are vref_q times a resistor ratio, and vref_q spreads 1.7 % over the
+  corners, so the worst level is 10.3 mV off at ff against the project's 10 mV (20.4 mV at ff,
+  125 °C, 1.71 V). Both preset rows are open, and so is the pump's level-decode fault, which
+  signoff counts as catching nothing while its row misses without it.
+- The model's random-jitter estimate (jitter_rms and its stretch row).
+- The logic's OpenROAD flow (the flow rows), the ring's layout with DRC, LVS and extraction,
+  and the layout fault.
+- The plan's block budgets that no specification row holds, under keys beginning with
+  budget-: the quadrupler regulator's rejection (-32.2 to -38.0 dB against -40 dB after three
+  attempts), the ring regulator's power, the ring path's rejection in the loop with the pump on
+  vctrl, the PFD and pump's charge at zero error, the detector's ofs range and step, and the
+  squaring buffer's duty error with mismatch.
+- Not every block deck has been run at the crossings of the specification's ranges, and the
+  10 µs supply-ramp deck is not built.
 
 ## 5. Documents
 
 | Document               | Content                                                             |
 |------------------------|---------------------------------------------------------------------|
 | doc/design_review.rst  | findings of the plan's review, their fixes and the runs that cover them |
-| doc/loop.md            | loop values from the ring's measured gain, and the swap runs        |
+| doc/loop.md            | loop values, the swap runs, the loop bench and its results          |
+| doc/model.md           | the model bench: block runs, rows at every corner, fault, CPU time  |
+| doc/logic.md           | dubra_ctrl: ports, registers, sequencer, calibration, logic bench   |
+| model/README.md        | the edge-by-edge model and its parameter file                       |
 | doc/ring_bare.md       | the ring's channel length from the bare-ring runs                   |
 | doc/failures.md        | design failures, their causes, fixes and runs                       |
 
-doc/tuning_curves.png is written by `make plots` (benches/plots.py) and doc/lock_transient.png by
-`make sim`.
+doc/tuning_curves.png is written by `make plots` (benches/plots.py), from the ring deck before
+lsring was loaded by div and obuf, and doc/lock_transient.png by `make lock-plot` from the loop
+bench's run at tt.
