@@ -32,19 +32,21 @@ one thread, and every clock and data input is driven through real gates with 50 
 ## 3. Results
 
 The table below gives every row that the model bench prints, with its bound, at each corner. Each
-figure is from `signoff sim signoff/dubra.toml model --corner C` on the schematic (estimated wire
-loads) at commit 22288e5, whose logic has PUMP_GAIN 671. The project rows of section 4 are marked
-P1 to P4.
+figure is from the sign-off run of commit 3514794 on a clean clone (`make check`), on the
+schematic with estimated wire loads, with the logic's PUMP_GAIN of 797 from the typical fit. In
+that run the relock bench failed at ff on the model's crossing search, which commit f313640 fixed,
+so the ff relock figures are from `signoff sim signoff/dubra.toml model --corner ff` on that
+commit. The project rows of section 4 are marked P1 to P4.
 
 | Row                      | Bound          | tt          | ss          | ff          |
 |--------------------------|----------------|-------------|-------------|-------------|
-| supply_jitter            | ≤ 40 ps        | 37.86 ps    | 37.20 ps    | 31.74 ps    |
-| bandwidth_low            | ≥ 5 MHz        | 5.437 MHz   | 5.448 MHz   | 5.712 MHz   |
-| bandwidth_high           | ≤ 12 MHz       | 6.253 MHz   | 5.869 MHz   | 6.285 MHz   |
-| phase_margin             | ≥ 50°          | 62.80°      | 61.94°      | 63.04°      |
-| relock_ratio             | ≤ 2 µs         | 0.575 µs    | 0.575 µs    | 0.575 µs    |
-| relock_standby           | ≤ 1 µs         | 0.625 µs    | 0.750 µs    | 0.625 µs    |
-| spur_40m (stretch)       | ≤ −40 dBc      | −52.99 dBc  | −55.08 dBc  | −47.81 dBc  |
+| supply_jitter            | ≤ 40 ps        | 38.37 ps    | 37.87 ps    | 31.97 ps    |
+| bandwidth_low            | ≥ 5 MHz        | 6.680 MHz   | 6.919 MHz   | 6.640 MHz   |
+| bandwidth_high           | ≤ 12 MHz       | 7.180 MHz   | 7.567 MHz   | 7.222 MHz   |
+| phase_margin             | ≥ 50°          | 60.96°      | 57.11°      | 61.93°      |
+| relock_ratio             | ≤ 2 µs         | 0.550 µs    | 0.525 µs    | 0.575 µs    |
+| relock_standby           | ≤ 1 µs         | 0.600 µs    | 0.700 µs    | 0.600 µs    |
+| spur_40m (stretch)       | ≤ −40 dBc      | −50.24 dBc  | −53.17 dBc  | −46.15 dBc  |
 | jitter_rms, tt only      | ≤ 10 ps        | not printed | not run     | not run     |
 | lockdet_window_lag (P1)  | 250 to 400 ps  | 317.9 ps    | 353.0 ps    | 284.5 ps    |
 | lockdet_window_lead (P1) | 250 to 400 ps  | 319.6 ps    | 356.5 ps    | 286.2 ps    |
@@ -53,27 +55,24 @@ P1 to P4.
 | ring_start (P4)          | ≤ 150 ns       | 50 ns       | 50 ns       | 50 ns       |
 
 pump_preset_error misses its bound at ff. The three preset levels there are 1.1410, 1.0423 and
-1.2397 V, all 7.8 to 10.3 mV low, and at ss all three are 7.2 to 8.1 mV high. Each level is the
-string's reference current times a resistor ratio, and this bench takes that current from the bias
-cell. All three levels move together by 0.6 to 0.8 % of their value, which points to the reference
-rather than to the ratios. The cp deck, which drives the string from a fixed 1.40 V, recorded every
-level within 3.4 mV over corners (DUBRA design failures, section 7). This cause is inferred from
-the levels and was not traced in a run.
+1.2397 V, all 7.8 to 10.3 mV low, and at ss all three are 7.2 to 8.1 mV high. Each level is
+vref_q times a resistor ratio, and vref_q from the bias cell runs from 1.386 V at ff to 1.410 V at
+ss, a spread of 1.7 %. The cp_preset deck now takes the string's current from the bias cell too
+and gives the same figures (DUBRA design failures, section 7).
 
-The bands and pump codes that the logic chose in each cold start are listed below.
+The bands and pump codes that the logic chose in each cold start are listed below, from the same
+run.
 
 | Figure                         | tt              | ss              | ff              |
 |--------------------------------|-----------------|-----------------|-----------------|
 | Bands for N = 4, 5, 6          | 5, 4, 3         | 4, 3, 2         | 7, 6, 5         |
-| Pump codes for N = 4, 5, 6     | 5, 6, 5         | 6, 6, 6         | 5, 5, 6         |
-| Crossover for N = 4, 5, 6      | 5.75, 6.25, 5.44 MHz | 5.58, 5.45, 5.87 MHz | 6.21, 5.71, 6.29 MHz |
-| Phase margin for N = 4, 5, 6   | 63.7, 62.8, 64.1° | 62.7, 63.0, 61.9° | 63.1, 63.5, 63.0° |
-| dbl1 coarse step, fine range   | 519.9, 704.9 ps | 555.0, 755.0 ps | 471.7, 638.8 ps |
-| Preset errors at lvl 00, 01, 10 | 5.74, 4.50, 6.99 mV | 7.66, 8.11, 7.19 mV | 9.01, 7.75, 10.28 mV |
+| Pump codes for N = 4, 5, 6     | 6, 7, 7         | 7, 8, 7         | 6, 6, 7         |
+| Crossover for N = 4, 5, 6      | 6.68, 7.12, 7.18 MHz | 6.92, 7.57, 7.27 MHz | 7.22, 6.64, 7.18 MHz |
+| Phase margin for N = 4, 5, 6   | 62.0, 61.1, 61.0° | 59.0, 57.1, 58.0° | 61.9, 62.7, 62.0° |
 
-Ratio 6's pump code at tt sits one count of D from the logic's next code (D is 103 or 104), so a
-0.12 % change of the regulator's fitted dc gain moves it between 6 and 5. At code 6 the lowest
-crossover at tt is 5.75 MHz.
+With PUMP_GAIN at 671 (commit 22288e5) the same corners gave crossovers of 5.44 to 6.29 MHz and
+supply jitter of 31.74 to 37.86 ps. The fitted gain of 797 puts every crossover near the plan's
+7 MHz.
 
 jitter_rms is not printed at any corner, because the model's random-jitter estimate (.noise
 sources and the ring's impulse sensitivity) is not built. Its row and its stretch row fail as not
