@@ -172,8 +172,8 @@ findings below.
        at both outer levels, and the logic sets each ratio's pump code from the difference. The
        model bench takes the bands and pump codes that the logic chose in its own cold start.
      - Logic bench cases pump_code_k2 and pump_code_k3. PUMP_GAIN (797) comes from the fitted
-       typical parameters (model/nominal_tt.json). The model bench gives 5.437 to 6.285 MHz and
-       61.9° or more at tt, ss and ff. The rows preset_level_error (cp_preset deck with the bias
+       typical parameters (model/nominal_tt.json). The model bench gives 6.64 to 7.57 MHz and
+       57.1° or more at tt, ss and ff. The rows preset_level_error (cp_preset deck with the bias
        cell) and pump_preset_error (model bench) hold each level within 10 mV. Both miss at ff
        (10.28 mV), because the levels scale with vref_q, which spreads 1.7 % over the corners.
        They are open in pending.
@@ -187,7 +187,7 @@ findings below.
        search restarts. The model holds the ring for the measured start time after ring_en.
      - ring_start deck, 50 ns from enable to a running fb at tt, at -40 and 125 °C. The model
        bench's row ring_start (150 ns or less) gives 50 ns at tt, ss and ff, and relock_standby
-       gives 0.625, 0.75 and 0.625 µs. The logic bench's case standby_exit_filter_at_rails
+       gives 0.600, 0.700 and 0.600 µs. The logic bench's case standby_exit_filter_at_rails
        checks that preset holds until a cycle shows three fb edges.
    * - P5
      - At 0.4 V pk-pk the crystal crosses the squaring threshold at 50 mV/ns. With -30 dB from
@@ -197,8 +197,8 @@ findings below.
      - Every quadrupler figure is taken at 0.4 and 1.2 V pk-pk and the worse is used. The
        quadrupler regulator reaches -32.2 to -38.0 dB at 20 MHz, not the -40 dB of the plan
        (three attempts in the design failures log, section 2).
-     - Quad and model benches at both amplitudes. The model bench gives 37.86 ps at tt,
-       37.20 ps at ss and 31.74 ps at ff against 40 ps, the worse amplitude at each. The
+     - Quad and model benches at both amplitudes. The model bench gives 38.37 ps at tt,
+       37.87 ps at ss and 31.97 ps at ff against 40 ps, the worse amplitude at each. The
        regulator's budget is open in pending (``budget-ldo-quad-psrr``).
 
 3. Review of the first loop
@@ -433,8 +433,8 @@ and the last column gives what the benches measured.
      - ring path 22, quadrupler path 7, vdd-domain delays 8. Total 37 ps.
      - ring path 9 (K × PSRR of 0.015 /V at -43.0 dB in place), quadrupler path 17 (-32.2 dB),
        vdd-domain delays 8. Total 34 ps.
-     - Model bench 37.86 ps at tt, 37.20 ps at ss, 31.74 ps at ff. At tt and ratio 4 each
-       path alone gives 19.9 ps (ring), 10.3 ps (quadrupler) and 29.5 ps (vdd-domain delays).
+     - Model bench 38.37 ps at tt, 37.87 ps at ss, 31.97 ps at ff. At tt and ratio 4 each
+       path alone gives 20.4 ps (ring), 12.5 ps (quadrupler) and 30.4 ps (vdd-domain delays).
    * - Static phase error (200 ps)
      - pump mismatch 10, offset and leakage 10, PFD skew 15, charge sharing 10. Total 45 ps.
      - pump mismatch 7 (2.5 % of a 286 ps reset), offset and leakage 10, PFD and pump charge at
@@ -447,4 +447,4 @@ and the last column gives what the benches measured.
 
 The hand shares for supply jitter do not hold. The model's path runs put the vdd-domain delays
 (lsring, the divider and obuf) at about four times their share. The paths do not add in phase,
-and the row is met with 5 % of margin at tt.
+and the row is met with 4 % of margin at tt.
