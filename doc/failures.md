@@ -169,7 +169,7 @@ block runs lie in its run folder, and from short runs of its decks where the row
 | The model bench took 8.7 to 11.5 CPU-minutes a corner against the 6 that CI's budget allows | Each run is bound by its largest time step. The quadrupler session runs 36.5 crystal cycles at 20 ps, the three rejection copies run 80 ns at 10 ps with a 206-device pump each, and the ring session runs 0.92 µs at 10 ps | Three cuts that change no figure take about 2 % of the CPU time. Not met, with the attempts in doc/model.md, section 6 | `/usr/bin/time signoff sim signoff/dubra.toml model --corner C`, tt, ss and ff |
 | A regulator step record of 20 ns in place of 30 ns raised the fitted dc gain from 1.005 to 1.023, moved every pump code at tt to 5 and bandwidth_min from 5.75 to 5.48 MHz | The shorter record cuts off the regulator's slow tail (its lead zero near 5 MHz) | The record stays 30 ns | `signoff sim signoff/dubra.toml model --corner tt`, before and after |
 | Ratio 6's pump code at tt moves between 6 and 5 when the regulator's fitted dc gain moves by 0.12 % (1.0050 to 1.0062), which the order of the ring session's lock points alone does. bandwidth_min is then 5.75 or 5.44 MHz | D for ratio 6 is 103 or 104, one count from the boundary of the logic's pump rule | Not fixed. Both codes meet bandwidth_low, and the figures in doc/model.md are at code 5 | `signoff sim signoff/dubra.toml model --corner tt` before and after the lock order changed, and model_pump_code on both parameter files |
-| In place, with the string's current from the bias cell, the preset levels are 7.8 to 10.3 mV low at ff and 7.2 to 8.1 mV high at ss, so lvl 10 misses the 10 mV of P3 at ff by 0.28 mV | All three levels move together by 0.6 to 0.8 %, which points to the string's reference current. Inferred, not traced | Not fixed; pump_preset_error stays open at ff | `signoff sim signoff/dubra.toml model --corner C`, tt, ss and ff |
+| In place, with the string's current from the bias cell, the preset levels are 7.8 to 10.3 mV low at ff and 7.2 to 8.1 mV high at ss, so lvl 10 misses the 10 mV of P3 at ff by 0.28 mV | All three levels move together by 0.6 to 0.8 %. Traced in section 7: each level is vref_q times a resistor ratio, and vref_q runs from 1.386 V at ff to 1.410 V at ss | Not fixed after three attempts (section 7); pump_preset_error and preset_level_error stay open at ff | `signoff sim signoff/dubra.toml model --corner C`, tt, ss and ff |
 | The model bench's relock run failed at ff in the sign-off run with the logic's fitted PUMP_GAIN of 797: the model's cold start stopped at 60.4 µs with "ring phase crossing did not converge (0.0381 cycles off)", so relock_ratio and relock_standby were not printed | The crossing search was Newton's method for at most 8 steps. Within the segment the gained phase jumps by 0.04 cycles, so no step could meet the 1e-6 cycle tolerance | Newton's step is kept inside a bracket and replaced by the midpoint when it leaves it, for at most 60 steps, and a bracket narrowed to 1 fs takes its late end as the crossing. The relock run on the same ff parameter file gives 0.575 and 0.600 µs, and the tt and ss files give the same figures as before | `make check` on a clean clone (model bench at ff), then `python3 tb/relock.py --params` on that run's params.json at tt, ss and ff |
 
 ## 12. Control logic
