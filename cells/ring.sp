@@ -14,10 +14,6 @@ XMP2 n3  n2  vreg vreg sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=4 ad=2.175 as=
 XMN3 osc n3  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 nf=2 ad=0.725 as=1.45   pd=5.58  ps=11.16  $ as stage 1
 XMP3 osc n3  vreg vreg sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=4 ad=2.175 as=3.2625 pd=16.16 ps=24.24  $ as stage 1
 
-Cw_osc osc vss 5f
-Cw_n2  n2  vss 3f
-Cw_n3  n3  vss 3f
-
 * ----------------------------------------------------------------------------
 * Bank
 * ----------------------------------------------------------------------------
@@ -47,15 +43,5 @@ XMS22 n2_b2  band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.
 XMS30 n3_b0  band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um per unit
 XMS31 n3_b1  band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ 1 um per unit
 XMS32 n3_b2  band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  $ 1 um per unit
-
-Cw_osc_b0 osc_b0 vss 1f
-Cw_osc_b1 osc_b1 vss 1f
-Cw_osc_b2 osc_b2 vss 1f
-Cw_n2_b0  n2_b0  vss 1f
-Cw_n2_b1  n2_b1  vss 1f
-Cw_n2_b2  n2_b2  vss 1f
-Cw_n3_b0  n3_b0  vss 1f
-Cw_n3_b1  n3_b1  vss 1f
-Cw_n3_b2  n3_b2  vss 1f
 
 .ends ring
