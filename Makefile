@@ -1,18 +1,19 @@
 # ============================================================================
 # Makefile  DUBRA builds, benches and checks
 # ============================================================================
-PYTHON  ?= python3
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff sim plots logic model-params clean
+.PHONY: check test signoff layout layout-plot sim plots logic model-params clean
 
 # ---- CI -------------------------------------------------------------------
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: | build
+signoff: layout | build
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).txt || status=1; \
@@ -20,6 +21,15 @@ signoff: | build
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
+
+# ---- the ring's layout, drawn by klayout.db ---------------------------------
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.py
+	$(PYTHON_EXE) layout/ring.py --out $@
+
+layout-plot: build/layout/ring.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/ring_layout.png
 
 # ---- the transistor loop at typical ---------------------------------------
 sim:
