@@ -76,20 +76,26 @@ class RingRuns:
     LONGEST = 5e-6
     MAX_STEP = 50e-12
 
-    def __init__(self, where, folder, name="ring"):
+    def __init__(self, where, folder, name="ring", forced=False):
         self.where, self.folder, self.name = where, Path(folder), name
         self.found, self.count = {}, 0
         vdd = where["vdd"]
+        if forced:
+            supply = forced_supply(vdd)
+        else:
+            supply = [
+                "* ---- supply and bias ----",
+                f"Vdd vdd 0 {vdd:g}",
+                f"Ven en 0 {vdd:g}",
+                "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
+                bias_loads(),
+                "* ---- control voltage through the filter resistance ----",
+                f"Vctl vset 0 {VMID}",
+                "Rctl vset vctrl 3.8k",
+                "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+            ]
         body = [
-            "* ---- supply and bias ----",
-            f"Vdd vdd 0 {vdd:g}",
-            f"Ven en 0 {vdd:g}",
-            "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
-            bias_loads(),
-            "* ---- control voltage through the filter resistance ----",
-            f"Vctl vset 0 {VMID}",
-            "Rctl vset vctrl 3.8k",
-            "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+            *supply,
             "Vsense vreg vring 0",
             "* ---- ring, lsring, and its loads as in the IP ----",
             code_sources({**bits("band", 0, 3), **bits("n", RATIO_BITS[RATIO], 2), "out_en": 1}, vdd),
@@ -222,6 +228,48 @@ class RingRuns:
         edges = edges[:RING_CYCLES + 1]
         self.found[(band, vctrl)] = (len(edges) - 1) / (edges[-1] - edges[0])
         return self.found[(band, vctrl)], path
+
+
+# The drawn ring's own configuration holds the ring alone, so its loads come from cells/.
+RING_LOADS = ("lsring", "div", "obuf")
+SOURCE_OHMS = 10
+SOURCE_FARADS = 2e-12
+
+
+def forced_supply(vdd):
+    """vreg set by a source behind a regulator's output resistance and decoupling, in place of
+    the ring regulator. Vctl is named as in the regulated bench, so the points alter it alike."""
+    return [
+        "* ---- forced ring supply ----",
+        f"Vdd vdd 0 {vdd:g}",
+        f"Vctl vset 0 {VMID}",
+        f"Rsource vset vreg {SOURCE_OHMS}",
+        f"Cdecouple vreg 0 {SOURCE_FARADS:g}",
+        *(f'.include "{ROOT / "cells" / f"{cell}.sp"}"' for cell in RING_LOADS if not held(cell)),
+    ]
+
+
+def held(cell):
+    """Whether the cells that the run includes already hold this one."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return True
+    return re.search(rf"^\.subckt\s+{cell}\s", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE) is not None
+
+
+def ringcell(where, folder):
+    """Band margin of the ring alone on a forced supply at the window's ends."""
+    points = [(band, vctrl) for band in range(BANDS) for vctrl in WINDOW]
+    runs = RingRuns(where, folder, "ringcell", forced=True)
+    try:
+        found = {point: runs.point(*point)[0] for point in points}
+    finally:
+        runs.close()
+    bands = [(found[(band, WINDOW[0])], found[(band, WINDOW[1])]) for band in range(BANDS)]
+    print(f"band_margin_pct = {measure.band_margin(bands, [ratio * FREF for ratio in RATIOS]):.4g}")
+    for band, (low, high) in enumerate(bands):
+        print(f"f_low_mhz_band{band} = {low / 1e6:.5g}")
+        print(f"f_high_mhz_band{band} = {high / 1e6:.5g}")
 
 
 def ring_node(node):
@@ -1211,7 +1259,7 @@ def loop(where, folder, plot=None, step=LOOP_STEP):
 
 def main():
     parser = argparse.ArgumentParser(description="per-corner benches of DUBRA")
-    parser.add_argument("bench", choices=["ring", "quad", "loop", "tuning", "model"])
+    parser.add_argument("bench", choices=["ring", "ringcell", "quad", "loop", "tuning", "model"])
     parser.add_argument("--corner", default="tt", help="outside signoff: the corner to run")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -1234,7 +1282,7 @@ def main():
         elif args.bench == "tuning":
             tuning(where, folder, args.table or folder / "tuning.csv")
         else:
-            {"ring": ring, "quad": quad}[args.bench](where, folder)
+            {"ring": ring, "ringcell": ringcell, "quad": quad}[args.bench](where, folder)
     except (spice.SimulationError, measure.MeasureError, BenchError) as error:
         sys.exit(f"bench {args.bench} failed: {error}")
 
