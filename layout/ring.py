@@ -31,7 +31,7 @@ BAR       = 370      # gate bar, a licon with 100 on each side
 IMPLANT   = 125      # select enclosure of diffusion and tap
 TAP       = 410
 TAP_GAP   = 500      # diffusion to tap strip
-RAIL      = 800
+RAIL      = 2000     # met1 rails, 300 of it on the devices' side of the tap centre
 LVTN      = 180      # lvtn enclosure of gates
 NWELL     = 180      # nwell enclosure of pdiff and ntap
 
@@ -182,8 +182,9 @@ def poly_contact(sheet, x, y):
     sheet.square("li", x, y, 330)
 
 
-def tap_rail(sheet, kind, y, x1, x2):
-    """Tap strip centred on y under a met1 rail."""
+def tap_rail(sheet, kind, y, x1, x2, away):
+    """Tap strip centred on y under a met1 rail that widens away (+1 up, -1 down) from the
+    devices it feeds."""
     sheet.rect("tap", x1, y - TAP / 2, x2, y + TAP / 2)
     implant = "psdm" if kind == "p" else "nsdm"
     sheet.rect(implant, x1 - IMPLANT, y - TAP / 2 - IMPLANT, x2 + IMPLANT, y + TAP / 2 + IMPLANT)
@@ -192,7 +193,7 @@ def tap_rail(sheet, kind, y, x1, x2):
     sheet.rect("li", x1, y - 165, x2, y + 165)
     for x in cuts(x1, x2, 170, 190, 60):
         sheet.rect("mcon", x, y - 85, x + 170, y + 85)
-    sheet.rect("met1", x1 - 100, y - RAIL / 2, x2 + 100, y + RAIL / 2)
+    sheet.rect("met1", x1 - 100, y - away * 300, x2 + 100, y + away * (RAIL - 300))
 
 
 # ============================================================================
@@ -224,8 +225,12 @@ def stage(sheet, left, ndiff_y, input_end, output_end):
     # sources to the rails
     for strip in n_strips[0::2]:
         sheet.rect("li", strip - 85, ndiff_y - TAP_GAP - TAP // 2, strip + 85, ndiff_y + 100)
+        _, top = strap(sheet, strip, ndiff_y, ndiff_y + n_finger)
+        sheet.rect("met1", strip - 115, ndiff_y - TAP_GAP - TAP // 2, strip + 115, top)
     for strip in p_strips[0::2]:
         sheet.rect("li", strip - 85, pdiff_y + p_finger - 100, strip + 85, pdiff_y + p_finger + TAP_GAP + TAP // 2)
+        bottom, _ = strap(sheet, strip, pdiff_y, pdiff_y + p_finger)
+        sheet.rect("met1", strip - 115, bottom, strip + 115, pdiff_y + p_finger + TAP_GAP + TAP // 2)
 
     # drains to the output
     drain_low = bar_mid - 150
@@ -339,10 +344,10 @@ def ring():
     band_lines = {bit: node_bar[1] + 550 + 600 * (2 - bit) for bit in range(3)}
     switch_y = band_lines[0] + 150 + 300 + BAR + BAR_GAP
     switch_vss = switch_y + SWITCH_FINGER + TAP_GAP + TAP // 2
-    tracks_low = switch_vss + RAIL // 2 + 300
+    tracks_low = switch_vss + RAIL - 300 + 300
     lines = [tracks_low + 2 * TRACK * index for index in range(7)]   # shield, track, shield, ...
     tracks = {"osc": lines[1], "n2": lines[3], "n3": lines[5]}
-    vss_rail = lines[-1] + TRACK + 300 + RAIL // 2
+    vss_rail = lines[-1] + TRACK + 300 + RAIL - 300
     ndiff_y = vss_rail + TAP // 2 + TAP_GAP
 
     # stages and banks
@@ -360,7 +365,7 @@ def ring():
         else:
             sheet.rect("met2", spines[0][0], y, spines[1][1], y + TRACK)
     for x1, x2 in spines:
-        sheet.rect("met2", x1, switch_vss - RAIL // 2 + 100, x2, vss_rail + RAIL // 2 - 100)
+        sheet.rect("met2", x1, switch_vss - 200, x2, vss_rail + 200)
         for y in (switch_vss, vss_rail):
             via(sheet, (x1 + x2) // 2, y, "met1", "met2")
 
@@ -373,17 +378,17 @@ def ring():
 
     # rails, ties and wells
     vreg_rail = pdiff_top + TAP_GAP + TAP // 2
-    tap_rail(sheet, "p", vss_rail, x_low + 200, x_high - 200)
-    tap_rail(sheet, "p", switch_vss, x_low + 200, x_high - 200)
-    tap_rail(sheet, "n", vreg_rail, x_low + 200, x_high - 200)
-    top = vreg_rail + TAP // 2 + NWELL + 100
-    sheet.rect("nwell", x_low, pdiff_top - PMOS[0] - 300, x_high, top)
+    tap_rail(sheet, "p", vss_rail, x_low + 200, x_high - 200, -1)
+    tap_rail(sheet, "p", switch_vss, x_low + 200, x_high - 200, +1)
+    tap_rail(sheet, "n", vreg_rail, x_low + 200, x_high - 200, +1)
+    top = vreg_rail + RAIL - 300 + 200
+    sheet.rect("nwell", x_low, pdiff_top - PMOS[0] - 300, x_high, vreg_rail + TAP // 2 + NWELL + 100)
     for line in band_lines.values():
         sheet.rect("met1", x_low + 100, line - 150, x_high - 100, line + 150)
 
     # ports
-    sheet.pin("met1", "vreg", x_low + 100, vreg_rail - 300, x_low + 700, vreg_rail + 300)
-    sheet.pin("met1", "vss", x_low + 100, vss_rail - 300, x_low + 700, vss_rail + 300)
+    sheet.pin("met1", "vreg", x_low + 100, vreg_rail - 300, x_low + 700, vreg_rail + RAIL - 300)
+    sheet.pin("met1", "vss", x_low + 100, vss_rail - RAIL + 300, x_low + 700, vss_rail + 300)
     for bit, line in band_lines.items():
         sheet.pin("met1", f"band{bit}", x_low + 100, line - 150, x_low + 700, line + 150)
     sheet.pin("met2", "osc", spines[0][1] + 300, tracks["osc"], spines[0][1] + 900, tracks["osc"] + TRACK)
