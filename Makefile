@@ -5,7 +5,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout layout-plot sim plots logic model-params clean
+.PHONY: check test signoff layout layout-plot layout-wiring sim plots logic model-params clean
 
 # ---- CI -------------------------------------------------------------------
 check: test layout signoff
@@ -30,6 +30,10 @@ build/layout/ring.gds: layout/ring.py
 
 layout-plot: build/layout/ring.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/ring_layout.png
+
+layout-wiring: build/layout/ring.gds
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) layout/wiring.py build/extracted/ring.spice
 
 # ---- the transistor loop at typical ---------------------------------------
 sim:

@@ -9,5 +9,7 @@ The cases below are written for the measurement tests. Each has a known answer.
 | wave_short_row.txt        | wave_good.txt with one value missing                                    | must fail |
 | wave_time_backwards.txt   | wave_good.txt with two rows exchanged                                   | must fail |
 | wave_empty.txt            | nothing                                                                 | must fail |
+| extracted_small.spice     | a flat netlist with one device and five wiring capacitors               | wiring of osc 5.5 fF, n2 3.5 fF, n3 3.5 fF, vss 9.5 fF; spread of osc, n2 and n3 48 % |
+| extracted_garbled.spice   | extracted_small.spice with one value spoilt                             | must fail |
 | edges.json                | quadrupler edge offsets, loop phase errors per index, bands and targets, and a model and transistor step transient | as given in the file |
 | model_params_tt.json      | loop model parameters at tt from the first loop's recorded figures, the rest at the architecture's nominal values; written by model_params_tt.py | as given in the file |
