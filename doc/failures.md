@@ -2,7 +2,7 @@
 
 Each entry gives what failed, its cause, the fix and the run that showed it. Runs are block decks
 run with `python3 benches/spice.py DECK --corner C` unless another command is named, and every
-figure is from the schematic. Run folders lie under build/, which is not kept.
+figure is from the schematic but those of the drawn ring, which come from its layout. Run folders lie under build/, which is not kept.
 
 ## 1. Bias
 
@@ -46,6 +46,9 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | Top band at 781 MHz at ss, 125 °C with twice-minimum length | A 0.70 µm lvt pfet is too weak at 1.35 V | Minimum length (doc/ring_bare.md) | benches/ring_bare.sp, ss, 125 °C |
 | lsring's coupled input swung 0.28 V at 29 MHz (ss, -40 °C, band 7, 0.75 V) | 94 kΩ feedback gave RC of 5 ns against a 29 MHz cycle with slow edges | 235 kΩ, RC about 14 ns | benches/ring.sp, ss, -40 °C |
 | The ring bench's rate estimate read 0.61 of the true rate | The estimate window fell inside the regulator's recovery from the ring's start | The deck estimates over 15 to 30 ns and repeats at 55 steps a cycle when needed | benches/ring.sp, ss, -40 °C, band 0 |
+| The first drawn ring failed LVS before any device was compared | The schematic still held its estimated wire loads, which are ideal capacitors that no layout can match | The Cw lines are removed from cells/ring.sp, since the extraction now gives the wiring | `signoff run build/ring_scratch.toml --only drc,lvs,pex`, a scratch configuration on signoff/ring.limits.toml |
+| The first drawn ring had 12 via3 outside met4 (m4.3, KLayout) and 9 via2 within 0.1 µm of capm (capm.8, Magic) | The met4 strips stopped 0.3 µm inside the lowest capacitor while its via3 rows start 0.15 µm in, and Magic measures via2 with its 0.04 µm surround, so 0.12 µm drawn reads as 0.08 µm | Strips run to the capacitor's edge, and each tab's via2 sits 0.16 µm from capm | the same command |
+| The nodes' mutual wiring capacitances differed, 1.39 fF for n2 to n3 and n3 to osc against 1.12 fF for osc to n2 | Neighbouring banks share about 0.3 fF across each column edge, and the two end banks have no neighbour outside | A met4 vss line at every column edge, so each bank sees ground on both sides; now 1.09 to 1.10 fF for each pair | `signoff extract build/ring_scratch.toml ring` |
 
 ## 4. Divider and output buffer
 
