@@ -2,7 +2,8 @@
 
 Each entry gives what failed, its cause, the fix and the run that showed it. Runs are block decks
 run with `python3 benches/spice.py DECK --corner C` unless another command is named, and every
-figure is from the schematic but those of the drawn ring, which come from its layout. Run folders lie under build/, which is not kept.
+figure is from the schematic but those of the drawn ring, which come from its layout. Run folders
+lie under build/, which is not kept.
 
 ## 1. Bias
 
