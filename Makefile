@@ -5,7 +5,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout layout-plot layout-wiring sim plots logic model-params clean
+.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots logic model-params clean
 
 # ---- CI -------------------------------------------------------------------
 check: test layout signoff
@@ -31,38 +31,43 @@ build/layout/ring.gds: layout/ring.py
 layout-plot: build/layout/ring.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/ring_layout.png
 
-layout-wiring: build/layout/ring.gds
-	signoff extract signoff/ring.toml ring
+layout-wiring: build/extracted/ring.spice
 	$(PYTHON) layout/wiring.py build/extracted/ring.spice
 
+# ---- the drawn ring extracted, which runs outside signoff read ---------------
+extract: build/extracted/ring.spice
+
+build/extracted/ring.spice: build/layout/ring.gds cells/ring.sp
+	signoff extract signoff/ring.toml ring
+
 # ---- the transistor loop at typical ---------------------------------------
-sim:
+sim: build/extracted/ring.spice
 	$(PYTHON) benches/corner.py loop --corner tt --plot doc/lock_transient.png
 
 # ---- the transistor loop at a 10 ps step, longer than CI allows -------------
 # At the loop bench's 20 ps step the cycle means wander about 3 ps each way at tt and ff.
 CORNER ?= tt
-loop-fine:
+loop-fine: build/extracted/ring.spice
 	$(PYTHON) benches/corner.py loop --corner $(CORNER) --loop-step 10e-12
 
 # ---- lock transient of a kept loop bench run at typical ---------------------
 # RUN is the run folder of `signoff sim signoff/dubra.toml loop --corner tt`, e.g.
 # build/loop_tt/spec/loop/tt
 lock-plot:
-	$(PYTHON) benches/plots.py lock $(RUN)/loop.txt doc/lock_transient.png --vdd 1.8 --title "whole IP on transistors, schematic, tt, 960 MHz"
+	$(PYTHON) benches/plots.py lock $(RUN)/loop.txt doc/lock_transient.png --vdd 1.8 --title "whole IP on transistors, ring extracted, tt, 960 MHz"
 
 # ---- the logic's closed-loop cases and reset test --------------------------
 logic: | build
 	$(PYTHON) tb/logic_bench.py
 
 # ---- the model's parameters at typical, committed ---------------------------
-model-params: | build
+model-params: build/extracted/ring.spice | build
 	$(PYTHON) benches/fit.py --corner tt --write model/nominal_tt.json
 
 # ---- figures of the datasheet ----------------------------------------------
-plots: | build
+plots: build/extracted/ring.spice | build
 	$(PYTHON) benches/corner.py tuning --corner tt --table build/tuning_tt.csv
-	$(PYTHON) benches/plots.py tuning build/tuning_tt.csv doc/tuning_curves.png --title "ring tuning curves, schematic, tt, 25 °C, 1.8 V"
+	$(PYTHON) benches/plots.py tuning build/tuning_tt.csv doc/tuning_curves.png --title "ring tuning curves, extracted, tt, 25 °C, 1.8 V"
 
 clean:
 	rm -rf build

@@ -5,7 +5,8 @@
 
 Under signoff the header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it (block work, make sim) the same corner is built
-from signoff/dubra.limits.toml and the kit, and every cell in cells/ is read.
+from signoff/dubra.limits.toml and the kit, and every cell in cells/ is read,
+a drawn one from its extraction in build/extracted/ (make extract).
 """
 
 import argparse
@@ -81,11 +82,28 @@ def header(where):
     return "\n".join(lines) + "\n"
 
 
+def drawn():
+    """Cells of the PLL configuration that have a layout."""
+    config = tomllib.loads((ROOT / "signoff/dubra.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def netlist(cell):
+    """A drawn cell's extraction from `signoff extract`, where one was made, else its schematic."""
+    extracted = ROOT / "build/extracted" / f"{cell}.spice"
+    if cell in drawn() and extracted.is_file():
+        return extracted
+    if cell in drawn():
+        print(f"note: {cell} simulated from its schematic, since {extracted.relative_to(ROOT)} is missing "
+              "(make extract)", file=sys.stderr)
+    return ROOT / "cells" / f"{cell}.sp"
+
+
 def cells():
-    """The leaf blocks: signoff's netlist, or every file in cells/."""
+    """The leaf blocks: signoff's netlist, or each file in cells/ with drawn cells extracted."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    return "".join(f'.include "{path}"\n' for path in sorted((ROOT / "cells").glob("*.sp")))
+    return "".join(f'.include "{netlist(path.stem)}"\n' for path in sorted((ROOT / "cells").glob("*.sp")))
 
 
 def ports(cell):
@@ -93,7 +111,7 @@ def ports(cell):
     if os.environ.get("SIGNOFF_NETLIST"):
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
-        text = (ROOT / "cells" / f"{cell}.sp").read_text()
+        text = netlist(cell).read_text()
     text = re.sub(r"\n\+", " ", text)
     found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
     if not found:
