@@ -406,20 +406,21 @@ async def standby_during_band_search(dut):
     await bench.wait_lock(COLD_LOCK, "lock after the abandoned search")
 
     # ---- a ring too slow for fb to run ----
-    good = await bench.read("BAND2")
-    counts = model_counts(params, 2)
+    # N = 4, whose band lies furthest below band 0, so that band 0 can run at twice its rate.
+    good = await bench.read("BAND0")
+    counts = model_counts(params, 0)
     scale = 256 / counts[0]
     assert counts[good & 7] * scale <= 2 * 64, "the case needs band 0 at twice the chosen band"
-    await bench.write("CTRL", ctrl_word(2, standby=1))
+    await bench.write("CTRL", ctrl_word(0, standby=1))
     await bench.run(DWELL)
     bench.loop.ring_scale = scale
-    leave = await bench.write("CTRL", ctrl_word(2))
+    leave = await bench.write("CTRL", ctrl_word(0))
     await bench.run_until(lambda b: b.out["lvl"] != 0 or b.out["band"] != good & 7, WAKE + 4,
                           "band search after the wait for fb")
     assert bench.cycle - leave > WAKE - 2, "search began before the wait for fb ran out"
     assert bench.out["preset"] and not bench.out["pump_en"], "the pump ran while fb was not running"
     await bench.wait_lock(SEARCH_DONE + DWELL, "lock after the second search")
-    assert (await bench.read("BAND2")) & 7 < good & 7, "the second search did not find a faster band"
+    assert (await bench.read("BAND0")) & 7 < good & 7, "the second search did not find a faster band"
 
 
 # ---- standby from lock -------------------------------------------------------------------

@@ -185,3 +185,4 @@ The rows below come from the logic bench on the model's test parameters
 |-------------|-------|-----|-----|
 | With standby written on the first strobe edge out of reset and cleared 120 cycles later, the loop closed at dly 0x000 instead of the cold-start code 0x0ff, and phase lock took 27 538 cycles against 15 154 | dly was reset to 0 and took its cold-start code only on an edge that left IDLE with start high and standby low. start is high from reset, so on that first edge the standby write sent the sequencer straight to STANDBY and the load never happened | dly is reset to 0x0ff, and IDLE still reloads it when start returns before calibration has finished | first_strobe_after_reset |
 | On the fitted typical parameters, the case with ε 100 ps beyond dcc's range did not set cal_fail within 48 000 cycles, and the ε +200 ps cold start locked with an edge 40.7 ps off, needing 18 more windows to reach 15 ps | dcc's pattern is blind while the ΔT1 error exceeds ε, and the three-to-one loop holds the ΔT1 error at ε. After each dcc step dly had to follow one fine step a window, and the fitted fine step (2.76 ps) is under half the dcc step (5.96 ps), where the earlier test file had 8.9 against 7 ps. The search took only its first dcc step, and tracking then moved ε about 2.8 ps a window | Every dcc step moves dly by DCC_TO_FINE_Q4 / 16 fine codes per dcc code (35, from dcc_step_s / fine_step_s), in the search and in tracking. cal_fail now sets at 16 761 cycles, and every cold start is within 15 ps at lock | cal_fail_flagged_and_standby_relock and cold_start_edge_errors_high, on model/nominal_tt.json |
+| After the fit moved to the extracted ring, standby_during_band_search failed before its slow-ring part started: its set-up needs band 0 at twice the rate of the stored band, and N = 6's band 2 now sits only 1.68 times below band 0. With the set-up relaxed to three fb edges a cycle, the logic saw about 2.4 edges a cycle, took some cycles as three and resumed without a search | The extracted ring's bands lie closer together than the schematic's near the top, so the case's construction no longer held at N = 6. The logic was right both times: fb that gives three edges in a cycle is running | The slow-ring part uses N = 4, whose band 5 lies 2.7 times below band 0, with the original set-up of at most two edges a cycle. The case passes | `make logic` on model/nominal_tt.json from the extracted ring |
