@@ -13,6 +13,8 @@
 .param n0a = 0  n0b = 0  n0c = 0  n0d = 0  n0e = 0
 .param n1a = 1  n1b = 1  n1c = 1  n1d = 1  n1e = 1
 .param th1 = 1u  th2 = 2u  th3 = 3u  th4 = 4u
+.param ftop   = 0
+.csparam ftop = {ftop}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -96,6 +98,54 @@ let periods = vector(40)*0
 let vnom = vdd
 let vset = vdd
 let delays = vector(2)*0
+
+* ============================================================================
+* Each ratio at the ring's top
+* ============================================================================
+* With ftop set (the top of band 0 at the window's top), each ratio runs at
+* that ck with 40, 50 and 60 percent duty, fb periods 2 to 8 must each last
+* N ck cycles, and the deck ends here.
+if ftop gt 0
+  let tck = 1/ftop
+  let step = tck/50
+  alterparam fck = $&ftop
+  let nn = 4
+  while nn le 6
+    let b0 = nn eq 5
+    let b1 = nn eq 6
+    let tstop = 3e-9 + 10*nn*tck
+    alterparam n0a = $&b0
+    alterparam n1a = $&b1
+    let errors = 0
+    foreach d 40 50 60
+      alterparam duty = 0.$d
+      reset
+      tran $&step $&tstop
+      let hi = v(fb) gt vth
+      let last = length(hi) - 1
+      let before = last - 1
+      let edges = hi[1,$&last]*(1 - hi[0,$&before])
+      let count = mean(edges)*length(edges)
+      let good = count ge 9
+      let j = 2
+      while (j le 8) and (good gt 0)
+        let jn = j + 1
+        meas tran ta when v(fb)=$&vth rise=$&j
+        meas tran tb when v(fb)=$&vth rise=$&jn
+        if abs((tb - ta)/tck - nn) gt 0.2
+          let good = 0
+        end
+        let j = j + 1
+      end
+      let errors = errors + 1 - good
+    end
+    echo top_errors_n$&nn = $&errors
+    let nn = nn + 1
+  end
+  let top = ftop/1e6
+  echo top_mhz = $&top
+  quit
+end
 
 * ============================================================================
 * Each ratio at its own ck
