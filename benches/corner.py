@@ -291,6 +291,26 @@ def ring(where, folder):
     return found
 
 
+TOP_PERIODS = 8
+
+
+def ring_top(where, folder):
+    """Top of the highest band: band 0 with vctrl at the window's top. The run goes on until
+    the divider in place, fed by lsring at ratio 6, has made TOP_PERIODS more fb periods."""
+    runs = RingRuns(where, folder, "ring_top")
+    try:
+        frequency, path = runs.point(0, WINDOW[1])
+        runs._run_for((TOP_PERIODS + 2) * RATIO / frequency)
+        ck, fb = runs._rises("divided")
+    finally:
+        runs.close()
+    _, vreg = ring_current(path, where["vdd"])
+    errors = measure.divided_errors(ck[ck > SETTLE], fb[fb > SETTLE], RATIO, TOP_PERIODS)
+    print(f"ring_top_mhz = {frequency / 1e6:.5g}")
+    print(f"ring_top_vreg_v = {vreg:.4f}")
+    print(f"ring_top_fb_errors = {errors}")
+
+
 def tuning(where, folder, table):
     """Every band over the window in 0.1 V steps, written as a table for the tuning-curve plot."""
     points = [(band, round(WINDOW[0] + 0.1 * step, 2)) for band in range(BANDS) for step in range(7)]
@@ -1211,7 +1231,7 @@ def loop(where, folder, plot=None, step=LOOP_STEP):
 
 def main():
     parser = argparse.ArgumentParser(description="per-corner benches of DUBRA")
-    parser.add_argument("bench", choices=["ring", "quad", "loop", "tuning", "model"])
+    parser.add_argument("bench", choices=["ring", "ring_top", "quad", "loop", "tuning", "model"])
     parser.add_argument("--corner", default="tt", help="outside signoff: the corner to run")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -1234,7 +1254,7 @@ def main():
         elif args.bench == "tuning":
             tuning(where, folder, args.table or folder / "tuning.csv")
         else:
-            {"ring": ring, "quad": quad}[args.bench](where, folder)
+            {"ring": ring, "ring_top": ring_top, "quad": quad}[args.bench](where, folder)
     except (spice.SimulationError, measure.MeasureError, BenchError) as error:
         sys.exit(f"bench {args.bench} failed: {error}")
 

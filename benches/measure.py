@@ -269,6 +269,21 @@ def gain(f_low, f_high, v_low, v_high):
     return math.log(f_high / f_low) / (v_high - v_low)
 
 
+# ---- divider ---------------------------------------------------------------
+
+def divided_errors(ck, fb, ratio, periods):
+    """How many of the last periods fb periods do not last exactly ratio ck cycles. An fb edge
+    that never came counts as a wrong period, so a stopped divider gives periods."""
+    ck, fb = np.asarray(ck, float), np.asarray(fb, float)
+    if ratio < 1 or periods < 1:
+        raise MeasureError("the ratio and the number of periods must be positive")
+    if len(ck) < 2 or np.any(np.diff(ck) <= 0) or np.any(np.diff(fb) <= 0):
+        raise MeasureError("ck needs two or more edges, and both edge lists must rise in time")
+    kept = fb[(fb > ck[0]) & (fb <= ck[-1])][-(periods + 1):]
+    counts = [np.count_nonzero((ck >= start) & (ck < stop)) for start, stop in zip(kept[:-1], kept[1:])]
+    return periods - len(counts) + sum(count != ratio for count in counts)
+
+
 # ---- power -----------------------------------------------------------------
 
 def mean_power(time, current, volts, start, stop):

@@ -295,6 +295,51 @@ class Bands(unittest.TestCase):
             measure.gain(800, 900, 1.1, 1.1)
 
 
+# ---- divider ---------------------------------------------------------------
+
+def divided(ratios, period=0.32 * NS, delay=0.3 * NS):
+    """ck edges on a fixed grid and fb edges a fixed delay after every ratio-th of them."""
+    starts = np.concatenate([[0], np.cumsum(ratios)])
+    ck = 1 * NS + np.arange(starts[-1] + 3) * period
+    return ck, ck[starts] + delay
+
+
+class Divider(unittest.TestCase):
+
+    def test_clean_division_known_answer(self):
+        ck, fb = divided([6] * 10)
+        self.assertEqual(measure.divided_errors(ck, fb, 6, 8), 0)
+
+    def test_wrong_ratio_counts_every_period(self):
+        ck, fb = divided([3] * 20)
+        self.assertEqual(measure.divided_errors(ck, fb, 6, 8), 8)
+        ck, fb = divided([12] * 10)
+        self.assertEqual(measure.divided_errors(ck, fb, 6, 8), 8)
+
+    def test_one_slipped_period(self):
+        ck, fb = divided([6, 6, 6, 5, 6, 6, 6, 6, 6, 6])
+        self.assertEqual(measure.divided_errors(ck, fb, 6, 8), 1)
+        ck, fb = divided([6, 6, 6, 7, 6, 6, 6, 6, 6, 6])
+        self.assertEqual(measure.divided_errors(ck, fb, 6, 8), 1)
+
+    def test_missing_fb_edges_count(self):
+        ck, fb = divided([6] * 10)
+        self.assertEqual(measure.divided_errors(ck, fb[:4], 6, 8), 5)
+        self.assertEqual(measure.divided_errors(ck, fb[:0], 6, 8), 8)
+
+    def test_swapped_inputs_fail(self):
+        ck, fb = divided([6] * 10)
+        self.assertEqual(measure.divided_errors(fb, ck, 6, 8), 8)
+
+    def test_bad_input_fails(self):
+        ck, fb = divided([6] * 10)
+        for name, args in (("ck backwards", (ck[::-1], fb, 6, 8)), ("fb backwards", (ck, fb[::-1], 6, 8)),
+                           ("one ck edge", (ck[:1], fb, 6, 8)), ("zero ratio", (ck, fb, 0, 8)),
+                           ("no periods", (ck, fb, 6, 0))):
+            with self.subTest(name), self.assertRaises(measure.MeasureError):
+                measure.divided_errors(*args)
+
+
 # ---- supply rejection ------------------------------------------------------
 
 def rippled(ripple_mv=2.5, phase=0.7, ring_mv=20.0):
