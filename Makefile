@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff sim plots logic model-params clean
+.PHONY: check test signoff sim plots logic model-params crossings clean
 
 # ---- CI -------------------------------------------------------------------
 check: test signoff
@@ -49,6 +49,12 @@ model-params: | build
 plots: | build
 	$(PYTHON) benches/corner.py tuning --corner tt --table build/tuning_tt.csv
 	$(PYTHON) benches/plots.py tuning build/tuning_tt.csv doc/tuning_curves.png --title "ring tuning curves, schematic, tt, 25 °C, 1.8 V"
+
+# ---- block decks at the crossings, outside CI -------------------------------
+# One ngspice thread a run, JOBS runs at once; writes doc/crossings.md from the kept runs.
+JOBS ?= 2
+crossings: | build
+	$(PYTHON) benches/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build
