@@ -294,21 +294,30 @@ def ring(where, folder):
 TOP_PERIODS = 8
 
 
+def divided_point(runs, band, vctrl, name):
+    """One ring point run on until the divider in place, fed by lsring at ratio 6, has made
+    TOP_PERIODS more fb periods: its frequency, file and wrong fb periods."""
+    frequency, path = runs.point(band, vctrl)
+    runs._run_for((TOP_PERIODS + 2) * RATIO / frequency)
+    ck, fb = runs._rises(name)
+    return frequency, path, measure.divided_errors(ck[ck > SETTLE], fb[fb > SETTLE], RATIO, TOP_PERIODS)
+
+
 def ring_top(where, folder):
-    """Top of the highest band: band 0 with vctrl at the window's top. The run goes on until
-    the divider in place, fed by lsring at ratio 6, has made TOP_PERIODS more fb periods."""
+    """Top of the highest band (band 0 with vctrl at the window's top), and band 0 at vmid, where
+    band search counts it, each with the divider in place."""
     runs = RingRuns(where, folder, "ring_top")
     try:
-        frequency, path = runs.point(0, WINDOW[1])
-        runs._run_for((TOP_PERIODS + 2) * RATIO / frequency)
-        ck, fb = runs._rises("divided")
+        top, path, top_errors = divided_point(runs, 0, WINDOW[1], "divided_top")
+        search, _, search_errors = divided_point(runs, 0, VMID, "divided_vmid")
     finally:
         runs.close()
     _, vreg = ring_current(path, where["vdd"])
-    errors = measure.divided_errors(ck[ck > SETTLE], fb[fb > SETTLE], RATIO, TOP_PERIODS)
-    print(f"ring_top_mhz = {frequency / 1e6:.5g}")
+    print(f"ring_top_mhz = {top / 1e6:.5g}")
     print(f"ring_top_vreg_v = {vreg:.4f}")
-    print(f"ring_top_fb_errors = {errors}")
+    print(f"ring_top_fb_errors = {top_errors}")
+    print(f"band0_vmid_mhz = {search / 1e6:.5g}")
+    print(f"band0_vmid_fb_errors = {search_errors}")
 
 
 def tuning(where, folder, table):
