@@ -94,8 +94,6 @@ BUDGETS = {
     "ldo": [
         Budget(f"bw_mhz_{RING_LOADS}", 75, None, "A3 ldo, bandwidth 0.2 to 2 mA"),
         Budget(f"pm_deg_{RING_LOADS}", 60, None, "A3 ldo, own phase margin"),
-        Budget("reach_error_mv_(cold|hot)", -10, 10, "A3 ldo, reaches 1.35 V"),
-        Budget("floor_error_mv_(cold|hot)", -10, 10, "A3 ldo, reaches 0.75 V"),
         Budget("vreg_q_v_(cold|hot)", 1.33, 1.47, "A3 ldo, quadrupler copy 1.40 V ± 5 %"),
         Budget("vref_q_v_(cold|hot)", 1.33, 1.47, "A3 bias, vref_q 1.40 V ± 5 %"),
         Budget("psrr_quad(_light)?_20mhz_db_(cold|hot)", None, -40, "A3 ldo, quadrupler copy PSRR"),
@@ -163,16 +161,23 @@ BUDGETS = {
     ],
     "ring_top": [
         Budget("ring_top_fb_errors", 0, 0, "A3 div, in place at ratio 6"),
+        Budget("band0_vmid_fb_errors", 0, 0, "A3 div, band search counts band 0 at vmid"),
     ],
     "div_top": [
         Budget("top_errors_n[456]", 0, 0, "A3 div, works to the top of the highest band"),
     ],
 }
 
-# Figures that two decks give together: the shortest ΔT1 against strobe's delay after edge 1 (L10).
+# Differences of two figures at the same corner: the shortest ΔT1 against strobe's delay after
+# edge 1 (L10), and the regulator's output error at the window's top against the bottom's, both at
+# 2 mA. The second is its loss of headroom, which the plain errors hide under the follower's offset.
 DERIVED = [
     ("dbl1_dt1_min_after_strobe_ns", ("dbl1", "dt1_min_ns"), ("bbpd", "strobe_after_edge1_ns"),
      Budget("dbl1_dt1_min_after_strobe_ns", 0.5, None, "A3 dbl1, shortest ΔT1 0.5 ns past strobe")),
+    ("ldo_reach_loss_mv_cold", ("ldo", "reach_error_mv_cold"), ("ldo", "floor_error_mv_cold"),
+     Budget("ldo_reach_loss_mv_cold", -10, None, "A3 ldo, reaches 1.35 V")),
+    ("ldo_reach_loss_mv_hot", ("ldo", "reach_error_mv_hot"), ("ldo", "floor_error_mv_hot"),
+     Budget("ldo_reach_loss_mv_hot", -10, None, "A3 ldo, reaches 1.35 V")),
 ]
 
 SOURCES = [
@@ -323,6 +328,7 @@ class Result:
     rows: list
     reason: str = ""
     cpu: float = None
+    commit: str = ""
 
 
 def judge(budget, values):
@@ -367,9 +373,9 @@ def collect(folder, bench, corner, where, label=None):
     try:
         found = run_figures(folder, bench, corner, where, record, output)
     except CrossingError as error:
-        return Result(label, corner, "failed to run", [], str(error), record["cpu"])
+        return Result(label, corner, "failed to run", [], str(error), record["cpu"], record.get("commit", ""))
     rows = rows_of(label, found, where)
-    return Result(label, corner, verdict(rows), rows, "", record["cpu"])
+    return Result(label, corner, verdict(rows), rows, "", record["cpu"], record.get("commit", ""))
 
 
 def run_figures(folder, bench, corner, where, record, output):
@@ -428,7 +434,7 @@ def simulate(folder, bench, corner, parameters=None, jobs=1):
         process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "sim.txt").write_text(output.read_text())
     record = {"command": " ".join(command), "returncode": process.returncode,
-              "cpu": usage.ru_utime + usage.ru_stime}
+              "cpu": usage.ru_utime + usage.ru_stime, "commit": commit()}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 
@@ -508,7 +514,7 @@ def render(decks, top, meta):
            "Each block deck of the sign-off configuration runs once at each crossing of the specification's",
            "ranges, and the divider runs at the top of the ring's highest band. This datasheet is written by",
            "`make crossings` (benches/crossings.py) from the runs it keeps under build/crossings/, and every",
-           "figure is from the schematic. " + meta["provenance"], ""]
+           "figure is from the schematic. " + provenance(list(decks.values()) + list(top.values())), ""]
 
     out += ["## 1. Corners", "", "The crossings are listed below.", "",
             "| Name | Process | Supply | Temperature | Resistors and capacitors |",
@@ -548,23 +554,30 @@ def render(decks, top, meta):
 
     out += ["## 4. Divider at the top of the ring's highest band", "",
             "The top is band 0 with vctrl at the window's top of 1.35 V, on the ring regulator from 1.71 V, with",
-            "lsring loaded by div and obuf (`python3 benches/corner.py ring_top` under signoff). That run goes on",
-            f"for eight fb periods of the divider in place at ratio 6. The div deck then runs with ck at that",
-            "frequency (its parameter ftop) at 40, 50 and 60 % duty for each ratio. Both are listed below.", "",
+            "lsring loaded by div and obuf (`python3 benches/corner.py ring_top` under signoff). Band 0 is also run",
+            "at vmid, where band search counts it. Each of the two points goes on for eight fb periods of the",
+            "divider in place at ratio 6. The div deck then runs with ck at the top (its parameter ftop) at 40, 50",
+            "and 60 % duty for each ratio. The results are listed below.", "",
             "| Point | Process | Temperature | Ring top (MHz) | vreg_r (V) | In place, wrong fb periods of 8 "
-            "| div deck, failed duties n = 4, 5, 6 | Verdict | CPU (s) |", "|---" * 9 + "|"]
+            "| div deck, failed duties n = 4, 5, 6 | Band 0 at vmid (MHz) | In place at vmid, wrong of 8 "
+            "| Verdict | CPU (s) |", "|---" * 11 + "|"]
     for corner, where in TOP_POINTS.items():
         ring, div = top[("ring_top", corner)], top[("div_top", corner)]
         state = verdict([Row("", [], None, status) for status in (ring.status, div.status)])
         out.append(f"| {corner} | {where['process']} | {where['temp']} °C | {cell(ring, 'ring_top_mhz')} | "
                    f"{cell(ring, 'ring_top_vreg_v')} | {cell(ring, 'ring_top_fb_errors')} | "
                    + ", ".join(cell(div, f"top_errors_n{ratio}") for ratio in (4, 5, 6))
-                   + f" | {state} | {(ring.cpu or 0) + (div.cpu or 0):.0f} |")
-    out.append("")
+                   + f" | {cell(ring, 'band0_vmid_mhz')} | {cell(ring, 'band0_vmid_fb_errors')} | {state} | "
+                   f"{(ring.cpu or 0) + (div.cpu or 0):.0f} |")
+    failed = [result for result in top.values() if result.status == "failed to run"]
+    out += [""] + [f"At {result.corner} the {result.bench} run failed: {result.reason}" for result in failed]
+    out += [""] if failed else []
 
     out += ["## 5. Figures", "", "Every figure that each deck printed is listed below with what it is held to. The sources are:", ""]
     out += [f"- {key}: {text}" for key, text in SOURCES]
-    out.append("")
+    out += ["", "The architecture gives the regulator's reach and win's levels without a tolerance. The table",
+            "holds the regulator's output error at 1.35 V, less its error at 0.75 V with the same 2 mA, to",
+            "-10 mV, and win within 10 % of vdd.", ""]
     for index, bench in enumerate(DECKS + ["derived"], 1):
         out += [f"### 5.{index} {bench}", "", f"The figures of the {bench} " + ("deck" if bench != "derived" else
                 "rows, from two decks at the same crossing,") + " are listed below.", "",
@@ -597,11 +610,25 @@ def render(decks, top, meta):
     return "\n".join(out)
 
 
-def provenance():
+def commit():
+    """The commit that a run is made on, marked when cells, benches or levels differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "levels"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    return f"The runs were made on the tree of commit {head}" + (" with uncommitted changes." if dirty else ".")
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def provenance(results):
+    """Which commits the kept runs were made on."""
+    counts = {}
+    for result in results:
+        if result.commit:
+            counts[result.commit] = counts.get(result.commit, 0) + 1
+    if not counts:
+        return "No run has been kept."
+    parts = [f"{name} ({count} run{'s' if count > 1 else ''})"
+             for name, count in sorted(counts.items(), key=lambda item: -item[1])]
+    return "The runs were made on the tree of commit " + ", ".join(parts) + "."
 
 
 # ============================================================================
@@ -624,12 +651,12 @@ def main():
         run_all(args.jobs, args.only)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        meta.update({"provenance": provenance(), "jobs": args.jobs})
+        meta["jobs"] = args.jobs
         if not args.only:
             meta["target_cpu"] = spent
         meta_path.write_text(json.dumps(meta, indent=1) + "\n")
         print(f"crossings: {spent / 60:.1f} CPU-minutes of runs")
-    if "provenance" not in meta:
+    if "jobs" not in meta:
         sys.exit("crossings: no kept runs to tabulate")
 
     decks, top = results_all()
