@@ -72,6 +72,7 @@ class Budget:
     high: float = None
     source: str = ""
     hot_only: bool = False      # held only at 125 C
+    pending: str = ""           # the row of signoff/pending that already lists a miss of it
 
     def holds(self, name, where):
         return re.fullmatch(self.figure, name) is not None and (not self.hot_only or where["temp"] >= 125)
@@ -96,7 +97,8 @@ BUDGETS = {
         Budget(f"pm_deg_{RING_LOADS}", 60, None, "A3 ldo, own phase margin"),
         Budget("vreg_q_v_(cold|hot)", 1.33, 1.47, "A3 ldo, quadrupler copy 1.40 V ± 5 %"),
         Budget("vref_q_v_(cold|hot)", 1.33, 1.47, "A3 bias, vref_q 1.40 V ± 5 %"),
-        Budget("psrr_quad(_light)?_20mhz_db_(cold|hot)", None, -40, "A3 ldo, quadrupler copy PSRR"),
+        Budget("psrr_quad(_light)?_20mhz_db_(cold|hot)", None, -40, "A3 ldo, quadrupler copy PSRR",
+               pending="budget-ldo-quad-psrr"),
     ],
     "sqbuf": [
         Budget("duty_err_(small|large)_ps", -200, 200, "A3 sqbuf, duty error before trim"),
@@ -119,7 +121,8 @@ BUDGETS = {
         Budget("reset_width_(up|dn)_ps", 150, 300, "A3 pfd, reset delay"),
         Budget("path_skew_ps", None, 10, "A3 pfd, ref and fb paths match"),
         Budget("pump_linearity_pct", None, 5, "A3 cp, charge linear ±5 to ±400 ps"),
-        Budget("charge_offset_ps", None, 25, "A8 static phase error, PFD skew and charge sharing"),
+        Budget("charge_offset_ps", None, 25, "A8 static phase error, PFD skew and charge sharing",
+               pending="budget-pfd-offset"),
     ],
     "cp": [
         Budget("mismatch_pct", None, 3, "A3 cp, up and down match"),
@@ -127,7 +130,7 @@ BUDGETS = {
         Budget("preset_source_ma", 0.5, None, "A3 cp, preset buffer sources 0.5 mA"),
     ],
     "cp_preset": [
-        Budget("preset_level_error_mv", None, 10, "row preset_level_error"),
+        Budget("preset_level_error_mv", None, 10, "row preset_level_error", pending="dubra:spec:preset_level_error"),
         Budget("(preset|lvl)_settle_ratio", None, 1, "R2, preset settles within 5 R C1"),
     ],
     "ring_start": [
@@ -143,8 +146,8 @@ BUDGETS = {
         Budget("out_duty_pct", 45, 55, "A3 obuf, duty 50 ± 5 %"),
     ],
     "bbpd": [
-        Budget("ofs_range_(low|high)_ps", 250, None, "A3 bbpd, ofs range ±250 ps"),
-        Budget("ofs_step_(mean|63|64)_ps", None, 4, "A3 bbpd, ofs step"),
+        Budget("ofs_range_(low|high)_ps", 250, None, "A3 bbpd, ofs range ±250 ps", pending="budget-bbpd-ofs"),
+        Budget("ofs_step_(mean|63|64)_ps", None, 4, "A3 bbpd, ofs step", pending="budget-bbpd-ofs"),
         Budget("margin_(mid|early|late)_ns", 0, None, "A3 bbpd, strobe between edges 1 and 2"),
         Budget("order_ok", 1, 1, "A3 bbpd, word order"),
         Budget("count_step_lock", 4, 4, "A3 bbpd, four fb edges a crystal cycle"),
@@ -536,20 +539,21 @@ def render(decks, top, meta):
             + f" | {total:.0f} |")
     out.append("")
 
-    out += ["## 3. Misses and failures", "", "Every held figure that missed or failed, and every deck that failed to run, is listed below.", "",
-            "| Deck | Crossing | Figure | Value | Held to | Source |", "|---|---|---|---|---|---|"]
+    out += ["## 3. Misses and failures", "", "Every held figure that missed or failed, and every deck that failed to run, is listed below.",
+            "Where signoff/pending already lists the budget as unmet, its row is named.", "",
+            "| Deck | Crossing | Figure | Value | Held to | Source | Pending row |", "|---|---|---|---|---|---|---|"]
     listed = 0
     for result in list(decks.values()) + list(top.values()):
         if result.status == "failed to run":
-            out.append(f"| {result.bench} | {result.corner} | | failed to run | | {result.reason} |")
+            out.append(f"| {result.bench} | {result.corner} | | failed to run | | {result.reason} | |")
             listed += 1
         for row in result.rows:
             if row.status in ("miss", "failed"):
                 out.append(f"| {result.bench} | {result.corner} | {row.name} | {shown(row)} | "
-                           f"{row.budget.limit()} | {row.budget.source} |")
+                           f"{row.budget.limit()} | {row.budget.source} | {row.budget.pending} |")
                 listed += 1
     if not listed:
-        out.append("| none | | | | | |")
+        out.append("| none | | | | | | |")
     out.append("")
 
     out += ["## 4. Divider at the top of the ring's highest band", "",
