@@ -430,6 +430,7 @@ def simulate(folder, bench, corner, parameters=None, jobs=1):
         command += ["--at", f"{name}={value:.6g}"]
     output = WORK / "sim" / f"{folder.relative_to(RUNS).as_posix().replace('/', '_')}.txt"
     output.parent.mkdir(parents=True, exist_ok=True)
+    made_on = commit()
     with open(output, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
         # wait4 gives this run's own CPU time, with every process that it waited for.
@@ -437,7 +438,7 @@ def simulate(folder, bench, corner, parameters=None, jobs=1):
         process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "sim.txt").write_text(output.read_text())
     record = {"command": " ".join(command), "returncode": process.returncode,
-              "cpu": usage.ru_utime + usage.ru_stime, "commit": commit()}
+              "cpu": usage.ru_utime + usage.ru_stime, "commit": made_on}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 
@@ -615,10 +616,11 @@ def render(decks, top, meta):
 
 
 def commit():
-    """The commit that a run is made on, marked when cells, benches or levels differ from it."""
+    """The commit that a run starts on, marked when what the runs read (cells, levels, benches
+    other than this script, the sign-off configuration) differs from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "levels"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "levels", "signoff",
+                            ":!benches/crossings.py"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 
 
