@@ -294,7 +294,7 @@ XCd       dump        vss         sky130_fd_pr__cap_mim_m3_1             w=44.4 
 
 * Preset ties dump to vctrl. Off, both sides sit within the buffer offset, so it does not leak.
 XMtn      vctrl       preset      dump        vss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58    $ carries the start from 0 V
-XMtp      vctrl       presetb     dump        vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=0.35         ad=2.32    as=2.32    pd=16.58   ps=16.58   $ lvt, carries 0.5 mA near vmid
+XMtp      vctrl       presetb     dump        vdd  sky130_fd_pr__pfet_01v8_lvt  w=10     l=0.35         ad=2.9     as=2.9     pd=20.58   ps=20.58   $ lvt, 0.55 mA near vmid at ss with low passives
 
 * ----------------------------------------------------------------------------
 * Wire loads
