@@ -2,7 +2,9 @@
 
 Each entry gives what failed, its cause, the fix and the run that showed it. Runs are block decks
 run with `python3 benches/spice.py DECK --corner C` unless another command is named, and every
-figure is from the schematic. Run folders lie under build/, which is not kept.
+figure is from the schematic. Run folders lie under build/, which is not kept. Rows that name a
+crossing (ss_cold, ff_hot_low, ss_rc_low, ff_rc_high) come from `make crossings`, whose corners are
+listed in the crossings datasheet (DUBRA block decks at the crossings, section 1).
 
 ## 1. Bias
 
@@ -37,6 +39,8 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | Attempt 3: the gate network and a feedforward | XCn 20 and 40 % larger gave -33.6 and -34.0 dB at ff, 125 °C, 1.71 V. Rz and Cz at the same zero (12 kΩ with 2.5 pF, 10 kΩ with 3 pF, 20 kΩ with 1.5 pF) gave -32.8, -32.5 and -33.5 dB. A 40/0.5 input pair gave -34.7 dB. A 0.02 to 0.06 pF MIM from vdd to the bleeder's gate, fed from ib through 100 kΩ, cancels a fixed share of the residue, so it helps when hot and hurts when cold: -35.5 to -38.1 dB at ff, 125 °C, 1.71 V, but -36.0 to -37.3 dB at ss, -40 °C, 1.71 V and -39.1 to -43.6 dB at ff | Not kept. The best worst case over the five points is -36.7 dB (0.04 pF feedforward) | the split-supply copy at tt, ss, ff and both crossings |
 | The regulator draws 1.23 mW of its own at tt (0.39 mW before), so the ring copy takes about 1.5 mW at 960 MHz against its 0.9 mW share | The 300 µA OTA tail and the 250 µA bleeder that the bandwidth at 0.2 mA and 125 °C needs; with 200 µA of tail or of bleeder it fell to 69 to 72 MHz | Not fixed; the power row keeps about 6 mW of room | `python3 benches/spice.py benches/ldo.sp --corner tt` |
 | vctrl dipped 10 to 57 mV in the first tens of ns of the first transistor loop runs | Not the regulator: with the regulator, ring, lsring, divider and filter alone vctrl moves 0.1 mV. With the PFD and pump added, vctrl dips 4.4 to 5.9 mV at the first reference edge while the pump is still disabled, and after the release the pump's dump node strays 88 to 112 mV and its sink node 230 to 350 mV from vctrl, so every switching shares charge into vctrl | Fixed in the pump (section 7): its legs are biased and parked on the dump node while en is low. At tt vctrl now dips 4.87 mV at the first reference edge with the pump held, and the dump and sink nodes stray 18.8 and 75.7 mV, against 88 to 112 and 230 to 350 mV before | `python3 benches/spice.py benches/vctrl_start.sp --corner tt`, and ss and ff; after the fix `signoff sim signoff/dubra.toml vctrl_start --corner tt` |
+| At 125 °C the ring copy at 0.75 V and 0.2 mA kept 58.2° of its own phase margin at ss_rc_low, against 60°, and 73.9 MHz of bandwidth with ff devices, high passives and 1.89 V, against 75 MHz | Not traced. The 0.75 V copy's margin falls where the passives are low (65.0° at ff_hot_low, 58.2° at ss_rc_low) and its bandwidth where they are high (79.6 and 73.9 MHz), so the loop's compensation moves with the passives against the devices | Not fixed. Bandwidth and margin move against each other with the passives, and the copy's rejection rows with them | `make crossings`, benches/ldo.sp at ss_rc_low and ff_rc_high, whose 125 °C figures the deck runs itself |
+| The quadrupler copy rejects 20 MHz by -29.1 dB at 1 mA and -33.3 dB at 0.3 mA at ss_rc_low, and -30.0 dB at -40 °C with the same devices and passives, below the corners' worst of -32.2 dB | Not traced at the crossing; it is the copy of the three attempts above | Not fixed | `make crossings`, benches/ldo.sp at ss_rc_low |
 
 ## 3. Ring and lsring
 
@@ -54,6 +58,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | The first fb rose 963 ps before the first ck edge after reset | A NAND of ck and rstb let the rstb edge clock the counter when ck was high | Reset moved into the flops (precharge cut, node pulled low) | benches/div.sp, tt |
 | fb/fbb skew of 10 to 28 ps | The pass gate and fbb inverters were unbalanced | Resized; 6 ps or less at tt, ss and ff, 10.6 ps at ss, -40 °C | benches/div.sp, all corners |
 | obuf added 1.3 to 2.0 % of duty | The PMOS of the NAND and third stage were weak | PMOS widths raised to 1.3, 3.4, 12 and 32 µm | benches/obuf.sp, tt, ss, ff |
+| At 1.71 V and -40 °C the divider fails at the top of band 0 with vctrl at 1.35 V: 3144 MHz at tt, 2657 MHz at ss and 3701 MHz at ff. The div deck at that ck gets every ratio wrong at 40, 50 and 60 % duty, and in place at ratio 6, fed by lsring, fb lasts 9 ck cycles instead of 6 at tt. At 125 °C it divides right at the top (2482, 2154 and 2872 MHz), and band 0 at vmid, where band search counts it (2294, 1861 and 2789 MHz at -40 °C), divides right in place | The divider was sized for 2 GHz at ss, and the ring is fastest when cold. With 40, 50 and 60 % duty it works to 2.25 GHz at tt, 1.8 GHz at ss and 2.5 GHz at ff at -40 °C, and fails at 2.5, 2.0 and 2.75 GHz | Not fixed. The ring's top is 1.40 to 1.48 times the highest ck that the divider takes, which is beyond a resize, and wants a faster first stage or a limit on the ring's reach in band 0 | `make crossings` (ring_top and the div deck with ftop at tt_cold, ss_cold and ff_cold); the limits from `signoff sim build/crossings/crossings.toml div --corner C --at ftop=F` |
 
 ## 5. Quadrupler front: sqbuf, dcc and lsref
 
@@ -79,6 +84,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | ofs range of ±201 to ±212 ps at ff and steps of 4.3 to 5.5 ps at tt and ss, against ±250 ps and 4 ps | The step follows the poly resistor's corner spread, +20 % at ss and -17 % at ff | Not fixed in the first cut; the figures stand in the detector's table of the datasheet | benches/bbpd.sp, all corners |
 | strobe rose 2.5 ns after reference edge 1 at tt, 0.6 ns ahead of the midpoint between edges 1 and 2 | Its RC does give 3.1 ns after clk40, as its comment said (a hand estimate of 2 ns left out the driver and the slow input stage), but through dbl1, dbl2 and lsref edge 1 trails clk40 by 0.47 to 0.80 ns, where the deck had put 0.3 ns | res_high_po of 36 µm in place of 28 µm: 3.74 ns after clk40 and 3.1 ns after edge 1 at tt. The deck now puts clk40 0.45 ns ahead of edge 1, under the least lead that the dbl1 deck measures, so strobe's time after edge 1 is read on the late side. Doubler 1's shortest ΔT1 exceeds it by 1.45 ns or more at every corner | benches/bbpd.sp and benches/dbl1.sp (edge1_after_clk40_ns), tt, ss, ff and both crossings |
 | ngspice stopped with "timestep too small" where several pulse sources' breakpoints met | A 2 ps time step under .control | 1 ps print step with a 10 ps maximum step | benches/bbpd.sp, tt |
+| At ss_rc_low ofs code 63 to 64 moved the detector's offset by -0.73 ps, so the trim goes backwards at its major carry, where the other crossings step 3.6 to 5.0 ps | Not traced. The bits are RC-weighted, and only this crossing pairs slow devices with low passives | Not fixed | `make crossings`, benches/bbpd.sp at ss_rc_low |
 
 ## 7. Phase detector, pump and filter
 
@@ -102,6 +108,9 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | vmid kicked to 1.36 V at a 0 V start | The preset tail coupled into vmid | 1 pF on vmid | benches/cp.sp, tt |
 | Matching loop took 240 ns for 20 mV | 2 pF on the replica node | 0.2 pF | benches/cp.sp, tt |
 | Up and down mismatch of 1.7 to 5.2 % with the kit's mismatch models, two of five seeds at tt over 3 % | The replica loop matches only the replica; a single 16 µm² P unit (code 0) strays from it by up to 4.7 % | P units of 32/2 in place of 16/1, the replica and the vbp diode with them; 1.4 to 2.5 % over seeds 1 to 5, code 0 the worst | `python3 benches/spice.py benches/cp.sp --corner tt --seed N`, N = 1 to 5 |
+| The preset buffer sourced 0.4998 mA at ss_rc_low and 0.504 mA at ss, against 0.5 mA | The transmission gate from dump to vctrl dropped 0.51 V at 0.5 mA, which left XMo 0.30 V of drain voltage, in triode. XMos sinks 64 times ib from the same node, and with low passives ib is 14 % high | XMtp 10 µm wide in place of 8 µm: 0.555 mA at ss_rc_low, and 0.92, 0.56 and 1.51 mA at tt, ss and ff (0.84, 0.50 and 1.39 mA before). Every other figure of the cp, cp_preset and vctrl_start decks at tt, ss and ff stays within 1 %, and each pump_start charge within 1.6 % | `make crossings`, benches/cp.sp at ss_rc_low; node voltages from an operating-point copy of the deck under build/ at ss_rc_low and ss; `signoff sim signoff/dubra.toml BENCH --corner C` before and after for cp, cp_preset, pump_start and vctrl_start at tt, ss and ff |
+| The preset levels miss by 29.6 mV at ss_rc_low and 30.0 mV at ff_rc_high, against 10 mV | vref_q follows the passives against the devices: 1.435 V at ss_rc_low and 1.363 V at ff_rc_high, ±2.6 % against the 1.7 % of the corners, and each level is vref_q times a resistor ratio | Not fixed (the three attempts above) | `make crossings`, benches/cp_preset.sp and benches/bias.sp at ss_rc_low and ff_rc_high |
+| The PFD and pump's charge at zero error came to 44.0 ps at ff_hot_low and 36.6 ps at ff_rc_high, against 25 ps | Not traced; at the corners and crossings alike it is largest with fast devices | Not fixed | `make crossings`, benches/pfd.sp at ff_hot_low and ff_rc_high |
 
 ## 8. Doublers
 
@@ -115,6 +124,7 @@ figure is from the schematic. Run folders lie under build/, which is not kept.
 | A carry at ff, 125 °C, 1.71 V moved ΔT1 by 1.2 fine steps with no mismatch, though the ramp currents on both sides of it agreed in DC | The switch-gate lines of the 150 and 300-unit groups came from minimum inverters and bounced with nc during the ramp, each with its own time constant | Every switch-gate driver is sized with its load (up to 4 and 8 µm for the 300-unit group). A carry is now within 0.11 fine steps at every corner | benches/dbl1.sp at ff, 125 °C, 1.71 V, with the ramp current probed in DC and during the ramp |
 | The dump switches took their dly bit at vdd level, while the switches into the ramp took it through an inverter on vq, so a unit's two switches had unlike gate drive | The dump path was wired straight to the pins when the steering was added | Every trim switch takes its bit through two inverters on vq | reading of the cell; benches/dbl1.sp at every corner after the change |
 | The first ΔT1 after rstb rose was 0.8 ns short at ss, -40 °C, where the next one was right | With rstb low g follows a, so the ramp ran down to vss. nc and every unit's drain fell with it and kicked ib, and the larger unit array made the line slower to return | The restore switch is driven from a NAND of g and rstb, so the ramp stays at vq while rstb is low. The first ΔT1 after release is within 80 ps of the next at every corner and seed | the start-up run of benches/dbl1.sp, every corner |
+| ΔT1 at the longest code reached 9.05 ns at ff_rc_high, against 9 ns. Over the crossings it spans 6.50 ns (ss_rc_low) to 9.05 ns | The delay follows res_high_po, and the crossings pair fast devices with high passives and slow devices with low ones, so the spread is 1.39 against the 1.29 of the corners | Not fixed. A smaller ramp capacitor centres the range with about 1.7 % to spare at each end, which leaves little room for the reach of 6.25 ns with mismatch; it wants the quad bench at the fast end with mismatch first | `make crossings`, benches/dbl1.sp at ff_rc_high and ss_rc_low |
 
 ## 9. Loop and quadrupler benches
 
