@@ -147,7 +147,7 @@ BUDGETS = {
     ],
     "bbpd": [
         Budget("ofs_range_(low|high)_ps", 250, None, "A3 bbpd, ofs range ±250 ps", pending="budget-bbpd-ofs"),
-        Budget("ofs_step_(mean|63|64)_ps", None, 4, "A3 bbpd, ofs step", pending="budget-bbpd-ofs"),
+        Budget("ofs_step_(mean|63|64)_ps", 0, 4, "A3 bbpd, ofs step, each one forward", pending="budget-bbpd-ofs"),
         Budget("margin_(mid|early|late)_ns", 0, None, "A3 bbpd, strobe between edges 1 and 2"),
         Budget("order_ok", 1, 1, "A3 bbpd, word order"),
         Budget("count_step_lock", 4, 4, "A3 bbpd, four fb edges a crystal cycle"),
