@@ -209,8 +209,8 @@ def toml_value(value):
 
 
 def configuration(source=SOURCE, limits=LIMITS):
-    """The sign-off configuration of the crossings: the project's library, models, spice and
-    benches, with the crossings and the top-speed points as its corners, and no rows."""
+    """The sign-off configuration of the crossings: the project's library, models, spice, drawn
+    cells and benches, with the crossings and the top-speed points as its corners, and no rows."""
     project = tomllib.loads(Path(source).read_text())
     locked = tomllib.loads(Path(limits).read_text())
     benches = {bench["name"]: bench for bench in project["bench"]}
@@ -228,6 +228,12 @@ def configuration(source=SOURCE, limits=LIMITS):
         lines += [f"{key} = {toml_value(where[key])}" for key in ("process", "vdd", "temp")]
         if where["res"] != "typ":
             lines += [f"res = {toml_value(where['res'])}", f"cap = {toml_value(where['cap'])}"]
+        lines.append("")
+    # A drawn cell's entry carries its layout, so the runs simulate whatever netlist signoff
+    # makes of it, as the PLL configuration's own runs do.
+    for entry in project.get("cell", []):
+        lines.append("[[cell]]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in entry.items()]
         lines.append("")
     for bench in [benches[name] for name in DECKS] + [RING_TOP]:
         lines.append("[[bench]]")

@@ -217,6 +217,15 @@ class Output(unittest.TestCase):
         self.assertEqual([bench["name"] for bench in config["bench"]], crossings.DECKS + ["ring_top"])
         self.assertNotIn("spec", config)
 
+    def test_drawn_cell_is_kept(self):
+        with tempfile.TemporaryDirectory() as root:
+            source = Path(root) / "dubra.toml"
+            drawn = '\n[[cell]]\nname = "ring"\nlayout = "build/layout/ring.gds"\nparasitics = "c"\n'
+            source.write_text((ROOT / "signoff/dubra.toml").read_text() + drawn)
+            config = tomllib.loads(crossings.configuration(source))
+            self.assertEqual(config["cell"], [{"name": "ring", "layout": "build/layout/ring.gds", "parasitics": "c"}])
+        self.assertNotIn("cell", tomllib.loads(crossings.configuration()))
+
     def test_configuration_without_a_deck_fails(self):
         with tempfile.TemporaryDirectory() as root:
             source = Path(root) / "dubra.toml"
