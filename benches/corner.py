@@ -339,6 +339,35 @@ def ring(where, folder):
     return found
 
 
+TOP_PERIODS = 8
+
+
+def divided_point(runs, band, vctrl, name):
+    """One ring point run on until the divider in place, fed by lsring at ratio 6, has made
+    TOP_PERIODS more fb periods: its frequency, file and wrong fb periods."""
+    frequency, path = runs.point(band, vctrl)
+    runs._run_for((TOP_PERIODS + 2) * RATIO / frequency)
+    ck, fb = runs._rises(name)
+    return frequency, path, measure.divided_errors(ck[ck > SETTLE], fb[fb > SETTLE], RATIO, TOP_PERIODS)
+
+
+def ring_top(where, folder):
+    """Top of the highest band (band 0 with vctrl at the window's top), and band 0 at vmid, where
+    band search counts it, each with the divider in place."""
+    runs = RingRuns(where, folder, "ring_top")
+    try:
+        top, path, top_errors = divided_point(runs, 0, WINDOW[1], "divided_top")
+        search, _, search_errors = divided_point(runs, 0, VMID, "divided_vmid")
+    finally:
+        runs.close()
+    _, vreg = ring_current(path, where["vdd"])
+    print(f"ring_top_mhz = {top / 1e6:.5g}")
+    print(f"ring_top_vreg_v = {vreg:.4f}")
+    print(f"ring_top_fb_errors = {top_errors}")
+    print(f"band0_vmid_mhz = {search / 1e6:.5g}")
+    print(f"band0_vmid_fb_errors = {search_errors}")
+
+
 def tuning(where, folder, table):
     """Every band over the window in 0.1 V steps, written as a table for the tuning-curve plot."""
     points = [(band, round(WINDOW[0] + 0.1 * step, 2)) for band in range(BANDS) for step in range(7)]
@@ -1259,7 +1288,7 @@ def loop(where, folder, plot=None, step=LOOP_STEP):
 
 def main():
     parser = argparse.ArgumentParser(description="per-corner benches of DUBRA")
-    parser.add_argument("bench", choices=["ring", "ringcell", "quad", "loop", "tuning", "model"])
+    parser.add_argument("bench", choices=["ring", "ringcell", "ring_top", "quad", "loop", "tuning", "model"])
     parser.add_argument("--corner", default="tt", help="outside signoff: the corner to run")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -1282,7 +1311,7 @@ def main():
         elif args.bench == "tuning":
             tuning(where, folder, args.table or folder / "tuning.csv")
         else:
-            {"ring": ring, "ringcell": ringcell, "quad": quad}[args.bench](where, folder)
+            {"ring": ring, "ringcell": ringcell, "ring_top": ring_top, "quad": quad}[args.bench](where, folder)
     except (spice.SimulationError, measure.MeasureError, BenchError) as error:
         sys.exit(f"bench {args.bench} failed: {error}")
 
