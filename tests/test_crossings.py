@@ -220,11 +220,12 @@ class Output(unittest.TestCase):
     def test_drawn_cell_is_kept(self):
         with tempfile.TemporaryDirectory() as root:
             source = Path(root) / "dubra.toml"
-            drawn = '\n[[cell]]\nname = "ring"\nlayout = "build/layout/ring.gds"\nparasitics = "c"\n'
+            drawn = '\n[[cell]]\nname = "obuf"\nlayout = "build/layout/obuf.gds"\nparasitics = "c"\n'
             source.write_text((ROOT / "signoff/dubra.toml").read_text() + drawn)
             config = tomllib.loads(crossings.configuration(source))
-            self.assertEqual(config["cell"], [{"name": "ring", "layout": "build/layout/ring.gds", "parasitics": "c"}])
-        self.assertNotIn("cell", tomllib.loads(crossings.configuration()))
+            self.assertIn({"name": "obuf", "layout": "build/layout/obuf.gds", "parasitics": "c"}, config["cell"])
+        own = tomllib.loads((ROOT / "signoff/dubra.toml").read_text()).get("cell", [])
+        self.assertEqual(tomllib.loads(crossings.configuration()).get("cell", []), own)
 
     def test_configuration_without_a_deck_fails(self):
         with tempfile.TemporaryDirectory() as root:
