@@ -63,6 +63,7 @@ block decks at the crossings, section 1).
 | fb/fbb skew of 10 to 28 ps | The pass gate and fbb inverters were unbalanced | Resized; 6 ps or less at tt, ss and ff, 10.6 ps at ss, -40 °C | benches/div.sp, all corners |
 | obuf added 1.3 to 2.0 % of duty | The PMOS of the NAND and third stage were weak | PMOS widths raised to 1.3, 3.4, 12 and 32 µm | benches/obuf.sp, tt, ss, ff |
 | At 1.71 V and -40 °C the divider fails at the top of band 0 with vctrl at 1.35 V: 3144 MHz at tt, 2657 MHz at ss and 3701 MHz at ff. The div deck at that ck gets every ratio wrong at 40, 50 and 60 % duty, and in place at ratio 6, fed by lsring, fb lasts 9 ck cycles instead of 6 at tt. At 125 °C it divides right at the top (2482, 2154 and 2872 MHz), and band 0 at vmid, where band search counts it (2294, 1861 and 2789 MHz at -40 °C), divides right in place | The divider was sized for 2 GHz at ss, and the ring is fastest when cold. With 40, 50 and 60 % duty it works to 2.25 GHz at tt, 1.8 GHz at ss and 2.5 GHz at ff at -40 °C, and fails at 2.5, 2.0 and 2.75 GHz | Not fixed. The ring's top is 1.40 to 1.48 times the highest ck that the divider takes, which is beyond a resize, and wants a faster first stage or a limit on the ring's reach in band 0 | `make crossings` (ring_top and the div deck with ftop at tt_cold, ss_cold and ff_cold); the limits from `signoff sim build/crossings/crossings.toml div --corner C --at ftop=F` |
+| With the extracted ring the top of band 0 at 1.35 V and 1.71 V is lower: 2396, 1990 and 2863 MHz at tt, ss and ff at -40 °C, and 1964, 1682 and 2298 MHz at 125 °C. In place, fed by lsring at ratio 6, none of eight fb periods is wrong at any of the six points. The div deck at that ck still gets one of its three duties (40, 50 and 60 %) wrong at every ratio when cold, and divides right at every duty when hot | The wiring of the drawn ring slows band 0 by 0.60 to 0.72, which brings the top within the divider's reach in place, where lsring gives the duty that the divider sees. The deck's duty sweep is harder than lsring's output | Not fixed. The divider in place works at the ring's top at every point, and the block deck's duty sweep stays open (budget-div-top) | `python3 benches/crossings.py -j 2 --only ring div_top` on the extracted ring; 26.6 CPU-minutes |
 
 ## 5. Quadrupler front: sqbuf, dcc and lsref
 
