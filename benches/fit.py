@@ -374,6 +374,7 @@ def preset_levels(where, folder):
         "Xcp 0 vdd 0 vdd 0 0 0 0 0 vdd lvl0 lvl1 vctrl ib_cp vdd 0 cp",
         "Xlpf vctrl 0 lpf",
         "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+        ".options klu",
         ".control",
         "op",
         *echo("level00", "v(vctrl)"),
@@ -420,6 +421,7 @@ def pump_and_filter(where, folder):
         "* ---- filter alone ----",
         f"Vfilter alone 0 dc {levels[0]:.6g} ac 1",
         "Xalone alone 0 lpf",
+        ".options klu",
         ".control",
     ]
     for code in range(16):
@@ -516,7 +518,8 @@ def pump_charge(where, folder, code, vmid):
         "Vstrobe strobe 0 0",
         "Cwin win 0 5f",
         # reltol 1e-4 holds the charge near zero error within 0.02 fC of a 1 ps, 1e-5 run
-        ".options method=trap reltol=1e-4",
+        ".options method=trap klu reltol=1e-4",
+        ".save v(ref) v(fb) v(up) v(dn) i(vhold)",
         ".control",
         f"tran 1p {stop:.6g} 0 {CHARGE_STEP:.3g}",
         "wrdata charge.txt v(ref) v(fb) v(up) v(dn) i(vhold)",
@@ -637,7 +640,8 @@ class RingSession:
             "Xobuf ck en clkout vdd 0 obuf",
             "Cclkout clkout 0 200f",
             ".ic v(osc)=0",
-            ".options method=trap",
+            ".options method=trap klu",
+            ".save v(osc) v(ck) v(vreg) i(vsense) v(vctrl)",
         ]
         self.session = spice.Session("\n".join(body), folder, "ring", where)
         self.runs = 0
@@ -813,7 +817,7 @@ def supply_rejection(where, folder, bands, vlock, code):
                           output=False)
     stop = PLACE_SETTLE + 1 / RIPPLE_HZ
     names = " ".join(f"v({kind}_{ratio})" for ratio in RATIOS for kind in ("vreg", "vdd", "osc", "ck", "vctrl"))
-    body += [".options method=trap", ".control", f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
+    body += [".options method=trap klu", f".save {names}", ".control", f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
              f"wrdata psrr.txt {names}", ".endc"]
     spice.run("\n".join(body), folder, "psrr", where)
     columns = [f"{kind}_{ratio}" for ratio in RATIOS for kind in ("vreg", "vdd", "osc", "ck", "vctrl")]
@@ -841,7 +845,7 @@ def ring_start(where, folder, band, preset_level, code):
     vdd = where["vdd"]
     body = logic_levels(vdd, code) + [f"Vring_en ring_en 0 pwl(0 0 {START_AT:.4g} 0 {START_AT + 0.1e-9:.4g} {vdd:g})"]
     body += ring_copy("_start", vdd, band, STEP_RATIO, "ring_en", preset_level, True, 0, True)
-    body += [".options method=trap"]
+    body += [".options method=trap klu", ".save v(fb_start)"]
     session = spice.Session("\n".join(body), folder, "start", where)
     try:
         stop = START_AT + CRYSTAL
@@ -880,7 +884,8 @@ def vdd_delays(where, folder, ratio):
         *feedback_loads(),
         "Xobuf ck enable clkout vdd 0 obuf",
         "Cclkout clkout 0 200f",
-        ".options method=trap",
+        ".options method=trap klu",
+        ".save v(ck) v(fb) v(clkout) v(vdd)",
         ".control",
         f"tran {RING_STEP:.3g} {VDD_LEAD + 1 / RIPPLE_HZ:.6g} 0 {RING_STEP:.3g}",
         "wrdata delays.txt v(ck) v(fb) v(clkout) v(vdd)",
@@ -961,7 +966,7 @@ class QuadSession:
         lines = replace_line(lines, "Vxtal ", [self.crystal(1.2)])
         lines = replace_line(lines, "Vdd vdd 0", [f"Vdd supply 0 {vdd:g}", f"Vripple rippled supply sin(0 0 {RIPPLE_HZ:g})",
                                                   f"Rsupply rippled vdd {SUPPLY_OHMS:g}"])
-        body = lines + [".options method=trap klu"]
+        body = lines + [".options method=trap klu", ".save v(ref) v(xquad.y) v(clk40) v(vdd) v(xquad.vq)"]
         self.session = spice.Session("\n".join(body), folder, name, where)
         self.cycle = 0
         self.codes = (64, dly)
@@ -1220,7 +1225,8 @@ class DetectorSession:
             *(f"Cpump_{net} {net} 0 {PUMP_GATES}" for net in ("up", "upb", "dn", "dnb")),
             "Xlockdet up dn strobe win vdd 0 lockdet",
             "Cwin win 0 5f",
-            ".options method=trap",
+            ".options method=trap klu",
+            ".save v(xbbpd.sign) v(ref) v(fb) v(up) v(dn) v(clk40) v(strobe) v(vdd_pfd)",
         ]
         self.session = spice.Session("\n".join(body), folder, "detector", where)
         self.index = 0
@@ -1351,7 +1357,8 @@ class WindowSession:
             *(f"Cpump_{net} {net} 0 {PUMP_GATES}" for net in ("up", "upb", "dn", "dnb")),
             "Xlockdet up dn strobe win vdd 0 lockdet",
             "Cwin win 0 5f",
-            ".options method=trap",
+            ".options method=trap klu",
+            ".save v(win)",
         ]
         self.session = spice.Session("\n".join(body), folder, "window", where)
         self.index = 0
