@@ -360,6 +360,34 @@ def echo(name, expression):
 # ============================================================================
 
 AC_RANGE = (1e5, 2e8)
+# The pump's legs are binary weighted, so its current is an offset plus one weight per bit. The
+# codes below fit that within 0.09 % at tt, ss and ff; code 15 comes last, where the leakage is read.
+PUMP_CODES = (0, 1, 2, 4, 7, 8, 15)
+PUMP_FIT_LIMIT = 3e-3
+
+
+def code_fit(codes, values, bits=4, limit=PUMP_FIT_LIMIT):
+    """Values at every code of a binary-weighted DAC, as an offset plus one weight per bit fitted
+    to the measured codes, which keep their own values. A measured value more than limit
+    (relative) from the fit fails."""
+    codes, values = np.asarray(codes), np.asarray(values, float)
+    top = 1 << bits
+    if (codes.shape != values.shape or len(set(codes.tolist())) != len(codes) or len(codes) < bits + 2
+            or np.any(codes < 0) or np.any(codes >= top) or not np.all(np.isfinite(values)) or np.any(values <= 0)):
+        raise measure.MeasureError(f"a code fit needs {bits + 2} or more distinct codes with positive values")
+
+    def design(points):
+        return np.column_stack([np.ones(len(points))] + [(points >> bit) & 1 for bit in range(bits)])
+
+    if np.linalg.matrix_rank(design(codes)) < bits + 1:
+        raise measure.MeasureError("the measured codes do not set every bit's weight")
+    weights, *_ = np.linalg.lstsq(design(codes), values, rcond=None)
+    straying = np.max(np.abs(design(codes) @ weights / values - 1))
+    if straying > limit:
+        raise measure.MeasureError(f"a measured code lies {straying * 100:.2g} % from the per-bit fit")
+    every = design(np.arange(top)) @ weights
+    every[codes] = values
+    return every
 
 
 def preset_levels(where, folder):
@@ -424,7 +452,7 @@ def pump_and_filter(where, folder):
         ".options klu",
         ".control",
     ]
-    for code in range(16):
+    for code in PUMP_CODES:
         body += [f"alter V{name} dc = {vdd * level:g}" for name, level in corner.bits("icp", code, 4).items()]
         body += [f"alter Vup dc = {vdd:g}", "alter Vupb dc = 0", "op", *echo(f"up{code}", "i(vhold)"),
                  "alter Vup dc = 0", f"alter Vupb dc = {vdd:g}",
@@ -441,14 +469,16 @@ def pump_and_filter(where, folder):
         "wrdata filter.txt loaded_re loaded_im alone_re alone_im",
         ".endc",
     ]
-    names = ["leak"] + [f"{kind}{code}" for code in range(16) for kind in ("up", "down")]
+    names = ["leak"] + [f"{kind}{code}" for code in PUMP_CODES for kind in ("up", "down")]
     found = run_values(body, folder, "pump", where, names)
     freq, columns = measure.read_columns(folder / "filter.txt", ["loaded_re", "loaded_im", "alone_re", "alone_im"])
     loaded = fit_filter(freq, columns["loaded_re"] + 1j * columns["loaded_im"])
     alone = fit_filter(freq, columns["alone_re"] + 1j * columns["alone_im"])
-    up = np.array([found[f"up{code}"] for code in range(16)])
-    down = np.array([found[f"down{code}"] for code in range(16)])
-    if np.any(up <= 0) or np.any(down <= 0) or np.any(np.diff((up + down) / 2) <= 0):
+    measured = {kind: np.array([found[f"{kind}{code}"] for code in PUMP_CODES]) for kind in ("up", "down")}
+    if np.any(measured["up"] <= 0) or np.any(measured["down"] <= 0):
+        raise FitError("the pump's current does not flow in both directions at every measured code")
+    up, down = (code_fit(PUMP_CODES, measured[kind]) for kind in ("up", "down"))
+    if np.any(np.diff((up + down) / 2) <= 0):
         raise FitError("the pump's current does not rise with its code in both directions")
     return {"preset": levels[0], "levels": levels, "up": up, "down": down, "leak": found["leak"],
             "loaded": loaded, "alone": alone}

@@ -334,6 +334,31 @@ class Decisions(unittest.TestCase):
         with self.assertRaises(Error):
             search.threshold()
 
+    def test_code_fit(self):
+        weights = np.array([4.1, 3.9, 8.2, 15.8]) * 1e-6
+        every = 4.0e-6 + np.array([weights @ [(code >> bit) & 1 for bit in range(4)] for code in range(16)])
+        codes = np.array(fit.PUMP_CODES)
+        found = fit.code_fit(codes, every[codes])
+        np.testing.assert_allclose(found, every, rtol=1e-12)
+        # a measured code keeps its own value, and one 0.1 % off stays inside the limit
+        nudged = every[codes] * np.where(codes == 7, 1.001, 1)
+        found = fit.code_fit(codes, nudged)
+        self.assertEqual(found[7], nudged[list(codes).index(7)])
+        self.assertAlmostEqual(found[3] / every[3], 1, delta=1e-3)
+        with self.assertRaises(Error):
+            fit.code_fit(codes, every[codes] * np.where(codes == 8, 2, 1))
+        with self.assertRaises(Error):
+            fit.code_fit(codes, every[codes] * (1 + 0.01 * codes ** 2 / 225))
+
+    def test_code_fit_garbled_input_fails(self):
+        values = np.arange(1, 8) * 4e-6
+        for codes, given in (([0, 1, 2, 4, 7, 8], values), ([0, 1, 2, 4, 7, 7, 15], values),
+                             ([0, 1, 2, 3, 5, 6, 7], values), ([0, 1, 2, 4, 7, 8, 16], values),
+                             ([0, 1, 2, 4, 7, 8, 15], np.append(values[:-1], np.nan)),
+                             ([0, 1, 2, 4, 7, 8, 15], -values)):
+            with self.subTest(codes=codes), self.assertRaises(Error):
+                fit.code_fit(codes, given)
+
     def test_logic_pump_code(self):
         ratio, crystal = 6, 40e6
         low = 960e6 * math.exp(-0.2)
