@@ -585,6 +585,11 @@ def pump_charge(where, folder, code, vmid):
 # ============================================================================
 
 RING_STEP = 10e-12
+# The two lowest levels take this step or fifty steps a cycle of the fastest ratio band at vmid,
+# whichever is less; the ring runs slower there than at vmid, so it gets over eighty steps a cycle.
+LOW_STEP = 20e-12
+LOW_LEVELS = 2
+STEPS_PER_CYCLE = 50
 RING_START = 25e-9
 LEVEL_WINDOW = 10e-9
 LEVEL_SETTLE = 25e-9
@@ -624,6 +629,19 @@ def before_delays(target, source):
     if not np.any(keep):
         raise measure.MeasureError("no source edge comes before a target edge")
     return target[keep] - source[index[keep]]
+
+
+def window_extension(edges, start, now, least=LEAST_CYCLES):
+    """Time to run on from now until the window from start holds least + 2 edges, at the period
+    of the last two edges, which the ring already runs at after its settling."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0) or edges[-1] > now:
+        raise measure.MeasureError("a window extension needs two or more rising edges before now")
+    missing = least + 2 - np.count_nonzero(edges >= start)
+    if missing <= 0:
+        return 0.0
+    period = edges[-1] - edges[-2]
+    return max(edges[-1] + (missing + 0.25) * period - now, 0.25 * period)
 
 
 def level_stats(time, wave, start, stop, vdd):
@@ -676,10 +694,10 @@ class RingSession:
         self.session = spice.Session("\n".join(body), folder, "ring", where)
         self.runs = 0
 
-    def start(self):
+    def start(self, step=RING_STEP):
         """A new transient from the operating point at the sources' present values."""
         self.runs += 1
-        self.session.command(f"stop when time > {RING_START:.6g}", f"tran {RING_STEP:.3g} 10u 0 {RING_STEP:.3g}")
+        self.session.command("destroy all", f"stop when time > {RING_START:.6g}", f"tran {step:.3g} 10u 0 {step:.3g}")
         self.time = RING_START
 
     def set(self, band=None, vctrl=None):
@@ -703,11 +721,9 @@ class RingSession:
             self.session.command(f"wrdata ring_ck_{self.runs}.txt v(ck)")
             time, wave = measure.read_columns(self.folder / f"ring_ck_{self.runs}.txt", ["ck"])
             edges = measure.crossings(time, wave["ck"], self.vdd / 2)
-            edges = edges[edges >= start]
-            if len(edges) > LEAST_CYCLES:
+            if np.count_nonzero(edges >= start) > LEAST_CYCLES:
                 return start, self.time
-            rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) > 2 else 1 / (self.time - start)
-            self.run((LEAST_CYCLES + 2 - len(edges)) / rate)
+            self.run(window_extension(edges, start, self.time))
         raise FitError(f"the ring gave fewer than {LEAST_CYCLES} cycles from {start * 1e9:.1f} ns")
 
     def waves(self):
@@ -722,11 +738,31 @@ def ring_and_regulator(where, folder):
     """Every band at vmid, then the bands that hold the ratios over the window and at each lock
     point, with a small vctrl step up and back at one of them.
 
-    The second transient starts at the bottom of the window, because the regulator's output falls
-    only as fast as the ring discharges it (130 ns from vmid at tt), and climbs level by level."""
+    The level sweep starts at the bottom of the window, because the regulator's output falls only
+    as fast as the ring discharges it (130 ns from vmid at tt), and climbs level by level. The two
+    lowest levels run in a transient of their own at a longer step, and the rest from a new
+    operating point at RING_STEP. Ratios that share a band share its windows."""
     vdd = where["vdd"]
     session = RingSession(where, folder)
-    windows = {}
+    windows, waves = {}, {}
+
+    def sweep(levels):
+        for level in levels:
+            session.set(vctrl=level)
+            settle = BOTTOM_SETTLE if level == GRID[0] else LEVEL_SETTLE
+            visited = {}
+            for ratio in RATIOS:
+                band = chosen[ratio]
+                if band not in visited:
+                    session.set(band=band)
+                    visited[band] = session.window(settle)
+                    # at the bottom of the window the ring draws a tenth of its current at vmid,
+                    # and the regulator takes some 40 ns to settle after a band change at ss
+                    settle = BOTTOM_BAND_SETTLE if level == GRID[0] else BAND_SETTLE
+                windows[(ratio, level)] = visited[band]
+        found = session.waves()
+        waves.update({level: found for level in levels})
+
     try:
         session.start()
         for band in reversed(range(BANDS)):
@@ -736,20 +772,14 @@ def ring_and_regulator(where, folder):
         at_vmid = [level_stats(time, wave, *windows[("vmid", band)], vdd) for band in range(BANDS)]
         chosen = {ratio: min(range(BANDS), key=lambda band: abs(at_vmid[band]["freq"] - ratio * FREF))
                   for ratio in RATIOS}
+        fastest = max(at_vmid[band]["freq"] for band in chosen.values())
 
-        session.set(band=chosen[RATIOS[0]], vctrl=GRID[0])
-        session.start()
-        for level in GRID:
-            session.set(vctrl=level)
-            settle = BOTTOM_SETTLE if level == GRID[0] else LEVEL_SETTLE
-            for ratio in RATIOS:
-                session.set(band=chosen[ratio])
-                windows[(ratio, level)] = session.window(settle)
-                # at the bottom of the window the ring draws a tenth of its current at vmid, and
-                # the regulator takes some 40 ns to settle after a band change at ss
-                settle = BOTTOM_BAND_SETTLE if level == GRID[0] else BAND_SETTLE
-        time, wave = session.waves()
-        levels = {ratio: [level_stats(time, wave, *windows[(ratio, level)], vdd) for level in GRID]
+        for levels, step in ((GRID[:LOW_LEVELS], max(min(LOW_STEP, 1 / (STEPS_PER_CYCLE * fastest)), RING_STEP)),
+                             (GRID[LOW_LEVELS:], RING_STEP)):
+            session.set(band=chosen[RATIOS[0]], vctrl=levels[0])
+            session.start(step)
+            sweep(levels)
+        levels = {ratio: [level_stats(*waves[level], *windows[(ratio, level)], vdd) for level in GRID]
                   for ratio in RATIOS}
         vlock = {ratio: lock_point(GRID, [stats["freq"] for stats in levels[ratio]], ratio * FREF)
                  for ratio in RATIOS}

@@ -235,6 +235,18 @@ class Ring(unittest.TestCase):
         with self.assertRaises(Error):
             fit.level_stats(time, wave, 2 * NS, 18 * NS, 1.8)
 
+    def test_window_extension(self):
+        edges = 3 * NS + 6.5 * NS * np.arange(5)
+        # three edges from 12 ns; five more at 6.5 ns and a quarter period to spare
+        self.assertAlmostEqual(fit.window_extension(edges, 12 * NS, 30 * NS) / NS, 29 + 5.25 * 6.5 - 30)
+        self.assertAlmostEqual(fit.window_extension(edges, 0, 30 * NS, least=3), 0)
+        self.assertAlmostEqual(fit.window_extension(edges, 12 * NS, 30 * NS, least=2) / NS, 7.125)
+        # past the edge that the last period predicts, a quarter period at least
+        self.assertAlmostEqual(fit.window_extension(edges, 12 * NS, 38 * NS, least=2) / NS, 1.625)
+        for bad in (edges[:1], edges[::-1], np.append(edges, 31 * NS)):
+            with self.subTest(count=len(bad)), self.assertRaises(Error):
+                fit.window_extension(bad, 12 * NS, 30 * NS)
+
     def test_ring_table_follows_nearest_band(self):
         grid = np.array(fit.GRID)
         levels = {ratio: [{"vreg": v, "freq": ratio * 160e6 * math.exp(2 * (v - 1.15))} for v in grid]
