@@ -295,6 +295,15 @@ class PeriodicLoop:
                                 for part in np.array_split(t, max(1, len(t) // 100))])
         return shift + self.ring_shift(t)
 
+    def ring_time_grid(self, points):
+        """ring_time at points times evenly spaced over the span from 0, and those times. On that
+        grid harmonic k lands on bin k mod points, so one inverse FFT gives the same sum."""
+        k = np.rint(self.s.imag * self.span / (2 * math.pi)).astype(int)
+        bins = np.zeros(points, complex)
+        np.add.at(bins, k % points, self.response * self.lines)
+        grid = np.arange(points) * self.span / points
+        return np.fft.ifft(bins).real * points + self.ring_shift(grid), grid
+
     def line(self, freq):
         """Complex amplitude of the ring's time shift at the harmonic freq, from the charges."""
         index = int(np.argmin(np.abs(self.s.imag - 2 * math.pi * freq)))
@@ -340,8 +349,7 @@ def supply_jitter_sum_pp(params, ratio, icp, amplitude, paths=("ring", "referenc
             return (phasor * np.exp(1j * omega * np.asarray(t, float))).real
 
     loop = PeriodicLoop(params, ratio, icp, cycles, offsets, ring_shift)
-    grid = np.linspace(0, loop.span, 4000, endpoint=False)
-    output = loop.ring_time(grid)
+    output, grid = loop.ring_time_grid(4000)
     if "vdd" in paths:
         output = output + (supply["lsring_s_per_v"] + supply["obuf_s_per_v"]) * amplitude_v * np.sin(omega * grid)
     return float(np.ptp(output))

@@ -545,6 +545,14 @@ class Figures(unittest.TestCase):
                 self.assertNotAlmostEqual(analysis.supply_jitter_sum_pp(PARAMS, 6, 5, "0.4", paths), total,
                                           delta=0.02 * total)
 
+    def test_ring_time_grid_against_direct_sum(self):
+        offsets = np.array([3, -1, 0, 2, -4, 1, 0, -1], float) * 1e-12
+        loop = analysis.PeriodicLoop(PARAMS, 6, 5, 2, offsets, lambda t: 1e-12 * np.sin(2e7 * np.asarray(t, float)))
+        fast, grid = loop.ring_time_grid(400)
+        self.assertAlmostEqual(grid[1] * 400 / loop.span, 1, places=12)
+        np.testing.assert_allclose(fast, loop.ring_time(grid), rtol=0, atol=1e-6 * np.ptp(fast))
+        self.assertGreater(np.ptp(fast), 1e-13)
+
     def test_ring_path_grows_with_psrr(self):
         data = fresh()
         quiet = analysis.supply_jitter_sum_pp(data, 6, 5, "1.2", ("ring",))
