@@ -817,7 +817,8 @@ def ring_and_regulator(where, folder):
 
 PLACE_SETTLE = 30e-9
 # The rejection is a mean over ring cycles and reads the same at 20 ps as at 10 ps (within 0.3 %,
-# against a 1.4 to 1.7 % fit error); lsring's delay does not, so it has a run of its own.
+# against a 1.4 to 1.7 % fit error), but lsring's delay moves 2.6 %, so the copy at the step ratio,
+# which also gives lsring, keeps RING_STEP.
 PLACE_STEP = 20e-12
 START_AT = 5e-9
 VDD_LEAD = 5e-9
@@ -826,24 +827,20 @@ VDD_LEAD = 5e-9
 START_STEP = 25e-12
 
 
-def ring_copy(suffix, vdd, band, ratio, enable, level, preset, ripple, divider, output=True, pump=True):
+def ring_copy(suffix, vdd, band, ratio, enable, level, preset, ripple, divider, output=True):
     """One copy of the ring path as it sits in the IP, on its own supply pin behind 1 ohm: bias,
-    the pump (unless left out) with the filter from a level, the regulator, ring, lsring and obuf.
+    the pump with the filter from a level, the regulator, ring, lsring and obuf.
 
     The PFD's outputs are tied to the rails that it holds them at between comparisons. An idle
     PFD cell with its inputs held low tripled the run time."""
-    controls = "0 preset_on" if preset else "pump_on 0"
+    pump = "0 preset_on" if preset else "pump_on 0"
     lines = [
         f"* ---- copy {suffix} ----",
         f"Vdd{suffix} source{suffix} 0 sin({vdd:g} {ripple:g} {RIPPLE_HZ:g})",
         f"Rdd{suffix} source{suffix} vdd{suffix} {SUPPLY_OHMS:g}",
-        *bias_lines(enable="enable", suffix=suffix, vdd=f"vdd{suffix}",
-                    used=("ib_cp", "ib_ldor") if pump else ("ib_ldor",)),
-    ]
-    if pump:
-        lines.append(f"Xcp{suffix} 0 vdd{suffix} 0 vdd{suffix} {' '.join(f'icp{bit}' for bit in range(4))} "
-                     f"{controls} 0 0 vctrl{suffix} ib_cp{suffix} vdd{suffix} 0 cp")
-    lines += [
+        *bias_lines(enable="enable", suffix=suffix, vdd=f"vdd{suffix}", used=("ib_cp", "ib_ldor")),
+        f"Xcp{suffix} 0 vdd{suffix} 0 vdd{suffix} {' '.join(f'icp{bit}' for bit in range(4))} "
+        f"{pump} 0 0 vctrl{suffix} ib_cp{suffix} vdd{suffix} 0 cp",
         f"Xlpf{suffix} vctrl{suffix} 0 lpf",
         f"Xldo{suffix} {enable} vctrl{suffix} vreg{suffix} ib_ldor{suffix} vdd{suffix} 0 ldo",
         *(f"Vb{bit}{suffix} b{bit}{suffix} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(3)),
@@ -874,24 +871,26 @@ def logic_levels(vdd, code):
     ]
 
 
-def supply_rejection(where, folder, bands, vlock, code):
-    """Rejection from vdd to vreg_r at each ratio's lock point, with the filter on vctrl and the
-    ring as load."""
+def supply_rejection(where, folder, name, bands, vlock, code, ratios, step):
+    """Rejection from vdd to vreg_r at the lock point of each ratio given, with the filter on vctrl
+    and the ring as load, and the supply sensitivity of lsring beside it at the step ratio."""
     vdd = where["vdd"]
     body = logic_levels(vdd, code)
-    for ratio in RATIOS:
+    for ratio in ratios:
         body += ring_copy(f"_{ratio}", vdd, bands[ratio], ratio, "enable", vlock[ratio], False, RIPPLE_PP / 2, False,
                           output=False)
     stop = PLACE_SETTLE + 1 / RIPPLE_HZ
-    names = " ".join(f"v({kind}_{ratio})" for ratio in RATIOS for kind in ("vreg", "vdd", "ck", "vctrl"))
-    body += [".options method=trap klu", f".save {names}", ".control", f"tran {PLACE_STEP:.3g} {stop:.6g} 0 {PLACE_STEP:.3g}",
-             f"wrdata psrr.txt {names}", ".endc"]
-    spice.run("\n".join(body), folder, "psrr", where)
-    columns = [f"{kind}_{ratio}" for ratio in RATIOS for kind in ("vreg", "vdd", "ck", "vctrl")]
-    time, wave = measure.read_columns(folder / "psrr.txt", columns)
-    inside = (time >= PLACE_SETTLE) & (time <= stop)
+    columns = [f"{kind}_{ratio}" for ratio in ratios
+               for kind in ("vreg", "vdd", "ck", "vctrl") + (("osc",) if ratio == STEP_RATIO else ())]
+    names = " ".join(f"v({column})" for column in columns)
+    body += [".options method=trap klu", f".save {names}", ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+             f"wrdata {name}.txt {names}", ".endc"]
+    spice.run("\n".join(body), folder, name, where)
+    time, wave = measure.read_columns(folder / f"{name}.txt", columns)
+    window = (PLACE_SETTLE, stop)
+    inside = (time >= window[0]) & (time <= window[1])
     found = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         supply = waveform_phasor(time, wave[f"vdd_{ratio}"], RIPPLE_HZ, PLACE_SETTLE, 1)
         # vreg_r is averaged over each ring cycle first: the ring's own ripple on it is several
         # times the 20 MHz part and does not average out over whole ripple cycles.
@@ -901,26 +900,10 @@ def supply_rejection(where, folder, bands, vlock, code):
             "psrr": ripple_phasor(centers, vreg, RIPPLE_HZ) / supply,
             "freq": (len(ck) - 1) / (ck[-1] - ck[0]), "vreg": float(vreg.mean()),
             "vctrl": float(np.mean(wave[f"vctrl_{ratio}"][inside]))}
+        if ratio == STEP_RATIO:
+            found[ratio]["lsring"] = delay_sensitivity(time, wave, f"osc_{ratio}", f"ck_{ratio}", f"vreg_{ratio}",
+                                                       window, supply, vdd)
     return found
-
-
-def lsring_sensitivity(where, folder, band, level):
-    """lsring's delay from the ring's node and its move per volt of supply ripple, at one lock
-    point, in a copy of the ring path on the rippled supply pin.
-
-    The copy leaves the pump out, which moves vreg_r but not lsring: in the rejection copies, with
-    the pump, lsring's sensitivity reads within 0.6 % of this copy's."""
-    vdd = where["vdd"]
-    body = [f"Venable enable 0 {vdd:g}"]
-    body += ring_copy("_ls", vdd, band, STEP_RATIO, "enable", level, False, RIPPLE_PP / 2, False, output=False, pump=False)
-    stop = PLACE_SETTLE + 1 / RIPPLE_HZ
-    names = "v(vreg_ls) v(vdd_ls) v(osc_ls) v(ck_ls)"
-    body += [".options method=trap klu", f".save {names}", ".control", f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
-             f"wrdata lsring.txt {names}", ".endc"]
-    spice.run("\n".join(body), folder, "lsring", where)
-    time, wave = measure.read_columns(folder / "lsring.txt", ["vreg_ls", "vdd_ls", "osc_ls", "ck_ls"])
-    supply = waveform_phasor(time, wave["vdd_ls"], RIPPLE_HZ, PLACE_SETTLE, 1)
-    return delay_sensitivity(time, wave, "osc_ls", "ck_ls", "vreg_ls", (PLACE_SETTLE, stop), supply, vdd)
 
 
 def ring_start(where, folder, band, preset_level, code):
@@ -1620,14 +1603,14 @@ def parameters(where, blocks):
                       "psrr_20mhz": {str(ratio): [abs(place[ratio]["psrr"]),
                                                   math.degrees(cmath.phase(place[ratio]["psrr"]))] for ratio in RATIOS}},
         "ring": {"vreg_v": list(GRID), "freq_hz": freq_hz},
-        "divider": {"delay_s": delays["div"]["delay_s"], "lsring_delay_s": blocks["lsring"]["delay_s"]},
+        "divider": {"delay_s": delays["div"]["delay_s"], "lsring_delay_s": place[STEP_RATIO]["lsring"]["delay_s"]},
         "quad": quad_section,
         "detector": {"offset_s": found["offset_s"], "ofs_step_s": found["ofs_step_s"],
                      "strobe_delay_s": found["strobe_after_clk40_s"] - quad_other["clk40_to_edge1_s"]},
         "lockdet": {"window_s": min(blocks["lockdet"].values())},
         "supply": {"f_hz": RIPPLE_HZ, "pp_v": RIPPLE_PP, "lsref_s_per_v": quad_other["lsref_s_per_v"],
                    "pfd_s_per_v": found["pfd_ref_s_per_v"] - found["pfd_fb_s_per_v"],
-                   "lsring_s_per_v": blocks["lsring"]["s_per_v"], "div_s_per_v": delays["div"]["s_per_v"],
+                   "lsring_s_per_v": place[STEP_RATIO]["lsring"]["s_per_v"], "div_s_per_v": delays["div"]["s_per_v"],
                    "obuf_s_per_v": delays["obuf"]["s_per_v"]},
     }
 
@@ -1650,8 +1633,12 @@ def measure_blocks(where, folder):
                                     [math.log(stats["freq"]) for stats in lock])) for level in levels)
     blocks["charge_code"] = logic_pump_code(low, high, STEP_RATIO)[0]
     timed("charge", pump_charge, where, folder, blocks["charge_code"], pump["preset"])
-    timed("place", supply_rejection, where, folder, ring["bands"], ring["vlock"], blocks["charge_code"])
-    timed("lsring", lsring_sensitivity, where, folder, ring["bands"][STEP_RATIO], ring["vlock"][STEP_RATIO])
+    others = [ratio for ratio in RATIOS if ratio != STEP_RATIO]
+    place = timed("place", supply_rejection, where, folder, "psrr", ring["bands"], ring["vlock"], blocks["charge_code"],
+                  others, PLACE_STEP)
+    place.update(timed("place6", supply_rejection, where, folder, "psrr6", ring["bands"], ring["vlock"],
+                       blocks["charge_code"], [STEP_RATIO], RING_STEP))
+    blocks["place"] = place
     timed("start", ring_start, where, folder, ring["bands"][STEP_RATIO], pump["preset"], blocks["charge_code"])
     timed("delays", vdd_delays, where, folder, STEP_RATIO)
     found = timed("quad", quadrupler, where, folder)
