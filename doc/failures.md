@@ -171,6 +171,10 @@ block runs lie in its run folder, and from short runs of its decks where the row
 | Ratio 6's pump code at tt moves between 6 and 5 when the regulator's fitted dc gain moves by 0.12 % (1.0050 to 1.0062), which the order of the ring session's lock points alone does. bandwidth_min is then 5.75 or 5.44 MHz | D for ratio 6 is 103 or 104, one count from the boundary of the logic's pump rule | Not fixed. Both codes meet bandwidth_low, and the figures in doc/model.md are at code 5 | `signoff sim signoff/dubra.toml model --corner tt` before and after the lock order changed, and model_pump_code on both parameter files |
 | In place, with the string's current from the bias cell, the preset levels are 7.8 to 10.3 mV low at ff and 7.2 to 8.1 mV high at ss, so lvl 10 misses the 10 mV of P3 at ff by 0.28 mV | All three levels move together by 0.6 to 0.8 %. Traced in section 7: each level is vref_q times a resistor ratio, and vref_q runs from 1.386 V at ff to 1.410 V at ss | Not fixed after three attempts (section 7); pump_preset_error and preset_level_error stay open at ff | `signoff sim signoff/dubra.toml model --corner C`, tt, ss and ff |
 | The model bench's relock run failed at ff in the sign-off run with the logic's fitted PUMP_GAIN of 797: the model's cold start stopped at 60.4 µs with "ring phase crossing did not converge (0.0381 cycles off)", so relock_ratio and relock_standby were not printed | The crossing search was Newton's method for at most 8 steps. Within the segment the gained phase jumps by 0.04 cycles, so no step could meet the 1e-6 cycle tolerance | Newton's step is kept inside a bracket and replaced by the midpoint when it leaves it, for at most 60 steps, and a bracket narrowed to 1 fs takes its late end as the crossing. The relock run on the same ff parameter file gives 0.575 and 0.600 µs, and the tt and ss files give the same figures as before | `make check` on a clean clone (model bench at ff), then `python3 tb/relock.py --params` on that run's params.json at tt, ss and ff |
+| Every deck of the model bench but the quadrupler's was solved with SPARSE 1.3, though the earlier CPU attempts took KLU for the default of this ngspice | ngspice-45 here uses SPARSE unless a deck names klu, and only the quadrupler's deck did | Every deck names klu. The rejection deck at 20 ps gives the same figures to six digits in 71 s against 98 s | the logs of `signoff sim signoff/dubra.toml model --corner tt`, and that run's rejection deck with and without klu |
+| At 0.75 V the ring session's windows ran 65 to 110 ns, where six ring cycles take 30 to 40 ns | With one or two ck edges in the first 10 ns of a window, the run was extended as if one edge came every 10 ns | A short window is extended by the last ring period, and the 0.75 V windows take about 45 ns | the ck waveform of the ring session, `signoff sim signoff/dubra.toml model` at tt and ss |
+| A copy of the ring path without the pump, tried for lsring's supply sensitivity at 10 ps, read it 0.4 to 1.1 % below the rejection copy at the same lock point, 2.5 times its fit error at ff, and moved supply_jitter by about 0.1 ps | The pump couples the rail onto vctrl, so vreg_r and with it the ring's edges carry -34 to -36 dB of the ripple with the pump and -43 to -48 dB without | The rejection copy at ratio 6 keeps its pump and runs alone at 10 ps, and gives the rejection and lsring of the three-copy run to four digits | that copy at tt, ss and ff against the rejection runs of 65fcb2c, then `signoff sim signoff/dubra.toml model` at 40594c4 |
+| The model bench still takes 7.8 to 9.4 CPU-minutes a corner against 6 | The quadrupler session takes 211 to 262 s alone: 36 crystal cycles at a 20 ps step, and every settling cycle in it is needed | Not met. The cuts of doc/model.md, section 6, take 25 to 31 % of the CPU time, and the attempts that did not hold the figures are listed there | `signoff sim signoff/dubra.toml model --corner C` at 65fcb2c and 40594c4, run in pairs at tt, ss and ff |
 
 ## 12. Control logic
 
