@@ -586,7 +586,7 @@ def pump_charge(where, folder, code, vmid):
 
 RING_STEP = 10e-12
 # The two lowest levels take this step or fifty steps a cycle of the fastest ratio band at vmid,
-# whichever is less; the ring runs slower there than at vmid, so it gets over eighty steps a cycle.
+# whichever is less. The ring runs slower there than at vmid, so every cycle gets more than fifty.
 LOW_STEP = 20e-12
 LOW_LEVELS = 2
 STEPS_PER_CYCLE = 50

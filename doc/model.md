@@ -137,7 +137,7 @@ bench's own runs.
 | Every deck names the KLU solver. Only the quadrupler's did, and the others ran on SPARSE 1.3 | The rejection deck at 20 ps gives the same figures to six digits in 71 s against 98 s |
 | Each transient saves only the vectors that the bench reads | The same output, bit for bit, from a 200 ns quadrupler run |
 | The rejection copies at ratios 4 and 5 run at a 20 ps step, and the copy at ratio 6 runs alone at 10 ps | At 20 ps the rejection reads within 0.3 % and 0.1° of the 10 ps run, against a fit error of 1.4 to 1.7 %, but lsring's sensitivity moved 2.6 %, so the copy that gives it keeps 10 ps |
-| The ring levels 0.75 and 0.95 V run in a transient of their own at 20 ps | The ratio bands stay under 600 MHz there, so every ring cycle still gets over 80 steps, and the trapezoidal rule's error (ωh)²/12 moves K at the lock points by less than 0.03 % |
+| The ring levels 0.75 and 0.95 V run in a transient of their own at 20 ps, or at fifty steps a cycle of the fastest ratio band at vmid if that is shorter | The ratio bands ran under 600 MHz there in these runs, so every ring cycle got over 80 steps, and the trapezoidal rule's error (ωh)²/12 moves K at the lock points by less than 0.03 % |
 | A ring window with fewer than six cycles is extended by the last ring period | The 0.75 V windows take about 45 ns in place of 65 to 110 ns (failure log, section 11) |
 | Ratios on the same band share its windows | The same windows. Ratios 5 and 6 share band 2 at ss |
 | The pump's current is measured at codes 0, 1, 2, 4, 7, 8 and 15, and the other codes come from an offset and one weight per bit | The fit holds all sixteen codes of the earlier runs within 0.09 % at tt, ss and ff, and a measured code more than 0.3 % from it fails the run |
