@@ -723,7 +723,8 @@ class RingSession:
             edges = measure.crossings(time, wave["ck"], self.vdd / 2)
             if np.count_nonzero(edges >= start) > LEAST_CYCLES:
                 return start, self.time
-            self.run(window_extension(edges, start, self.time))
+            # the transient stops at its first point past self.time, so an edge can lie beyond it
+            self.run(window_extension(edges, start, max(self.time, time[-1])))
         raise FitError(f"the ring gave fewer than {LEAST_CYCLES} cycles from {start * 1e9:.1f} ns")
 
     def waves(self):
