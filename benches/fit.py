@@ -633,10 +633,13 @@ def before_delays(target, source):
 
 def window_extension(edges, start, now, least=LEAST_CYCLES):
     """Time to run on from now until the window from start holds least + 2 edges, at the period
-    of the last two edges, which the ring already runs at after its settling."""
+    of the last two edges, which the ring already runs at after its settling.
+
+    The last edge may lie a little past now, because a transient stops at its first point past
+    the time asked for."""
     edges = np.asarray(edges, float)
-    if len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0) or edges[-1] > now:
-        raise measure.MeasureError("a window extension needs two or more rising edges before now")
+    if len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("a window extension needs two or more rising edges")
     missing = least + 2 - np.count_nonzero(edges >= start)
     if missing <= 0:
         return 0.0
@@ -723,8 +726,7 @@ class RingSession:
             edges = measure.crossings(time, wave["ck"], self.vdd / 2)
             if np.count_nonzero(edges >= start) > LEAST_CYCLES:
                 return start, self.time
-            # the transient stops at its first point past self.time, so an edge can lie beyond it
-            self.run(window_extension(edges, start, max(self.time, time[-1])))
+            self.run(window_extension(edges, start, self.time))
         raise FitError(f"the ring gave fewer than {LEAST_CYCLES} cycles from {start * 1e9:.1f} ns")
 
     def waves(self):

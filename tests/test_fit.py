@@ -243,7 +243,10 @@ class Ring(unittest.TestCase):
         self.assertAlmostEqual(fit.window_extension(edges, 12 * NS, 30 * NS, least=2) / NS, 7.125)
         # past the edge that the last period predicts, a quarter period at least
         self.assertAlmostEqual(fit.window_extension(edges, 12 * NS, 38 * NS, least=2) / NS, 1.625)
-        for bad in (edges[:1], edges[::-1], np.append(edges, 31 * NS)):
+        # an edge just past now, where the transient stopped, still counts
+        self.assertAlmostEqual(fit.window_extension(np.append(edges, 35.5 * NS), 12 * NS, 35.49 * NS, least=3) / NS,
+                               35.5 + 1.25 * 6.5 - 35.49)
+        for bad in (edges[:1], edges[::-1], np.append(edges, np.nan)):
             with self.subTest(count=len(bad)), self.assertRaises(Error):
                 fit.window_extension(bad, 12 * NS, 30 * NS)
 
