@@ -172,6 +172,10 @@ load. The ring session's fell from 104 800 to 81 300 at tt and from 106 400 to 7
 ratios 5 and 6 share a band, and those of the rejection copies from 24 000 (three copies at
 10 ps) to 16 000 (two at 20 ps and one at 10 ps).
 
+The fault lpf_half_resistor reruns the bench at every corner. On a copy of commit a27f237 with its
+patch applied, `signoff sim signoff/dubra.toml model --corner ss` took 7.9 CPU-minutes and still
+missed bandwidth_low, with 3.912 MHz from a fitted R of 2.44 kΩ. The fault was not run at tt or ff.
+
 ### 6.3 Rows
 
 The figures of every row before and after the changes are listed below, before from the runs of
