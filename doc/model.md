@@ -179,9 +179,10 @@ missed bandwidth_low, with 3.912 MHz from a fitted R of 2.44 kΩ. The fault was 
 ### 6.3 Rows
 
 The figures of every row before and after the changes are listed below, before from the runs of
-65fcb2c, which repeat bit for bit, and after from the runs of 40594c4. A row
-may move by the larger of 2 % of its figure and 10 % of its margin to the bound, and the last
-column gives the largest move over the three corners as a share of that.
+65fcb2c, which repeat bit for bit, and after from the runs of 40594c4, which a run of a27f237 at
+tt repeats bit for bit. A row may move by the larger of 2 % of its figure and 10 % of its margin
+to the bound, and the last column gives the largest move over the three corners as a share of
+that.
 
 | Row                 | Bound         | tt                | ss                | ff                | Largest move |
 |---------------------|---------------|-------------------|-------------------|-------------------|--------------|
