@@ -360,6 +360,34 @@ def echo(name, expression):
 # ============================================================================
 
 AC_RANGE = (1e5, 2e8)
+# The pump's legs are binary weighted, so its current is an offset plus one weight per bit. The
+# codes below fit that within 0.09 % at tt, ss and ff; code 15 comes last, where the leakage is read.
+PUMP_CODES = (0, 1, 2, 4, 7, 8, 15)
+PUMP_FIT_LIMIT = 3e-3
+
+
+def code_fit(codes, values, bits=4, limit=PUMP_FIT_LIMIT):
+    """Values at every code of a binary-weighted DAC, as an offset plus one weight per bit fitted
+    to the measured codes, which keep their own values. A measured value more than limit
+    (relative) from the fit fails."""
+    codes, values = np.asarray(codes), np.asarray(values, float)
+    top = 1 << bits
+    if (codes.shape != values.shape or len(set(codes.tolist())) != len(codes) or len(codes) < bits + 2
+            or np.any(codes < 0) or np.any(codes >= top) or not np.all(np.isfinite(values)) or np.any(values <= 0)):
+        raise measure.MeasureError(f"a code fit needs {bits + 2} or more distinct codes with positive values")
+
+    def design(points):
+        return np.column_stack([np.ones(len(points))] + [(points >> bit) & 1 for bit in range(bits)])
+
+    if np.linalg.matrix_rank(design(codes)) < bits + 1:
+        raise measure.MeasureError("the measured codes do not set every bit's weight")
+    weights, *_ = np.linalg.lstsq(design(codes), values, rcond=None)
+    straying = np.max(np.abs(design(codes) @ weights / values - 1))
+    if straying > limit:
+        raise measure.MeasureError(f"a measured code lies {straying * 100:.2g} % from the per-bit fit")
+    every = design(np.arange(top)) @ weights
+    every[codes] = values
+    return every
 
 
 def preset_levels(where, folder):
@@ -374,6 +402,7 @@ def preset_levels(where, folder):
         "Xcp 0 vdd 0 vdd 0 0 0 0 0 vdd lvl0 lvl1 vctrl ib_cp vdd 0 cp",
         "Xlpf vctrl 0 lpf",
         "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+        ".options klu",
         ".control",
         "op",
         *echo("level00", "v(vctrl)"),
@@ -420,9 +449,10 @@ def pump_and_filter(where, folder):
         "* ---- filter alone ----",
         f"Vfilter alone 0 dc {levels[0]:.6g} ac 1",
         "Xalone alone 0 lpf",
+        ".options klu",
         ".control",
     ]
-    for code in range(16):
+    for code in PUMP_CODES:
         body += [f"alter V{name} dc = {vdd * level:g}" for name, level in corner.bits("icp", code, 4).items()]
         body += [f"alter Vup dc = {vdd:g}", "alter Vupb dc = 0", "op", *echo(f"up{code}", "i(vhold)"),
                  "alter Vup dc = 0", f"alter Vupb dc = {vdd:g}",
@@ -439,14 +469,16 @@ def pump_and_filter(where, folder):
         "wrdata filter.txt loaded_re loaded_im alone_re alone_im",
         ".endc",
     ]
-    names = ["leak"] + [f"{kind}{code}" for code in range(16) for kind in ("up", "down")]
+    names = ["leak"] + [f"{kind}{code}" for code in PUMP_CODES for kind in ("up", "down")]
     found = run_values(body, folder, "pump", where, names)
     freq, columns = measure.read_columns(folder / "filter.txt", ["loaded_re", "loaded_im", "alone_re", "alone_im"])
     loaded = fit_filter(freq, columns["loaded_re"] + 1j * columns["loaded_im"])
     alone = fit_filter(freq, columns["alone_re"] + 1j * columns["alone_im"])
-    up = np.array([found[f"up{code}"] for code in range(16)])
-    down = np.array([found[f"down{code}"] for code in range(16)])
-    if np.any(up <= 0) or np.any(down <= 0) or np.any(np.diff((up + down) / 2) <= 0):
+    measured = {kind: np.array([found[f"{kind}{code}"] for code in PUMP_CODES]) for kind in ("up", "down")}
+    if np.any(measured["up"] <= 0) or np.any(measured["down"] <= 0):
+        raise FitError("the pump's current does not flow in both directions at every measured code")
+    up, down = (code_fit(PUMP_CODES, measured[kind]) for kind in ("up", "down"))
+    if np.any(np.diff((up + down) / 2) <= 0):
         raise FitError("the pump's current does not rise with its code in both directions")
     return {"preset": levels[0], "levels": levels, "up": up, "down": down, "leak": found["leak"],
             "loaded": loaded, "alone": alone}
@@ -516,7 +548,8 @@ def pump_charge(where, folder, code, vmid):
         "Vstrobe strobe 0 0",
         "Cwin win 0 5f",
         # reltol 1e-4 holds the charge near zero error within 0.02 fC of a 1 ps, 1e-5 run
-        ".options method=trap reltol=1e-4",
+        ".options method=trap klu reltol=1e-4",
+        ".save v(ref) v(fb) v(up) v(dn) i(vhold)",
         ".control",
         f"tran 1p {stop:.6g} 0 {CHARGE_STEP:.3g}",
         "wrdata charge.txt v(ref) v(fb) v(up) v(dn) i(vhold)",
@@ -552,6 +585,11 @@ def pump_charge(where, folder, code, vmid):
 # ============================================================================
 
 RING_STEP = 10e-12
+# The two lowest levels take this step or fifty steps a cycle of the fastest ratio band at vmid,
+# whichever is less. The ring runs slower there than at vmid, so every cycle gets more than fifty.
+LOW_STEP = 20e-12
+LOW_LEVELS = 2
+STEPS_PER_CYCLE = 50
 RING_START = 25e-9
 LEVEL_WINDOW = 10e-9
 LEVEL_SETTLE = 25e-9
@@ -591,6 +629,22 @@ def before_delays(target, source):
     if not np.any(keep):
         raise measure.MeasureError("no source edge comes before a target edge")
     return target[keep] - source[index[keep]]
+
+
+def window_extension(edges, start, now, least=LEAST_CYCLES):
+    """Time to run on from now until the window from start holds least + 2 edges, at the period
+    of the last two edges, which the ring already runs at after its settling.
+
+    The last edge may lie a little past now, because a transient stops at its first point past
+    the time asked for."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("a window extension needs two or more rising edges")
+    missing = least + 2 - np.count_nonzero(edges >= start)
+    if missing <= 0:
+        return 0.0
+    period = edges[-1] - edges[-2]
+    return max(edges[-1] + (missing + 0.25) * period - now, 0.25 * period)
 
 
 def level_stats(time, wave, start, stop, vdd):
@@ -637,15 +691,16 @@ class RingSession:
             "Xobuf ck en clkout vdd 0 obuf",
             "Cclkout clkout 0 200f",
             ".ic v(osc)=0",
-            ".options method=trap",
+            ".options method=trap klu",
+            ".save v(osc) v(ck) v(vreg) i(vsense) v(vctrl)",
         ]
         self.session = spice.Session("\n".join(body), folder, "ring", where)
         self.runs = 0
 
-    def start(self):
+    def start(self, step=RING_STEP):
         """A new transient from the operating point at the sources' present values."""
         self.runs += 1
-        self.session.command(f"stop when time > {RING_START:.6g}", f"tran {RING_STEP:.3g} 10u 0 {RING_STEP:.3g}")
+        self.session.command("destroy all", f"stop when time > {RING_START:.6g}", f"tran {step:.3g} 10u 0 {step:.3g}")
         self.time = RING_START
 
     def set(self, band=None, vctrl=None):
@@ -669,11 +724,9 @@ class RingSession:
             self.session.command(f"wrdata ring_ck_{self.runs}.txt v(ck)")
             time, wave = measure.read_columns(self.folder / f"ring_ck_{self.runs}.txt", ["ck"])
             edges = measure.crossings(time, wave["ck"], self.vdd / 2)
-            edges = edges[edges >= start]
-            if len(edges) > LEAST_CYCLES:
+            if np.count_nonzero(edges >= start) > LEAST_CYCLES:
                 return start, self.time
-            rate = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) > 2 else 1 / (self.time - start)
-            self.run((LEAST_CYCLES + 2 - len(edges)) / rate)
+            self.run(window_extension(edges, start, self.time))
         raise FitError(f"the ring gave fewer than {LEAST_CYCLES} cycles from {start * 1e9:.1f} ns")
 
     def waves(self):
@@ -688,11 +741,31 @@ def ring_and_regulator(where, folder):
     """Every band at vmid, then the bands that hold the ratios over the window and at each lock
     point, with a small vctrl step up and back at one of them.
 
-    The second transient starts at the bottom of the window, because the regulator's output falls
-    only as fast as the ring discharges it (130 ns from vmid at tt), and climbs level by level."""
+    The level sweep starts at the bottom of the window, because the regulator's output falls only
+    as fast as the ring discharges it (130 ns from vmid at tt), and climbs level by level. The two
+    lowest levels run in a transient of their own at a longer step, and the rest from a new
+    operating point at RING_STEP. Ratios that share a band share its windows."""
     vdd = where["vdd"]
     session = RingSession(where, folder)
-    windows = {}
+    windows, waves = {}, {}
+
+    def sweep(levels):
+        for level in levels:
+            session.set(vctrl=level)
+            settle = BOTTOM_SETTLE if level == GRID[0] else LEVEL_SETTLE
+            visited = {}
+            for ratio in RATIOS:
+                band = chosen[ratio]
+                if band not in visited:
+                    session.set(band=band)
+                    visited[band] = session.window(settle)
+                    # at the bottom of the window the ring draws a tenth of its current at vmid,
+                    # and the regulator takes some 40 ns to settle after a band change at ss
+                    settle = BOTTOM_BAND_SETTLE if level == GRID[0] else BAND_SETTLE
+                windows[(ratio, level)] = visited[band]
+        found = session.waves()
+        waves.update({level: found for level in levels})
+
     try:
         session.start()
         for band in reversed(range(BANDS)):
@@ -702,20 +775,14 @@ def ring_and_regulator(where, folder):
         at_vmid = [level_stats(time, wave, *windows[("vmid", band)], vdd) for band in range(BANDS)]
         chosen = {ratio: min(range(BANDS), key=lambda band: abs(at_vmid[band]["freq"] - ratio * FREF))
                   for ratio in RATIOS}
+        fastest = max(at_vmid[band]["freq"] for band in chosen.values())
 
-        session.set(band=chosen[RATIOS[0]], vctrl=GRID[0])
-        session.start()
-        for level in GRID:
-            session.set(vctrl=level)
-            settle = BOTTOM_SETTLE if level == GRID[0] else LEVEL_SETTLE
-            for ratio in RATIOS:
-                session.set(band=chosen[ratio])
-                windows[(ratio, level)] = session.window(settle)
-                # at the bottom of the window the ring draws a tenth of its current at vmid, and
-                # the regulator takes some 40 ns to settle after a band change at ss
-                settle = BOTTOM_BAND_SETTLE if level == GRID[0] else BAND_SETTLE
-        time, wave = session.waves()
-        levels = {ratio: [level_stats(time, wave, *windows[(ratio, level)], vdd) for level in GRID]
+        for levels, step in ((GRID[:LOW_LEVELS], max(min(LOW_STEP, 1 / (STEPS_PER_CYCLE * fastest)), RING_STEP)),
+                             (GRID[LOW_LEVELS:], RING_STEP)):
+            session.set(band=chosen[RATIOS[0]], vctrl=levels[0])
+            session.start(step)
+            sweep(levels)
+        levels = {ratio: [level_stats(*waves[level], *windows[(ratio, level)], vdd) for level in GRID]
                   for ratio in RATIOS}
         vlock = {ratio: lock_point(GRID, [stats["freq"] for stats in levels[ratio]], ratio * FREF)
                  for ratio in RATIOS}
@@ -752,6 +819,10 @@ def ring_and_regulator(where, folder):
 # ---- in place: supply rejection, start and vdd-domain delays -----------------
 
 PLACE_SETTLE = 30e-9
+# The rejection is a mean over ring cycles and reads the same at 20 ps as at 10 ps (within 0.3 %,
+# against a 1.4 to 1.7 % fit error), but lsring's delay moves 2.6 %, so the copy at the step ratio,
+# which also gives lsring, keeps RING_STEP.
+PLACE_STEP = 20e-12
 START_AT = 5e-9
 VDD_LEAD = 5e-9
 # The start is counted in whole crystal cycles, so the run takes 25 ps steps, some forty a ring
@@ -803,25 +874,26 @@ def logic_levels(vdd, code):
     ]
 
 
-def supply_rejection(where, folder, bands, vlock, code):
-    """Rejection from vdd to vreg_r at each ratio's lock point, with the filter on vctrl and the
-    ring as load, and the supply sensitivity of lsring beside it."""
+def supply_rejection(where, folder, name, bands, vlock, code, ratios, step):
+    """Rejection from vdd to vreg_r at the lock point of each ratio given, with the filter on vctrl
+    and the ring as load, and the supply sensitivity of lsring beside it at the step ratio."""
     vdd = where["vdd"]
     body = logic_levels(vdd, code)
-    for ratio in RATIOS:
+    for ratio in ratios:
         body += ring_copy(f"_{ratio}", vdd, bands[ratio], ratio, "enable", vlock[ratio], False, RIPPLE_PP / 2, False,
                           output=False)
     stop = PLACE_SETTLE + 1 / RIPPLE_HZ
-    names = " ".join(f"v({kind}_{ratio})" for ratio in RATIOS for kind in ("vreg", "vdd", "osc", "ck", "vctrl"))
-    body += [".options method=trap", ".control", f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
-             f"wrdata psrr.txt {names}", ".endc"]
-    spice.run("\n".join(body), folder, "psrr", where)
-    columns = [f"{kind}_{ratio}" for ratio in RATIOS for kind in ("vreg", "vdd", "osc", "ck", "vctrl")]
-    time, wave = measure.read_columns(folder / "psrr.txt", columns)
+    columns = [f"{kind}_{ratio}" for ratio in ratios
+               for kind in ("vreg", "vdd", "ck", "vctrl") + (("osc",) if ratio == STEP_RATIO else ())]
+    names = " ".join(f"v({column})" for column in columns)
+    body += [".options method=trap klu", f".save {names}", ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+             f"wrdata {name}.txt {names}", ".endc"]
+    spice.run("\n".join(body), folder, name, where)
+    time, wave = measure.read_columns(folder / f"{name}.txt", columns)
     window = (PLACE_SETTLE, stop)
     inside = (time >= window[0]) & (time <= window[1])
     found = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         supply = waveform_phasor(time, wave[f"vdd_{ratio}"], RIPPLE_HZ, PLACE_SETTLE, 1)
         # vreg_r is averaged over each ring cycle first: the ring's own ripple on it is several
         # times the 20 MHz part and does not average out over whole ripple cycles.
@@ -830,8 +902,10 @@ def supply_rejection(where, folder, bands, vlock, code):
         found[ratio] = {
             "psrr": ripple_phasor(centers, vreg, RIPPLE_HZ) / supply,
             "freq": (len(ck) - 1) / (ck[-1] - ck[0]), "vreg": float(vreg.mean()),
-            "vctrl": float(np.mean(wave[f"vctrl_{ratio}"][inside])),
-            "lsring": delay_sensitivity(time, wave, f"osc_{ratio}", f"ck_{ratio}", f"vreg_{ratio}", window, supply, vdd)}
+            "vctrl": float(np.mean(wave[f"vctrl_{ratio}"][inside]))}
+        if ratio == STEP_RATIO:
+            found[ratio]["lsring"] = delay_sensitivity(time, wave, f"osc_{ratio}", f"ck_{ratio}", f"vreg_{ratio}",
+                                                       window, supply, vdd)
     return found
 
 
@@ -841,7 +915,7 @@ def ring_start(where, folder, band, preset_level, code):
     vdd = where["vdd"]
     body = logic_levels(vdd, code) + [f"Vring_en ring_en 0 pwl(0 0 {START_AT:.4g} 0 {START_AT + 0.1e-9:.4g} {vdd:g})"]
     body += ring_copy("_start", vdd, band, STEP_RATIO, "ring_en", preset_level, True, 0, True)
-    body += [".options method=trap"]
+    body += [".options method=trap klu", ".save v(fb_start)"]
     session = spice.Session("\n".join(body), folder, "start", where)
     try:
         stop = START_AT + CRYSTAL
@@ -880,7 +954,8 @@ def vdd_delays(where, folder, ratio):
         *feedback_loads(),
         "Xobuf ck enable clkout vdd 0 obuf",
         "Cclkout clkout 0 200f",
-        ".options method=trap",
+        ".options method=trap klu",
+        ".save v(ck) v(fb) v(clkout) v(vdd)",
         ".control",
         f"tran {RING_STEP:.3g} {VDD_LEAD + 1 / RIPPLE_HZ:.6g} 0 {RING_STEP:.3g}",
         "wrdata delays.txt v(ck) v(fb) v(clkout) v(vdd)",
@@ -961,7 +1036,7 @@ class QuadSession:
         lines = replace_line(lines, "Vxtal ", [self.crystal(1.2)])
         lines = replace_line(lines, "Vdd vdd 0", [f"Vdd supply 0 {vdd:g}", f"Vripple rippled supply sin(0 0 {RIPPLE_HZ:g})",
                                                   f"Rsupply rippled vdd {SUPPLY_OHMS:g}"])
-        body = lines + [".options method=trap klu"]
+        body = lines + [".options method=trap klu", ".save v(ref) v(xquad.y) v(clk40) v(vdd) v(xquad.vq)"]
         self.session = spice.Session("\n".join(body), folder, name, where)
         self.cycle = 0
         self.codes = (64, dly)
@@ -1220,7 +1295,8 @@ class DetectorSession:
             *(f"Cpump_{net} {net} 0 {PUMP_GATES}" for net in ("up", "upb", "dn", "dnb")),
             "Xlockdet up dn strobe win vdd 0 lockdet",
             "Cwin win 0 5f",
-            ".options method=trap",
+            ".options method=trap klu",
+            ".save v(xbbpd.sign) v(ref) v(fb) v(up) v(dn) v(clk40) v(strobe) v(vdd_pfd)",
         ]
         self.session = spice.Session("\n".join(body), folder, "detector", where)
         self.index = 0
@@ -1351,7 +1427,8 @@ class WindowSession:
             *(f"Cpump_{net} {net} 0 {PUMP_GATES}" for net in ("up", "upb", "dn", "dnb")),
             "Xlockdet up dn strobe win vdd 0 lockdet",
             "Cwin win 0 5f",
-            ".options method=trap",
+            ".options method=trap klu",
+            ".save v(win)",
         ]
         self.session = spice.Session("\n".join(body), folder, "window", where)
         self.index = 0
@@ -1507,7 +1584,6 @@ def parameters(where, blocks):
             "pfd_fb_s_per_v": found["pfd_fb_s_per_v"],
             "strobe_after_clk40_s": found["strobe_after_clk40_s"],
             "clk40_to_edge1_s": quad_other["clk40_to_edge1_s"],
-            "lsring_in_place_s_per_v": {str(ratio): place[ratio]["lsring"]["s_per_v"] for ratio in RATIOS},
             "lockdet_window_s": blocks["lockdet"],
             "cpu_s": blocks["cpu"],
         },
@@ -1560,7 +1636,12 @@ def measure_blocks(where, folder):
                                     [math.log(stats["freq"]) for stats in lock])) for level in levels)
     blocks["charge_code"] = logic_pump_code(low, high, STEP_RATIO)[0]
     timed("charge", pump_charge, where, folder, blocks["charge_code"], pump["preset"])
-    timed("place", supply_rejection, where, folder, ring["bands"], ring["vlock"], blocks["charge_code"])
+    others = [ratio for ratio in RATIOS if ratio != STEP_RATIO]
+    place = timed("place", supply_rejection, where, folder, "psrr", ring["bands"], ring["vlock"], blocks["charge_code"],
+                  others, PLACE_STEP)
+    place.update(timed("place6", supply_rejection, where, folder, "psrr6", ring["bands"], ring["vlock"],
+                       blocks["charge_code"], [STEP_RATIO], RING_STEP))
+    blocks["place"] = place
     timed("start", ring_start, where, folder, ring["bands"][STEP_RATIO], pump["preset"], blocks["charge_code"])
     timed("delays", vdd_delays, where, folder, STEP_RATIO)
     found = timed("quad", quadrupler, where, folder)

@@ -235,6 +235,21 @@ class Ring(unittest.TestCase):
         with self.assertRaises(Error):
             fit.level_stats(time, wave, 2 * NS, 18 * NS, 1.8)
 
+    def test_window_extension(self):
+        edges = 3 * NS + 6.5 * NS * np.arange(5)
+        # three edges from 12 ns; five more at 6.5 ns and a quarter period to spare
+        self.assertAlmostEqual(fit.window_extension(edges, 12 * NS, 30 * NS) / NS, 29 + 5.25 * 6.5 - 30)
+        self.assertAlmostEqual(fit.window_extension(edges, 0, 30 * NS, least=3), 0)
+        self.assertAlmostEqual(fit.window_extension(edges, 12 * NS, 30 * NS, least=2) / NS, 7.125)
+        # past the edge that the last period predicts, a quarter period at least
+        self.assertAlmostEqual(fit.window_extension(edges, 12 * NS, 38 * NS, least=2) / NS, 1.625)
+        # an edge just past now, where the transient stopped, still counts
+        self.assertAlmostEqual(fit.window_extension(np.append(edges, 35.5 * NS), 12 * NS, 35.49 * NS, least=3) / NS,
+                               35.5 + 1.25 * 6.5 - 35.49)
+        for bad in (edges[:1], edges[::-1], np.append(edges, np.nan)):
+            with self.subTest(count=len(bad)), self.assertRaises(Error):
+                fit.window_extension(bad, 12 * NS, 30 * NS)
+
     def test_ring_table_follows_nearest_band(self):
         grid = np.array(fit.GRID)
         levels = {ratio: [{"vreg": v, "freq": ratio * 160e6 * math.exp(2 * (v - 1.15))} for v in grid]
@@ -333,6 +348,31 @@ class Decisions(unittest.TestCase):
             search.record(search.probe(), True)
         with self.assertRaises(Error):
             search.threshold()
+
+    def test_code_fit(self):
+        weights = np.array([4.1, 3.9, 8.2, 15.8]) * 1e-6
+        every = 4.0e-6 + np.array([weights @ [(code >> bit) & 1 for bit in range(4)] for code in range(16)])
+        codes = np.array(fit.PUMP_CODES)
+        found = fit.code_fit(codes, every[codes])
+        np.testing.assert_allclose(found, every, rtol=1e-12)
+        # a measured code keeps its own value, and one 0.1 % off stays inside the limit
+        nudged = every[codes] * np.where(codes == 7, 1.001, 1)
+        found = fit.code_fit(codes, nudged)
+        self.assertEqual(found[7], nudged[list(codes).index(7)])
+        self.assertAlmostEqual(found[3] / every[3], 1, delta=1e-3)
+        with self.assertRaises(Error):
+            fit.code_fit(codes, every[codes] * np.where(codes == 8, 2, 1))
+        with self.assertRaises(Error):
+            fit.code_fit(codes, every[codes] * (1 + 0.01 * codes ** 2 / 225))
+
+    def test_code_fit_garbled_input_fails(self):
+        values = np.arange(1, 8) * 4e-6
+        for codes, given in (([0, 1, 2, 4, 7, 8], values), ([0, 1, 2, 4, 7, 7, 15], values),
+                             ([0, 1, 2, 3, 5, 6, 7], values), ([0, 1, 2, 4, 7, 8, 16], values),
+                             ([0, 1, 2, 4, 7, 8, 15], np.append(values[:-1], np.nan)),
+                             ([0, 1, 2, 4, 7, 8, 15], -values)):
+            with self.subTest(codes=codes), self.assertRaises(Error):
+                fit.code_fit(codes, given)
 
     def test_logic_pump_code(self):
         ratio, crystal = 6, 40e6
