@@ -171,7 +171,7 @@ findings below.
      - lvl1 lvl0 select vmid − 0.1 V, vmid and vmid + 0.1 V. Band search counts the chosen band
        at both outer levels, and the logic sets each ratio's pump code from the difference. The
        model bench takes the bands and pump codes that the logic chose in its own cold start.
-     - Logic bench cases pump_code_k2 and pump_code_k3. PUMP_GAIN (803) comes from the fitted
+     - Logic bench cases pump_code_k2 and pump_code_k3. PUMP_GAIN (804) comes from the fitted
        typical parameters (model/nominal_tt.json). The model bench gives 6.64 to 7.57 MHz and
        57.1° or more at tt, ss and ff. The rows preset_level_error (cp_preset deck with the bias
        cell) and pump_preset_error (model bench) hold each level within 10 mV. Both miss at ff

@@ -51,9 +51,9 @@ module dubra_ctrl (
     // with q' the pump's charge slope at its charge code, so
     //   code + 1 = 2 pi fc 64 dV (charge_code + 1) / (R fxtal q' D) = PUMP_GAIN / D.
     // With the fitted tt parameters (fc 7 MHz, dV 0.1975 V, R 3.825 kOhm,
-    // fxtal 40 MHz, q' 36.2 uA at code 7) PUMP_GAIN is 803; tb/constants.py
+    // fxtal 40 MHz, q' 36.1 uA at code 7) PUMP_GAIN is 804; tb/constants.py
     // repeats the derivation from the parameter file.
-    localparam int PUMP_GAIN       = 803;
+    localparam int PUMP_GAIN       = 804;
 
     // A dly carry moves the fine code the other way by the coarse step in fine
     // codes. dbl1's coarse bits steer 150 and 300 fine units, so the step is

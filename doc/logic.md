@@ -189,7 +189,7 @@ The values here are from model/nominal_tt.json, the parameters fitted at typical
 |----------------|-------|------------|
 | SETTLE_CYCLES  | 56    | 5 R C1 at R 25 % and C1 20 % above 3.8 kΩ and 48 pF (36.7 cycles at the fitted values) |
 | COUNT_CYCLES   | 64    | band search's count window |
-| PUMP_GAIN      | 803   | 2 π × 7 MHz × 64 × 0.1975 V × 8 / (3.825 kΩ × 40 MHz × 36.2 µA), q' over ±5 ps at code 7 |
+| PUMP_GAIN      | 804   | 2 π × 7 MHz × 64 × 0.1975 V × 8 / (3.825 kΩ × 40 MHz × 36.1 µA), q' over ±5 ps at code 7 |
 | COARSE_STEP    | 150   | mean of (dt1_s[k + 1] − dt1_s[k]) / fine_step_s over k and both amplitudes, since dbl1's coarse bits steer 150 and 300 fine units |
 | DCC_TO_FINE_Q4 | 35    | 16 × dcc_step_s / fine_step_s, mean of both amplitudes (16 × 5.96 ps / 2.76 ps) |
 | WINDOW_CYCLES  | 256   | count window |
