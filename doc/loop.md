@@ -51,6 +51,25 @@ The pump code is round(Icp / 4 µA) − 1, with Icp = 2 π fc / (s R K fref) and
 1.38. Phase margin and bandwidth over corners are figures of the model, which is not built
 yet, so they are not given here.
 
+### 3.1 Values on the extracted ring
+
+The ring is simulated from its extraction in every bench that holds it (DUBRA ring layout). The
+extracted ring runs at 0.60 to 0.92 of the schematic without wire loads, slowest in band 0, so
+each ratio's band moves up by one code at typical, but its relative gain near vmid hardly moves.
+The gains and codes that the logic chose in the model bench's cold start at typical
+(`make model-params`, extracted ring) are listed below.
+
+| Ratio | Band | K at vmid | Pump code | Crossover | Phase margin |
+|-------|------|-----------|-----------|-----------|--------------|
+| N = 4 | 5    | 1.99 /V   | 7         | 6.91 MHz  | 61.5°        |
+| N = 5 | 3    | 2.15 /V   | 6         | 6.54 MHz  | 62.2°        |
+| N = 6 | 2    | 2.13 /V   | 7         | 7.38 MHz  | 60.5°        |
+
+K stays within 5 % of the schematic's 2.05 /V, so R, C1 and C2 are kept. The logic's pump-code
+constant follows the fitted pump charge and preset step: PUMP_GAIN is 804 from the extracted
+fit, against 797 from the schematic, and the logic bench passes every case with it. The loop bench
+still sets its own pump code by the rule above (s of 1.38), which gives code 5 at typical.
+
 ## 4. Closing the loop
 
 The loop was first closed with behavioural stand-ins for every block in
