@@ -326,16 +326,15 @@ def ring_deck(where, points, folder, name="ring"):
 
 
 def ring(where, folder):
-    points = [(band, vctrl) for band in range(BANDS) for vctrl in (WINDOW[0], VMID - 0.1, VMID + 0.1, WINDOW[1])]
+    """Band margin from each band's edges at the window's ends. The gain near vmid is the model
+    bench's to measure, so this bench runs the two ends alone."""
+    points = [(band, vctrl) for band in range(BANDS) for vctrl in WINDOW]
     found = dict(zip(points, ring_deck(where, points, folder)[0]))
     bands = [(found[(band, WINDOW[0])], found[(band, WINDOW[1])]) for band in range(BANDS)]
     print(f"band_margin_pct = {measure.band_margin(bands, [ratio * FREF for ratio in RATIOS]):.4g}")
-    for band in range(BANDS):
-        low, high = bands[band]
-        k = measure.gain(found[(band, VMID - 0.1)], found[(band, VMID + 0.1)], VMID - 0.1, VMID + 0.1)
+    for band, (low, high) in enumerate(bands):
         print(f"f_low_mhz_band{band} = {low / 1e6:.5g}")
         print(f"f_high_mhz_band{band} = {high / 1e6:.5g}")
-        print(f"k_per_v_band{band} = {k:.4g}")
     return found
 
 

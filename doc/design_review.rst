@@ -273,8 +273,11 @@ deck rerun at ss and the pfd deck at ff. The findings are listed below.
      - The top band reaches 1.56 GHz or more at ss, while div was shown to 1.5 GHz.
      - moderate
      - div deck searches each ratio's top speed from 1 GHz up to 2.0 GHz.
-     - div deck, fmax_mhz_n4 to fmax_mhz_n6 at each corner. Its runs at 1.71 V and both
-       temperatures are part of pending row ``crossings``.
+     - div deck, fmax_mhz_n4 to fmax_mhz_n6 at each corner. ``make crossings`` runs band 0 of the
+       extracted ring at 1.35 V and 1.71 V at both temperatures (1682 to 2863 MHz) and the
+       divider there, in place at ratio 6 and in the div deck at 40, 50 and 60 % duty. In place
+       it divides right at all six points. The deck misses one duty at every ratio when cold,
+       listed as pending row ``budget-div-top``.
    * - L8
      - Test mutants survived (drift doubled, drift signed, edge 1 ignored), and the quad bench did
        not call the tested edge-error function.
@@ -286,8 +289,8 @@ deck rerun at ss and the pfd deck at ff. The findings are listed below.
      - The pending list left out the band margin that is met on the schematic only, and the
        short run's start.
      - minor
-     - The extracted band margin is held by pending row ``ring-layout``. The short run no longer
-       exists.
+     - The band margin row is judged on the extracted ring in the ring bench, and the ring alone
+       in signoff/ring.toml's ringcell bench. The short run no longer exists.
      - signoff/pending.
    * - L10
      - ΔT1 was allowed down to 3.5 ns while strobe lands about 3 ns after clk40, so edge 2 could

@@ -43,44 +43,49 @@ pins and control bits are those of levels/dubra.sp.
 ## 2. Results
 
 The table below gives each row of the specification at every corner that it names. Every figure
-is from the schematic (transistor cells with estimated wire loads) and names its bench. The model
-rows come from the edge-by-edge model, fitted at that corner from the model bench's own block
-runs. The figures were printed by the sign-off run of commit 3514794 on a clean
-clone (`make check` with an empty HOME), except where a row says otherwise. `signoff sim
+is from the schematic (transistor cells with estimated wire loads) with the ring extracted from
+its layout, and names its bench. The model rows come from the edge-by-edge model, fitted at that
+corner from the model bench's own block runs on the same netlists. The figures were printed by
+the sign-off run of commit 0005ece on a clean clone (`.ci/run` with an empty HOME). `signoff sim
 signoff/dubra.toml BENCH --corner C` prints the same lines.
 
 | Row (limit)                                   | tt           | ss           | ff           | Source |
 |-----------------------------------------------|--------------|--------------|--------------|--------|
-| Band margin, 1.71 V, -40 and 125 °C (≥ 5 %)   | 60.4 %       | 61.6 %       | 49.6 %       | ring bench |
+| Band margin, 1.71 V, -40 and 125 °C (≥ 5 %)   | 57.4 %       | 61.6 %       | 47.8 %       | ring bench, ring extracted |
 | Quadrupler edge error after trim (≤ 15 ps)    | not required | 3.56 to 10.53 ps | not required | quad bench, five mismatch seeds, worse of 0.4 and 1.2 V pk-pk |
 | Quadrupler edge error before trim (printed)   | not run      | 128 to 262 ps | not run     | quad bench, five mismatch seeds |
-| Lock on transistors (1 = locked)              | 0, missed    | 1            | 0, missed    | loop bench, whole IP |
-| Static phase error (≤ 200 ps)                 | 17.6 ps      | 35.4 ps      | 17.1 ps      | loop bench, whole IP |
-| Power at 960 MHz (≤ 12 mW)                    | 6.20 mW      | 5.83 mW      | 6.90 mW      | loop bench, whole IP |
-| Model against transistors (≤ 20 %)            | 2.39 %       | 2.90 %       | 1.76 %       | loop bench, model run from the bench's own figures |
-| Supply jitter, 50 mV at 20 MHz (≤ 40 ps)      | 38.37 ps     | 37.87 ps     | 31.97 ps     | model bench |
-| Loop bandwidth, lowest ratio (≥ 5 MHz)        | 6.68 MHz     | 6.92 MHz     | 6.64 MHz     | model bench |
-| Loop bandwidth, highest ratio (≤ 12 MHz)      | 7.18 MHz     | 7.57 MHz     | 7.22 MHz     | model bench |
-| Phase margin (≥ 50°)                          | 60.96°       | 57.11°       | 61.93°       | model bench |
-| Relock after a ratio hop (≤ 2 µs)             | 0.550 µs     | 0.525 µs     | 0.575 µs     | model bench and the logic in Icarus |
-| Relock after standby (≤ 1 µs)                 | 0.600 µs     | 0.700 µs     | 0.600 µs     | model bench and the logic in Icarus |
-| 40 MHz spur (stretch, ≤ -40 dBc)              | -50.24 dBc   | -53.17 dBc   | -46.15 dBc   | model bench |
+| Lock on transistors (1 = locked)              | 1            | 1            | 1            | loop bench, whole IP, ring extracted |
+| Static phase error (≤ 200 ps)                 | 13.8 ps      | 16.4 ps      | 18.1 ps      | loop bench, whole IP, ring extracted |
+| Power at 960 MHz (≤ 12 mW)                    | 6.12 mW      | 5.75 mW      | 6.87 mW      | loop bench, whole IP, ring extracted |
+| Model against transistors (≤ 20 %)            | 1.88 %       | 3.00 %       | 2.07 %       | loop bench, model run from the bench's own figures |
+| Supply jitter, 50 mV at 20 MHz (≤ 40 ps)      | 38.68 ps     | 37.87 ps     | 31.73 ps     | model bench |
+| Loop bandwidth, lowest ratio (≥ 5 MHz)        | 6.54 MHz     | 7.17 MHz     | 6.77 MHz     | model bench |
+| Loop bandwidth, highest ratio (≤ 12 MHz)      | 7.38 MHz     | 7.36 MHz     | 7.27 MHz     | model bench |
+| Phase margin (≥ 50°)                          | 60.48°       | 57.62°       | 61.85°       | model bench |
+| Relock after a ratio hop (≤ 2 µs)             | 0.550 µs     | 0.575 µs     | 0.500 µs     | model bench and the logic in Icarus |
+| Relock after standby (≤ 1 µs)                 | 0.550 µs     | 0.500 µs     | 0.575 µs     | model bench and the logic in Icarus |
+| 40 MHz spur (stretch, ≤ -40 dBc)              | -49.98 dBc   | -53.09 dBc   | -46.01 dBc   | model bench |
 | Integrated random jitter (≤ 10 ps)            | not built    | not required | not required | model estimate, not built |
 | Logic bench: failures, reset unknowns (0, 0)  | 0, 0         |              |              | logic bench (RTL, no corner) |
 | Logic bench: cal_fail flagged, hop pairs, standby exits (1, 6, 3) | 1, 6, 3 | | | logic bench (RTL, no corner) |
 | Flow slack and violations                     | not built    |              |              | OpenROAD flow, not built |
 
-The band margin is the worse of the two temperatures. In that sign-off run the model bench's
-relock run failed at ff on a crossing search of the model, so its two relock rows printed nothing
-there. The search was fixed in commit f313640, and the ff figures above come from
-`signoff sim signoff/dubra.toml model --corner ff` on that commit (doc/failures.md, section 11).
+The band margin is the worse of the two temperatures. The loop is locked at every corner: each of
+the last ten crystal cycles holds four fb edges and win = 1, and the cycle means move 3.98, 1.61
+and 4.26 ps at tt, ss and ff against 5 ps. At the bench's 20 ps step the cycle means still wander
+by about 3 ps each way, so tt and ff hold under 1 ps of margin there (doc/loop.md, section 5).
 
-The loop is not judged locked at tt and ff. Each of the last ten crystal cycles holds four fb
-edges and win = 1 at every corner, but at the loop bench's 20 ps step the cycle means wander about
-3 ps each way, and they move 7.9 ps at tt and 5.2 ps at ff against 5 ps. The same run at tt with a
-10 ps step (`make loop-fine`) is locked, with a drift of 2.75 ps, a static phase error of 22.9 ps
-and a model error of 1.79 %, and so is ff (0.39 ps, 22.6 ps, 2.00 %), but they take 39.8 and 36.7
-CPU-minutes (doc/loop.md, section 5).
+The drawn ring is judged on its own by signoff/ring.toml, whose results are listed below. Its
+area and wiring are figures of the extraction, and its row is simulated on the extracted ring.
+
+| Row or figure (limit)                                  | tt       | ss       | ff       | Source |
+|--------------------------------------------------------|----------|----------|----------|--------|
+| Ring band cover, ring alone, -40 and 125 °C (≥ 5 %)    | 58.38 %  | 62.46 %  | 49.18 %  | ringcell bench, ring extracted |
+| DRC (kit's KLayout deck and Magic's rules), LVS        | clean, match |      |          | signoff/ring.toml |
+| Area                                                   | 1449.3 µm² (34.3 by 42.3 µm) | | | LVS of the layout |
+| Wiring capacitance                                     | 129.7 fF |          |          | extraction |
+
+The layout is shown in doc/ring_layout.png and described in doc/ring_layout.md.
 
 The project's own rows, which hold the review cases of the plan (doc/design_review.rst), are
 listed below from the same sign-off run.
@@ -95,7 +100,8 @@ listed below from the same sign-off run.
 | Ring start from enable (≤ 150 ns)             | 50 ns     | 50 ns     | 50 ns     | model bench |
 
 The lock transient at tt is shown in doc/lock_transient.png (`make lock-plot`, from the loop
-bench's tt run), and the ring's tuning curves in doc/tuning_curves.png (`make plots`).
+bench's tt run of the same sign-off run, ring extracted), and the extracted ring's tuning curves
+in doc/tuning_curves.png (`make plots`).
 
 ## 3. Sign-off
 
@@ -124,53 +130,58 @@ signoff/pending, which CI prints.
 CI runs .ci/run, which installs make, ngspice, rsync and Icarus where they are missing, and
 numpy, matplotlib and cocotb through pip, then runs `make check`.
 
-The CPU time of each sign-off bench is listed below, one ngspice thread a run, as user time of
-`signoff sim` on this tree's benches. A fault reruns its row's bench at every corner that the row
-names.
+The CPU time of each sign-off bench in the sign-off run of commit 0005ece is listed below, one
+ngspice thread a run. A fault reruns its row's bench at every corner that the row names.
 
 | Bench or fault             | Corners and seeds                  | CPU time                          |
 |----------------------------|------------------------------------|-----------------------------------|
-| ring                       | tt, ss, ff, each at -40 and 125 °C | 5.4, 6.3 and 7.4 min              |
-| quad                       | ss, five mismatch seeds            | 19.2 min for the five             |
-| loop                       | tt, ss, ff                         | 24.1, 26.9 and 25.9 min           |
-| model                      | tt, ss, ff                         | 10.9, 10.8 and 11.3 min           |
-| logic                      | one run, no corner                 | 3.2 min                           |
-| cp_preset                  | tt, ss, ff                         | 0.2, 0.15 and 0.3 min             |
-| fault dly_pattern_edge_swap | the logic bench once              | 3.4 min                           |
-| fault cp_level_decode_swap | cp_preset at tt, ss, ff            | about 0.6 min                     |
-| fault lpf_half_resistor    | the model bench at tt, ss, ff      | about 33 min                      |
+| ring                       | tt, ss, ff, each at -40 and 125 °C | about 25 min for the six, 32 points each (16 since, see below) |
+| quad                       | ss, five mismatch seeds            | about 19 min for the five         |
+| loop                       | tt, ss, ff                         | IP runs of 26.3, 28.1 and 23.9 min, and about 3 min each to prepare |
+| model                      | tt, ss, ff                         | 9.1, 9.2 and 10.1 min (the bench's own count) |
+| logic                      | one run, no corner                 | about 3.5 min                     |
+| cp_preset                  | tt, ss, ff                         | under 1 min                       |
+| ringcell (signoff/ring.toml) | tt, ss, ff, each at -40 and 125 °C | about 10 min                    |
+| fault dly_pattern_edge_swap | the logic bench once              | about 3.5 min                     |
+| fault cp_level_decode_swap | cp_preset at tt, ss, ff            | under 1 min                       |
+| fault lpf_half_resistor    | the model bench at tt, ss, ff      | about 28 min                      |
+| fault ring_band_bits_reversed | LVS of the patched layout       | seconds                           |
 
-The model bench's times are its own count of ngspice CPU in the sign-off run. The others are user
-time of `signoff sim` or `python3 benches/corner.py` runs of the same bench code. The whole CI run of commit 3514794 (.ci/run on a
-clean clone with an empty HOME, every bench, corner, seed and fault) took 192.3 CPU-minutes
-(11407 s user and 129 s system) and 58.0 minutes of wall time on 8 cores, against an aim of
-30 minutes. Three runs of up to 40 CPU-minutes each shared the machine with it for part of that
-time. The loop bench's three corners are the longest runs and start only once the ring, quad
-and model runs free a core, so they set the wall time.
+The whole CI run of commit 0005ece (.ci/run on a clean clone with an empty HOME) took 207.6
+CPU-minutes (12339 s user and 114 s system) and 61.1 minutes of wall time on 8 cores, with up to
+four other runs sharing the machine. That is over the 200 CPU-minutes that CI must stay under.
+The ring bench was then cut to the window's two ends, 16 points a run in place of 32, since its
+gain near vmid was printed only and the model bench measures the gain itself. At tt the
+bench then took 3.5 CPU-minutes for both temperatures against about 7.7 before, with the same
+band margins (78.46 and 57.40 %), so the whole run is estimated at about 195 CPU-minutes.
+The whole CI was not run again after that change.
 
 ## 4. Open items
 
 Everything below is listed in signoff/pending, which CI prints.
 
-- Lock on transistors at tt and ff. At the loop bench's 20 ps step the cycle means wander about
-  3 ps each way, and they move 7.9 ps at tt and 5.2 ps at ff over the last ten cycles against
-  5 ps. At 10 ps the tt and ff runs lock (drift 2.75 and 0.39 ps) but take 39.8 and 36.7
-  CPU-minutes, over the 30 that a whole run may take a corner. The specification's two-run form
-  at 10 ps is not built.
 - The preset levels are vref_q times a resistor ratio, and vref_q spreads 1.7 % over the
   corners, so the worst level is 10.3 mV off at ff against the project's 10 mV (20.4 mV at ff,
-  125 °C, 1.71 V). Both preset rows are open, and so is the pump's level-decode fault, which
-  signoff counts as catching nothing while its row misses without it.
+  125 °C, 1.71 V, and about 30 mV at the crossings of passives against transistors). Both preset
+  rows are open, and so is the pump's level-decode fault, which signoff counts as catching
+  nothing while its row misses without it.
 - The model's random-jitter estimate (jitter_rms and its stretch row).
-- The logic's OpenROAD flow (the flow rows), the ring's layout with DRC, LVS and extraction,
-  and the layout fault.
+- The logic's OpenROAD flow (the flow rows).
 - The plan's block budgets that no specification row holds, under keys beginning with
   budget-: the quadrupler regulator's rejection (-32.2 to -38.0 dB against -40 dB after three
-  attempts), the ring regulator's power, the ring path's rejection in the loop with the pump on
-  vctrl, the PFD and pump's charge at zero error, the detector's ofs range and step, and the
-  squaring buffer's duty error with mismatch.
-- Not every block deck has been run at the crossings of the specification's ranges, and the
-  10 µs supply-ramp deck is not built.
+  attempts, -29.1 dB at a crossing), the ring regulator's power and its own margin at 0.75 V
+  when hot at two crossings, the ring path's rejection in the loop with the pump on vctrl, the
+  PFD and pump's charge at zero error, the detector's ofs range and step, the squaring buffer's
+  duty error with mismatch, dbl1's longest delay at one crossing (9.05 ns against 9 ns), and the
+  div deck at the top of band 0 when cold, where the divider in place divides right but the
+  deck's 40 to 60 % duty sweep does not.
+- The 10 µs supply-ramp deck is not built.
+
+Every block deck was run once at each crossing of the specification's ranges by `make
+crossings` (doc/crossings.md), and the divider at the top of the extracted ring's band 0 at 1.71 V
+and both temperatures. The misses found there are in the list above and in doc/failures.md. The
+pump's preset gate was widened after the crossings showed 0.4998 mA of preset drive at ss with
+low passives (now 0.555 mA).
 
 ## 5. Documents
 

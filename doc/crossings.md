@@ -4,7 +4,7 @@
 Each block deck of the sign-off configuration runs once at each crossing of the specification's
 ranges, and the divider runs at the top of the ring's highest band. This datasheet is written by
 `make crossings` (benches/crossings.py) from the runs it keeps under build/crossings/, and every
-figure is from the schematic. The runs were made on the tree of commit dd116b6 (44 runs), dd8c2a3 (22 runs), 2d8444b (16 runs), feaae8b (2 runs).
+figure is from the schematic. The runs were made on the tree of commit 0005ece (73 runs), a11ded3 (11 runs).
 
 ## 1. Corners
 
@@ -28,24 +28,24 @@ errors, times out, or leaves a held figure unprinted has failed to run.
 
 | Deck | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | CPU (s) |
 |---|---|---|---|---|---|
-| bias | pass (6) | pass (6) | pass (6) | pass (6) | 24 |
-| ldo | miss (12) | miss (11) | miss (13) | miss (10) | 45 |
-| sqbuf | pass (147) | pass (140) | pass (147) | pass (173) | 606 |
-| dcc | pass (113) | pass (114) | pass (109) | pass (117) | 453 |
-| lsref | pass (3) | pass (3) | pass (3) | pass (4) | 12 |
-| dbl1 | pass (88) | pass (98) | pass (105) | miss (120) | 412 |
-| dbl2 | pass (9) | pass (9) | pass (8) | pass (9) | 35 |
-| pfd | pass (104) | miss (112) | pass (120) | miss (135) | 471 |
-| cp | pass (28) | pass (22) | pass (26) | pass (47) | 124 |
-| cp_preset | miss (23) | miss (18) | miss (16) | miss (20) | 76 |
-| pump_start | pass (67) | pass (69) | pass (71) | pass (87) | 294 |
-| ring_start | pass (178) | pass (193) | pass (144) | pass (192) | 708 |
-| vctrl_start | pass (105) | pass (91) | pass (87) | pass (115) | 398 |
-| div | pass (287) | pass (266) | pass (243) | pass (271) | 1067 |
-| obuf | pass (3) | pass (3) | pass (3) | pass (3) | 13 |
-| bbpd | miss (228) | miss (233) | miss (217) | miss (293) | 971 |
-| lockdet | pass (183) | pass (123) | pass (146) | pass (210) | 662 |
-| ring | pass (215) | pass (190) | pass (198) | pass (265) | 868 |
+| bias | pass (8) | pass (6) | pass (9) | pass (7) | 30 |
+| ldo | miss (18) | miss (17) | miss (15) | miss (19) | 68 |
+| sqbuf | pass (195) | pass (166) | pass (169) | pass (171) | 703 |
+| dcc | pass (116) | pass (117) | pass (120) | pass (129) | 483 |
+| lsref | pass (4) | pass (4) | pass (3) | pass (4) | 14 |
+| dbl1 | pass (102) | pass (100) | pass (95) | miss (106) | 402 |
+| dbl2 | pass (6) | pass (7) | pass (7) | pass (9) | 28 |
+| pfd | pass (104) | miss (112) | pass (109) | miss (136) | 462 |
+| cp | pass (26) | pass (20) | pass (22) | pass (40) | 108 |
+| cp_preset | miss (19) | miss (16) | miss (18) | miss (14) | 66 |
+| pump_start | pass (77) | pass (72) | pass (76) | pass (73) | 298 |
+| ring_start | pass (167) | pass (158) | pass (153) | pass (132) | 609 |
+| vctrl_start | pass (70) | pass (75) | pass (73) | pass (112) | 330 |
+| div | pass (213) | pass (215) | pass (204) | pass (237) | 869 |
+| obuf | pass (3) | pass (2) | pass (2) | pass (2) | 9 |
+| bbpd | miss (180) | miss (224) | miss (230) | miss (275) | 910 |
+| lockdet | pass (196) | pass (104) | pass (101) | pass (192) | 593 |
+| ring | pass (264) | pass (219) | pass (189) | pass (246) | 918 |
 | derived | pass | pass | pass | pass | 0 |
 
 ## 3. Misses and failures
@@ -91,18 +91,15 @@ Where signoff/pending already lists the budget as unmet, its row is named.
 | bbpd | ss_rc_low | ofs_step_64_ps | 4.703, **miss** | 0 to 4 | A3 bbpd, ofs step, each one forward | budget-bbpd-ofs |
 | bbpd | ff_rc_high | ofs_range_high_ps | 240.2, **miss** | ≥ 250 | A3 bbpd, ofs range ±250 ps | budget-bbpd-ofs |
 | bbpd | ff_rc_high | ofs_step_63_ps | 4.736, **miss** | 0 to 4 | A3 bbpd, ofs step, each one forward | budget-bbpd-ofs |
-| ring_top | tt_cold | ring_top_fb_errors | 8, **miss** | 0 | A3 div, in place at ratio 6 |  |
-| div_top | tt_cold | top_errors_n4 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
-| div_top | tt_cold | top_errors_n5 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
-| div_top | tt_cold | top_errors_n6 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
-| ring_top | ss_cold | ring_top_fb_errors | 8, **miss** | 0 | A3 div, in place at ratio 6 |  |
-| div_top | ss_cold | top_errors_n4 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
-| div_top | ss_cold | top_errors_n5 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
-| div_top | ss_cold | top_errors_n6 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
-| ring_top | ff_cold | ring_top_fb_errors | 8, **miss** | 0 | A3 div, in place at ratio 6 |  |
-| div_top | ff_cold | top_errors_n4 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
-| div_top | ff_cold | top_errors_n5 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
-| div_top | ff_cold | top_errors_n6 | 3, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | tt_cold | top_errors_n4 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | tt_cold | top_errors_n5 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | tt_cold | top_errors_n6 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ss_cold | top_errors_n4 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ss_cold | top_errors_n5 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ss_cold | top_errors_n6 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ff_cold | top_errors_n4 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ff_cold | top_errors_n5 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ff_cold | top_errors_n6 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
 
 ## 4. Divider at the top of the ring's highest band
 
@@ -114,12 +111,12 @@ and 60 % duty for each ratio. The results are listed below.
 
 | Point | Process | Temperature | Ring top (MHz) | vreg_r (V) | In place, wrong fb periods of 8 | div deck, failed duties n = 4, 5, 6 | Band 0 at vmid (MHz) | In place at vmid, wrong of 8 | Verdict | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold | tt | -40 °C | 3144 | 1.346 | 8, **miss** | 3, **miss**, 3, **miss**, 3, **miss** | 2294 | 0 | miss | 94 |
-| tt_hot | tt | 125 °C | 2482 | 1.347 | 0 | 0, 0, 0 | 1928 | 0 | pass | 91 |
-| ss_cold | ss | -40 °C | 2657 | 1.347 | 8, **miss** | 3, **miss**, 3, **miss**, 3, **miss** | 1861 | 0 | miss | 106 |
-| ss_hot | ss | 125 °C | 2154 | 1.348 | 0 | 0, 0, 0 | 1637 | 0 | pass | 86 |
-| ff_cold | ff | -40 °C | 3700 | 1.346 | 8, **miss** | 3, **miss**, 3, **miss**, 3, **miss** | 2789 | 0 | miss | 136 |
-| ff_hot_low | ff | 125 °C | 2872 | 1.346 | 0 | 0, 0, 0 | 2280 | 0 | pass | 114 |
+| tt_cold | tt | -40 °C | 2396 | 1.346 | 0 | 1, **miss**, 1, **miss**, 1, **miss** | 1722 | 0 | miss | 127 |
+| tt_hot | tt | 125 °C | 1964 | 1.347 | 0 | 0, 0, 0 | 1517 | 0 | pass | 110 |
+| ss_cold | ss | -40 °C | 1990 | 1.347 | 0 | 1, **miss**, 1, **miss**, 1, **miss** | 1364 | 0 | miss | 111 |
+| ss_hot | ss | 125 °C | 1682 | 1.348 | 0 | 0, 0, 0 | 1266 | 0 | pass | 105 |
+| ff_cold | ff | -40 °C | 2863 | 1.346 | 0 | 1, **miss**, 1, **miss**, 1, **miss** | 2135 | 0 | miss | 128 |
+| ff_hot_low | ff | 125 °C | 2298 | 1.346 | 0 | 0, 0, 0 | 1820 | 0 | pass | 117 |
 
 ## 5. Figures
 
@@ -628,23 +625,23 @@ The figures of the ring_start deck are listed below.
 
 | Figure | Held to | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| t1 |  | 1.019e-08 to 1.082e-08 | 1.028e-08 to 1.1e-08 | 1.013e-08 to 1.104e-08 | 1.013e-08 to 1.034e-08 |
-| t6 |  | 1.439e-08 to 1.791e-08 | 1.43e-08 to 1.665e-08 | 1.481e-08 to 1.695e-08 | 1.513e-08 to 1.599e-08 |
-| band_cold | ≥ 0 (sentinel) | 2 | 5 | 2 | 3 |
-| edge |  | 3.286e-08 to 1.782e-07 | 2.633e-08 to 1.763e-07 | 2.69e-08 to 1.796e-07 | 3.037e-08 to 1.747e-07 |
-| fb_edges_cold |  | 19 | 22 | 25 | 24 |
-| first_fb_ns_cold |  | 40.96 | 29.91 | 30.97 | 36.55 |
+| t1 |  | 9.996e-09 to 1.104e-08 | 1.022e-08 to 1.089e-08 | 1.021e-08 to 1.126e-08 | 1.037e-08 to 1.056e-08 |
+| t6 |  | 1.424e-08 to 1.877e-08 | 1.498e-08 to 1.638e-08 | 1.519e-08 to 1.845e-08 | 1.475e-08 to 1.597e-08 |
+| band_cold | ≥ 0 (sentinel) | 1 | 4 | 1 | 3 |
+| edge |  | 3.337e-08 to 1.792e-07 | 2.647e-08 to 1.798e-07 | 2.692e-08 to 1.796e-07 | 3.051e-08 to 1.785e-07 |
+| fb_edges_cold |  | 21 | 23 | 26 | 22 |
+| first_fb_ns_cold |  | 41.56 | 29.88 | 30.96 | 36.7 |
 | ring_start_ns_cold | 0 to 150 (row ring_start) | 75 | 50 | 50 | 50 |
-| fb_settle_ns_cold |  | 84.07 | 36.3 | 60.9 | 42.05 |
-| fb_final_mhz_cold |  | 140.6 | 148.4 | 167.4 | 173 |
-| fb_tail_drift_pct_cold |  | 0.2095 | 0.01113 | 0.01004 | 0.0921 |
-| band_hot | ≥ 0 (sentinel) | 2 | 4 | 3 | 3 |
-| fb_edges_hot |  | 23 | 26 | 23 | 26 |
-| first_fb_ns_hot |  | 27.86 | 21.33 | 21.9 | 25.37 |
+| fb_settle_ns_cold |  | 86.83 | 36.12 | 59.71 | 42.99 |
+| fb_final_mhz_cold |  | 156.4 | 151.9 | 174.3 | 153.7 |
+| fb_tail_drift_pct_cold |  | 0.1638 | 0.02355 | 0.008279 | 0.09644 |
+| band_hot | ≥ 0 (sentinel) | 1 | 4 | 2 | 3 |
+| fb_edges_hot |  | 25 | 24 | 23 | 23 |
+| first_fb_ns_hot |  | 28.37 | 21.47 | 21.92 | 25.51 |
 | ring_start_ns_hot | 0 to 150 (row ring_start) | 50 | 50 | 50 | 50 |
-| fb_settle_ns_hot |  | 40.55 | 32.52 | 34.68 | 36.41 |
-| fb_final_mhz_hot |  | 151.1 | 167.4 | 147.3 | 172.8 |
-| fb_tail_drift_pct_hot |  | 0.05174 | -0.01716 | -0.01878 | 0.02851 |
+| fb_settle_ns_hot |  | 39.43 | 34.13 | 34.62 | 38.04 |
+| fb_final_mhz_hot |  | 163.5 | 149.3 | 148.4 | 153.2 |
+| fb_tail_drift_pct_hot |  | 0.03923 | -0.01456 | -0.02077 | 0.02988 |
 
 ### 5.13 vctrl_start
 
@@ -656,14 +653,14 @@ The figures of the vctrl_start deck are listed below.
 | vctrl_max_a |  | 1.158 | 1.158 | 1.158 | 1.158 |
 | plate_end_a |  | 1.157 | 1.157 | 1.157 | 1.157 |
 | vctrl_min_held_b |  | 1.154 | 1.149 | 1.151 | 1.152 |
-| dump_max_b |  | 1.234 | 1.18 | 1.232 | 1.169 |
+| dump_max_b |  | 1.235 | 1.173 | 1.27 | 1.171 |
 | nsink_max_b |  | 1.236 | 1.245 | 1.233 | 1.216 |
-| dip_mv_a |  | 0.101 | 0.073 | 0.098 | 0.09 |
-| rise_mv_a |  | 0.572 | 0.793 | 0.657 | 0.811 |
+| dip_mv_a |  | 0.106 | 0.077 | 0.107 | 0.095 |
+| rise_mv_a |  | 0.575 | 0.777 | 0.664 | 0.791 |
 | plate_shift_mv_a |  | 0.003 | 0.008 | 0.007 | 0.005 |
-| dip_held_mv_b |  | 3 | 8.296 | 5.716 | 4.683 |
-| dump_off_mv_b |  | 76.66 | 22.68 | 75.3 | 12.1 |
-| nsink_off_mv_b |  | 78.95 | 87.89 | 75.99 | 58.73 |
+| dip_held_mv_b |  | 2.686 | 8.309 | 5.752 | 4.518 |
+| dump_off_mv_b |  | 77.5 | 15.93 | 113.3 | 14.26 |
+| nsink_off_mv_b |  | 78.6 | 87.9 | 75.99 | 59.08 |
 
 ### 5.14 div
 
@@ -861,31 +858,31 @@ The figures of the ring deck are listed below.
 
 | Figure | Held to | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| band_margin_pct | ≥ 5 (row band_margin) | 86.33 | 49.58 | 62.56 | 65.93 |
-| f_low_mhz_band0 |  | 196.8 | 980.7 | 502.3 | 760.4 |
-| f_high_mhz_band0 |  | 2658 | 2873 | 2176 | 3670 |
-| k_per_v_band0 |  | 2.304 | 1.362 | 1.667 | 1.741 |
-| f_low_mhz_band1 |  | 109.4 | 740 | 359.4 | 459.1 |
-| f_high_mhz_band1 |  | 1882 | 2389 | 1771 | 2675 |
-| k_per_v_band1 |  | 2.71 | 1.532 | 1.887 | 2.04 |
-| f_low_mhz_band2 |  | 74.95 | 581.2 | 273.2 | 327.1 |
-| f_high_mhz_band2 |  | 1353 | 1952 | 1412 | 1986 |
-| k_per_v_band2 |  | 2.743 | 1.597 | 1.956 | 2.092 |
-| f_low_mhz_band3 |  | 57.15 | 484 | 223.6 | 254.9 |
-| f_high_mhz_band3 |  | 1056 | 1641 | 1175 | 1570 |
-| k_per_v_band3 |  | 2.755 | 1.608 | 1.972 | 2.102 |
-| f_low_mhz_band4 |  | 46.09 | 403.8 | 183.7 | 208.8 |
-| f_high_mhz_band4 |  | 861.5 | 1371 | 971.6 | 1291 |
-| k_per_v_band4 |  | 2.748 | 1.603 | 1.968 | 2.095 |
-| f_low_mhz_band5 |  | 38.63 | 354 | 159.7 | 176.8 |
-| f_high_mhz_band5 |  | 729.4 | 1198 | 846.9 | 1098 |
-| k_per_v_band5 |  | 2.746 | 1.593 | 1.963 | 2.094 |
-| f_low_mhz_band6 |  | 33.22 | 312.3 | 139.8 | 152.9 |
-| f_high_mhz_band6 |  | 630.3 | 1053 | 741.7 | 951.5 |
-| k_per_v_band6 |  | 2.744 | 1.581 | 1.955 | 2.092 |
-| f_low_mhz_band7 |  | 29.29 | 281.6 | 125.3 | 135.1 |
-| f_high_mhz_band7 |  | 556.2 | 946.5 | 665.9 | 841.5 |
-| k_per_v_band7 |  | 2.745 | 1.571 | 1.95 | 2.091 |
+| band_margin_pct | ≥ 5 (row band_margin) | 85.06 | 47.81 | 61.5 | 70.02 |
+| f_low_mhz_band0 |  | 127.1 | 774.8 | 369.6 | 559.4 |
+| f_high_mhz_band0 |  | 1990 | 2299 | 1698 | 2842 |
+| k_per_v_band0 |  | 2.442 | 1.378 | 1.724 | 1.805 |
+| f_low_mhz_band1 |  | 81.44 | 614 | 282.6 | 378.3 |
+| f_high_mhz_band1 |  | 1480 | 1952 | 1416 | 2169 |
+| k_per_v_band1 |  | 2.692 | 1.498 | 1.873 | 2.006 |
+| f_low_mhz_band2 |  | 59.61 | 501 | 225.1 | 285.2 |
+| f_high_mhz_band2 |  | 1135 | 1642 | 1173 | 1695 |
+| k_per_v_band2 |  | 2.74 | 1.55 | 1.933 | 2.056 |
+| f_low_mhz_band3 |  | 47.05 | 426.9 | 189.1 | 229.2 |
+| f_high_mhz_band3 |  | 917.5 | 1416 | 1002 | 1385 |
+| k_per_v_band3 |  | 2.758 | 1.567 | 1.954 | 2.075 |
+| f_low_mhz_band4 |  | 38.9 | 363.9 | 159.2 | 191.9 |
+| f_high_mhz_band4 |  | 767.3 | 1212 | 851.7 | 1165 |
+| k_per_v_band4 |  | 2.759 | 1.569 | 1.961 | 2.074 |
+| f_low_mhz_band5 |  | 33.24 | 323.3 | 140.4 | 165.1 |
+| f_high_mhz_band5 |  | 660.3 | 1077 | 754.1 | 1007 |
+| k_per_v_band5 |  | 2.762 | 1.564 | 1.961 | 2.077 |
+| f_low_mhz_band6 |  | 29.08 | 288.9 | 124.6 | 144.7 |
+| f_high_mhz_band6 |  | 578.3 | 960.2 | 670.6 | 884.6 |
+| k_per_v_band6 |  | 2.761 | 1.558 | 1.957 | 2.077 |
+| f_low_mhz_band7 |  | 25.95 | 262.8 | 112.8 | 129 |
+| f_high_mhz_band7 |  | 515.2 | 872.1 | 608.2 | 789.6 |
+| k_per_v_band7 |  | 2.763 | 1.552 | 1.952 | 2.077 |
 
 ### 5.19 derived
 
@@ -899,10 +896,10 @@ The figures of the derived rows, from two decks at the same crossing, are listed
 
 ## 6. CPU time
 
-The CPU time of the target is listed below, one ngspice thread a run and 2 runs at once.
+The CPU time of the target is listed below, one ngspice thread a run and 3 runs at once.
 
 | Part | CPU (min) |
 |---|---|
-| block decks at the crossings | 120.6 |
-| ring top and div deck at the six points | 10.5 |
-| whole target, as last run in full | 129.9 |
+| block decks at the crossings | 115.0 |
+| ring top and div deck at the six points | 11.6 |
+| whole target, as last run in full | 126.6 |

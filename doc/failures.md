@@ -54,6 +54,7 @@ block decks at the crossings, section 1).
 | The first drawn ring failed LVS before any device was compared | The schematic still held its estimated wire loads, which are ideal capacitors that no layout can match | The Cw lines are removed from cells/ring.sp, since the extraction now gives the wiring | `signoff run build/ring_scratch.toml --only drc,lvs,pex`, a scratch configuration on signoff/ring.limits.toml |
 | The first drawn ring had 12 via3 outside met4 (m4.3, KLayout) and 9 via2 within 0.1 µm of capm (capm.8, Magic) | The met4 strips stopped 0.3 µm inside the lowest capacitor while its via3 rows start 0.15 µm in, and Magic measures via2 with its 0.04 µm surround, so 0.12 µm drawn reads as 0.08 µm | Strips run to the capacitor's edge, and each tab's via2 sits 0.16 µm from capm | the same command |
 | The nodes' mutual wiring capacitances differed, 1.39 fF for n2 to n3 and n3 to osc against 1.12 fF for osc to n2 | Neighbouring banks share about 0.3 fF across each column edge, and the two end banks have no neighbour outside | A met4 vss line at every column edge, so each bank sees ground on both sides; now 1.09 to 1.10 fF for each pair | `signoff extract build/ring_scratch.toml ring` |
+| The whole CI run took 207.6 CPU-minutes against 200 once the ring was extracted and signed off on its own | ringcell added about 10 CPU-minutes, and the extracted ring made the ring bench and the loop's IP runs slower, while the model bench's cuts saved about 9 | The ring bench measures each band at the window's two ends only (16 points a run, not 32), since its gain near vmid was printed and judged nowhere. At tt it takes 3.5 CPU-minutes for both temperatures against about 7.7, with the same band margins | `.ci/run` on a clean clone of 0005ece; `signoff sim signoff/dubra.toml ring --corner tt -j 2` after the cut |
 
 ## 4. Divider and output buffer
 

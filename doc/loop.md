@@ -187,6 +187,24 @@ locked, as is ff, as the table below shows. The whole run at 10 ps takes longer 
 These figures are from the schematic: at tt from `signoff sim signoff/dubra.toml loop --corner
 tt` with the IP run's step limit at 10 ps, at ff from `make loop-fine CORNER=ff`.
 
+On the extracted ring the same bench at its 20 ps limit is locked at every corner. The figures
+below are from the sign-off run of commit 0005ece (.ci/run on a clean clone).
+
+| Quantity, ring extracted                  | tt               | ss               | ff               |
+|-------------------------------------------|------------------|------------------|------------------|
+| Band, pump code                           | 2, 5             | 1, 6             | 4, 5             |
+| fb edges a cycle, cycles with win = 1     | 4, 10 of 10      | 4, 10 of 10      | 4, 10 of 10      |
+| Drift over the last ten cycles (< 5 ps)   | 3.98 ps          | 1.61 ps          | 4.26 ps          |
+| Locked                                    | 1                | 1                | 1                |
+| Static phase error                        | 13.8 ps          | 16.4 ps          | 18.1 ps          |
+| Power                                     | 6.12 mW          | 5.75 mW          | 6.87 mW          |
+| Model error (≤ 20 %)                      | 1.88 %           | 3.00 %           | 2.07 %           |
+| CPU of the IP run                         | 26.3 min         | 28.1 min         | 23.9 min         |
+
+The time step's wander is still there, about 3 ps each way, so tt and ff are locked with less
+than 1 ps to spare. `make loop-fine` runs the same bench at a 10 ps limit, where the wander
+is gone, in about 40 CPU-minutes a corner.
+
 The pump now delivers its charge from the first comparison after its enable (finding L11 of the
 design review). The table below gives each of the first ten comparisons' charge into the filter,
 C1 times the plate's step plus C2 times vctrl's, against Icp times the phase error. From the
