@@ -524,7 +524,7 @@ def render(decks, top, meta):
            "Each block deck of the sign-off configuration runs once at each crossing of the specification's",
            "ranges, and the divider runs at the top of the ring's highest band. This datasheet is written by",
            "`make crossings` (benches/crossings.py) from the runs it keeps under build/crossings/, and every",
-           "figure is from the schematic. " + provenance(list(decks.values()) + list(top.values())), ""]
+           "figure is from the schematic, with the drawn ring taken from its extraction. " + provenance(list(decks.values()) + list(top.values())), ""]
 
     out += ["## 1. Corners", "", "The crossings are listed below.", "",
             "| Name | Process | Supply | Temperature | Resistors and capacitors |",

@@ -178,7 +178,8 @@ Everything below is listed in signoff/pending, which CI prints.
 - The 10 µs supply-ramp deck is not built.
 
 Every block deck was run once at each crossing of the specification's ranges by `make
-crossings` (doc/crossings.md), and the divider at the top of the extracted ring's band 0 at 1.71 V
+crossings` on the tree of commit 0005ece with the ring extracted (doc/crossings.md, 126.6
+CPU-minutes), and the divider at the top of the extracted ring's band 0 at 1.71 V
 and both temperatures. The misses found there are in the list above and in doc/failures.md. The
 pump's preset gate was widened after the crossings showed 0.4998 mA of preset drive at ss with
 low passives (now 0.555 mA).

@@ -4,7 +4,7 @@
 Each block deck of the sign-off configuration runs once at each crossing of the specification's
 ranges, and the divider runs at the top of the ring's highest band. This datasheet is written by
 `make crossings` (benches/crossings.py) from the runs it keeps under build/crossings/, and every
-figure is from the schematic. The runs were made on the tree of commit 0005ece (73 runs), a11ded3 (11 runs).
+figure is from the schematic, with the drawn ring taken from its extraction. The runs were made on the tree of commit 0005ece (73 runs), a11ded3 (11 runs).
 
 ## 1. Corners
 
