@@ -77,6 +77,9 @@ block decks at the crossings, section 1).
 | dcc's a-to-ab 52 to 57 ps above ck's high time at code 64 | The phase-split inverter ahead of ab | The a ramp's bank fixed at code 72; +3 ps at tt | benches/dcc.sp, tt |
 | lsref drew 2 to 33 µA with its input high | A standard input PMOS with 0.56 V between vdd and vq | hvt input PMOS; 34 nA to 3.2 µA | benches/lsref.sp, tt, ss, ff at 125 °C |
 | The quadrupler's edges still moved by a few ps 500 ns after enable, which doubled the length of every trim run | The 70 kΩ and 2 pF input bias settles in about 500 ns | 20 kΩ and 4 pF settle in about 150 ns with the same settled edges at tt | a 650 ns run of benches/corner.py's quadrupler deck with each size, tt |
+| At ss with mismatch the duty error reached -218 ps (seed 1, 1.2 V pk-pk) and -216 ps (seed 2, 0.4 V pk-pk), against ±200 ps before trim. Without mismatch it is -89 and -100 ps at ss | Two parts. Mismatch adds +272, -127 and +119 ps at 0.4 V pk-pk and a third as much at 1.2 V, as an input offset does: the gain stage and the replica differ by about 4.8 mV σ in trip point (the kit's Vth mismatch gives 5.0 mV on each nfet and 4.6 mV on each pfet), and the duty moves by twice the offset over the slope at in (47 mV/ns at 0.4 V pk-pk). The rest is a delay asymmetry that is the same at both amplitudes and follows temperature. At tt the crossing of in itself falls 42 to 54 ps short of half a period, and the first driver, whose standard nfet and lvt pfet trip away from the replica's level on o2's slow edges, shortens the high time by another 20 ps at -40 °C and 82 ps at 125 °C | Analysis; the three attempts are the row above with units of four times the area (±220 ps) and the two rows below | `python3 benches/spice.py benches/sqbuf.sp --corner ss`, and with `--seed N`, N = 1 to 3; a probe of each node's crossings at tt, -40 and 125 °C (scratch deck under build/) |
+| Attempt 2: gain stage, replica and slicer in units of twice the width and length (four times the area at the same current), with Cc of 2 pF and Rb of 10 kΩ to hold the division at in and the bias time constant | At ss the offset halves: -26 and -85 ps without mismatch, +127/-146, -104/-76 and +38/-96 ps with seeds 1 to 3, +36/-21 ps at tt and +79/+9 ps at ff. At ss_cold the error went to +508 and +269 ps, nearly alike at both amplitudes, so it is a delay asymmetry of the chain and not an offset. It appeared with the slicer's fourfold gate on o1 at the lowest current of the set (19.7 µW for both copies) and was not traced further | Not kept | `python3 benches/spice.py benches/sqbuf.sp --corner ss [--seed N]`, `signoff sim signoff/dubra.toml sqbuf --corner tt` and ff, `python3 benches/crossings.py -j 1 --only sqbuf` (ss_cold and ff_hot_low, -56/-136 ps, run before it was stopped) |
+| Attempt 3: 16 units of the first unit size in the gain stage and the replica, the one-unit slicer kept, Cc of 2 pF and Rb of 10 kΩ | The offset halves as in attempt 2 and ss_cold holds at -91 and -92 ps, but the stronger gain stage moved the chain's asymmetry by -116 ps at ss and by -185 to -218 ps at ss_cold, so ss gives -205 ps with no mismatch. The spread between the two temperatures halved (216 to 114 ps), so a re-centred first driver could bring both within about ±60 ps. A first-driver nfet 4 µm wide in place of 2 µm moved ss by +50 ps only (-153 and -160 ps), and the two copies draw 253 µW at ss against 67 µW | Not kept. The budget stays open after three attempts | `python3 benches/spice.py benches/sqbuf.sp --corner ss` and `--corner ss --temp -40 --vdd 1.71`; the driver probe on a scratch copy of the cell under build/ at ss |
 
 ## 6. Bang-bang detector
 
@@ -131,6 +134,9 @@ block decks at the crossings, section 1).
 | The dump switches took their dly bit at vdd level, while the switches into the ramp took it through an inverter on vq, so a unit's two switches had unlike gate drive | The dump path was wired straight to the pins when the steering was added | Every trim switch takes its bit through two inverters on vq | reading of the cell; benches/dbl1.sp at every corner after the change |
 | The first ΔT1 after rstb rose was 0.8 ns short at ss, -40 °C, where the next one was right | With rstb low g follows a, so the ramp ran down to vss. nc and every unit's drain fell with it and kicked ib, and the larger unit array made the line slower to return | The restore switch is driven from a NAND of g and rstb, so the ramp stays at vq while rstb is low. The first ΔT1 after release is within 80 ps of the next at every corner and seed | the start-up run of benches/dbl1.sp, every corner |
 | ΔT1 at the longest code reached 9.05 ns at ff_rc_high, against 9 ns. Over the crossings it spans 6.50 ns (ss_rc_low) to 9.05 ns | The delay follows res_high_po, and the crossings pair fast devices with high passives and slow devices with low ones, so the spread is 1.39 against the 1.29 of the corners | Not fixed. A smaller ramp capacitor centres the range with about 1.7 % to spare at each end, which leaves little room for the reach of 6.25 ns with mismatch; it wants the quad bench at the fast end with mismatch first | `make crossings`, benches/dbl1.sp at ff_rc_high and ss_rc_low |
+| Analysis of the 9.05 ns at ff_rc_high against 6.50 ns at ss_rc_low | At the longest code the ramp takes XMmain alone, a length-2 source on the length-8 diode of ib. Between the two crossings ib moves by 1.308 (res_high_po's corner and its +0.05 %/K), XMmain's ratio to ib by 1.146 (8.90 to 10.19) and the ramp's gate capacitance by 1.021, 1.53 on the ramp time. The fixed delay of the comparator, clock, divider and mux (about 1.5 to 1.7 ns) brings the whole to 1.39. XMmain's ratio moves because a short device and a long one do not share a threshold, and because its drain sits at nc while the diode's sits at its gate voltage | Analysis; the attempts follow | an operating-point probe of the ramp mirror (140 kΩ res_high_po to ib, nc at 0.45 V) at tt, ss, ff and the four crossings, under build/ |
+| Attempt 1: XMmain mirrors its own length-2 diode (XMmref), fed by a length-8 copy of ib (XMcopy, 0.6 ib) through an lvt PMOS mirror, with a cascode (XMmcas, XMcas scaled to its current) that holds the diode's drain at nc | XMmain's ratio to ib now spans 9.66 to 9.95 over the corners and crossings. Without the cascode the diode's own drain voltage left 14.84 to 15.74 of the 16.1 intended. The longest delay spans 6.51 ns (ss_rc_low) to 8.17 ns (ff_rc_high) over the crossings and 6.31 ns (ff) to 8.38 ns (ss) over the corners (7.26 ns at tt), so the fast end is now the ff corner, with 1.0 % above 6.25 ns | Not kept as it stood; centred in attempt 2 | `python3 benches/crossings.py -j 1 --only dbl1`, `signoff sim signoff/dubra.toml dbl1 --corner C` for tt, ss and ff |
+| Attempt 2: attempt 1 with XMmain at 280 devices in place of 290, 3.4 % less current at the longest code, to centre the longest delay between ff and ss | Longest delay 6.49 ns at ff, 7.47 ns at tt and 8.62 ns at ss, and 6.69 to 8.40 ns over the crossings, 3.8 % inside 6.25 ns and 4.2 % inside 9 ns. Fine step 6.91 ps at most, overlap 0.24 ns or more, no missequence or reversal, and the shortest ΔT1 is 1.38 ns or more past strobe at the crossings. The copy branch adds 10 to 25 µW, and ΔT1's move with vq changes by +0.24 to +0.43 ps/mV at the crossings (1.65 against 1.33 ps/mV at ff_hot_low, the largest), since the PMOS mirror's output sees vq (0.825 to 1.151 ps/mV at tt). With the change the quad bench at ss gives 1.90 to 11.4 ps after trim and 85.8 to 259.9 ps before trim over its five samples. The model bench gives supply_jitter of 39.26 ps at tt and 38.75 ps at ss against 40 ps, up from the 38.68 and 37.87 ps of the datasheet's sign-off run, so the added vq sensitivity costs 0.6 to 0.9 ps of that row's margin; a cascoded PMOS mirror would take it back and was not tried. dbl1_fine_overlap is 189.1 and 219.9 ps | Not kept in the product: it moves the binding supply_jitter row to within 0.74 ps of its limit for a block budget missed at one crossing by 0.05 ns, and the cell stays as before. The budget stays open after three attempts (the row above and attempts 1 and 2) | `signoff sim signoff/dubra.toml dbl1 --corner C` for tt, ss and ff, `python3 benches/crossings.py -j 1 --only dbl1`, the earlier cell at tt under build/, `signoff sim signoff/dubra.toml quad --corner ss`, and `signoff sim signoff/dubra.toml model --corner C` for tt and ss |
 
 ## 9. Loop and quadrupler benches
 
