@@ -65,6 +65,9 @@ block decks at the crossings, section 1).
 | obuf added 1.3 to 2.0 % of duty | The PMOS of the NAND and third stage were weak | PMOS widths raised to 1.3, 3.4, 12 and 32 µm | benches/obuf.sp, tt, ss, ff |
 | At 1.71 V and -40 °C the divider fails at the top of band 0 with vctrl at 1.35 V: 3144 MHz at tt, 2657 MHz at ss and 3701 MHz at ff. The div deck at that ck gets every ratio wrong at 40, 50 and 60 % duty, and in place at ratio 6, fed by lsring, fb lasts 9 ck cycles instead of 6 at tt. At 125 °C it divides right at the top (2482, 2154 and 2872 MHz), and band 0 at vmid, where band search counts it (2294, 1861 and 2789 MHz at -40 °C), divides right in place | The divider was sized for 2 GHz at ss, and the ring is fastest when cold. With 40, 50 and 60 % duty it works to 2.25 GHz at tt, 1.8 GHz at ss and 2.5 GHz at ff at -40 °C, and fails at 2.5, 2.0 and 2.75 GHz | Not fixed. The ring's top is 1.40 to 1.48 times the highest ck that the divider takes, which is beyond a resize, and wants a faster first stage or a limit on the ring's reach in band 0 | `make crossings` (ring_top and the div deck with ftop at tt_cold, ss_cold and ff_cold); the limits from `signoff sim build/crossings/crossings.toml div --corner C --at ftop=F` |
 | With the extracted ring the top of band 0 at 1.35 V and 1.71 V is lower: 2396, 1990 and 2863 MHz at tt, ss and ff at -40 °C, and 1964, 1682 and 2298 MHz at 125 °C. In place, fed by lsring at ratio 6, none of eight fb periods is wrong at any of the six points. The div deck at that ck still gets one of its three duties (40, 50 and 60 %) wrong at every ratio when cold, and divides right at every duty when hot | The wiring of the drawn ring slows band 0 by 0.60 to 0.72, which brings the top within the divider's reach in place, where lsring gives the duty that the divider sees. The deck's duty sweep is harder than lsring's output | Not fixed. The divider in place works at the ring's top at every point, and the block deck's duty sweep stays open (budget-div-top) | `python3 benches/crossings.py -j 2 --only ring div_top` on the extracted ring; 26.6 CPU-minutes |
+| The missed duty is 60 % (62.5 to 63.3 % at ck after the deck's two source inverters), at every ratio and all three cold points: ratios 4, 5 and 6 divide by 5, 6 and 8. At 40 and 50 % every ratio divides right | The short phase at 60 % is the clock-low phase, 152 ps at tt and 2396 MHz. In it each flop's y node must precharge through two 1 µm PMOS in series (clock and reset). After a discharge y1 reached 1.07 V and y2 0.65 V, so q1 rose late, x2 was still high at the next edge and flop 2 kept its old state. lsring cannot give this duty there: at the top of band 0 when cold its ck is high for 48.4, 47.8 and 49.1 % at tt, ss and ff, so the clock-low phase is the longer one (215, 262 and 178 ps). The architecture still allows lsring 50 ± 10 %, which the deck's sweep covers | Attempts 1 and 2 below | a copy of benches/div.sp printing each duty, `python3 benches/spice.py COPY --corner C --temp -40 --vdd 1.71` with ck at 2396, 1990 and 2863 MHz for tt, ss and ff; lsring's duty from the ck of `signoff sim build/crossings/crossings.toml ring_top --corner tt_cold` (and ss_cold, ff_cold) |
+| Attempt 1: the six precharge PMOS (XMb1p1 to XMb3p2) from 1 to 2 µm, the reset device with its drain shared on y | The y nodes now reach 1.34 to 1.78 V and ratios 4 and 5 divide right at 60 %, but ratio 6 divides by 7 at all three points. At ratio 6 x1 rises from q3b through the three-high stack XMa1p4, XMa1p5 and XMa1p6, and reached 1.07 V by the clock's rise (1.48 V at 50 %) | Kept, with attempt 2 | the same copy at tt, ss and ff, 1.71 V, -40 °C |
+| Attempt 2: attempt 1 with XMa1p6 at 4 µm (drain shared on x1) and XMa1p4, XMa1p5 at 3 µm | x1 now charges within the clock-low phase | Kept. Every duty divides right at every ratio at the six top points, the deck's other rows pass at tt, ss, ff and the crossings, and lsring's load is unchanged. The price is 28 µW at ratio 6 and 960 MHz (242 to 270 µW at tt) and 8 ps more ck-to-fb delay (282 to 290 ps at tt) | `python3 benches/crossings.py -j 2 --only div div_top` on the extracted ring, 35.4 CPU-minutes (the crossings datasheet, sections 4 and 5.14), and `signoff sim signoff/dubra.toml div --corner C` at tt, ss and ff |
 
 ## 5. Quadrupler front: sqbuf, dcc and lsref
 
