@@ -67,7 +67,7 @@ block decks at the crossings, section 1).
 | With the extracted ring the top of band 0 at 1.35 V and 1.71 V is lower: 2396, 1990 and 2863 MHz at tt, ss and ff at -40 °C, and 1964, 1682 and 2298 MHz at 125 °C. In place, fed by lsring at ratio 6, none of eight fb periods is wrong at any of the six points. The div deck at that ck still gets one of its three duties (40, 50 and 60 %) wrong at every ratio when cold, and divides right at every duty when hot | The wiring of the drawn ring slows band 0 by 0.60 to 0.72, which brings the top within the divider's reach in place, where lsring gives the duty that the divider sees. The deck's duty sweep is harder than lsring's output | Not fixed. The divider in place works at the ring's top at every point, and the block deck's duty sweep stays open (budget-div-top) | `python3 benches/crossings.py -j 2 --only ring div_top` on the extracted ring; 26.6 CPU-minutes |
 | The missed duty is 60 % (62.5 to 63.3 % at ck after the deck's two source inverters), at every ratio and all three cold points: ratios 4, 5 and 6 divide by 5, 6 and 8. At 40 and 50 % every ratio divides right | The short phase at 60 % is the clock-low phase, 152 ps at tt and 2396 MHz. In it each flop's y node must precharge through two 1 µm PMOS in series (clock and reset). After a discharge y1 reached 1.07 V and y2 0.65 V, so q1 rose late, x2 was still high at the next edge and flop 2 kept its old state. lsring cannot give this duty there: at the top of band 0 when cold its ck is high for 48.4, 47.8 and 49.1 % at tt, ss and ff, so the clock-low phase is the longer one (215, 262 and 178 ps). The architecture still allows lsring 50 ± 10 %, which the deck's sweep covers | Attempts 1 and 2 below | a copy of benches/div.sp printing each duty, `python3 benches/spice.py COPY --corner C --temp -40 --vdd 1.71` with ck at 2396, 1990 and 2863 MHz for tt, ss and ff; lsring's duty from the ck of `signoff sim build/crossings/crossings.toml ring_top --corner tt_cold` (and ss_cold, ff_cold) |
 | Attempt 1: the six precharge PMOS (XMb1p1 to XMb3p2) from 1 to 2 µm, the reset device with its drain shared on y | The y nodes now reach 1.34 to 1.78 V and ratios 4 and 5 divide right at 60 %, but ratio 6 divides by 7 at all three points. At ratio 6 x1 rises from q3b through the three-high stack XMa1p4, XMa1p5 and XMa1p6, and reached 1.07 V by the clock's rise (1.48 V at 50 %) | Kept, with attempt 2 | the same copy at tt, ss and ff, 1.71 V, -40 °C |
-| Attempt 2: attempt 1 with XMa1p6 at 4 µm (drain shared on x1) and XMa1p4, XMa1p5 at 3 µm | x1 now charges within the clock-low phase | Kept. Every duty divides right at every ratio at the six top points, the deck's other rows pass at tt, ss, ff and the crossings, and lsring's load is unchanged. The price is 28 µW at ratio 6 and 960 MHz (242 to 270 µW at tt) and 8 ps more ck-to-fb delay (282 to 290 ps at tt) | `python3 benches/crossings.py -j 2 --only div div_top` on the extracted ring, 35.4 CPU-minutes (the crossings datasheet, sections 4 and 5.14), and `signoff sim signoff/dubra.toml div --corner C` at tt, ss and ff |
+| Attempt 2: attempt 1 with XMa1p6 at 4 µm (drain shared on x1) and XMa1p4, XMa1p5 at 3 µm | x1 now charges within the clock-low phase | Kept. Every duty divides right at every ratio at the six top points, the deck's other rows pass at tt, ss, ff and the crossings, and lsring's load is unchanged. The price is 28 µW at ratio 6 and 960 MHz (242 to 270 µW at tt) and 8 ps more ck-to-fb delay (282 to 290 ps at tt). At 1.1 times the top every duty still divides right at tt and ss, while at ff (3150 MHz) ratio 6 divides by 7 at 60 % | `python3 benches/crossings.py -j 2 --only div div_top` on the extracted ring, 35.4 CPU-minutes (the crossings datasheet, sections 4 and 5.14), and `signoff sim signoff/dubra.toml div --corner C` at tt, ss and ff; the runs at 1.1 times the top with the copy above |
 
 ## 5. Quadrupler front: sqbuf, dcc and lsref
 
@@ -94,6 +94,11 @@ block decks at the crossings, section 1).
 | strobe rose 2.5 ns after reference edge 1 at tt, 0.6 ns ahead of the midpoint between edges 1 and 2 | Its RC does give 3.1 ns after clk40, as its comment said (a hand estimate of 2 ns left out the driver and the slow input stage), but through dbl1, dbl2 and lsref edge 1 trails clk40 by 0.47 to 0.80 ns, where the deck had put 0.3 ns | res_high_po of 36 µm in place of 28 µm: 3.74 ns after clk40 and 3.1 ns after edge 1 at tt. The deck now puts clk40 0.45 ns ahead of edge 1, under the least lead that the dbl1 deck measures, so strobe's time after edge 1 is read on the late side. Doubler 1's shortest ΔT1 exceeds it by 1.45 ns or more at every corner | benches/bbpd.sp and benches/dbl1.sp (edge1_after_clk40_ns), tt, ss, ff and both crossings |
 | ngspice stopped with "timestep too small" where several pulse sources' breakpoints met | A 2 ps time step under .control | 1 ps print step with a 10 ps maximum step | benches/bbpd.sp, tt |
 | At ss_rc_low ofs code 63 to 64 moved the detector's offset by -0.73 ps, so the trim goes backwards at its major carry, where the other crossings step 3.6 to 5.0 ps | Not traced. The bits are RC-weighted, and only this crossing pairs slow devices with low passives | Not fixed | `make crossings`, benches/bbpd.sp at ss_rc_low |
+| With seven bits the ofs trim cannot hold its range and its step together unless the step is held within 0.8 % over every corner | The deck takes the range from code 64, so 64 steps down and 63 steps up must each cover 250 ps, a mean step of at least 3.97 ps on the upper side, while no step may exceed 4 ps. The step must therefore lie between 3.97 and 4.00 ps at every corner and crossing. It spreads by 1.46 between ss (4.80 ps) and ff (3.28 ps). Most of that is the stage resistor: the kit's res_high_po body runs from 277 to 370 Ω/sq between its low and high corners with +0.05 %/°C, about 1.40 from ff at -40 °C to ss at 125 °C. A current from vref_q across res_high_po does not take this out. It cancels R only where the figure is the product of that current and a matched resistor (the pump's current into the filter's R), whereas a delay made from it is C·V/I = R·C·V/vref_q. Doubler 1's fine step, built that way, spreads from 4.43 to 8.33 ps over the crossings (the crossings datasheet, section 5.6), because the kit's res and cap corners move together | Attempts 1 to 3 below | the kit's res_high_po model; the ofs section of benches/bbpd.sp at ss and ff |
+| Attempt 1: stage resistor 5.1 µm long in place of 3.9 µm, to reach 250 ps at ff | The step does not scale with R alone, since the driver's share stays, and the spread is unchanged (5.39 ps at ss against 3.74 ps at ff, a ratio of 1.44) | Not kept. Range at ff 244.6 ps low and 230.9 ps high, mean step at ss 5.39 ps | the ofs section of benches/bbpd.sp on a copy of the cell, `python3 benches/spice.py COPY --corner ff` and `--corner ss` |
+| Attempt 2: each trim stage a current-starved inverter with no resistor, starved by 240 µA mirrored from a vref_q / res_high_po current of the bias cell (ib_dcc in the test copy), so that the step follows that current | The step is C·V/I with I = vref_q/R, so it keeps R's spread. The mean step was 2.96 ps at tt, 3.60 ps at ss and 2.52 ps at ff, a ratio of 1.43. The stages' unequal starving also broke the mid carry at ss (-1.43 ps at code 63, 9.72 ps at code 64) | Not kept. The current sets only the scale, which attempts 1 and 3 show cannot fit, and the spread is the same as the RC line's | the ofs section on a copy with an ib port and the bias cell in the testbench, tt, ss and ff |
+| Attempt 3: stage resistor 3.0 µm long, to bring the step at ss down to 4 ps | As attempt 1, the other way | Not kept. Mean step at ss 4.36 ps, and the range at ff falls to 191.2 ps low and 182.1 ps high. The spread is 4.36 to 2.94 ps, a ratio of 1.48 | as attempt 1, ss and ff |
+| Not met after three attempts. Best figures are those of the cell as it stands: range 214.0 and 202.2 ps at ff, mean step 4.80 ps at ss and 3.28 ps at ff, and -0.26 ps and 5.48 ps at the mid carry at ss | A step that holds 0.8 % must be ratioed to the crystal's period, for example a delay line locked to the reference or a current from a switched capacitor clocked by clk40 (then Δt = (ΔC/C_sc)·T), which is a new block. An eighth ofs bit is the smaller change: 255 steps of at most 4 ps allow a spread of 255 × 4 / 500 = 2.04 against the 1.46 measured. With the unit set for about 2.1 ps at ff, the range at ff would be about ±267 ps and the step at ss about 3.1 ps. The mid carry, which at ss moves the offset by -0.26 ps, needs its own fix either way | Not built. An eighth bit changes the detector's ports, the logic's TRIM register and calibrator, the IP netlist and the model | the runs of attempts 1 to 3 and the cell's own at ss and ff |
 
 ## 7. Phase detector, pump and filter
 
