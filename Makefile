@@ -5,7 +5,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots logic model-params crossings clean
+.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots logic model-params crossings ramp clean
 
 # ---- CI -------------------------------------------------------------------
 check: test layout signoff
@@ -74,6 +74,16 @@ plots: build/extracted/ring.spice | build
 JOBS ?= 2
 crossings: layout | build
 	$(PYTHON) benches/crossings.py -j $(JOBS)
+
+# ---- supply ramp from enable to the first clean strobe, outside CI ----------
+# One ngspice thread; TEMP sets the temperature (ss with TEMP=-40 for the slow, cold end).
+# Writes doc/ramp.md from every run kept under build/ramp/.
+TEMP ?=
+ramp: build/extracted/ring.spice | build
+	@status=0; \
+	$(PYTHON) benches/ramp.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) || status=1; \
+	$(PYTHON) benches/ramp.py --doc doc/ramp.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
