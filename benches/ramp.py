@@ -6,6 +6,7 @@
 import argparse
 import json
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +20,8 @@ import spice  # noqa: E402
 ROOT = spice.ROOT
 RAMP = 10e-6
 STOP = 12e-6
+# The quad and loop benches limit the step to 20 ps for edges to the ps. The ramp's figures are
+# read to tenths of a ns, and at 200 ps the strobe periods scatter no more than at 50 ps.
 MAX_STEP = 200e-12
 AMPLITUDE = 0.4
 RAIL_OHMS = 1.0
@@ -28,7 +31,8 @@ TAIL_DRIFT = 0.002
 CLEAN_CYCLES = 16
 PERIOD_TOLERANCE = 0.02
 SWING = 0.1
-RELEASE_EDGE = 18
+SYNC_EDGES = 2
+RELEASE_EDGE = SYNC_EDGES + CLEAN_CYCLES
 BIAS_BUDGET = 2e-6
 
 # Each bias output is read as the drain current of its cascode device.
@@ -41,8 +45,8 @@ CURRENTS = {
 }
 COLUMNS = ["rail", "strobe", "vref_q", "vq", "clk40", *CURRENTS]
 
-# Codes that the logic holds in reset (doc/logic.md, ports): band 0, icp 5, n 2, dly 0x0ff,
-# dcc 64, ofs 64, preset 1, every enable and div_rstb low.
+# Codes that the logic holds in reset (the logic datasheet, section 2): band 0, icp 5, n 2,
+# dly 0x0ff, dcc 64, ofs 64, preset 1, every enable and div_rstb low.
 RESET = {
     **{f"band{index}": 0 for index in range(3)},
     **{f"icp{index}": (5 >> index) & 1 for index in range(4)},
@@ -244,6 +248,9 @@ def figures(time, wave, ramp=RAMP):
     found["edges_before_clean"] = float(start)
     good = (np.abs(periods[:start] - measure.CRYSTAL) <= PERIOD_TOLERANCE * measure.CRYSTAL) & full[:start]
     found["unclean_cycles_before"] = float(start - np.count_nonzero(good))
+    if "logic_release_us" in found and "bias_up_us" in found and "ldoq_up_us" in found:
+        ready = max(found["bias_up_us"], found["ldoq_up_us"])
+        found["release_after_ready_us"] = found["logic_release_us"] - ready
     return found, missing
 
 
@@ -254,13 +261,14 @@ def figures(time, wave, ramp=RAMP):
 def simulate(where, folder, stop=STOP, max_step=MAX_STEP, ramp=RAMP):
     """Run the deck and keep its CPU time (user and system, s) beside the waveform."""
     folder = Path(folder)
+    tree = commit()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(where, stop, max_step, ramp), folder, "ramp", where)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     record = {"corner": where["name"], "vdd": where["vdd"], "temp": where["temp"], "stop_us": stop * 1e6,
               "ramp_us": ramp * 1e6, "max_step_ps": max_step * 1e12, "cpu_s": cpu,
-              "cpu_s_per_ns": cpu / (stop * 1e9), "commit": commit()}
+              "cpu_s_per_ns": cpu / (stop * 1e9), "commit": tree}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 
@@ -282,9 +290,10 @@ def measured(folder):
 
 
 def commit():
-    import subprocess
+    """HEAD, marked where the cells, levels or benches differ from it."""
     done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", "HEAD", "--", "cells", "levels", "benches"])
+    return (done.stdout.strip() or "unknown") + (" with local changes" if changed.returncode else "")
 
 
 # ============================================================================
@@ -295,7 +304,8 @@ LIMITS = {
     "bias_after_ramp_us": ("≤ 2", lambda value: value <= BIAS_BUDGET * 1e6),
     "strobe_period_error_ps": (f"≤ {PERIOD_TOLERANCE * measure.CRYSTAL * 1e12:g}",
                                lambda value: value <= PERIOD_TOLERANCE * measure.CRYSTAL * 1e12),
-    "edges_before_clean": ("0", lambda value: value == 0),
+    "edges_before_clean": (f"≤ {SYNC_EDGES}", lambda value: value <= SYNC_EDGES),
+    "release_after_ready_us": ("≥ 0", lambda value: value >= 0),
 }
 ROWS = [
     ("vref_q_up_us", "vref_q within 1 % of its final value (µs)"),
@@ -314,6 +324,7 @@ ROWS = [
     ("strobe_period_error_ps", "worst period error over the 16 cycles (ps)"),
     ("edges_before_clean", "strobe edges ahead of the clean cycles"),
     ("unclean_cycles_before", "unclean cycles among them"),
+    ("release_after_ready_us", "logic's release after the bias and vreg_q are up (µs)"),
 ]
 
 
@@ -328,13 +339,24 @@ def kept_runs(base):
     return sorted(runs, key=lambda record: (record["corner"] != "tt", record["temp"]))
 
 
+def scatter(folder, after=1e-6):
+    """Worst |period - 25 ns| of strobe after the given time in a kept short run (s)."""
+    time, wave = measure.read_columns(Path(folder) / "ramp.txt", COLUMNS)
+    edges = strobe_edges(time, wave["strobe"], wave["rail"])
+    periods = np.diff(edges[edges > after])
+    if len(periods) < CLEAN_CYCLES:
+        raise RampError(f"{folder}: fewer than {CLEAN_CYCLES} strobe cycles after {after * 1e6:g} µs")
+    return float(np.max(np.abs(periods - measure.CRYSTAL)))
+
+
 def probes(base):
-    """Shorter runs of the same deck, kept for their CPU time."""
+    """Shorter runs of the same deck, kept for their CPU time and strobe scatter."""
     found = []
     for path in sorted(Path(base).glob("*/run.json")):
         record = json.loads(path.read_text())
         if record.get("ramp_us") != RAMP * 1e6:
             record["folder"] = str(path.parent.relative_to(ROOT))
+            record["scatter_ns"] = scatter(path.parent) * 1e9
             found.append(record)
     return found
 
@@ -363,7 +385,10 @@ def render(runs, short):
     missing = [f"- {label(record)}: {name} not measured ({reason})."
                for record in runs for name, reason in record.get("missing", {}).items()]
     costs = [f"| {label(record)} | {record['ramp_us']:g} µs | {record['stop_us']:g} µs | {record['max_step_ps']:g} ps | "
-             f"{record['cpu_s']:.0f} | {record['cpu_s_per_ns']:.3f} | {record['folder']} |" for record in runs + short]
+             f"{record['cpu_s']:.0f} | {record['cpu_s_per_ns']:.3f} | "
+             f"{record['scatter_ns']:.2f} | {record['folder']} |" if "scatter_ns" in record else
+             f"| {label(record)} | {record['ramp_us']:g} µs | {record['stop_us']:g} µs | {record['max_step_ps']:g} ps | "
+             f"{record['cpu_s']:.0f} | {record['cpu_s_per_ns']:.3f} | | {record['folder']} |" for record in runs + short]
     lines = [
         "<!-- Generated by benches/ramp.py (make ramp); edit the script, not this file. -->",
         "# DUBRA supply ramp",
@@ -386,12 +411,16 @@ def render(runs, short):
         "node voltages, each averaged over every 25 ns crystal cycle, since the quadrupler's load",
         "ripple on vreg_q repeats every cycle. A signal is up at the last time its mean lies more",
         "than 1 % from its final value, the mean over the last 0.5 µs, and a signal whose mean still",
-        "moves more than 0.2 % over those 0.5 µs is not measured. A strobe edge is a crossing of half the rail that follows a low under",
-        "30 % of the rail and reaches 70 % of it. A clean cycle lasts 25 ns within 2 % (0.5 ns) and",
-        "swings within 10 % of both rails, taken at the moment. The tolerance is wider than the",
-        "deck's own scatter, about ±0.25 ns a period at its 200 ps step, and far narrower than a",
-        "glitch or a wrong rate. The logic counts two synchronizer edges and 16 strobe cycles, so it",
-        "leaves reset on the 18th strobe edge after enable.",
+        "moves more than 0.2 % over those 0.5 µs is not measured.",
+        "",
+        "A strobe edge is a crossing of half the rail that follows a low under 30 % of the rail and",
+        "reaches 70 % of it. A clean cycle lasts 25 ns within 2 % (0.5 ns) and swings within 10 % of",
+        "both rails, taken at the moment. The tolerance lies above the period scatter of the short",
+        "runs of section 3, with the blocks still settling, and far below a glitch or a wrong rate.",
+        "The logic counts two synchronizer edges and 16 strobe cycles, so it leaves reset on the",
+        "18th strobe edge after enable. Every counted cycle is clean when no more than two edges come",
+        "ahead of the clean cycles, and the logic starts on settled blocks when its release comes",
+        "after the bias and vreg_q are up.",
         "",
         "## 2. Figures",
         "",
@@ -406,13 +435,16 @@ def render(runs, short):
         "## 3. Runs",
         "",
         "The runs and their CPU time (user and system, one ngspice thread) are listed below. The",
-        "shorter runs rise over the stated time and were kept to measure the CPU time of the deck.",
+        "shorter runs rise over the stated time and were kept to measure the CPU time of the deck",
+        "and the scatter of its strobe periods after 1 µs, their worst distance from 25 ns, at two",
+        "step limits.",
         "",
-        "| Corner | Rail rise | Length | Max step | CPU (s) | CPU per simulated ns (s) | Folder |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Rail rise | Length | Max step | CPU (s) | CPU per simulated ns (s) | Scatter (ns) | Folder |",
+        "|---|---|---|---|---|---|---|---|",
         *costs,
         "",
-        "The runs were made on the tree of commit " + ", ".join(sorted({record["commit"] for record in runs})) + ".",
+        "The cells and levels of every run are those of commit "
+        + ", ".join(sorted({record["commit"] for record in runs})) + ".",
         "",
     ]
     return "\n".join(lines)

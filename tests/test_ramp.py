@@ -220,6 +220,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["rail_at_first_strobe_v"], 1.8 * 0.8003, delta=1e-4)
         self.assertLess(found["strobe_period_error_ps"], 1)
         self.assertEqual(found["edges_before_clean"], 0)
+        self.assertAlmostEqual(found["release_after_ready_us"], 8.003 + 17 * 0.025 - 10.8, delta=0.002)
 
     def test_regulator_ripple_is_averaged(self):
         time, wave = synthetic_run()
@@ -318,14 +319,42 @@ class KeptRuns(unittest.TestCase):
             with self.assertRaises(ramp.RampError):
                 ramp.measured(folder)
 
+    def test_scatter_of_a_short_run(self):
+        time = np.arange(0, 1.6 * US, STEP)
+        rail = np.full_like(time, 1.8)
+        edges = 3 * NS + np.arange(64) * 25 * NS
+        edges[50] += 0.3 * NS
+        wave = {name: np.ones_like(time) for name in ramp.COLUMNS}
+        wave.update(rail=rail, strobe=square(time, rail, edges))
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            write_run(folder, time, wave)
+            self.assertAlmostEqual(ramp.scatter(folder) / NS, 0.3, delta=1e-6)
+            edges[50] -= 0.6 * NS
+            wave.update(strobe=square(time, rail, edges))
+            write_run(folder, time, wave)
+            self.assertAlmostEqual(ramp.scatter(folder) / NS, 0.3, delta=1e-6)
+            with self.assertRaises(ramp.RampError):
+                ramp.scatter(folder, after=1.3 * US)
+            (folder / "ramp.txt").unlink()
+            with self.assertRaises(measure.MeasureError):
+                ramp.scatter(folder)
+
     def test_datasheet_marks_a_miss(self):
         record = {"corner": "ss", "vdd": 1.71, "temp": -40.0, "stop_us": 12.0, "ramp_us": 10.0,
                   "max_step_ps": 200.0, "cpu_s": 900.0, "cpu_s_per_ns": 0.075, "commit": "abc1234",
                   "folder": "build/ramp/ss_-40", "missing": {},
-                  "figures": {"bias_after_ramp_us": 2.5, "strobe_period_error_ps": 3.0, "edges_before_clean": 0}}
+                  "figures": {"bias_after_ramp_us": 2.5, "strobe_period_error_ps": 3.0, "edges_before_clean": 3,
+                              "release_after_ready_us": 0.25}}
         text = ramp.render([record], [])
         self.assertIn("| 2.5, missed |", text)
         self.assertIn("| 3 |", text)
+        self.assertIn("| 3, missed |", text)
+        self.assertIn("| 0.25 |", text)
+        record["figures"].update(edges_before_clean=2, release_after_ready_us=-0.25)
+        text = ramp.render([record], [])
+        self.assertIn("| 2 |", text)
+        self.assertIn("| -0.25, missed |", text)
         self.assertIn("ss, 1.71 V, -40 °C", text)
         with self.assertRaises(ramp.RampError):
             ramp.render([], [])
