@@ -219,8 +219,11 @@ def figures(time, wave, ramp=RAMP):
     except (RampError, measure.MeasureError) as error:
         missing["bias_up_us"] = str(error)
     try:
-        found["ldoq_up_us"] = settle_time(*cycle_mean(time, wave["vq"])) * 1e6
+        grid, mean = cycle_mean(time, wave["vq"])
+        found["ldoq_up_us"] = settle_time(grid, mean) * 1e6
         found["ldoq_after_ramp_us"] = found["ldoq_up_us"] - ramp * 1e6
+        final = np.mean(mean[grid >= grid[-1] - TAIL])
+        found["ldoq_overshoot_pct"] = float(np.max(mean) / final - 1) * 100
     except (RampError, measure.MeasureError) as error:
         missing["ldoq_up_us"] = str(error)
     tail = time >= time[-1] - TAIL
@@ -314,6 +317,7 @@ ROWS = [
     ("bias_after_ramp_us", "bias up after the rail reaches its value (µs)"),
     ("ldoq_up_us", "vreg_q within 1 % (µs)"),
     ("ldoq_after_ramp_us", "vreg_q up after the rail reaches its value (µs)"),
+    ("ldoq_overshoot_pct", "vreg_q's highest cycle mean above its final value (%)"),
     ("vq_ripple_mv", "vreg_q ripple over the last 0.5 µs, pk-pk (mV)"),
     ("first_strobe_us", "first strobe edge (µs)"),
     ("rail_at_first_strobe_v", "rail at the first strobe edge (V)"),

@@ -214,6 +214,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["ldoq_up_us"], 10.8, delta=0.002)
         self.assertAlmostEqual(found["ldoq_after_ramp_us"], 0.8, delta=0.002)
         self.assertLess(found["vq_ripple_mv"], 1)
+        self.assertAlmostEqual(found["ldoq_overshoot_pct"], 0, delta=0.01)
         self.assertAlmostEqual(found["first_strobe_us"], 8.003, delta=1e-6)
         self.assertAlmostEqual(found["clean_strobe_us"], 8.003, delta=1e-6)
         self.assertAlmostEqual(found["logic_release_us"], 8.003 + 17 * 0.025, delta=1e-6)
@@ -231,6 +232,12 @@ class Figures(unittest.TestCase):
         tau = 0.8 / np.log(100)
         self.assertAlmostEqual(found["ldoq_up_us"], 10.8 + tau * np.log(1.4 / 1.365), delta=0.002)
         self.assertAlmostEqual(found["vq_ripple_mv"], 70, delta=0.5)
+
+    def test_regulator_overshoot(self):
+        time, wave = synthetic_run()
+        wave["vq"] = settling(time, 1.4, 0.1 * US, 10 * US, above=True) * (time > 5 * US)
+        found, _ = ramp.figures(time, wave)
+        self.assertAlmostEqual(found["ldoq_overshoot_pct"], 100, delta=0.1)
 
     def test_worst_current_either_order(self):
         time, wave = synthetic_run()

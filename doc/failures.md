@@ -202,3 +202,15 @@ The rows below come from the logic bench on the model's test parameters
 | With standby written on the first strobe edge out of reset and cleared 120 cycles later, the loop closed at dly 0x000 instead of the cold-start code 0x0ff, and phase lock took 27 538 cycles against 15 154 | dly was reset to 0 and took its cold-start code only on an edge that left IDLE with start high and standby low. start is high from reset, so on that first edge the standby write sent the sequencer straight to STANDBY and the load never happened | dly is reset to 0x0ff, and IDLE still reloads it when start returns before calibration has finished | first_strobe_after_reset |
 | On the fitted typical parameters, the case with ε 100 ps beyond dcc's range did not set cal_fail within 48 000 cycles, and the ε +200 ps cold start locked with an edge 40.7 ps off, needing 18 more windows to reach 15 ps | dcc's pattern is blind while the ΔT1 error exceeds ε, and the three-to-one loop holds the ΔT1 error at ε. After each dcc step dly had to follow one fine step a window, and the fitted fine step (2.76 ps) is under half the dcc step (5.96 ps), where the earlier test file had 8.9 against 7 ps. The search took only its first dcc step, and tracking then moved ε about 2.8 ps a window | Every dcc step moves dly by DCC_TO_FINE_Q4 / 16 fine codes per dcc code (35, from dcc_step_s / fine_step_s), in the search and in tracking. cal_fail now sets at 16 761 cycles, and every cold start is within 15 ps at lock | cal_fail_flagged_and_standby_relock and cold_start_edge_errors_high, on model/nominal_tt.json |
 | After the fit moved to the extracted ring, standby_during_band_search failed before its slow-ring part started: its set-up needs band 0 at twice the rate of the stored band, and N = 6's band 2 now sits only 1.68 times below band 0. With the set-up relaxed to three fb edges a cycle, the logic saw about 2.4 edges a cycle, took some cycles as three and resumed without a search | The extracted ring's bands lie closer together than the schematic's near the top, so the case's construction no longer held at N = 6. The logic was right both times: fb that gives three edges in a cycle is running | The slow-ring part uses N = 4, whose band 5 lies 2.7 times below band 0, with the original set-up of at most two edges a cycle. The case passes | `make logic` on model/nominal_tt.json from the extracted ring |
+
+## 13. Supply ramp
+
+The rows below come from the supply-ramp bench (`make ramp CORNER=C`, benches/ramp.py), the whole
+IP on a rail that rises over 10 µs with the enable pin on it and the codes that the logic holds in
+reset (the supply-ramp datasheet, section 1).
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| The ramp was estimated at about four hours of CPU, from the quadrupler with the detector at about 1.5 s a simulated ns | The quad and loop benches limit the step to 20 ps for edges to the ps. With every block running the deck takes 0.50 s a ns at a 50 ps limit and 0.24 s a ns at 200 ps, and the strobe periods scatter alike at both limits (0.24 and 0.22 ns at worst) | A 200 ps limit, no print step of its own, and only the ten vectors that are measured saved. The whole 12 µs run took 2014 s of CPU at tt (0.17 s a ns), since nothing switches until the rail passes about 1.2 V | short runs of the deck with a 0.1 µs rise to 1.6 µs at 200 and 50 ps, tt; `make ramp CORNER=tt` |
+| With the enable pin on the rail the logic would leave reset on the 18th strobe edge at 7.43 µs at tt, with the rail at 1.34 V, 2.62 µs before the bias is up (10.06 µs) and 2.05 µs before vreg_q is within 1 % (9.49 µs) | The quadrupler and strobe start once the rail passes about 1.2 V (first strobe edge at 1.26 V) and strobe is clean from its second cycle, so 16 clean cycles pass long before the rail, the bias and the regulator reach their values. The count of clean strobe cycles is the only gate on the logic's release | Not fixed. The gate lies in the logic, which would have to count past the rest of the ramp (about 120 cycles from the first strobe edge at tt) or wait for a supply or bias monitor. Band search would otherwise begin its counts with vref_q and the preset levels still low | `make ramp CORNER=tt` |
+| With the enable pin on the rail the logic's asynchronous reset, enable low, is never asserted, so its flops power up in an unknown state | The logic has no power-on reset of its own, and a pin that follows the rail is high at every rail voltage | Not fixed. The enable pin must be held low until the rail is up, or the logic needs a power-on reset | reading of the logic's reset against the deck |
