@@ -369,6 +369,18 @@ def label(record):
     return f"{record['corner']}, {record['vdd']:g} V, {record['temp']:g} °C"
 
 
+def provenance(commits):
+    """A sentence naming the commits whose cells and levels the runs used."""
+    if len(commits) == 1:
+        return f"The runs were made with the cells and levels of commit {commits[0]}."
+    names = ", ".join(commits[:-1]) + f" and {commits[-1]}"
+    plain = [commit.split()[0] for commit in commits]
+    same = all(subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", plain[0], other, "--", "cells", "levels"]
+                              ).returncode == 0 for other in plain[1:])
+    tail = ", whose cells and levels are the same" if same else ", whose cells or levels differ"
+    return f"The runs were made with the cells and levels of commits {names}{tail}."
+
+
 def render(runs, short):
     if not runs:
         raise RampError("no measured ramp run to write")
@@ -447,8 +459,7 @@ def render(runs, short):
         "|---|---|---|---|---|---|---|---|",
         *costs,
         "",
-        "The cells and levels of every run are those of commit "
-        + ", ".join(sorted({record["commit"] for record in runs})) + ".",
+        provenance(sorted({record["commit"] for record in runs})),
         "",
     ]
     return "\n".join(lines)
