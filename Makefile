@@ -76,12 +76,14 @@ crossings: layout | build
 	$(PYTHON) benches/crossings.py -j $(JOBS)
 
 # ---- supply ramp from enable to the first clean strobe, outside CI ----------
-# One ngspice thread; TEMP sets the temperature (ss with TEMP=-40 for the slow, cold end).
-# Writes doc/ramp.md from every run kept under build/ramp/.
+# One ngspice thread; TEMP and VDD move the corner (ss with TEMP=-40 for the slow, cold end,
+# ff with TEMP=125 VDD=1.71 for the fast, hot one). Writes doc/ramp.md from every run kept
+# under build/ramp/.
 TEMP ?=
+VDD ?=
 ramp: build/extracted/ring.spice | build
 	@status=0; \
-	$(PYTHON) benches/ramp.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) || status=1; \
+	$(PYTHON) benches/ramp.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) || status=1; \
 	$(PYTHON) benches/ramp.py --doc doc/ramp.md || status=1; \
 	exit $$status
 
