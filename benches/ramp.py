@@ -31,6 +31,7 @@ TAIL_DRIFT = 0.002
 CLEAN_CYCLES = 16
 PERIOD_TOLERANCE = 0.02
 SWING = 0.1
+RAIL_FLOOR = 0.2
 SYNC_EDGES = 2
 RELEASE_EDGE = SYNC_EDGES + CLEAN_CYCLES
 BIAS_BUDGET = 2e-6
@@ -147,16 +148,19 @@ def cycle_mean(time, wave, period=measure.CRYSTAL):
     return measure.running_mean(time, wave, period, period / 5)
 
 
-def strobe_edges(time, strobe, rail, low=0.3, high=0.7):
+def strobe_edges(time, strobe, rail, low=0.3, high=0.7, floor=RAIL_FLOOR):
     """Rising edges of strobe, each a crossing of half the rail that follows a low under low times
-    the rail and reaches high times the rail before the next low. The rail is taken at each point."""
+    the rail and reaches high times the rail before the next low. The rail is taken at each point,
+    and no edge is taken while it lies under floor, where no gate of the kit switches."""
     time, strobe, rail = (np.asarray(array, float) for array in (time, strobe, rail))
     if not len(time) == len(strobe) == len(rail) or len(time) < 2:
         raise RampError("strobe and rail need one value per time and two or more points")
-    level = strobe / np.where(rail > 0, rail, np.inf)
+    level = strobe / np.where(rail > floor, rail, np.inf)
     edges, armed, pending = [], False, None
     for index in range(1, len(time)):
-        if level[index] <= low:
+        if rail[index] <= floor:
+            armed, pending = False, None
+        elif level[index] <= low:
             armed, pending = True, None
         elif armed and pending is None and level[index - 1] < 0.5 <= level[index]:
             v0, v1 = level[index - 1], level[index]
@@ -430,7 +434,7 @@ def render(runs, short):
         "moves more than 0.2 % over those 0.5 µs is not measured.",
         "",
         "A strobe edge is a crossing of half the rail that follows a low under 30 % of the rail and",
-        "reaches 70 % of it. A clean cycle lasts 25 ns within 2 % (0.5 ns) and swings within 10 % of",
+        "reaches 70 % of it, on a rail above 0.2 V. A clean cycle lasts 25 ns within 2 % (0.5 ns) and swings within 10 % of",
         "both rails, taken at the moment. The tolerance lies above the period scatter of the short",
         "runs of section 3, with the blocks still settling, and far below a glitch or a wrong rate.",
         "The logic counts two synchronizer edges and 16 strobe cycles, so it leaves reset on the",

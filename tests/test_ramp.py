@@ -114,6 +114,17 @@ class Strobe(unittest.TestCase):
         self.assertTrue(np.all(np.interp(found, time, rail) <= 1.8 + 1e-9))
         self.assertTrue(np.all(np.interp(found, time, rail) < 1.3))
 
+    def test_no_edge_on_a_dead_rail(self):
+        time = np.arange(0, 2 * US, STEP)
+        rail = rail_wave(time)
+        edges = 0.05 * US + np.arange(60) * 25 * NS
+        found = ramp.strobe_edges(time, square(time, rail, edges), rail)
+        self.assertTrue(np.all(np.interp(found, time, rail) > ramp.RAIL_FLOOR))
+        self.assertAlmostEqual(found[0], edges[edges > 2 * US * 0.2 / 0.36][0], delta=1e-12)
+        # a strobe that sits high with the rail gives no edge as the rail passes the floor
+        found = ramp.strobe_edges(time, rail.copy(), rail)
+        self.assertEqual(len(found), 0)
+
     def test_runt_is_not_an_edge(self):
         edges = 6 * US + 3 * NS + np.arange(10) * 25 * NS
         runt = square(self.time, self.rail, [6 * US + 265 * NS], top=0.6)

@@ -212,6 +212,7 @@ reset (the supply-ramp datasheet, section 1).
 | What failed | Cause | Fix | Run |
 |-------------|-------|-----|-----|
 | The ramp was estimated at about four hours of CPU, from the quadrupler with the detector at about 1.5 s a simulated ns | The quad and loop benches limit the step to 20 ps for edges to the ps. With every block running the deck takes 0.50 s a ns at a 50 ps limit and 0.24 s a ns at 200 ps, and the strobe periods scatter alike at both limits (0.24 and 0.22 ns at worst) | A 200 ps limit, no print step of its own, and only the ten vectors that are measured saved. The whole 12 µs run took 2014 s of CPU at tt (0.17 s a ns), since nothing switches until the rail passes about 1.2 V | short runs of the deck with a 0.1 µs rise to 1.6 µs at 200 and 50 ps, tt; `make ramp CORNER=tt` |
-| With the enable pin on the rail the logic would leave reset on the 18th strobe edge at 7.43 µs at tt, with the rail at 1.34 V, 2.62 µs before the bias is up (10.06 µs) and 2.05 µs before vreg_q is within 1 % (9.49 µs). At ss, −40 °C it would leave at 8.91 µs, with the rail at 1.52 V, 1.16 µs before the bias is up (10.07 µs) | The quadrupler and strobe start once the rail passes about 1.2 V at tt and 1.4 V at ss, −40 °C, and strobe is clean within three cycles, so 16 clean cycles pass well before the rail, the bias and the regulator reach their values. The count of strobe cycles is the only gate on the logic's release | Not fixed. The gate lies in the logic, which would have to count past the rest of the ramp (about 120 cycles from the first steady strobe edge at tt, 60 at ss, −40 °C) or wait for a supply or bias monitor. Band search would otherwise begin its counts with vref_q and the preset levels still low | `make ramp CORNER=tt`, `make ramp CORNER=ss TEMP=-40` |
+| With the enable pin on the rail the logic would leave reset on the 18th strobe edge at 7.43 µs at tt, with the rail at 1.34 V, 2.62 µs before the bias is up (10.06 µs) and 2.05 µs before vreg_q is within 1 % (9.49 µs). At ss, −40 °C it would leave at 8.91 µs, with the rail at 1.52 V, 1.16 µs before the bias is up (10.07 µs), and at ff, 125 °C, 1.71 V at 6.41 µs, with the rail at 1.09 V, 3.67 µs before the bias is up (10.08 µs) | The quadrupler and strobe start once the rail passes about 1.2 V at tt and 1.4 V at ss, −40 °C, and strobe is clean within three cycles, so 16 clean cycles pass well before the rail, the bias and the regulator reach their values. The count of strobe cycles is the only gate on the logic's release | Not fixed. The gate lies in the logic, which would have to count past the rest of the ramp (about 120 cycles from the first steady strobe edge at tt, 60 at ss, −40 °C) or wait for a supply or bias monitor. Band search would otherwise begin its counts with vref_q and the preset levels still low | `make ramp CORNER=tt`, `make ramp CORNER=ss TEMP=-40`, `make ramp CORNER=ff TEMP=125 VDD=1.71` |
+| At ff, 125 °C, 1.71 V strobe ran fast while vreg_q came up: after one edge at 2.85 µs (rail 0.49 V) and a gap of 3.16 µs, its periods from 6.01 µs were 37.5, 21.1, 21.9, 22.9, 23.4, 23.9, 24.2 and 24.4 ns, and it was clean only from 6.21 µs. The logic would count nine edges ahead of the clean cycles, seven unclean cycles among the 16 | vreg_q rose from 0.59 to 0.92 V over those 200 ns, and the quadrupler's and strobe's delays shrink by 1 to 4 ns a cycle as it rises. The logic's gate counts edges and does not look at their spacing | Not fixed, for the same reason as the release gate above. The counted cycles are never shorter than 21 ns, which the logic's timing takes | `make ramp CORNER=ff TEMP=125 VDD=1.71` |
 | At ss, −40 °C strobe gave one full-swing pulse of 0.21 µs at 5.38 µs, with the rail at 0.92 V and the quadrupler still off (vreg_q 3 mV), then nothing until 8.51 µs. The logic would count it, so three edges come ahead of the clean cycles and one unclean cycle falls among the 16 that it counts | Not traced in full. Until the rail reaches about 0.95 V clk40 sits at 0.3 to 0.45 V with its input low, and it falls to 0 V by 5.59 µs, where strobe falls too. The likely cause is the hvt input PMOS of clk40's level shifter, which cannot pull the middle node up below its threshold at ss, −40 °C, while strobe's standard devices resolve from clk40's level first | Not fixed. The count's two synchronizer edges absorb most of it, and the release gate above is the larger fault. A keeper on lsref's middle node would change the ref path's edges, which the quadrupler's trims are fitted to | `make ramp CORNER=ss TEMP=-40` |
 | With the enable pin on the rail the logic's asynchronous reset, enable low, is never asserted, so its flops power up in an unknown state | The logic has no power-on reset of its own, and a pin that follows the rail is high at every rail voltage | Not fixed. The enable pin must be held low until the rail is up, or the logic needs a power-on reset | reading of the logic's reset against the deck |

@@ -22,7 +22,7 @@ than 1 % from its final value, the mean over the last 0.5 µs, and a signal whos
 moves more than 0.2 % over those 0.5 µs is not measured.
 
 A strobe edge is a crossing of half the rail that follows a low under 30 % of the rail and
-reaches 70 % of it. A clean cycle lasts 25 ns within 2 % (0.5 ns) and swings within 10 % of
+reaches 70 % of it, on a rail above 0.2 V. A clean cycle lasts 25 ns within 2 % (0.5 ns) and swings within 10 % of
 both rails, taken at the moment. The tolerance lies above the period scatter of the short
 runs of section 3, with the blocks still settling, and far below a glitch or a wrong rate.
 The logic counts two synchronizer edges and 16 strobe cycles, so it leaves reset on the
@@ -35,26 +35,26 @@ after the bias and vreg_q are up.
 The figures of each kept run are listed below. The bias row of the architecture holds the
 bias start to 2 µs after the rail reaches its value.
 
-| Figure | Limit | tt, 1.8 V, 25 °C | ss, 1.71 V, -40 °C |
-|---|---|---|---|
-| vref_q within 1 % of its final value (µs) |  | 9.479 | 9.656 |
-| every ib line within 1 % (µs) |  | 10.06 | 10.07 |
-| bias up (µs) |  | 10.06 | 10.07 |
-| bias up after the rail reaches its value (µs) | ≤ 2 | 0.05737 | 0.06616 |
-| vreg_q within 1 % (µs) |  | 9.486 | 9.664 |
-| vreg_q up after the rail reaches its value (µs) |  | -0.514 | -0.3359 |
-| vreg_q's highest cycle mean above its final value (%) |  | 0.03679 | 0.006489 |
-| vreg_q ripple over the last 0.5 µs, pk-pk (mV) |  | 73.13 | 57.72 |
-| first strobe edge (µs) |  | 7.012 | 5.381 |
-| rail at the first strobe edge (V) |  | 1.262 | 0.9202 |
-| 18th strobe edge, the logic's release (µs) |  | 7.434 | 8.91 |
-| rail at the logic's release (V) |  | 1.337 | 1.523 |
-| first of 16 clean strobe cycles (µs) |  | 7.036 | 8.562 |
-| rail at the first clean cycle (V) |  | 1.266 | 1.463 |
-| worst period error over the 16 cycles (ps) | ≤ 500 | 419.2 | 408.2 |
-| strobe edges ahead of the clean cycles | ≤ 2 | 1 | 3, missed |
-| unclean cycles among them |  | 1 | 3 |
-| logic's release after the bias and vreg_q are up (µs) | ≥ 0 | -2.624, missed | -1.157, missed |
+| Figure | Limit | tt, 1.8 V, 25 °C | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C |
+|---|---|---|---|---|
+| vref_q within 1 % of its final value (µs) |  | 9.479 | 9.656 | 9.851 |
+| every ib line within 1 % (µs) |  | 10.06 | 10.07 | 10.08 |
+| bias up (µs) |  | 10.06 | 10.07 | 10.08 |
+| bias up after the rail reaches its value (µs) | ≤ 2 | 0.05737 | 0.06616 | 0.0826 |
+| vreg_q within 1 % (µs) |  | 9.486 | 9.664 | 9.851 |
+| vreg_q up after the rail reaches its value (µs) |  | -0.514 | -0.3359 | -0.149 |
+| vreg_q's highest cycle mean above its final value (%) |  | 0.03679 | 0.006489 | 0.01356 |
+| vreg_q ripple over the last 0.5 µs, pk-pk (mV) |  | 73.13 | 57.72 | 83.64 |
+| first strobe edge (µs) |  | 7.012 | 5.381 | 2.849 |
+| rail at the first strobe edge (V) |  | 1.262 | 0.9202 | 0.4872 |
+| 18th strobe edge, the logic's release (µs) |  | 7.434 | 8.91 | 6.408 |
+| rail at the logic's release (V) |  | 1.337 | 1.523 | 1.095 |
+| first of 16 clean strobe cycles (µs) |  | 7.036 | 8.562 | 6.21 |
+| rail at the first clean cycle (V) |  | 1.266 | 1.463 | 1.061 |
+| worst period error over the 16 cycles (ps) | ≤ 500 | 419.2 | 408.2 | 408.7 |
+| strobe edges ahead of the clean cycles | ≤ 2 | 1 | 3, missed | 9, missed |
+| unclean cycles among them |  | 1 | 3 | 9 |
+| logic's release after the bias and vreg_q are up (µs) | ≥ 0 | -2.624, missed | -1.157, missed | -3.674, missed |
 
 ## 3. Runs
 
@@ -67,7 +67,8 @@ step limits.
 |---|---|---|---|---|---|---|---|
 | tt, 1.8 V, 25 °C | 10 µs | 12 µs | 200 ps | 2014 | 0.168 | | build/ramp/tt_25 |
 | ss, 1.71 V, -40 °C | 10 µs | 12 µs | 200 ps | 2017 | 0.168 | | build/ramp/ss_-40 |
+| ff, 1.71 V, 125 °C | 10 µs | 12 µs | 200 ps | 2233 | 0.186 | | build/ramp/ff_125 |
 | tt, 1.8 V, 25 °C | 0.1 µs | 1.6 µs | 200 ps | 381 | 0.238 | 0.22 | build/ramp/probe_fast_200ps |
 | tt, 1.8 V, 25 °C | 0.1 µs | 1.6 µs | 50 ps | 795 | 0.497 | 0.24 | build/ramp/probe_fast_50ps |
 
-The runs were made with the cells and levels of commits 86549c8 and d4ba6ec, whose cells and levels are the same.
+The runs were made with the cells and levels of commits 7fff07d, 86549c8 and d4ba6ec, whose cells and levels are the same.
