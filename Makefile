@@ -5,7 +5,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots logic model-params crossings clean
+.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots logic model-params crossings ramp clean
 
 # ---- CI -------------------------------------------------------------------
 check: test layout signoff
@@ -74,6 +74,18 @@ plots: build/extracted/ring.spice | build
 JOBS ?= 2
 crossings: layout | build
 	$(PYTHON) benches/crossings.py -j $(JOBS)
+
+# ---- supply ramp from enable to the first clean strobe, outside CI ----------
+# One ngspice thread; TEMP and VDD move the corner (ss with TEMP=-40 for the slow, cold end,
+# ff with TEMP=125 VDD=1.71 for the fast, hot one). Writes doc/ramp.md from every run kept
+# under build/ramp/.
+TEMP ?=
+VDD ?=
+ramp: build/extracted/ring.spice | build
+	@status=0; \
+	$(PYTHON) benches/ramp.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) || status=1; \
+	$(PYTHON) benches/ramp.py --doc doc/ramp.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
