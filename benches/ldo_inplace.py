@@ -44,7 +44,8 @@ def ring_and_loads(where, band, ratio):
     return [
         "Xbias en ib_cp ib_ldor ib_ldoq ib_dly ib_dcc vref_q vdd 0 bias",
         corner.bias_loads(),
-        "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
+        "Vldo_sense vdd ldo_vdd 0",
+        "Xldo en vctrl vreg ib_ldor ldo_vdd 0 ldo",
         "Vsense vreg vring 0",
         corner.code_sources({**corner.bits("band", band, 3), **corner.bits("n", corner.RATIO_BITS[ratio], 2),
                              "en": 1, "rstb": 1, "out_en": 1}, vdd),
@@ -133,11 +134,11 @@ def in_place(where, folder, ratio, band, vlock):
         f".ic v(vctrl)={vlock:.5f} v(xlpf.plate)={vlock:.5f} v(osc)=0",
         ".control",
         f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
-        f"wrdata {name}.txt v(vdd) v(vreg) v(ck) v(vctrl) i(Vsense)",
+        f"wrdata {name}.txt v(vdd) v(vreg) v(ck) v(vctrl) i(Vsense) i(Vldo_sense)",
         ".endc",
     ]
     spice.run("\n".join(body), folder, name, where)
-    time, wave = measure.read_columns(folder / f"{name}.txt", ["vdd", "vreg", "ck", "vctrl", "iring"])
+    time, wave = measure.read_columns(folder / f"{name}.txt", ["vdd", "vreg", "ck", "vctrl", "iring", "ildo"])
     edges = measure.crossings(time, wave["ck"], vdd / 2)
     edges = edges[edges > SETTLE]
     if len(edges) < 10:
@@ -148,6 +149,9 @@ def in_place(where, folder, ratio, band, vlock):
         grid, mean = measure.running_mean(time, wave[node], period, STEP)
         tones[node] = measure.tone(grid, mean, RIPPLE_FREQ, SETTLE, CYCLES)
     window = (time >= SETTLE) & (time <= SETTLE + CYCLES / RIPPLE_FREQ)
+
+    # regulator's own power: what it draws less what it hands the ring
+    drawn = wave["vdd"] * wave["ildo"] - wave["vreg"] * wave["iring"]
     return {
         "rejection": measure.rejection_db(tones["vdd"], tones["vreg"]),
         "vctrl_rejection": measure.rejection_db(tones["vdd"], tones["vctrl"]),
@@ -155,6 +159,7 @@ def in_place(where, folder, ratio, band, vlock):
         "vreg": float(wave["vreg"][window].mean()),
         "iring": float(wave["iring"][window].mean()),
         "vctrl_drift": float(wave["vctrl"][window][-1] - vlock),
+        "ldo_power": measure.mean_power(time, drawn, 1.0, SETTLE, SETTLE + CYCLES / RIPPLE_FREQ),
     }
 
 
@@ -178,6 +183,7 @@ def main():
             print(f"ring_mhz_ratio{ratio} = {result['ring_mhz']:.5g}")
             print(f"vreg_v_ratio{ratio} = {result['vreg']:.4g}")
             print(f"iring_ma_ratio{ratio} = {result['iring'] * 1e3:.4g}")
+            print(f"ldo_power_mw_ratio{ratio} = {result['ldo_power'] * 1e3:.4g}")
             print(f"vctrl_drift_mv_ratio{ratio} = {result['vctrl_drift'] * 1e3:.3g}")
             print(f"vctrl_rejection_db_ratio{ratio} = {result['vctrl_rejection']:.4g}")
             print(f"rejection_db_ratio{ratio} = {result['rejection']:.4g}")
