@@ -117,6 +117,11 @@ block decks at the crossings, section 1).
 | The preset buffer sourced 0.4998 mA at ss_rc_low and 0.504 mA at ss, against 0.5 mA | The transmission gate from dump to vctrl dropped 0.51 V at 0.5 mA, which left XMo 0.30 V of drain voltage, in triode. XMos sinks 64 times ib from the same node, and with low passives ib is 14 % high | XMtp 10 µm wide in place of 8 µm: 0.555 mA at ss_rc_low, and 0.92, 0.56 and 1.51 mA at tt, ss and ff (0.84, 0.50 and 1.39 mA before). Every other figure of the cp, cp_preset and vctrl_start decks at tt, ss and ff stays within 1 %, and each pump_start charge within 1.6 % | `make crossings`, benches/cp.sp at ss_rc_low; node voltages from an operating-point copy of the deck under build/ at ss_rc_low and ss; `signoff sim signoff/dubra.toml BENCH --corner C` before and after for cp, cp_preset, pump_start and vctrl_start at tt, ss and ff |
 | The preset levels miss by 29.6 mV at ss_rc_low and 30.0 mV at ff_rc_high, against 10 mV | vref_q follows the passives against the devices: 1.435 V at ss_rc_low and 1.363 V at ff_rc_high, ±2.6 % against the 1.7 % of the corners, and each level is vref_q times a resistor ratio | Not fixed (the three attempts above) | `make crossings`, benches/cp_preset.sp and benches/bias.sp at ss_rc_low and ff_rc_high |
 | The PFD and pump's charge at zero error came to 44.0 ps at ff_hot_low and 36.6 ps at ff_rc_high, against 25 ps | Not traced; at the corners and crossings alike it is largest with fast devices | Not fixed | `make crossings`, benches/pfd.sp at ff_hot_low and ff_rc_high |
+| Trace of the charge at zero error (45.7 ps at ff_hot_low, 13.1 ps at tt, in ps of Icp) | The terms, in ps, at tt, ss, ff, ss_cold, ff_hot_low, ss_rc_low and ff_rc_high: dump held by an ideal source moves it by 0.5 at most, up and down current mismatch 0.2 to 0.5 % of the reset width (under 1.5), upb against dnb pulse width 3.7 to 7.2, XMup's charge beyond Ip times the upb pulse -12.8 to +47.9 and XMdn's beyond In times the dnb pulse -15.2 to +16.8. psource and nsink sit within 1 mV of the same voltage in both steering states, so plain charge sharing gives about 1.5. The switch terms are gate kicks: each switch gate's edge moves psource by up to 0.25 V (nsink by 0.2 V), and while XMup is the only path the kick drains into vctrl. At the end of an up pulse upb rises 30 ps before up falls, and the fast hot lvt XMup stays on longer as psource rises | Attempts 1 to 4 below | A zero-error copy of benches/pfd.sp with each pump device's vctrl terminal on its own 0 V source and the conduction current of each switch saved (scratch, under build/), at every corner and crossing |
+| Attempt 1: follower inverters XMuon, XMuop, XMdon and XMdop two and three times wider | A shorter follower delay shortens the kick on psource but leaves the hot fast XMup's longer conduction | Not kept: 1.0 and -7.2 ps at tt, 34.0 and 28.4 ps at ff_hot_low | the scratch copy at tt and ff_hot_low |
+| Attempt 2: capacitance on psource and nsink, 25 to 100 fF ideal, then 0.1 pF MIM on each with upb and dnb drivers twice as wide and the followers 0.85 times | The charge at zero error came to -11.1 to +11.6 ps over the corners and crossings, but linearity fell to 8.2 % at tt and 8.9 % at ff_hot_low. XMdn works in triode at about 2.3 kOhm with 0.2 V of gate drive, so 0.14 pF on nsink refills in about 0.3 ns and the down charge of a short pulse depends on its length | Not kept | the scratch copy at every corner and crossing; `python3 benches/spice.py benches/pfd.sp --corner tt` and at ff, 125 C, 1.71 V |
+| Attempt 3: 20 fF MIM on psource alone (original PFD) | The charge at zero error met 25 ps everywhere (3.96, 8.84 and 6.77 ps at tt, ss and ff, 21.25, 17.97, 17.03 and 15.8 ps at the four crossings), but the gain near zero rose about 1 % against large errors and linearity reached 5.20 % at ff_rc_high (4.65 % before). 25 to 100 fF, with the original or wider drivers, spread the charge from -36 to +16 ps, worst at ss_rc_low and ss_cold | Not kept | `signoff sim signoff/dubra.toml pfd --corner C` at tt, ss and ff, `python3 benches/crossings.py --only pfd`, and the scratch copy for the other sizes |
+| Attempt 4: up and dn aligned with upb and dnb, from chain3 through two inverters, or dn from chain2 through one | Two inverters came 45 to 50 ps after upb (30 ps before), giving 48.9 ps at tt and 87.0 ps at ff_hot_low. dn from chain2 loaded the dn chain, so dnb fell 13 ps after upb, and the charge was 16 to 71 ps | Not kept. Aligned complements need both polarities from one stage of each chain, which is a new output stage in the PFD and new switch drivers in the pump | the scratch copy at tt, ff_hot_low, ss_cold, ss_rc_low and ff_rc_high |
 
 ## 8. Doublers
 
