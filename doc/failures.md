@@ -122,7 +122,7 @@ block decks at the crossings, section 1).
 | Attempt 2: capacitance on psource and nsink, 25 to 100 fF ideal, then 0.1 pF MIM on each with upb and dnb drivers twice as wide and the followers 0.85 times | The charge at zero error came to -11.1 to +11.6 ps over the corners and crossings, but linearity fell to 8.2 % at tt and 8.9 % at ff_hot_low. XMdn works in triode at about 2.3 kOhm with 0.2 V of gate drive, so 0.14 pF on nsink refills in about 0.3 ns and the down charge of a short pulse depends on its length | Not kept | the scratch copy at every corner and crossing; `python3 benches/spice.py benches/pfd.sp --corner tt` and at ff, 125 C, 1.71 V |
 | Attempt 3: 20 fF MIM on psource alone (original PFD) | The charge at zero error met 25 ps everywhere (3.96, 8.84 and 6.77 ps at tt, ss and ff, 21.25, 17.97, 17.03 and 15.8 ps at the four crossings), but the gain near zero rose about 1 % against large errors and linearity reached 5.20 % at ff_rc_high (4.65 % before). 25 to 100 fF, with the original or wider drivers, spread the charge from -36 to +16 ps, worst at ss_rc_low and ss_cold | Not kept | `signoff sim signoff/dubra.toml pfd --corner C` at tt, ss and ff, `python3 benches/crossings.py --only pfd`, and the scratch copy for the other sizes |
 | Attempt 4: up and dn aligned with upb and dnb, from chain3 through two inverters, or dn from chain2 through one | Two inverters came 45 to 50 ps after upb (30 ps before), giving 48.9 ps at tt and 87.0 ps at ff_hot_low. dn from chain2 loaded the dn chain, so dnb fell 13 ps after upb, and the charge was 16 to 71 ps | Not kept. Aligned complements need both polarities from one stage of each chain, which is a new output stage in the PFD and new switch drivers in the pump | the scratch copy at tt, ff_hot_low, ss_cold, ss_rc_low and ff_rc_high |
-| With the pump on vctrl the ring path rejected 20 MHz on vdd by -34.4 dB at tt and -35.7 to -36.3 dB at ss, against -40 dB, where the regulator alone in place gives -43.0 to -48.4 dB | At tt 5.70 µA of 20 MHz current per volt of vdd reaches a held vctrl, 4.46 µA of it through the gate of the run pair's XMip. dump follows vdd by 1.14 and tail_run by 0.48, and XMip's gate capacitance carries the tail's ripple into vctrl. The rest is the off preset gate (0.56 µA), the regulator's input (0.65 µA), the idle preset pair (0.43 µA), XMup (0.34 µA) and the matching amplifier (0.16 µA). With the filter on vctrl this is -34.0 dB on vctrl and -33.0 dB on vreg_r | XMip's gate fed from vctrl through 150 kOhm of res_high_po with 0.3 pF of MIM (3.5 MHz). The model bench now gives -45.36, -45.81 and -45.82 dB in place at ratios 4, 5 and 6 at tt, and supply_jitter 25.13 ps. The scratch copy gives -43.2, -42.4, -41.5 and -42.8 dB on vreg_r at tt, ss, ff and ss_cold (-33.0, -34.9, -34.8 and -32.5 dB before) | An AC copy of the pump with each device's vctrl terminal on its own 0 V source, the bias cell, the regulator on a 1.1 kOhm load and the filter (scratch, under build/); `signoff sim signoff/dubra.toml model --corner tt` |
+| With the pump on vctrl the ring path rejected 20 MHz on vdd by -34.4 dB at tt and -35.7 to -36.3 dB at ss, against -40 dB, where the regulator alone in place gives -43.0 to -48.4 dB | At tt 5.70 µA of 20 MHz current per volt of vdd reaches a held vctrl, 4.46 µA of it through the gate of the run pair's XMip. dump follows vdd by 1.14 and tail_run by 0.48, and XMip's gate capacitance carries the tail's ripple into vctrl. The rest is the off preset gate (0.56 µA), the regulator's input (0.65 µA), the idle preset pair (0.43 µA), XMup (0.34 µA) and the matching amplifier (0.16 µA). With the filter on vctrl this is -34.0 dB on vctrl and -33.0 dB on vreg_r | XMip's gate fed from vctrl through 150 kOhm of res_high_po with 0.3 pF of MIM (3.5 MHz). The model bench now gives -45.36, -45.81 and -45.82 dB in place at ratios 4, 5 and 6 at tt, and supply_jitter 25.13 ps (38.68 ps on main). benches/ldo_inplace.py with the pump added (scratch) gives -43.05, -42.77 and -43.41 dB at ss (ff and the crossings not run in transient). The AC copy gives -43.2, -42.4, -41.5 and -42.8 dB on vreg_r at tt, ss, ff and ss_cold (-33.0, -34.9, -34.8 and -32.5 dB before) | The AC copy: the pump with each device's vctrl terminal on its own 0 V source, the bias cell, the regulator on a 1.1 kOhm load and the filter (scratch, under build/); `signoff sim signoff/dubra.toml model --corner tt` |
 | The filter on XMip's input: with 200 kOhm and 0.5 pF the settled charge per comparison in the pump_start deck fell 3.2 % at tt, and with 100 kOhm and 0.3 pF the scratch copy gave -40.3 dB at ff | dump now follows vctrl one time constant late, so while the filter ramps psource shares the lag into vctrl at each switching | 150 kOhm and 0.3 pF: the settled charge falls 2.0, 2.3 and 1.5 % at tt, ss and ff, and the first comparison is 6.2, 7.0 and 5.9 % below settled (7.3, 7.7 and 6.0 % before) | `signoff sim signoff/dubra.toml pump_start --corner C` at tt, ss and ff, before and after; the scratch copy at ff |
 
 ## 8. Doublers
