@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from . import noise
 from .loop import EDGES, Controls, Loop
 from .params import AMPLITUDES, BANDS, validate
 
@@ -101,6 +102,16 @@ def _regulator(params, s):
     zero = regulator.get("zero_hz")
     lead = 1 if zero is None else 1 + s / (2 * math.pi * zero)
     return regulator["dc_gain"] * w0 * w0 * lead / (s * s + 2 * regulator["zeta"] * w0 * s + w0 * w0)
+
+
+def filter_impedance(params, s):
+    """The filter's impedance on vctrl at s (rad/s, complex)."""
+    return _filter_impedance(params, s)
+
+
+def regulator_response(params, s):
+    """vreg_r against vctrl at s (rad/s, complex)."""
+    return _regulator(params, s)
 
 
 def path_delay(params):
@@ -425,6 +436,12 @@ def agreement_pct(model_errors, transistor_errors, step_s):
     return float(100 * np.max(np.abs(model_errors - transistor_errors)) / abs(step_s))
 
 
-def jitter_rms(params, *args, **kwargs):
-    raise NotImplementedError("random jitter is not built yet: it needs the ring's impulse sensitivity "
-                              "function and the .noise sources, which the fit does not measure")
+def jitter_rms(params, ratio, icp, sources, band=noise.BAND):
+    """Random jitter at the output over band, an estimate from the measured noise sources.
+
+    sources maps each name of noise.SOURCES to its list of noise.Part. Each part reaches the
+    output through the loop at the ratio's band and lock point with pump code icp. Returns the
+    rms of each source and their root-sum-square in s, and the output densities in dBc/Hz."""
+    validate(params)
+    transfers = noise.model_transfers(params, ratio, icp)
+    return noise.jitter(sources, transfers, ratio * comparison_hz(params), band)
