@@ -13,3 +13,5 @@ The cases below are written for the measurement tests. Each has a known answer.
 | extracted_garbled.spice   | extracted_small.spice with one value spoilt                             | must fail |
 | edges.json                | quadrupler edge offsets, loop phase errors per index, bands and targets, and a model and transistor step transient | as given in the file |
 | model_params_tt.json      | loop model parameters at tt from the first loop's recorded figures, the rest at the architecture's nominal values; written by model_params_tt.py | as given in the file |
+| noise_spectrum_good.txt   | a wrdata of onoise_spectrum and inoise_spectrum, six decades from 10 kHz | output density 4e-18 V²/Hz and input-referred 1e-18 V²/Hz at every point |
+| noise_spectrum_garbled.txt | noise_spectrum_good.txt with one number spoilt                         | must fail |
