@@ -154,11 +154,14 @@ def lock_point(where, folder, target=TARGET):
         high = ring.point(band, vset + GAIN_STEP)
     finally:
         ring.close()
+    siemens = (high["current"] - low["current"]) / (high["vreg"] - low["vreg"])
+    if not siemens > 0:
+        raise NoiseError(f"the ring's current does not rise with vreg at band {band}")
     if not corner.WINDOW[0] <= lock["vreg"] <= corner.WINDOW[1]:
         raise NoiseError(f"band {band} holds {target / 1e6:g} MHz only at vreg {lock['vreg']:.3f} V")
     return {**lock, "low": low, "high": high, "searched": len(at_vmid) + len(tried) - 1,
             "hz_per_v": (high["freq"] - low["freq"]) / (high["vreg"] - low["vreg"]),
-            "siemens": (high["current"] - low["current"]) / (high["vreg"] - low["vreg"])}
+            "siemens": siemens}
 
 
 # ============================================================================
@@ -190,7 +193,8 @@ def kick_shifts(crossings, starts, first, period, skip=0.5, guard=10e-12, least=
     one per kind of crossing. A window opens skip periods after a kick's start (first, for the
     window before the first kick) and closes guard before the next kick's start.
 
-    Returns the shifts and the delay before each kick."""
+    Returns the shifts, the delay before each kick and the largest spread (standard deviation)
+    of the delays within a window, which shows the numerical floor."""
     starts = np.asarray(starts, float)
     if len(starts) < 1 or np.any(np.diff(starts) <= 0) or not first < starts[0]:
         raise NoiseError("kicks must start in order, after the first window opens")
@@ -202,14 +206,15 @@ def kick_shifts(crossings, starts, first, period, skip=0.5, guard=10e-12, least=
         raise NoiseError("every crossing needs its delay")
     opens = np.concatenate([[first], starts + skip * period])
     closes = np.concatenate([starts, [starts[-1] + (starts[-1] - starts[-2] if len(starts) > 1 else period)]]) - guard
-    offsets = []
+    offsets, spread = [], 0.0
     for low, high in zip(opens, closes):
         chosen = delays[(times >= low) & (times < high)]
         if len(chosen) < least:
             raise NoiseError(f"{len(chosen)} crossings between {low * 1e9:.3f} and {high * 1e9:.3f} ns")
         offsets.append(chosen.mean())
+        spread = max(spread, float(chosen.std()))
     offsets = np.array(offsets)
-    return np.diff(offsets), offsets[:-1]
+    return np.diff(offsets), offsets[:-1], spread
 
 
 def kick_phases(centers, rises, before, period):
@@ -306,6 +311,7 @@ def figure_of_merit(l_dbc, offset, frequency, power):
 
 START = 8e-9
 KICKS = 20
+CYCLES = 1
 KICK_WIDTH = 10e-12
 KICK_SHARE = 0.003
 STEPS = 200
@@ -314,16 +320,17 @@ GUARD = 10e-12
 POINTS = 16
 
 
-def kick_plan(period, nodes=NODES, kicks=KICKS, start=START):
-    """Start times of each node's kicks. Kicks follow one another (1 + 1 / kicks) periods apart,
-    so each train steps once through the cycle."""
-    spacing = (1 + 1 / kicks) * period
+def kick_plan(period, nodes=NODES, kicks=KICKS, start=START, cycles=None):
+    """Start times of each node's kicks. Kicks follow one another cycles + 1 / kicks periods
+    apart, so each train steps once through the cycle."""
+    spacing = ((CYCLES if cycles is None else cycles) + 1 / kicks) * period
     return {node: start + (index * kicks + np.arange(kicks)) * spacing for index, node in enumerate(nodes)}
 
 
-def kick_source(node, starts, charge, width=KICK_WIDTH):
+def kick_source(node, starts, charge, width=None):
     """Triangular current pulses of the given charge into node. A zero charge keeps the corners,
     so the unkicked run takes the same breakpoints."""
+    width = width or KICK_WIDTH
     peak = 2 * charge / width
     corners = ["0 0"]
     for start in starts:
@@ -424,6 +431,8 @@ class Frozen:
         listing = self.session.command("destroy all", f"noise v(i{node}) vnoise_in lin 1 {frequency:.6g} {frequency:.6g} 1",
                                        *(["display"] if self.names is None else []))
         if self.names is None:
+            if "Using SPARSE" not in listing:
+                raise NoiseError("the frozen ring's noise run did not use the sparse solver")
             self.names = flicker_names(listing)
         values = {}
         names = ["onoise_spectrum", *self.names]
@@ -475,10 +484,11 @@ REGULATOR_TRIES = 3
 REGULATOR_TOLERANCE = 0.5e-3
 
 
-def regulator_noise(where, folder, vreg, current):
+def regulator_noise(where, folder, vreg, current, siemens):
     """Output noise PSD (V^2/Hz) of the ring regulator at vreg_r, fed by the bias cell as in the
-    IP, vctrl from a quiet source set so that vreg_r sits at vreg, and the ring's mean current as
-    its load. The filter's and the pump's noise on vctrl belong to the loop, not to this figure."""
+    IP, vctrl from a quiet source set so that vreg_r sits at vreg, and the ring as its load: its
+    mean current and its conductance (dI/dV at the lock point), both noiseless. The filter's and
+    the pump's noise on vctrl belong to the loop, not to this figure."""
     vdd = where["vdd"]
     body = [
         f"Vdd vdd 0 {vdd:g}",
@@ -487,7 +497,8 @@ def regulator_noise(where, folder, vreg, current):
         corner.bias_loads(),
         f"Vctl vctrl 0 {vreg:.6g} ac 1",
         "Xldo en vctrl vreg ib_ldor vdd 0 ldo",
-        f"Iring vreg 0 {current:.6g}",
+        f"Iring vreg 0 {current - siemens * vreg:.6g}",
+        f"Gring vreg 0 vreg 0 {siemens:.6g}",
     ]
     session = spice.Session("\n".join(body), Path(folder).resolve(), "regulator", where)
     try:
@@ -541,15 +552,17 @@ def cpu_seconds():
 
 def measure(where, folder):
     """The ring's and the ring regulator's noise at the running corner, at the 960 MHz lock point."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    cpu = {}
     began = cpu_seconds()
     lock = lock_point(where, folder)
+    cpu["lock"] = cpu_seconds() - began
 
     # unkicked run, the frozen points and the node charges
     guess = 1 / lock["freq"]
     step = guess / STEPS
-    spacing = (1 + 1 / KICKS) * guess
+    spacing = (CYCLES + 1 / KICKS) * guess
     plan = kick_plan(guess)
     starts = np.sort(np.concatenate(list(plan.values())))
     stop = starts[-1] + spacing + guess / 4
@@ -562,7 +575,9 @@ def measure(where, folder):
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
     swing = {node: float(np.ptp(wave[node][inside])) for node in NODES}
     points = frozen_points(time, wave, rises)
+    cpu["unkicked"] = cpu_seconds() - began - sum(cpu.values())
     noise = device_noise(where, folder, lock["band"], points, 1 / period)
+    cpu["frozen"] = cpu_seconds() - began - sum(cpu.values())
     q_max = {node: float(np.mean(noise[node]["capacitance"])) * swing[node] for node in NODES}
     charges = {node: KICK_SHARE * q_max[node] for node in NODES}
 
@@ -572,17 +587,20 @@ def measure(where, folder):
         kicked = node_crossings(time, wave, level, after)
         pairs = [matched_delays(reference[key][reference[key] < time[-1]], kicked[key], period) for key in reference]
         run_starts = np.sort(np.concatenate(list(run_plan.values())))
-        shifts, before = kick_shifts(pairs, run_starts, after, period, SKIP, GUARD)
+        shifts, before, spread = kick_shifts(pairs, run_starts, after, period, SKIP, GUARD)
         theta = kick_phases(run_starts + KICK_WIDTH / 2, rises, before, period)
         found = {}
         for node, node_starts in run_plan.items():
             chosen = np.isin(run_starts, node_starts)
-            found[node] = {"theta": theta[chosen], "g": sensitivity(shifts[chosen], run_charges[node], period)}
+            found[node] = {"theta": theta[chosen], "g": sensitivity(shifts[chosen], run_charges[node], period),
+                           "shift_rms": float(np.sqrt(np.mean(shifts[chosen] ** 2))), "spread": spread}
         return found
 
     isf = sensitivities("kicked", plan, charges, stop)
+    cpu["kicked"] = cpu_seconds() - began - sum(cpu.values())
     double = sensitivities("double", {"osc": plan["osc"]}, {"osc": 2 * charges["osc"]},
                            plan["osc"][-1] + spacing + guess / 4)["osc"]
+    cpu["double"] = cpu_seconds() - began - sum(cpu.values())
     linearity = float(np.sqrt(np.mean((double["g"] - isf["osc"]["g"]) ** 2) / np.mean(isf["osc"]["g"] ** 2)))
 
     # phase noise
@@ -596,8 +614,10 @@ def measure(where, folder):
     l_1mhz = phase_noise_dbc(a2, a3, 1e6)
 
     # regulator
-    vctrl, psd = regulator_noise(where, folder, lock["vreg"], lock["current"])
-    samples = {"period_s": period, "lock": lock, "isf": isf, "double": double, "noise": noise, "points": points}
+    vctrl, psd = regulator_noise(where, folder, lock["vreg"], lock["current"], lock["siemens"])
+    cpu["regulator"] = cpu_seconds() - began - sum(cpu.values())
+    samples = {"period_s": period, "lock": lock, "isf": isf, "double": double, "noise": noise, "points": points,
+               "q_max": q_max}
     (folder / "samples.json").write_text(json.dumps(samples, indent=1, default=plain))
     return {
         "f_osc_hz": 1 / period,
@@ -622,10 +642,50 @@ def measure(where, folder):
         "q_max_c": q_max,
         "kick_charge_c": charges,
         "linearity_pct": 100 * linearity,
+        "window_spread_pct": 100 * max(isf[node]["spread"] / isf[node]["shift_rms"] for node in NODES),
         "regulator_1mhz_v2_hz": psd_at(psd, 1e6),
         "regulator_10mhz_v2_hz": psd_at(psd, 1e7),
         "cpu_s": cpu_seconds() - began,
+        "cpu_by_run_s": cpu,
     }
+
+
+# ============================================================================
+# figure
+# ============================================================================
+
+def plot(samples, path, title):
+    """The sensitivity of each node against phase, and its white and flicker noise at the frozen
+    points, from the samples that measure() writes."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, dpi=100)
+    phases = np.arange(POINTS) / POINTS
+    for node in NODES:
+        theta, g = np.array(samples["isf"][node]["theta"]), np.array(samples["isf"][node]["g"])
+        order = np.argsort(theta)
+        line, = top.plot(theta[order] / (2 * np.pi), g[order] * samples["q_max"][node], marker="o", markersize=3,
+                         label=node)
+        noise = samples["noise"][node]
+        bottom.semilogy(phases, noise["white"], color=line.get_color(), marker="o", markersize=3,
+                        label=f"{node} white")
+        flicker = np.sum(list(noise["flicker"].values()), axis=0) / F_FLICKER
+        bottom.semilogy(phases, flicker, color=line.get_color(), linestyle="--", marker="s", markersize=3,
+                        label=f"{node} flicker at 1 MHz")
+    top.axhline(0, color="gray", linewidth=0.6)
+    top.set_ylabel("Gamma")
+    top.set_title(title, fontsize=10)
+    top.legend(fontsize=7)
+    top.grid(alpha=0.3)
+    bottom.set_ylabel("node noise (A^2/Hz)")
+    bottom.set_xlabel("phase after the rising osc crossing (cycles)")
+    bottom.legend(fontsize=6, ncol=3)
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 # ============================================================================
@@ -637,9 +697,11 @@ def main():
     parser.add_argument("--corner", default="tt", help="outside signoff: the corner to run")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--dir", help="run folder (default build/run/ring_noise_CORNER_TEMP)")
+    parser.add_argument("--plot", help="write the sensitivities and the frozen points' noise to this PNG")
     args = parser.parse_args()
     where = spice.corner(args.corner, args.vdd, args.temp)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/isf" / f"ring_noise_{where['name']}_{where['temp']:g}")
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/run" / f"ring_noise_{where['name']}_{where['temp']:g}")
     try:
         found = measure(where, folder)
     except (spice.SimulationError, meas.MeasureError, corner.BenchError, NoiseError) as error:
@@ -652,6 +714,7 @@ def main():
         print(f"gamma_dc_{node} = {found['gamma_dc'][node]:.4g}")
         print(f"q_max_fc_{node} = {found['q_max_c'][node] * 1e15:.4g}")
     print(f"kick_linearity_pct = {found['linearity_pct']:.3g}")
+    print(f"kick_window_spread_pct = {found['window_spread_pct']:.3g}")
     print(f"a2_rad2_hz = {found['a2']:.4g}")
     print(f"a3_rad2_hz2 = {found['a3']:.4g}")
     print(f"flicker_corner_khz = {found['flicker_corner_hz'] / 1e3:.4g}")
@@ -664,7 +727,13 @@ def main():
     print(f"ring_hz_per_v = {found['ring_hz_per_v']:.4g}")
     print(f"regulator_1mhz_nv_rthz = {math.sqrt(found['regulator_1mhz_v2_hz']) * 1e9:.4g}")
     print(f"regulator_10mhz_nv_rthz = {math.sqrt(found['regulator_10mhz_v2_hz']) * 1e9:.4g}")
+    for run, seconds in found["cpu_by_run_s"].items():
+        print(f"cpu_{run}_s = {seconds:.1f}")
     print(f"cpu_s = {found['cpu_s']:.1f}")
+    if args.plot:
+        samples = json.loads((folder / "samples.json").read_text())
+        plot(samples, args.plot, f"extracted ring at {found['f_osc_hz'] / 1e6:.0f} MHz, {where['name']}, "
+                                 f"{where['temp']:g} C: estimate from kicks and .noise")
 
 
 if __name__ == "__main__":
