@@ -532,6 +532,14 @@ def psd_at(pairs, frequency):
     return float(np.exp(np.interp(math.log(frequency), np.log(f), np.log(value))))
 
 
+def regulated_dbc(pairs, hz_per_v, offset):
+    """L(offset) of the free-running ring from its regulator's noise alone: the frequency noise
+    (hz_per_v)^2 S_v integrates to S_phi = (hz_per_v)^2 S_v / offset^2."""
+    if not hz_per_v > 0:
+        raise NoiseError("the ring's gain must be positive")
+    return 10 * math.log10(hz_per_v ** 2 * psd_at(pairs, offset) / offset ** 2 / 2)
+
+
 # ============================================================================
 # the estimate
 # ============================================================================
@@ -645,6 +653,8 @@ def measure(where, folder):
         "window_spread_pct": 100 * max(isf[node]["spread"] / isf[node]["shift_rms"] for node in NODES),
         "regulator_1mhz_v2_hz": psd_at(psd, 1e6),
         "regulator_10mhz_v2_hz": psd_at(psd, 1e7),
+        "regulator_l_1mhz_dbc": regulated_dbc(psd, lock["hz_per_v"], 1e6),
+        "regulator_l_10mhz_dbc": regulated_dbc(psd, lock["hz_per_v"], 1e7),
         "cpu_s": cpu_seconds() - began,
         "cpu_by_run_s": cpu,
     }
@@ -679,6 +689,7 @@ def plot(samples, path, title):
     top.set_title(title, fontsize=10)
     top.legend(fontsize=7)
     top.grid(alpha=0.3)
+    bottom.set_ylim(bottom=1e-25)
     bottom.set_ylabel("node noise (A^2/Hz)")
     bottom.set_xlabel("phase after the rising osc crossing (cycles)")
     bottom.legend(fontsize=6, ncol=3)
@@ -727,6 +738,8 @@ def main():
     print(f"ring_hz_per_v = {found['ring_hz_per_v']:.4g}")
     print(f"regulator_1mhz_nv_rthz = {math.sqrt(found['regulator_1mhz_v2_hz']) * 1e9:.4g}")
     print(f"regulator_10mhz_nv_rthz = {math.sqrt(found['regulator_10mhz_v2_hz']) * 1e9:.4g}")
+    print(f"regulator_l_1mhz_dbc = {found['regulator_l_1mhz_dbc']:.2f}")
+    print(f"regulator_l_10mhz_dbc = {found['regulator_l_10mhz_dbc']:.2f}")
     for run, seconds in found["cpu_by_run_s"].items():
         print(f"cpu_{run}_s = {seconds:.1f}")
     print(f"cpu_s = {found['cpu_s']:.1f}")

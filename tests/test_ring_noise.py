@@ -346,6 +346,14 @@ class Spectrum(unittest.TestCase):
         self.assertAlmostEqual(ring_noise.psd_at(pairs, 10 ** 4.5) / (1e-16 / 10 ** 0.5), 1, places=9)
         self.assertAlmostEqual(ring_noise.psd_at(pairs, 1e6) / 1e-18, 1, places=9)
 
+    def test_regulator_through_the_ring_gain(self):
+        # 10 nV/rtHz on 2 GHz/V is 20 Hz/rtHz, so S_phi(1 MHz) = 4e-10 and L = -97 dBc/Hz
+        pairs = [(1e5, 1e-16), (1e6, 1e-16), (1e7, 1e-16)]
+        self.assertAlmostEqual(ring_noise.regulated_dbc(pairs, 2e9, 1e6), 10 * math.log10(2e-10), places=9)
+        self.assertAlmostEqual(ring_noise.regulated_dbc(pairs, 2e9, 1e7), 10 * math.log10(2e-12), places=9)
+        with self.assertRaises(NoiseError):
+            ring_noise.regulated_dbc(pairs, -2e9, 1e6)
+
     def test_bad_spectrum_fails(self):
         for name, pairs, at in (("empty", [], 1e5), ("outside", [(1e4, 1.0), (1e5, 1.0)], 1e6),
                                 ("falling", [(1e5, 1.0), (1e4, 1.0)], 5e4), ("zero", [(1e4, 0.0), (1e5, 1.0)], 5e4)):
