@@ -5,7 +5,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots logic model-params crossings clean
+.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots phase-noise logic model-params crossings clean
 
 # ---- CI -------------------------------------------------------------------
 check: test layout signoff
@@ -68,6 +68,12 @@ model-params: build/extracted/ring.spice | build
 plots: build/extracted/ring.spice | build
 	$(PYTHON) benches/corner.py tuning --corner tt --table build/tuning_tt.csv
 	$(PYTHON) benches/plots.py tuning build/tuning_tt.csv doc/tuning_curves.png --title "ring tuning curves, extracted, tt, 25 °C, 1.8 V"
+
+# ---- estimated phase noise of a kept model bench run at typical --------------
+# RUN is the run folder of `signoff sim signoff/dubra.toml model --corner tt`, which holds
+# phase_noise.json.
+phase-noise:
+	$(PYTHON) benches/plots.py phase-noise $(RUN)/phase_noise.json doc/phase_noise.png
 
 # ---- block decks at the crossings, outside CI -------------------------------
 # One ngspice thread a run, JOBS runs at once; writes doc/crossings.md from the kept runs.

@@ -1718,7 +1718,6 @@ def report(params, rows, lines=print):
         if row.get("rule", row["icp"]) != row["icp"]:
             lines(f"note: at N = {ratio} the logic chose pump code {row['icp']}, where its rule on the model's "
                   f"counts (D = {row['count_difference']}) gives {row['rule']}")
-    lines("note: jitter_rms_ps is not printed, because the model's random jitter estimate is not built")
     for key in params["extra"]["unmeasured"]:
         lines(f"note: {key} is nominal, not measured: {params['extra']['notes'].get(key.split('[')[0], '')}")
     for ratio, row in rows.items():
@@ -1800,6 +1799,93 @@ def review(params, lines=print):
         lines(f"{name} = {value:.4g}")
 
 
+# ============================================================================
+# random jitter, an estimate
+# ============================================================================
+
+JITTER_CORNER = "tt"
+JITTER_RATIO = 6
+JITTER_SOURCES = ("ring", "regulator", "reference", "pump", "divider", "crystal")
+
+
+def noise_codes(params, row):
+    """The 960 MHz operating point of the noise decks: the logic's band and pump code, the lock
+    point, the model's best trims at 1.2 V pk-pk, and the share of each comparison that the
+    pump's legs conduct into vctrl (the PFD's reset width plus the static phase error)."""
+    sys.path.insert(0, str(ROOT))
+    from model import analysis
+    vlock, vreg = analysis.lock_point(params, JITTER_RATIO, row["band"])
+    dly, dcc, _, _ = analysis.best_codes(params, "1.2")
+    fcmp = analysis.comparison_hz(params)
+    duty = (params["pfd"]["reset_s"] + abs(analysis.static_error(params, row["icp"]))) * fcmp
+    return {"dcc": dcc, "dly": dly, "icp": row["icp"], "band": row["band"], "vlock": vlock, "vreg": vreg,
+            "duty": duty}
+
+
+def ring_sources(found):
+    """The ring's and its regulator's parts from ring_noise.measure."""
+    sys.path.insert(0, str(ROOT))
+    from model import noise as model_noise
+    missing = [key for key in ("f_osc_hz", "a2", "a3", "regulator_psd", "ring_hz_per_v") if key not in found]
+    if missing:
+        raise FitError(f"the ring's noise lacks {', '.join(missing)}")
+    return {"ring": model_noise.ring_parts(found["a2"], found["a3"], found["f_osc_hz"]),
+            "regulator": model_noise.regulator_parts(found["regulator_psd"], found["ring_hz_per_v"], found["f_osc_hz"])}
+
+
+def random_jitter(params, row, where, folder, cpu):
+    """Random jitter at 960 MHz over 10 kHz to 40 MHz from the noise decks and the ring's ISF,
+    through the fitted loop, at the worse crystal amplitude; the curves go to phase_noise.json."""
+    sys.path.insert(0, str(ROOT))
+    import noise
+    import ring_noise
+    from model import analysis
+    from model import noise as model_noise
+    before = cpu_seconds()
+    found = noise.measure_sources(where, Path(folder) / "noise", noise_codes(params, row))
+    cpu["noise"] = round(cpu_seconds() - before, 1)
+    before = cpu_seconds()
+    ring = ring_noise.measure(where, Path(folder) / "ring_noise")
+    cpu["ring_noise"] = round(cpu_seconds() - before, 1)
+    common = {**ring_sources(ring), "pump": found["pump"], "divider": found["divider"],
+              "crystal": model_noise.crystal_parts(params["crystal_hz"])}
+    each = {amplitude: analysis.jitter_rms(params, JITTER_RATIO, row["icp"],
+                                           {**common, "reference": list(reference["parts"].values())})
+            for amplitude, reference in found["reference"].items()}
+    amplitude, _ = noise.worst({key: value["total_s"] for key, value in each.items()})
+    result = each[amplitude]
+    transfers = model_noise.model_transfers(params, JITTER_RATIO, row["icp"])
+    parts = {"reference": found["reference"][amplitude]["parts"].values(), "pump": found["pump"],
+             "divider": found["divider"]}
+    curves = {"run": str(folder), "corner": where["name"], "ratio": JITTER_RATIO, "icp": row["icp"],
+              "amplitude_v": amplitude,
+              "freq_hz": [float(value) for value in result["freq"]],
+              "dbc": {name: [float(value) for value in values] for name, values in result["dbc"].items()},
+              "jitter_ps": {name: value * 1e12 for name, value in result["each_s"].items()},
+              "total_ps": result["total_s"] * 1e12,
+              "total_by_amplitude_ps": {str(key): value["total_s"] * 1e12 for key, value in each.items()},
+              "parts_ps": {group: {part.label: model_noise.part_jitter(part, transfers) * 1e12 for part in members}
+                           for group, members in parts.items()},
+              "edges_ps": {str(key): {str(edge): value * 1e12 for edge, value in reference["edges_s"].items()}
+                           for key, reference in found["reference"].items()},
+              "ring": {key: ring[key] for key in ("f_osc_hz", "a2", "a3", "gamma_rms", "gamma_dc", "l_1mhz_dbc",
+                                                  "ring_hz_per_v") if key in ring},
+              "codes": noise_codes(params, row),
+              "stages": found["stages"], "sqbuf": {str(key): value for key, value in found["sqbuf"].items()},
+              "cpu_s": {"noise": cpu["noise"], "ring_noise": cpu["ring_noise"]}}
+    (Path(folder) / "phase_noise.json").write_text(json.dumps(curves, indent=1) + "\n")
+    return result, amplitude
+
+
+def report_jitter(result, amplitude, lines=print):
+    lines("note: jitter_rms_ps and the jitter_*_ps lines are an estimate of random jitter, from .noise of each "
+          "block at its switching point and the ring's impulse sensitivity function, through the fitted loop")
+    lines(f"note: random jitter at {amplitude:g} V pk-pk crystal, the worse of the two amplitudes")
+    for name in JITTER_SOURCES:
+        lines(f"jitter_{name}_ps = {result['each_s'][name] * 1e12:.4g}")
+    lines(f"jitter_rms_ps = {result['total_s'] * 1e12:.4g}")
+
+
 def bench(where, folder):
     """The model bench: block runs, the parameter file, the relock bench, then the model's rows
     with the bands and pump codes that the logic chose in its cold start.
@@ -1820,8 +1906,18 @@ def bench(where, folder):
             found, chosen, notes = None, None, [f"error: {error}"]
             print("note: the relock bench failed, so bands and pump codes follow the logic's rule on the model")
         blocks["cpu"]["relock"] = round(cpu_seconds() - before, 1)
-        report(params, figures(params, chosen))
+        rows = figures(params, chosen)
+        report(params, rows)
         review(params)
+        if where["name"] == JITTER_CORNER:
+            try:
+                report_jitter(*random_jitter(params, rows[JITTER_RATIO], where, folder, blocks["cpu"]))
+            except (ImportError, spice.SimulationError, measure.MeasureError, FitError, ValueError,
+                    RuntimeError) as error:
+                print(f"note: no random jitter estimate: {error}")
+                print(f"bench model: no random jitter estimate: {error}", file=sys.stderr)
+        else:
+            print(f"note: random jitter is estimated at {JITTER_CORNER} only, where the specification gives it")
         for line in notes:
             print(f"note: {line}")
         if found:

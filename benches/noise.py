@@ -26,10 +26,9 @@ NOISE_FROM = 1e4
 NOISE_TO = 1e11
 NOISE_PER_DECADE = 8
 HOLD_HENRY = 1e6
-OPEN_OHMS = 1e12
-# The bias cell has a node with no DC path, so every operating point fell back to gmin stepping
-# and a frozen deck took ten times longer. 1 Gohm from each node to ground is a pole below 1 kHz
-# on any node of more than 0.2 pF, out of the band, and ngspice gives it no noise.
+# Without a shunt every operating point of the bias cell fell back to gmin stepping, and a frozen
+# deck took several times longer. 1 Gohm from each node to ground is a pole below 1 kHz on any
+# node of more than 0.2 pF, out of the band, and ngspice gives it no noise.
 RSHUNT = ".options rshunt=1e9"
 SWEEP_SPAN = 100e-9
 SWEEP_STEPS = 50
@@ -205,11 +204,12 @@ def frozen_cell(lines, name, cuts, supply, exposed=()):
 class Stage:
     """One switching stage of a cell, frozen at its mid point for .noise.
 
-    kind "gate": the devices in cuts take their gate from frz, which a DC sweep sets where out
-    crosses half the supply. kind "natural": nothing is cut, the block's own operating point is
-    the switching point (a self-biased input), and source drives the transient. kind "ramp":
-    frz holds the ramp's switch on while node is held at the trip level through a noiseless
-    resistor and a large inductor, so the current's noise integrates on the node as in the ramp."""
+    kind "gate": the devices in cuts take their gate from frz, which is set where out sits at half
+    the supply; the first net cut to frz is the stage's input. kind "natural": nothing is cut, and
+    the block's own operating point is the switching point (a self-biased input driven from
+    source). kind "ramp": frz holds the ramp's switch on while out is held at the trip stage's
+    level through a noiseless resistor and a large inductor, so the current's noise integrates on
+    the node as in the ramp."""
 
     def __init__(self, name, block, cuts, out, kind="gate", trip=None, source=None):
         self.name, self.block, self.cuts, self.out, self.kind, self.trip = name, block, cuts, out, kind, trip
@@ -834,10 +834,39 @@ def path_density(results, names):
     return freq, total
 
 
-def worst_edge(results):
-    """The reference edge whose path adds the most jitter, and each edge's rms (s)."""
-    each = {edge: edge_jitter(*path_density(results, names)) for edge, names in EDGE_PATHS.items()}
-    return worst(each)[0], each
+def edge_jitters(results):
+    """Each reference edge's rms (s), its path's stages summed."""
+    return {edge: edge_jitter(*path_density(results, names)) for edge, names in EDGE_PATHS.items()}
+
+
+# Each process is a group of stages that switch together, with the moments of the crystal cycle
+# at which they switch and the reference edges that each switching moves. The same devices
+# switching at two moments carry one noise, so their slow noise moves both edges alike.
+QUARTER = measure.CRYSTAL / 4
+EDGE_TIMES = [0.0, QUARTER, 2 * QUARTER, 3 * QUARTER]
+PROCESSES = {
+    "sqbuf": (SQBUF, [(0.0, EDGE_TIMES[:2]), (2 * QUARTER, EDGE_TIMES[2:])]),
+    "dcc a": (A_SIDE, [(0.0, EDGE_TIMES[:2])]),
+    "dcc ab": (B_SIDE, [(2 * QUARTER, EDGE_TIMES[2:])]),
+    "dbl1 mux a": (RISE, [(0.0, EDGE_TIMES[:2])]),
+    "dbl1 mux ab": (RISE, [(2 * QUARTER, EDGE_TIMES[2:])]),
+    "dbl1 delay": (DELAY, [(QUARTER, [QUARTER]), (3 * QUARTER, [3 * QUARTER])]),
+    "to the pump": (TO_PUMP, [(time, [time]) for time in EDGE_TIMES]),
+}
+
+
+def reference_parts(results):
+    """The reference edges' time error as the loop's comparisons see it, one part a process."""
+    grid = model_noise.band_grid()
+    parts = {}
+    for name, (stages, transitions) in PROCESSES.items():
+        freq, density = path_density(results, stages)
+        try:
+            found = model_noise.sampled(freq, density, measure.CRYSTAL, QUARTER, transitions, grid)
+        except model_noise.NoiseError as error:
+            raise NoiseError(f"{name}: {error}") from None
+        parts[name] = model_noise.Part(grid, found, "low_pass", name)
+    return parts
 
 
 def folded_part(results, names, rate, shape, label):
@@ -894,8 +923,8 @@ def pump_noise(where, folder, codes):
 # ============================================================================
 
 def measure_sources(where, folder, codes):
-    """Every stage's figures, the reference edge of each crystal amplitude, the pump's vctrl
-    density and the divider's parts, as model parts; with a table of every stage.
+    """Every stage's figures, the reference edges' parts at each crystal amplitude, the pump's
+    vctrl density and the divider's parts, as model parts; with a table of every stage.
 
     codes holds dcc, dly, icp, band, vlock and vreg (the 960 MHz lock point), and duty, the share
     of each comparison that the pump's legs conduct into vctrl."""
@@ -933,15 +962,14 @@ def measure_sources(where, folder, codes):
     reference, table = {}, {}
     for amplitude in AMPLITUDES:
         results = {**stages, **runs[amplitude]}
-        edge, each = worst_edge(results)
-        reference[amplitude] = {"edge": edge, "edges_s": each,
-                                "part": folded_part(results, EDGE_PATHS[edge], fcmp, "low_pass", "reference")}
+        reference[amplitude] = {"edges_s": edge_jitters(results), "parts": reference_parts(results)}
         table[amplitude] = {name: results[name].row() for name in SQBUF}
     divider = [folded_part(stages, FEEDBACK, fcmp, "low_pass", "divider and PFD feedback side"),
                folded_part(stages, LSRING, fout, "high_pass", "lsring"),
                folded_part(stages, OBUF, fout, "direct", "obuf")]
 
     freq, on, off = pump_noise(where, folder, codes)
-    pump = model_noise.Part(freq, duty_weighted(on, off, codes["duty"]), "vctrl", "pump and filter")
+    pump = [model_noise.Part(freq, off, "vctrl", "filter and the pump's steady parts"),
+            model_noise.Part(freq, duty_weighted(on, off, codes["duty"]) - off, "vctrl", "the pump's legs")]
     rows = {name: result.row() for name, result in stages.items()}
-    return {"reference": reference, "divider": divider, "pump": [pump], "stages": rows, "sqbuf": table}
+    return {"reference": reference, "divider": divider, "pump": pump, "stages": rows, "sqbuf": table}

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plots.py  Lock transient and tuning-curve figures
+# plots.py  Lock transient, tuning-curve and phase-noise figures
 # ============================================================================
 
 import argparse
 import csv
+import json
+import math
 import sys
 from pathlib import Path
 
@@ -53,6 +55,37 @@ def tuning_curves(table, path, title):
     plt.close(figure)
 
 
+PHASE_NOISE_ORDER = ("ring", "regulator", "reference", "pump", "divider", "crystal")
+
+
+def phase_noise(curves, path):
+    """L(f) of each source and the total at the output, from the model bench's phase_noise.json."""
+    freq = np.asarray(curves["freq_hz"], float)
+    names = [name for name in PHASE_NOISE_ORDER if name in curves["dbc"]]
+    if len(names) != len(PHASE_NOISE_ORDER) or "total" not in curves["dbc"]:
+        raise ValueError("phase_noise.json lacks a source or the total")
+    figure, axis = plt.subplots(figsize=(7, 4.5), dpi=100)
+    for name in names:
+        axis.semilogx(freq, curves["dbc"][name], linewidth=1,
+                      label=f"{name}, {curves['jitter_ps'][name]:.2f} ps")
+    axis.semilogx(freq, curves["dbc"]["total"], color="black", linewidth=2,
+                  label=f"total, {curves['total_ps']:.2f} ps rms")
+    low = max(min(min(values) for values in curves["dbc"].values()), -190)
+    axis.set_ylim(10 * math.floor(low / 10), 10 * math.ceil(max(curves["dbc"]["total"]) / 10) + 10)
+    axis.set_xlim(freq[0], freq[-1])
+    axis.set_xlabel("offset from 960 MHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Estimated phase noise at 960 MHz, {curves['corner']}, "
+                   f"{curves['amplitude_v']:g} V pk-pk crystal\n"
+                   "estimate from .noise and the ring's ISF, not a periodic noise analysis", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="lower left")
+    figure.text(0.99, 0.005, f"run: {curves['run']}", fontsize=6, ha="right", va="bottom", color="gray")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 LOOP_COLUMNS = ["ref", "fb", "vctrl", "plate", "supply", "ck", "strobe", "win"]
 
 
@@ -68,8 +101,14 @@ def main():
     lock.add_argument("png")
     lock.add_argument("--vdd", type=float, required=True)
     lock.add_argument("--title", default="whole IP on transistors, tt, 960 MHz")
+    noise = figures.add_parser("phase-noise", help="phase noise from a model bench run's phase_noise.json")
+    noise.add_argument("curves", help="phase_noise.json of a model bench run folder")
+    noise.add_argument("png")
     args = parser.parse_args()
 
+    if args.figure == "phase-noise":
+        phase_noise(json.loads(Path(args.curves).read_text()), args.png)
+        return
     if args.figure == "tuning":
         with open(args.table) as stream:
             rows = [(int(row["band"]), float(row["vctrl_v"]), float(row["freq_mhz"])) for row in csv.DictReader(stream)]

@@ -95,6 +95,34 @@ def fold(freq, psd, rate, onto):
     return total
 
 
+def sampled(freq, psd, period, comparison, transitions, onto):
+    """One-sided density of the comparisons' time error that a noise n(t) makes, on onto.
+
+    n has the one-sided density psd and is sampled once a period at each transition (tau, edges):
+    the sample at tau + c T shifts every edge of cycle c whose time within the cycle is in edges.
+    Each comparison weighs its edge by comparison (s), so that a steady error e reads as e. With
+    G_j(f) = comparison sum_k exp(-j 2 pi f t_k), the cyclostationary mean density is
+
+        S(f) = (1/T^2) sum_m S_n(f - m/T) |sum_j G_j(f) exp(j 2 pi (f - m/T) tau_j)|^2
+
+    (two-sided), doubled to one side. A noise slower than the period moves every edge that its
+    transitions shift together, and a white one adds its variance once per sample."""
+    freq, psd = checked(freq, psd, "sampled spectrum")
+    onto = np.asarray(onto, float)
+    if not transitions or period <= 0 or comparison <= 0:
+        raise NoiseError("a sampled noise needs a period, a comparison and one or more transitions")
+    images = np.arange(-int(math.ceil(freq[-1] * period)) - 1, int(math.ceil(freq[-1] * period)) + 2)
+    shifted = onto[None, :] - images[:, None] / period
+    inside = np.abs(shifted) <= freq[-1]
+    level = np.zeros(shifted.shape)
+    level[inside] = resample(freq, psd, np.clip(np.abs(shifted[inside]), freq[0], None), "sampled spectrum") / 2
+    total = np.zeros(shifted.shape, complex)
+    for tau, edges in transitions:
+        gain = comparison * np.sum(np.exp(-2j * math.pi * onto[:, None] * np.asarray(edges, float)[None, :]), axis=1)
+        total += gain[None, :] * np.exp(2j * math.pi * shifted * tau)
+    return 2 * np.sum(level * np.abs(total) ** 2, axis=0) / period ** 2
+
+
 def crystal_dbc(freq, at_10k=CRYSTAL_AT_10K_DBC, floor=CRYSTAL_FLOOR_DBC):
     """The crystal's phase noise in dBc/Hz: 1/f^2 from its value at 10 kHz down to the floor."""
     freq = np.asarray(freq, float)
@@ -190,6 +218,12 @@ def output_density(parts, transfers, grid, name):
         total += resample(part.freq, part.density, grid, f"{name} {part.label}".strip()) \
                  * transfers.magnitude(part.shape, grid)
     return total
+
+
+def part_jitter(part, transfers, band=BAND):
+    """rms jitter (s) at the output of one part over band."""
+    grid = band_grid(band)
+    return math.sqrt(integrate(grid, output_density([part], transfers, grid, part.label), *band))
 
 
 def jitter(sources, transfers, carrier, band=BAND):

@@ -482,3 +482,33 @@ class ReviewCases(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ---- random jitter -----------------------------------------------------------
+
+class Jitter(unittest.TestCase):
+
+    ring = {"f_osc_hz": 960e6, "a2": 100.0, "a3": 1e8, "regulator_psd": [(1e4, 1e-16), (1e8, 1e-16)],
+            "ring_hz_per_v": 2e9}
+
+    def test_ring_sources(self):
+        found = fit.ring_sources(self.ring)
+        self.assertEqual(set(found), {"ring", "regulator"})
+        self.assertEqual(found["ring"][0].shape, "high_pass")
+        self.assertEqual(found["regulator"][0].shape, "high_pass")
+
+    def test_ring_sources_with_a_missing_key_fail(self):
+        for key in self.ring:
+            broken = {name: value for name, value in self.ring.items() if name != key}
+            with self.assertRaises(fit.FitError):
+                fit.ring_sources(broken)
+
+    def test_noise_codes(self):
+        sys.path.insert(0, str(ROOT))
+        from model import params
+        data = params.load(ROOT / "tests/cases/model_params_tt.json")
+        codes = fit.noise_codes(data, {"band": 3, "icp": 5})
+        self.assertEqual((codes["band"], codes["icp"]), (3, 5))
+        # the legs conduct for the case's 200 ps reset width and a few ps of static error in 6.25 ns
+        self.assertAlmostEqual(codes["duty"], 0.2e-9 * 160e6, delta=0.002)
+        self.assertTrue(0.75 < codes["vlock"] < 1.35)

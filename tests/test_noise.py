@@ -75,6 +75,35 @@ class Spectra(unittest.TestCase):
         with self.assertRaises(noise.NoiseError):
             noise.fold(np.geomspace(1e3, 1e9, 10), np.ones(10), 40e6, np.array([1e6, 30e6]))
 
+    def test_sampled_noise_on_every_edge_once_a_cycle(self):
+        # white noise of variance s2, one sample a crystal cycle moving all four edges: a hold at
+        # 40 MHz, 2 s2 / 40 MHz at low offsets
+        period, freq = 25e-9, np.geomspace(1e3, 4e10, 400)
+        edges = [0, period / 4, period / 2, 3 * period / 4]
+        found = noise.sampled(freq, np.full(400, 1e-24 / 4e10), period, period / 4, [(0.0, edges)], np.array([1e4]))
+        self.assertAlmostEqual(found[0] / (2 * 1e-24 * period), 1, delta=1e-3)
+
+    def test_sampled_noise_on_each_edge_alone(self):
+        # a sample at each edge that moves that edge alone is white at the comparison rate
+        period, freq = 25e-9, np.geomspace(1e3, 4e10, 400)
+        edges = [0, period / 4, period / 2, 3 * period / 4]
+        found = noise.sampled(freq, np.full(400, 1e-24 / 4e10), period, period / 4,
+                              [(time, [time]) for time in edges], np.array([1e4, 1e6]))
+        self.assertAlmostEqual(found[0] / (2 * 1e-24 * period / 4), 1, delta=1e-3)
+        self.assertAlmostEqual(found[1] / (2 * 1e-24 * period / 4), 1, delta=1e-3)
+
+    def test_slow_noise_on_two_edges_of_four_counts_a_quarter(self):
+        period, freq = 25e-9, np.geomspace(1e3, 4e10, 400)
+        slow = np.where(freq < 1e6, 1e-20, 1e-40)
+        found = noise.sampled(freq, slow, period, period / 4,
+                              [(period / 4, [period / 4]), (3 * period / 4, [3 * period / 4])], np.array([1e4, 1e5]))
+        self.assertAlmostEqual(found[0] / 1e-20, 0.25, delta=1e-3)
+        self.assertAlmostEqual(found[1] / 1e-20, 0.25, delta=1e-3)
+
+    def test_sampled_without_transitions_fails(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.sampled(np.geomspace(1e3, 1e9, 10), np.ones(10), 25e-9, 6.25e-9, [], np.array([1e4]))
+
     def test_crystal_profile(self):
         dbc = noise.crystal_dbc(np.array([1e4, 2e4, 1e5, 40e6]))
         self.assertAlmostEqual(dbc[0], -150)
@@ -288,6 +317,33 @@ class Picks(unittest.TestCase):
     def test_every_path_names_known_stages(self):
         for names in [*bench.EDGE_PATHS.values(), bench.FEEDBACK, bench.LSRING, bench.OBUF]:
             self.assertTrue(all(name in bench.STAGES for name in names))
+
+
+class Figure(unittest.TestCase):
+
+    def test_phase_noise_plot_needs_every_source(self):
+        import plots
+        freq = list(np.geomspace(1e4, 4e7, 5))
+        curves = {"freq_hz": freq, "dbc": {name: [-120.0] * 5 for name in noise.SOURCES}, "corner": "tt",
+                  "amplitude_v": 0.4, "run": "a run", "jitter_ps": {name: 1.0 for name in noise.SOURCES},
+                  "total_ps": 2.45}
+        with self.assertRaises(ValueError):
+            plots.phase_noise(curves, "/dev/null")
+        curves["dbc"]["total"] = [-112.0] * 5
+        del curves["dbc"]["crystal"]
+        with self.assertRaises(ValueError):
+            plots.phase_noise(curves, "/dev/null")
+
+    def test_phase_noise_plot_is_written(self):
+        import plots
+        freq = list(np.geomspace(1e4, 4e7, 5))
+        curves = {"freq_hz": freq, "dbc": {name: [-120.0] * 5 for name in [*noise.SOURCES, "total"]},
+                  "corner": "tt", "amplitude_v": 0.4, "run": "a run", "jitter_ps": {name: 1.0 for name in noise.SOURCES},
+                  "total_ps": 2.45}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "phase_noise.png"
+            plots.phase_noise(curves, path)
+            self.assertGreater(path.stat().st_size, 1000)
 
 
 class Files(unittest.TestCase):
