@@ -1805,7 +1805,6 @@ def review(params, lines=print):
 
 JITTER_CORNER = "tt"
 JITTER_RATIO = 6
-JITTER_SOURCES = ("ring", "regulator", "reference", "pump", "divider", "crystal")
 
 
 def noise_codes(params, row):
@@ -1847,6 +1846,7 @@ def random_jitter(params, row, where, folder, cpu):
     before = cpu_seconds()
     ring = ring_noise.measure(where, Path(folder) / "ring_noise")
     cpu["ring_noise"] = round(cpu_seconds() - before, 1)
+
     common = {**ring_sources(ring), "pump": found["pump"], "divider": found["divider"],
               "crystal": model_noise.crystal_parts(params["crystal_hz"])}
     each = {amplitude: analysis.jitter_rms(params, JITTER_RATIO, row["icp"],
@@ -1854,6 +1854,7 @@ def random_jitter(params, row, where, folder, cpu):
             for amplitude, reference in found["reference"].items()}
     amplitude, _ = noise.worst({key: value["total_s"] for key, value in each.items()})
     result = each[amplitude]
+
     transfers = model_noise.model_transfers(params, JITTER_RATIO, row["icp"])
     parts = {"reference": found["reference"][amplitude]["parts"].values(), "pump": found["pump"],
              "divider": found["divider"]}
@@ -1881,8 +1882,8 @@ def report_jitter(result, amplitude, lines=print):
     lines("note: jitter_rms_ps and the jitter_*_ps lines are an estimate of random jitter, from .noise of each "
           "block at its switching point and the ring's impulse sensitivity function, through the fitted loop")
     lines(f"note: random jitter at {amplitude:g} V pk-pk crystal, the worse of the two amplitudes")
-    for name in JITTER_SOURCES:
-        lines(f"jitter_{name}_ps = {result['each_s'][name] * 1e12:.4g}")
+    for name, value in result["each_s"].items():
+        lines(f"jitter_{name}_ps = {value * 1e12:.4g}")
     lines(f"jitter_rms_ps = {result['total_s'] * 1e12:.4g}")
 
 

@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 # ============================================================================
 # noise.py  Noise decks of the random-jitter estimate
 # ============================================================================
@@ -349,9 +350,10 @@ STAGES = {stage.name: stage for stage in [
     Stage("dcc_out_b", "dcc", cut(("XMobn", "XMobp"), "db2", "x"), "ab"),
 
     # doubler 1: the mux on a, then the delay that moves the mux to ab
-    Stage("dbl1_mux_a", "dbl1", merged({**cut(("XMnanb", "XMnapb"), "a", "x"), **cut(("XMnana", "XMnapa"), "selb", "hi")}, DBL1_PINS), "n1"),
-    Stage("dbl1_g", "dbl1", merged({**cut(("XMngn1", "XMngn4", "XMngpa"), "n1", "x"),
-                             **cut(("XMngn2", "XMngn3", "XMngpb"), "n2", "hi")}, DBL1_PINS), "g"),
+    Stage("dbl1_mux_a", "dbl1", merged(cut(("XMnanb", "XMnapb"), "a", "x"), cut(("XMnana", "XMnapa"), "selb", "hi"),
+                                       DBL1_PINS), "n1"),
+    Stage("dbl1_g", "dbl1", merged(cut(("XMngn1", "XMngn4", "XMngpa"), "n1", "x"),
+                                   cut(("XMngn2", "XMngn3", "XMngpb"), "n2", "hi"), DBL1_PINS), "g"),
     Stage("dbl1_restore_nand", "dbl1", merged(cut(("XMgb1n", "XMgb1p"), "g", "x"), DBL1_PINS), "gr1"),
     Stage("dbl1_restore", "dbl1", merged(cut(("XMgb2n", "XMgb2p"), "gr1", "x"), DBL1_PINS), "gr"),
     Stage("dbl1_ramp", "dbl1", merged(cut(("XMrst",), "gr", "x"), DBL1_PINS), "r", kind="ramp", trip="dbl1_compare"),
@@ -359,35 +361,35 @@ STAGES = {stage.name: stage for stage in [
     Stage("dbl1_clock_gate", "dbl1", merged(cut(("XMckgnb", "XMckgpb"), "co", "x"), DBL1_PINS), "ckb"),
     Stage("dbl1_clock", "dbl1", merged(cut(("XMckn", "XMckp"), "ckb", "x"), DBL1_PINS), "ck"),
     # The slave's hold inverters keep their pre-edge data, so s is a static function of the clock.
-    Stage("dbl1_slave", "dbl1", merged({**cut(("XMsanc", "XMsbnc", "XMskapc", "XMskbpc"), "ck", "x"),
-                                 **cut(("XMsapc", "XMsbpc", "XMskanc", "XMskbnc"), "ckb", "xb"),
-                                 **cut(("XMsan", "XMsap"), "mb", "hi"), **cut(("XMsbn", "XMsbp"), "ma", "lo"),
-                                 **cut(("XMskan", "XMskap"), "sb", "lo"), **cut(("XMskbn", "XMskbp"), "s", "hi")}, DBL1_MASTER),
-          "s"),
+    Stage("dbl1_slave", "dbl1", merged(cut(("XMsanc", "XMsbnc", "XMskapc", "XMskbpc"), "ck", "x"),
+                                       cut(("XMsapc", "XMsbpc", "XMskanc", "XMskbnc"), "ckb", "xb"),
+                                       cut(("XMsan", "XMsap"), "mb", "hi"), cut(("XMsbn", "XMsbp"), "ma", "lo"),
+                                       cut(("XMskan", "XMskap"), "sb", "lo"), cut(("XMskbn", "XMskbp"), "s", "hi"),
+                                       DBL1_MASTER), "s"),
     Stage("dbl1_select", "dbl1", merged(cut(("XMseln", "XMselp"), "sb", "x"), DBL1_PINS), "sel"),
-    Stage("dbl1_mux_select", "dbl1", merged({**cut(("XMnana", "XMnapa"), "selb", "x"), **cut(("XMnanb", "XMnapb"), "a", "hi")}, DBL1_PINS),
-          "n1"),
+    Stage("dbl1_mux_select", "dbl1", merged(cut(("XMnana", "XMnapa"), "selb", "x"), cut(("XMnanb", "XMnapb"), "a", "hi"),
+                                            DBL1_PINS), "n1"),
 
     # doubler 2, fast path of the XOR
     Stage("dbl2_in", "dbl2", cut(("XMt1n", "XMt1p"), "g", "x"), "gi"),
     Stage("dbl2_true", "dbl2", cut(("XMt2n", "XMt2p"), "gi", "x"), "gt"),
-    Stage("dbl2_nand", "dbl2", {**cut(("XMnanb", "XMnapb"), "gt", "x"), **cut(("XMnana", "XMnapa"), "ea", "hi")}, "n1"),
-    Stage("dbl2_out", "dbl2", {**cut(("XMnyn1", "XMnyn4", "XMnypa"), "n1", "x"),
-                               **cut(("XMnyn2", "XMnyn3", "XMnypb"), "n2", "hi")}, "y"),
+    Stage("dbl2_nand", "dbl2", merged(cut(("XMnanb", "XMnapb"), "gt", "x"), cut(("XMnana", "XMnapa"), "ea", "hi")), "n1"),
+    Stage("dbl2_out", "dbl2", merged(cut(("XMnyn1", "XMnyn4", "XMnypa"), "n1", "x"),
+                                     cut(("XMnyn2", "XMnyn3", "XMnypb"), "n2", "hi")), "y"),
 
     # level shifter to vdd
     Stage("lsref_in", "lsref", cut(("XMn1", "XMp1"), "in", "x"), "mid"),
     Stage("lsref_out", "lsref", cut(("XMn2", "XMp2"), "mid", "x"), "out"),
 
     # PFD, reference side to upb and feedback side to dnb; each keeper holds its pre-edge level
-    Stage("pfd_ref_state", "pfd", merged({**cut(("XMus1",), "ref", "x"), **cut(("XMuk1", "XMuk2"), "chain1_up", "lo")}, PFD_REF_PINS),
-          "state_up"),
+    Stage("pfd_ref_state", "pfd", merged(cut(("XMus1",), "ref", "x"), cut(("XMuk1", "XMuk2"), "chain1_up", "lo"),
+                                         PFD_REF_PINS), "state_up"),
     Stage("pfd_ref_chain1", "pfd", merged(cut(("XMu1n", "XMu1p"), "state_up", "x"), PFD_REF_PINS), "chain1_up"),
     Stage("pfd_ref_chain2", "pfd", merged(cut(("XMu2n", "XMu2p"), "chain1_up", "x"), PFD_REF_PINS), "chain2_up"),
     Stage("pfd_ref_chain3", "pfd", merged(cut(("XMu3n", "XMu3p"), "chain2_up", "x"), PFD_REF_PINS), "chain3_up"),
     Stage("pfd_ref_upb", "pfd", merged(cut(("XMu4n", "XMu4p"), "chain3_up", "x"), PFD_REF_PINS), "upb"),
-    Stage("pfd_fb_state", "pfd", merged({**cut(("XMds1",), "fb", "x"), **cut(("XMdk1", "XMdk2"), "chain1_dn", "lo")}, PFD_FB_PINS),
-          "state_dn"),
+    Stage("pfd_fb_state", "pfd", merged(cut(("XMds1",), "fb", "x"), cut(("XMdk1", "XMdk2"), "chain1_dn", "lo"),
+                                        PFD_FB_PINS), "state_dn"),
     Stage("pfd_fb_chain1", "pfd", merged(cut(("XMd1n", "XMd1p"), "state_dn", "x"), PFD_FB_PINS), "chain1_dn"),
     Stage("pfd_fb_chain2", "pfd", merged(cut(("XMd2n", "XMd2p"), "chain1_dn", "x"), PFD_FB_PINS), "chain2_dn"),
     Stage("pfd_fb_chain3", "pfd", merged(cut(("XMd3n", "XMd3p"), "chain2_dn", "x"), PFD_FB_PINS), "chain3_dn"),
@@ -402,9 +404,10 @@ STAGES = {stage.name: stage for stage in [
     # frozen as an inverter whose pull-up takes the clock in place of y1.
     Stage("div_clockb", "div", merged(cut(("XMckap", "XMckan"), "ck", "x"), DIV_PINS), "clockb"),
     Stage("div_clock", "div", merged(cut(("XMckbp", "XMckbn"), "clockb", "x"), DIV_PINS), "clock"),
-    Stage("div_q1b", "div", merged({**cut(("XMc1n2",), "clock", "x"), **cut(("XMc1p",), "y1", "x"),
-                             **cut(("XMc1n1",), "y1", "hi")}, DIV_PINS), "q1b"),
-    Stage("div_fb", "div", merged({**cut(("XMobp", "XMobn"), "fbp", "x"), **cut(("XMxbp", "XMxbn"), "fbb", "hi")}, DIV_PINS), "fb"),
+    Stage("div_q1b", "div", merged(cut(("XMc1n2",), "clock", "x"), cut(("XMc1p",), "y1", "x"),
+                                   cut(("XMc1n1",), "y1", "hi"), DIV_PINS), "q1b"),
+    Stage("div_fb", "div", merged(cut(("XMobp", "XMobn"), "fbp", "x"), cut(("XMxbp", "XMxbn"), "fbb", "hi"),
+                                  DIV_PINS), "fb"),
 
     # output buffer
     Stage("obuf_gate", "obuf", cut(("XMgp1", "XMgn1"), "in", "x"), "gate"),
@@ -412,8 +415,6 @@ STAGES = {stage.name: stage for stage in [
     Stage("obuf_drive3", "obuf", cut(("XMs3p", "XMs3n"), "drive2", "x"), "drive3"),
     Stage("obuf_out", "obuf", cut(("XMs4p", "XMs4n"), "drive3", "x"), "out"),
 ]}
-
-
 
 
 # ============================================================================
@@ -583,12 +584,10 @@ class Placed:
         return self.ports.get(net) or f"{self.prefix}.{net}"
 
 
-def quad_places():
-    """The quadrupler's cells in corner.quad_lines, as vectors of the top level."""
+def quad_places(lines):
+    """The quadrupler's cells in the deck lines of corner.quad_lines, as vectors of the top level."""
     text = (ROOT / "levels/quad.sp").read_text()
-    top = dict(zip(subcircuit(text, "quad")[0].split()[2:], "xin enable qrstb dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 dly0 dly1 dly2 dly3 "
-                                       "dly4 dly5 dly6 dly7 dly8 dly9 vref_q ib_ldoq ib_dly ib_dcc ref clk40 "
-                                       "vdd 0".split()))
+    top = instance_nets("\n".join(lines), "Xquad", subcircuit(text, "quad")[0].split()[2:])
     places = {}
     for block, instance in (("sqbuf", "Xsq"), ("dcc", "Xdcc"), ("dbl1", "Xd1"), ("dbl2", "Xd2"), ("lsref", "Xlsy")):
         nets = instance_nets(text, instance, cell_ports(block))
@@ -627,7 +626,7 @@ def quad_transient(where, folder, codes, amplitude, stages):
     lines = corner.quad_lines(where, codes["dcc"], codes["dly"], detector=False, amplitude=amplitude)
     lines = [f"Vqrstb qrstb 0 pwl(0 0 {QUAD_RELEASE:g} 0 {QUAD_RELEASE + 0.1e-9:g} {where['vdd']:g})"
              if line.startswith("Vqrstb ") else line for line in lines]
-    places = quad_places()
+    places = quad_places(lines)
     vectors = {"xtal", "xquad.vq"}
     for stage in stages:
         place = places[stage.block]
@@ -973,3 +972,46 @@ def measure_sources(where, folder, codes):
             model_noise.Part(freq, duty_weighted(on, off, codes["duty"]) - off, "vctrl", "the pump's legs")]
     rows = {name: result.row() for name, result in stages.items()}
     return {"reference": reference, "divider": divider, "pump": pump, "stages": rows, "sqbuf": table}
+
+
+# ============================================================================
+# command line
+# ============================================================================
+
+def main():
+    """The noise decks alone at one corner, on the loop of a parameter file: every stage's jitter
+    and the reference, pump and divider parts at the output. The ring's part is ring_noise's."""
+    import argparse
+    import json
+
+    import fit
+    from model import noise as shaping
+    from model import params as model_params
+    parser = argparse.ArgumentParser(description="noise decks of the random-jitter estimate")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--params", default=str(ROOT / "model/nominal_tt.json"), help="the loop's parameter file")
+    parser.add_argument("--dir", help="run folder (default build/run/noise_CORNER)")
+    args = parser.parse_args()
+    where = spice.corner(args.corner)
+    folder = Path(args.dir or ROOT / "build/run" / f"noise_{where['name']}")
+    params = model_params.load(args.params)
+    row = fit.figures(params)[RATIO]
+    try:
+        found = measure_sources(where, folder, fit.noise_codes(params, row))
+    except (spice.SimulationError, measure.MeasureError, NoiseError) as error:
+        sys.exit(f"noise decks failed: {error}")
+    transfers = shaping.model_transfers(params, RATIO, row["icp"])
+    print("note: every figure below is an estimate from .noise at each stage's switching point")
+    for name, values in found["stages"].items():
+        print(f"{name}_ps = {values['jitter_s'] * 1e12:.4g}")
+    for amplitude, reference in found["reference"].items():
+        for name, part in reference["parts"].items():
+            print(f"reference_{amplitude:g}v_{name.replace(' ', '_')}_ps = {shaping.part_jitter(part, transfers) * 1e12:.4g}")
+    for part in found["pump"] + found["divider"]:
+        label = re.sub(r"\W+", "_", part.label).strip("_")
+        print(f"{label}_ps = {shaping.part_jitter(part, transfers) * 1e12:.4g}")
+    (folder / "stages.json").write_text(json.dumps(found["stages"], indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -20,6 +20,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def lock_transient(time, wave, ref, fb, vdd, path, title="transistor loop, tt, 960 MHz"):
     pairs = measure.phase_errors(ref, fb)
@@ -80,7 +82,10 @@ def phase_noise(curves, path):
                    "estimate from .noise and the ring's ISF, not a periodic noise analysis", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
-    figure.text(0.99, 0.005, f"run: {curves['run']}", fontsize=6, ha="right", va="bottom", color="gray")
+    run = Path(curves["run"])
+    if run.is_absolute() and run.is_relative_to(ROOT):
+        run = run.relative_to(ROOT)
+    figure.text(0.99, 0.005, f"run: {run}", fontsize=6, ha="right", va="bottom", color="gray")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
