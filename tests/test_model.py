@@ -570,9 +570,10 @@ class Figures(unittest.TestCase):
         data["quad"]["1.2"]["residual_s"] = [2 * r for r in data["quad"]["1.2"]["residual_s"]]
         self.assertAlmostEqual(analysis.spur_40mhz_sum_dbc(data, 6, 5, "1.2") - base, 20 * math.log10(2), delta=0.05)
 
-    def test_jitter_rms_is_not_built(self):
-        with self.assertRaises(NotImplementedError):
-            analysis.jitter_rms(PARAMS, 6, 5)
+    def test_jitter_rms_without_its_sources_fails(self):
+        from model import noise
+        with self.assertRaises(noise.NoiseError):
+            analysis.jitter_rms(PARAMS, 6, 5, {})
 
 
 if __name__ == "__main__":

@@ -71,10 +71,11 @@ The logic's testbench and the parameter fit are written against a fixed interfac
 | `step_response(..., band, amplitude, vctrl0, plate0, dly, dcc, ofs, first_edge, pump_after_first_fb)` | The transistor run's own start. Without dly and dcc the trims sit at their best codes with the step residue removed |
 | `supply_jitter_sum_pp`, `spur_40mhz_sum_dbc` | The same figures by harmonic balance of the sampled loop, for the cross-checks |
 | `python3 -m model.figures PARAMS.json`     | Prints band, lock point, K, crossover, margin, supply jitter and spur for each ratio |
+| `jitter_rms(params, ratio, icp, sources)`  | Random jitter from measured noise sources, each a list of `model.noise.Part`, through the loop at that ratio and pump code; model/noise.py holds the shaping, integration and the sampled reference edges (DUBRA random jitter, section 1) |
 
 `Loop.step` raises ValueError when `enable` is low, because no strobe exists then, and when a
-control is out of its range. `jitter_rms` raises NotImplementedError: random jitter needs the
-ring's impulse sensitivity function and .noise sources, which no deck measures yet.
+control is out of its range. `jitter_rms` raises model.noise.NoiseError when a source is missing,
+unknown, not finite or short of the band.
 
 ## 4. Accuracy
 
