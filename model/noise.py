@@ -106,7 +106,8 @@ def sampled(freq, psd, period, comparison, transitions, onto):
         S(f) = (1/T^2) sum_m S_n(f - m/T) |sum_j G_j(f) exp(j 2 pi (f - m/T) tau_j)|^2
 
     (two-sided), doubled to one side. A noise slower than the period moves every edge that its
-    transitions shift together, and a white one adds its variance once per sample."""
+    transitions shift together, and a white one adds its variance once per sample. Below the
+    spectrum's lowest frequency the density is taken as flat, and above its highest as zero."""
     freq, psd = checked(freq, psd, "sampled spectrum")
     onto = np.asarray(onto, float)
     if not transitions or period <= 0 or comparison <= 0:
