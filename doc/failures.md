@@ -204,3 +204,20 @@ The rows below come from the logic bench on the model's test parameters
 | With standby written on the first strobe edge out of reset and cleared 120 cycles later, the loop closed at dly 0x000 instead of the cold-start code 0x0ff, and phase lock took 27 538 cycles against 15 154 | dly was reset to 0 and took its cold-start code only on an edge that left IDLE with start high and standby low. start is high from reset, so on that first edge the standby write sent the sequencer straight to STANDBY and the load never happened | dly is reset to 0x0ff, and IDLE still reloads it when start returns before calibration has finished | first_strobe_after_reset |
 | On the fitted typical parameters, the case with ε 100 ps beyond dcc's range did not set cal_fail within 48 000 cycles, and the ε +200 ps cold start locked with an edge 40.7 ps off, needing 18 more windows to reach 15 ps | dcc's pattern is blind while the ΔT1 error exceeds ε, and the three-to-one loop holds the ΔT1 error at ε. After each dcc step dly had to follow one fine step a window, and the fitted fine step (2.76 ps) is under half the dcc step (5.96 ps), where the earlier test file had 8.9 against 7 ps. The search took only its first dcc step, and tracking then moved ε about 2.8 ps a window | Every dcc step moves dly by DCC_TO_FINE_Q4 / 16 fine codes per dcc code (35, from dcc_step_s / fine_step_s), in the search and in tracking. cal_fail now sets at 16 761 cycles, and every cold start is within 15 ps at lock | cal_fail_flagged_and_standby_relock and cold_start_edge_errors_high, on model/nominal_tt.json |
 | After the fit moved to the extracted ring, standby_during_band_search failed before its slow-ring part started: its set-up needs band 0 at twice the rate of the stored band, and N = 6's band 2 now sits only 1.68 times below band 0. With the set-up relaxed to three fb edges a cycle, the logic saw about 2.4 edges a cycle, took some cycles as three and resumed without a search | The extracted ring's bands lie closer together than the schematic's near the top, so the case's construction no longer held at N = 6. The logic was right both times: fb that gives three edges in a cycle is running | The slow-ring part uses N = 4, whose band 5 lies 2.7 times below band 0, with the original set-up of at most two edges a cycle. The case passes | `make logic` on model/nominal_tt.json from the extracted ring |
+
+## 13. Random-jitter estimate
+
+The rows below come from the noise decks of the model bench (benches/noise.py), run at tt through
+`python3 benches/noise.py --corner tt` or a scratch script that calls its `measure_sources` on the
+loop of model/nominal_tt.json, and at the end through `signoff sim signoff/dubra.toml model
+--corner tt`.
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| The reference path takes 4.73 ps of random jitter against its 3.5 ps share, at 0.4 V pk-pk (4.64 ps of total at 1.2 V pk-pk) | The squaring buffer's gain stage sees the crystal at 0.047 V/ns (3.29 ps), dbl1's comparator meets its ramp at 0.14 V/ns with 30 nV/√Hz and flicker below 1 MHz (2.66 ps with the ramp), and dcc's two ramps add 1.5 ps each | Not fixed; no circuit was changed for the estimate. Halving the noise power of the comparator, the gain stage and the two ramps would bring the share to about 3.5 ps. The total, 5.53 ps, meets 10 ps and the 7 ps stretch | `signoff sim signoff/dubra.toml model --corner tt` on b61cafc |
+| Every DC sweep point and operating point of a frozen deck fell back to gmin stepping, so a sweep of dbl1 took 25 to 30 s | The bias cell's operating point does not converge by Newton alone; a deck of the bias cell by itself showed the same | rshunt of 1 Gohm, which adds no noise in ngspice and sits below 1 kHz on any node of 0.2 pF or more; the switching point is found from a slow transient sweep and a few operating points | scratch decks of the bias cell and of dbl1_clock at tt |
+| A frozen stage's operating point read frz at 0 V after its level was set, and the divider's clock stage read 0.82 and 1.80 V at inputs 1 nV apart | When gmin and source stepping fail, ngspice falls back to a transient operating point, which takes the source's PWL value at time 0, not its DC value | The PWL is set to the level with the DC value, and a point whose frz is not at the level fails | the div_clock deck at tt |
+| Some frozen points of dbl1 and the divider took 10 to 600 s each, in the transient operating point | With a clock at mid swing, the latches and flops downstream of the frozen stage are metastable | Their data are held at fixed levels in every frozen deck of dbl1 and the divider, with data and hold agreeing on one state; with the two in conflict a point still took three times longer | the dbl1_slave, dbl1_clock_gate and div_q1b decks at tt |
+| The squaring buffer's gain stage read 58.7 ps a switching at 0.4 V pk-pk | ngspice refers the output's noise to the crystal source through the coupling, whose 20 kohm bias network blocks it at low frequencies (gain 0.07 at 10 kHz) | A self-biased stage refers its output's noise through the peak of its gain from the source, the gain that the signal sees; 5.14 ps | the sqbuf_gain deck at tt, both amplitudes |
+| dbl1's comparator read 55 ps a switching from its output's noise over its output slope | The comparator slews through its switching point, so its frozen gain of 47 and its 22 to 25 MHz pole count noise that its edge never sees | Below 1 / (2π T) the noise referred to the input over the input's slope, above it the output's noise over the switching interval T; 6.7 ps | the dbl1_compare deck at tt |
+| The noise decks took 124 to 144 CPU-seconds at tt against the 120 allowed | dbl1's frozen decks with a latch in conflict needed three times longer a point, and the sweep through the clock's mid swing took 8 s of a deck | Data and hold of the held latches agree (the row above); 101.7 to 119.5 s | scratch runs of measure_sources, then the model bench at tt |

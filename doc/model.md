@@ -49,7 +49,7 @@ commit. The project rows of section 4 are marked P1 to P4.
 | relock_ratio             | ≤ 2 µs         | 0.550 µs    | 0.525 µs    | 0.575 µs    |
 | relock_standby           | ≤ 1 µs         | 0.600 µs    | 0.700 µs    | 0.600 µs    |
 | spur_40m (stretch)       | ≤ −40 dBc      | −50.24 dBc  | −53.17 dBc  | −46.15 dBc  |
-| jitter_rms, tt only      | ≤ 10 ps        | not printed | not run     | not run     |
+| jitter_rms, tt only      | ≤ 10 ps        | 5.53 ps, estimate | not run | not run   |
 | lockdet_window_lag (P1)  | 250 to 400 ps  | 317.9 ps    | 353.0 ps    | 284.5 ps    |
 | lockdet_window_lead (P1) | 250 to 400 ps  | 319.6 ps    | 356.5 ps    | 286.2 ps    |
 | dbl1_fine_overlap (P2)   | > 0 ps         | 185.0 ps    | 200.0 ps    | 167.1 ps    |
@@ -76,9 +76,9 @@ With PUMP_GAIN at 671 (commit 22288e5) the same corners gave crossovers of 5.44 
 supply jitter of 31.74 to 37.86 ps. The fitted gain of 797 puts every crossover near the plan's
 7 MHz.
 
-jitter_rms is not printed at any corner, because the model's random-jitter estimate (.noise
-sources and the ring's impulse sensitivity) is not built. Its row and its stretch row fail as not
-measured.
+jitter_rms is an estimate from .noise of every block and the ring's impulse sensitivity, made at
+tt only. Its figure is from a later run, `signoff sim signoff/dubra.toml model --corner tt` on
+commit b61cafc (DUBRA random jitter, section 3).
 
 ## 4. Review cases
 
