@@ -175,9 +175,9 @@ the first two rows ran side by side.
 | commit 02940da, section 3 | near 6 on 8 cores | 743 s | 92.7 s | 71.6 s |
 
 The estimate adds about 3 CPU-minutes to the bench at tt, and nothing at ss and ff, where it
-does not run. Of the
-noise decks' 92.7 s in the last run, the 51 frozen stages took 66.3 s (dbl1's eleven 0.9 to
-3.3 s each), and the four block transients and the pump's two `.noise` runs the rest.
+does not run. Of the noise decks' 92.7 s in the last run, the 51 frozen stages took 66.3 s
+(dbl1's eleven 0.9 to 3.3 s each), and the four block transients and the pump's two `.noise`
+runs the rest.
 
 ## 5. Reference path over its budget
 
