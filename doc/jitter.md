@@ -15,13 +15,13 @@ it prints no jitter figure, since the specification gives the row at typical onl
 Each source is turned into a density of time error where it enters the loop, and the fitted loop
 of the model (ratio 6, the logic's pump code, the band and lock point at 960 MHz) carries it to
 the output. The table below gives what is simulated for each source and how it reaches the
-output, with L the open loop in time units and Z, R(s) and K the filter, the regulator's
-response from vctrl to vreg_r and the ring's gain.
+output, with L the open loop in time units, R(s) the regulator's response from vctrl to vreg_r,
+K the ring's gain d ln f / dV of the model and K_v its gain in Hz/V from ring_noise.
 
 | Source | Simulated | Enters as | Transfer to the output |
 |--------|-----------|-----------|------------------------|
 | ring | ring_noise: ISF from charge kicks and .noise at 16 frozen points of the cycle | a2/f² + a3/f³, rad²/Hz | 1/(1 + L) |
-| regulator | ring_noise: .noise of the ring's regulator at vreg_r, vctrl quiet | K² f_osc² S_v / f² | 1/(1 + L) |
+| regulator | ring_noise: .noise of the ring's regulator at vreg_r, vctrl quiet | K_v² S_v / f², rad²/Hz | 1/(1 + L) |
 | reference | .noise of every switching stage of sqbuf, dcc, dbl1, dbl2, lsref and the PFD's ref side, each with the bias cell and the quadrupler's regulator | time error of the comparisons | L/(1 + L) |
 | pump | .noise of vctrl with the filter and the regulator's input on it, the pump's legs into vctrl and on dump | V²/Hz on vctrl | R(s) K / s / (1 + L) |
 | divider | .noise of the switching stages of the divider, the PFD's fb side, lsring and obuf | time error | L/(1 + L) for the divider and fb side, 1/(1 + L) for lsring, 1 for obuf |
