@@ -59,6 +59,8 @@ block decks at the crossings, section 1).
 | The first drawn ring had 12 via3 outside met4 (m4.3, KLayout) and 9 via2 within 0.1 µm of capm (capm.8, Magic) | The met4 strips stopped 0.3 µm inside the lowest capacitor while its via3 rows start 0.15 µm in, and Magic measures via2 with its 0.04 µm surround, so 0.12 µm drawn reads as 0.08 µm | Strips run to the capacitor's edge, and each tab's via2 sits 0.16 µm from capm | the same command |
 | The nodes' mutual wiring capacitances differed, 1.39 fF for n2 to n3 and n3 to osc against 1.12 fF for osc to n2 | Neighbouring banks share about 0.3 fF across each column edge, and the two end banks have no neighbour outside | A met4 vss line at every column edge, so each bank sees ground on both sides; now 1.09 to 1.10 fF for each pair | `signoff extract build/ring_scratch.toml ring` |
 | The whole CI run took 207.6 CPU-minutes against 200 once the ring was extracted and signed off on its own | ringcell added about 10 CPU-minutes, and the extracted ring made the ring bench and the loop's IP runs slower, while the model bench's cuts saved about 9 | The ring bench measures each band at the window's two ends only (16 points a run, not 32), since its gain near vmid was printed and judged nowhere. At tt it takes 3.5 CPU-minutes for both temperatures against about 7.7, with the same band margins | `.ci/run` on a clean clone of 0005ece; `signoff sim signoff/dubra.toml ring --corner tt -j 2` after the cut |
+| The lasting phase shift of a charge kick, read against the period of the same run before its first kick, came out up to 0.49 ps per kick in a run whose kicks carried no charge | The unkicked period still moved by 1.7 × 10⁻⁴ over 60 ns after the start as the loads settled, and the error grows with the distance from the stretch that gave the period | Each kicked run is read crossing by crossing against a run with the same pulses at zero charge, which takes the same breakpoints. The delays within a window now spread by 1.0 to 1.5 % of the rms shift | scratch runs of the kick transient at tt (band 2, extracted ring), then `python3 benches/ring_noise.py --corner tt` |
+| One kick read 0.23 ps of spread among the crossings of its window | Its pulse overlapped a rising osc crossing, which took part of the kick's shift, and the window closed at the kick's centre | Windows close 10 ps before each kick starts | the same scratch runs at tt |
 
 ## 4. Divider and output buffer
 
@@ -241,3 +243,20 @@ reset (the supply-ramp datasheet, section 1).
 | At ff, 125 °C, 1.71 V strobe ran fast while vreg_q came up: after one edge at 2.85 µs (rail 0.49 V) and a gap of 3.16 µs, its periods from 6.01 µs were 37.5, 21.1, 21.9, 22.9, 23.4, 23.9, 24.2 and 24.4 ns, and it was clean only from 6.21 µs. The logic would count nine edges ahead of the clean cycles, seven unclean cycles among the 16 | vreg_q rose from 0.59 to 0.92 V over those 200 ns, and the quadrupler's and strobe's delays shrink by 1 to 4 ns a cycle as it rises. The logic's gate counts edges and does not look at their spacing | Not fixed, for the same reason as the release gate above. The counted cycles are never shorter than 21 ns, which the logic's timing takes | `make ramp CORNER=ff TEMP=125 VDD=1.71` |
 | At ss, −40 °C strobe gave one full-swing pulse of 0.21 µs at 5.38 µs, with the rail at 0.92 V and the quadrupler still off (vreg_q 3 mV), then nothing until 8.51 µs. The logic would count it, so three edges come ahead of the clean cycles and one unclean cycle falls among the 16 that it counts | Not traced in full. Until the rail reaches about 0.95 V clk40 sits at 0.3 to 0.45 V with its input low, and it falls to 0 V by 5.59 µs, where strobe falls too. The likely cause is the hvt input PMOS of clk40's level shifter, which cannot pull the middle node up below its threshold at ss, −40 °C, while strobe's standard devices resolve from clk40's level first | Not fixed. The count's two synchronizer edges absorb most of it, and the release gate above is the larger fault. A keeper on lsref's middle node would change the ref path's edges, which the quadrupler's trims are fitted to | `make ramp CORNER=ss TEMP=-40` |
 | With the enable pin on the rail the logic's asynchronous reset, enable low, is never asserted, so its flops power up in an unknown state | The logic has no power-on reset of its own, and a pin that follows the rail is high at every rail voltage | Not fixed. The enable pin must be held low until the rail is up, or the logic needs a power-on reset | reading of the logic's reset against the deck |
+
+## 14. Random-jitter estimate
+
+The rows below come from the noise decks of the model bench (benches/noise.py), run at tt through
+`python3 benches/noise.py --corner tt` or a scratch script that calls its `measure_sources` on the
+loop of model/nominal_tt.json, and at the end through `signoff sim signoff/dubra.toml model
+--corner tt`.
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| The reference path takes 4.73 ps of random jitter against its 3.5 ps share, at 0.4 V pk-pk (4.64 ps of total at 1.2 V pk-pk) | The squaring buffer's gain stage sees the crystal at 0.047 V/ns (3.29 ps), dbl1's comparator meets its ramp at 0.14 V/ns with 30 nV/√Hz and flicker below 1 MHz (2.66 ps with the ramp), and dcc's two ramps add 1.5 ps each | Not fixed; no circuit was changed for the estimate. Halving the noise power of the comparator, the gain stage and the two ramps would bring the share to about 3.5 ps. The total, 5.53 ps, meets 10 ps and the 7 ps stretch | `signoff sim signoff/dubra.toml model --corner tt` on b61cafc |
+| Every DC sweep point and operating point of a frozen deck fell back to gmin stepping, so a sweep of dbl1 took 25 to 30 s | The bias cell's operating point does not converge by Newton alone; a deck of the bias cell by itself showed the same | rshunt of 1 Gohm, which adds no noise in ngspice and sits below 1 kHz on any node of 0.2 pF or more; the switching point is found from a slow transient sweep and a few operating points | scratch decks of the bias cell and of dbl1_clock at tt |
+| A frozen stage's operating point read frz at 0 V after its level was set, and the divider's clock stage read 0.82 and 1.80 V at inputs 1 nV apart | When gmin and source stepping fail, ngspice falls back to a transient operating point, which takes the source's PWL value at time 0, not its DC value | The PWL is set to the level with the DC value, and a point whose frz is not at the level fails | the div_clock deck at tt |
+| Some frozen points of dbl1 and the divider took 10 to 600 s each, in the transient operating point | With a clock at mid swing, the latches and flops downstream of the frozen stage are metastable | Their data are held at fixed levels in every frozen deck of dbl1 and the divider, with data and hold agreeing on one state; with the two in conflict a point still took three times longer | the dbl1_slave, dbl1_clock_gate and div_q1b decks at tt |
+| The squaring buffer's gain stage read 58.7 ps a switching at 0.4 V pk-pk | ngspice refers the output's noise to the crystal source through the coupling, whose 20 kohm bias network blocks it at low frequencies (gain 0.07 at 10 kHz) | A self-biased stage refers its output's noise through the peak of its gain from the source, the gain that the signal sees; 5.14 ps | the sqbuf_gain deck at tt, both amplitudes |
+| dbl1's comparator read 55 ps a switching from its output's noise over its output slope | The comparator slews through its switching point, so its frozen gain of 47 and its 22 to 25 MHz pole count noise that its edge never sees | Below 1 / (2π T) the noise referred to the input over the input's slope, above it the output's noise over the switching interval T; 6.7 ps | the dbl1_compare deck at tt |
+| The noise decks took 124 to 144 CPU-seconds at tt against the 120 allowed | dbl1's frozen decks with a latch in conflict needed three times longer a point, and the sweep through the clock's mid swing took 8 s of a deck | Data and hold of the held latches agree (the row above); 101.7 to 119.5 s | scratch runs of measure_sources, then the model bench at tt |
