@@ -16,7 +16,11 @@ test:
 signoff: layout | build
 	@status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).txt || status=1; \
+	    signoff run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1 & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	    cat build/signoff-$$(basename $$config .toml).txt; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -q -E 'SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
