@@ -109,9 +109,13 @@ yet, the row of signoff/pending that holds it is named.
        logic's reset follows 16 clean strobes.
      - bias deck start-up on a 10 µs supply ramp with en tied to the rail; levels/dubra.sp
        wires the enable pin to bias, the quadrupler's regulator and the quadrupler, and the
-       trim search of the quad and loop benches starts them from enable at time zero. A supply-ramp run to the first clean
-       strobe is not built yet (pending row ``ramp-deck``). The logic bench's case
-       startup_waits_for_enable and the Icarus reset test cover the logic's reset.
+       trim search of the quad and loop benches starts them from enable at time zero. The
+       supply-ramp bench (``make ramp``, the supply-ramp datasheet) runs the whole IP on a
+       10 µs rail at tt, at ss and -40 °C and at ff, 125 °C and 1.71 V: the bias is up 0.06 to
+       0.08 µs after the rail and strobe runs clean at each. With enable on the rail the
+       logic's 16-cycle gate would release reset 1.2 to 3.7 µs before the bias is up, which is
+       open as pending row ``ramp-release``. The logic bench's case startup_waits_for_enable
+       and the Icarus reset test cover the logic's reset.
    * - R13
      - A 3 µs transistor loop and a full trim sweep take 10 to 80 and 25 minutes a corner.
      - minor
@@ -276,8 +280,8 @@ deck rerun at ss and the pfd deck at ff. The findings are listed below.
      - div deck, fmax_mhz_n4 to fmax_mhz_n6 at each corner. ``make crossings`` runs band 0 of the
        extracted ring at 1.35 V and 1.71 V at both temperatures (1682 to 2863 MHz) and the
        divider there, in place at ratio 6 and in the div deck at 40, 50 and 60 % duty. In place
-       it divides right at all six points. The deck misses one duty at every ratio when cold,
-       listed as pending row ``budget-div-top``.
+       it divides right at all six points, and with the divider's wider precharge the deck
+       divides right at 40, 50 and 60 % duty at all six points too (failure log, section 4).
    * - L8
      - Test mutants survived (drift doubled, drift signed, edge 1 ignored), and the quad bench did
        not call the tested edge-error function.

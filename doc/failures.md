@@ -202,7 +202,7 @@ block runs lie in its run folder, and from short runs of its decks where the row
 | What failed | Cause | Fix | Run |
 |-------------|-------|-----|-----|
 | Supply-induced jitter of 42.3 ps at tt and 48.5 ps at ss against 40 ps (29.5 ps at ff) | lsring, the divider and obuf move by -0.36, -0.26 and -0.19 ps per mV of vdd at tt (-0.38, -0.37 and -0.25 at ss), which alone gives 33 to 46 ps against their 8 ps share; the ring path gives 16 to 22 ps and the quadrupler path 9 to 18 ps | The divider's and obuf's sensitivities are now taken from a short run in which they are clocked from a driver on the rippled supply,, and the rejection copies leave obuf out (commit 7a6cd7b). The row then gives 37.86, 37.20 and 31.74 ps at tt, ss and ff, met with under 6 % of margin | model bench at tt, ss and ff, with each path run alone through the model |
-| The ring regulator rejects 20 MHz in place by only -35.7 dB at tt and -33.4 to -34.0 dB at ss, against the -40 dB that K × PSRR ≤ 0.035 /V needs | With the pump on vctrl (enabled, switches off) vctrl itself carries -35.0 dB of the rail's ripple; without the pump the same copy rejects -48.4 dB | Not fixed; the pump's coupling from vdd to vctrl is open | model bench's rejection run at tt, then one copy at ratio 6 with and without the pump |
+| The ring regulator rejects 20 MHz in place by only -35.7 dB at tt and -33.4 to -34.0 dB at ss, against the -40 dB that K × PSRR ≤ 0.035 /V needs | With the pump on vctrl (enabled, switches off) vctrl itself carries -35.0 dB of the rail's ripple; without the pump the same copy rejects -48.4 dB | Fixed later in the pump: its run pair now sees vctrl through a 3.5 MHz low-pass (section 7) | model bench's rejection run at tt, then one copy at ratio 6 with and without the pump |
 | The quadrupler's edges move by 0.3 to 1.0 ps per mV of vdd at tt (up to 1.3 at ff), the same at 0.4 and 1.2 V pk-pk | The move does not follow the crystal's slope, so it is not the squaring threshold; vref_q from the bias cell carries -39 to -43 dB of the rail's ripple (section 2) and sets the ramp currents | Not fixed | model bench's quadrupler run at tt, ss and ff |
 | The pump's charge for one phase error read up to 0.1 fC apart from one comparison to the next | The pump's charge follows the previous comparison's | Each error is held for two comparisons and the second is taken; near zero error the two then agree within 0.01 fC | the model bench's charge run at tt, four comparisons at each error |
 | 50 mV pk-pk at 20 MHz on the PFD's supply moved the pump's charge per comparison by up to 0.1 fC, some 3 ps of phase error near lock | The PFD's output levels drive the pump's switch gates | Not fixed; the model takes the PFD's supply sensitivity on its delays only, and the charge run keeps the PFD on a clean supply | the charge run at tt with and without ripple on the PFD's supply |
