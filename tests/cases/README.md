@@ -13,3 +13,11 @@ The cases below are written for the measurement tests. Each has a known answer.
 | extracted_garbled.spice   | extracted_small.spice with one value spoilt                             | must fail |
 | edges.json                | quadrupler edge offsets, loop phase errors per index, bands and targets, and a model and transistor step transient | as given in the file |
 | model_params_tt.json      | loop model parameters at tt from the first loop's recorded figures, the rest at the architecture's nominal values; written by model_params_tt.py | as given in the file |
+| flow_sta_slow.log         | the flow's timing log of one routed run at ss_100C_1v60 (flow/sta.tcl) | setup 1.2317 ns, hold 0.4891 ns, derates 1.049999 and 0.950000 |
+| flow_sta_negative.log     | flow_sta_slow.log with both slacks made negative                       | setup -0.8123 ns, hold -0.0412 ns |
+| flow_sta_no_hold.log      | flow_sta_slow.log without its hold line                                 | must fail |
+| flow_sta_garbled.log      | flow_sta_slow.log with the setup figure spoilt                          | must fail |
+| flow_route_clean.log      | the detailed router's second pass of that run, from its log            | 0 violations |
+| flow_route_three.log      | its first pass, cut after the fourth iteration and edited to end at 3 violations | 3 violations |
+| flow_drc_three.rpt        | three entries in the detailed router's DRC report format               | 3 violations |
+| flow_unrouted.log         | the output of flow/route.tcl with two nets listed as unrouted          | 2 unrouted of 4255 signal nets |
