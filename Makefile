@@ -5,7 +5,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots logic model-params crossings clean
+.PHONY: check test signoff layout layout-plot layout-wiring extract sim plots logic flow model-params crossings clean
 
 # ---- CI -------------------------------------------------------------------
 check: test layout signoff
@@ -59,6 +59,10 @@ lock-plot:
 # ---- the logic's closed-loop cases and reset test --------------------------
 logic: | build
 	$(PYTHON) tb/logic_bench.py
+
+# ---- the logic through OpenROAD-flow-scripts, timed at slow and fast --------
+flow: | build
+	$(PYTHON) flow/run.py
 
 # ---- the model's parameters at typical, committed ---------------------------
 model-params: build/extracted/ring.spice | build
