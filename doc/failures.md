@@ -202,3 +202,16 @@ The rows below come from the logic bench on the model's test parameters
 | With standby written on the first strobe edge out of reset and cleared 120 cycles later, the loop closed at dly 0x000 instead of the cold-start code 0x0ff, and phase lock took 27 538 cycles against 15 154 | dly was reset to 0 and took its cold-start code only on an edge that left IDLE with start high and standby low. start is high from reset, so on that first edge the standby write sent the sequencer straight to STANDBY and the load never happened | dly is reset to 0x0ff, and IDLE still reloads it when start returns before calibration has finished | first_strobe_after_reset |
 | On the fitted typical parameters, the case with ε 100 ps beyond dcc's range did not set cal_fail within 48 000 cycles, and the ε +200 ps cold start locked with an edge 40.7 ps off, needing 18 more windows to reach 15 ps | dcc's pattern is blind while the ΔT1 error exceeds ε, and the three-to-one loop holds the ΔT1 error at ε. After each dcc step dly had to follow one fine step a window, and the fitted fine step (2.76 ps) is under half the dcc step (5.96 ps), where the earlier test file had 8.9 against 7 ps. The search took only its first dcc step, and tracking then moved ε about 2.8 ps a window | Every dcc step moves dly by DCC_TO_FINE_Q4 / 16 fine codes per dcc code (35, from dcc_step_s / fine_step_s), in the search and in tracking. cal_fail now sets at 16 761 cycles, and every cold start is within 15 ps at lock | cal_fail_flagged_and_standby_relock and cold_start_edge_errors_high, on model/nominal_tt.json |
 | After the fit moved to the extracted ring, standby_during_band_search failed before its slow-ring part started: its set-up needs band 0 at twice the rate of the stored band, and N = 6's band 2 now sits only 1.68 times below band 0. With the set-up relaxed to three fb edges a cycle, the logic saw about 2.4 edges a cycle, took some cycles as three and resumed without a search | The extracted ring's bands lie closer together than the schematic's near the top, so the case's construction no longer held at N = 6. The logic was right both times: fb that gives three edges in a cycle is running | The slow-ring part uses N = 4, whose band 5 lies 2.7 times below band 0, with the original set-up of at most two edges a cycle. The case passes | `make logic` on model/nominal_tt.json from the extracted ring |
+
+## 13. Control logic through the OpenROAD flow
+
+The rows below come from `python3 flow/run.py` (or the ORFS `make ... finish` that it wraps) on
+rtl/dubra_ctrl.sv, with the settings of flow/config.mk at the time. Slacks include the 5 % derate.
+
+| What failed | Cause | Fix | Run |
+|-------------|-------|-----|-----|
+| After clock tree synthesis the worst setup slack at ss_100C_1v60 was -3.80 ns, on the calibrator's window-end path from s[1] to dly[7] | The platform's adder map turns every adder into a ripple of the kit's full- and half-adder cells (0.4 to 1.1 ns each at that view), and the path from the sign counts through the three patterns and the dcc step into dly chains about twenty of them | The adder map is left out and ABC builds the adders. The same path met setup by 3.65 ns after synthesis | ORFS `finish` with the platform's adder map, the whole library, CORE_UTILIZATION 40 and PLACE_DENSITY 0.60 |
+| Detailed routing stood at 748 violations after its third iteration, at about 2.5 CPU-minutes an iteration, and the run was stopped | Ten pins had no access point (stdCellPinNoAp = 10), all on the full- and half-adder cells | Fixed with the row above. Every pin has had an access point since | the same run |
+| The flow took 23.9 CPU-minutes against about 5, 19 of them in routing: pin access three times at 105 to 135 s, five router passes from 2135 violations, and a second routing pass for one antenna | Cells abut, and the global router loaded met1 as fully as the layers above, so the detailed router's first pass shorted met1 over 2000 times | A site of padding on each side of every cell (12.6 CPU-minutes), then 85 % of met1 kept from the global router (6.8 CPU-minutes at ss_100C_1v60). Two sites of padding (14.2), 45 % utilisation (5 CPU-minutes in the first router pass alone), and 50, 70 and 95 % of met1 kept (10.5, 9.0 and 8.0) did no better. With the slow corner moved to ss_n40C_1v60 (row below) the flow takes 12.2 CPU-minutes, so the budget of about 5 is not met | `python3 flow/run.py --dir build/flow/tryB` to `tryH` |
+| With the slow corner at ss_100C_1v60, the routed block had -2.23 ns of setup slack at ss_n40C_1v60 | At 1.60 V the kit's cells are slower cold than hot, so the hot view did not bound the IP's cold end | The slow corner is ss_n40C_1v60, and the flow repairs against it: +0.19 ns there and +2.30 ns at ss_100C_1v60 | `python3 flow/run.py`, timed again at ss_n40C_1v60 |
+| The codes settle 5.40 ns after strobe at ss_n40C_1v60, 4.37 ns at ss_100C_1v60, 2.36 ns at tt and 1.57 ns at ff, measured at the block's pins. Reference edge 2 follows strobe by 2.1 to 3.5 ns at the crossings, so at the slow views a code step lands after edge 2 and can fall near its comparison | The clock tree takes 1.3 to 1.6 ns at slow, a dfstp_1 1.3 ns from clock to output, and the output buffer and wire 1.5 ns | Not fixed. The outputs are timed with the inputs' 20 % of the period, and the plan's statement that no code reaches the analog side near a comparison holds at tt and ff only | `python3 flow/run.py`, outputs timed at four of the kit's views |
