@@ -212,6 +212,6 @@ rtl/dubra_ctrl.sv, with the settings of flow/config.mk at the time. Slacks inclu
 |-------------|-------|-----|-----|
 | After clock tree synthesis the worst setup slack at ss_100C_1v60 was -3.80 ns, on the calibrator's window-end path from s[1] to dly[7] | The platform's adder map turns every adder into a ripple of the kit's full- and half-adder cells (0.4 to 1.1 ns each at that view), and the path from the sign counts through the three patterns and the dcc step into dly chains about twenty of them | The adder map is left out and ABC builds the adders. The same path met setup by 3.65 ns after synthesis | ORFS `finish` with the platform's adder map, the whole library, CORE_UTILIZATION 40 and PLACE_DENSITY 0.60 |
 | Detailed routing stood at 748 violations after its third iteration, at about 2.5 CPU-minutes an iteration, and the run was stopped | Ten pins had no access point (stdCellPinNoAp = 10), all on the full- and half-adder cells | Fixed with the row above. Every pin has had an access point since | the same run |
-| The flow took 23.9 CPU-minutes against about 5, 19 of them in routing: pin access three times at 105 to 135 s, five router passes from 2135 violations, and a second routing pass for one antenna | Cells abut, and the global router loaded met1 as fully as the layers above, so the detailed router's first pass shorted met1 over 2000 times | A site of padding on each side of every cell (12.6 CPU-minutes), then 85 % of met1 kept from the global router (6.8 CPU-minutes at ss_100C_1v60). Two sites of padding (14.2), 45 % utilisation (5 CPU-minutes in the first router pass alone), and 50, 70 and 95 % of met1 kept (10.5, 9.0 and 8.0) did no better. With the slow corner moved to ss_n40C_1v60 (row below) the flow takes 12.2 CPU-minutes, so the budget of about 5 is not met | `python3 flow/run.py --dir build/flow/tryB` to `tryH` |
+| The flow took 23.9 CPU-minutes against about 5, 19 of them in routing: pin access three times at 105 to 135 s, five router passes from 2135 violations, and a second routing pass for one antenna | Cells abut, and the global router loaded met1 as fully as the layers above, so the detailed router's first pass shorted met1 over 2000 times | A site of padding on each side of every cell (12.6 CPU-minutes), then 85 % of met1 kept from the global router (6.8 CPU-minutes at ss_100C_1v60). Two sites of padding (14.2), 45 % utilisation (5 CPU-minutes in the first router pass alone), and 50, 70 and 95 % of met1 kept (10.5, 9.0 and 8.0) did no better. With the slow corner moved to ss_n40C_1v60 (row below) the flow took 12.6 CPU-minutes in `signoff sim signoff/dubra.toml flow` (7.5 of them in detailed routing), so the budget of about 5 is not met | `python3 flow/run.py --dir build/flow/tryB` to `tryH` |
 | With the slow corner at ss_100C_1v60, the routed block had -2.23 ns of setup slack at ss_n40C_1v60 | At 1.60 V the kit's cells are slower cold than hot, so the hot view did not bound the IP's cold end | The slow corner is ss_n40C_1v60, and the flow repairs against it: +0.19 ns there and +2.30 ns at ss_100C_1v60 | `python3 flow/run.py`, timed again at ss_n40C_1v60 |
 | The codes settle 5.40 ns after strobe at ss_n40C_1v60, 4.37 ns at ss_100C_1v60, 2.36 ns at tt and 1.57 ns at ff, measured at the block's pins. Reference edge 2 follows strobe by 2.1 to 3.5 ns at the crossings, so at the slow views a code step lands after edge 2 and can fall near its comparison | The clock tree takes 1.3 to 1.6 ns at slow, a dfstp_1 1.3 ns from clock to output, and the output buffer and wire 1.5 ns | Not fixed. The outputs are timed with the inputs' 20 % of the period, and the plan's statement that no code reaches the analog side near a comparison holds at tt and ff only | `python3 flow/run.py`, outputs timed at four of the kit's views |
