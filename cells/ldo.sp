@@ -9,43 +9,24 @@
 * ----------------------------------------------------------------------------
 XMie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic level only
 XMip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic level only
-XMoff ib enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the tail and floor mirrors
+XMoff ib enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the tail and bleeder mirrors
 XMpu gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass device off
 XMpd vout enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the decoupling in about 100 ns
 
 * ----------------------------------------------------------------------------
-* Bias and tail
+* Bias, tail and bleeder
 * ----------------------------------------------------------------------------
 * The 10 uA line charges every mirror gate after en, so the mirrors are short
 * to keep the start near 30 ns.
 XMb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA input
-XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 200 uA, wide for 0.11 V of room at vref 0.75 V
-
-* ----------------------------------------------------------------------------
-* Pass current floor
-* ----------------------------------------------------------------------------
-* Below about 0.45 mA of pass current at 25 C (0.55 mA at 125 C) the OTA and
-* the pass device lose the bandwidth, so the bleeder makes up the shortfall
-* of a 1/80 replica against a copy of ib. The ring draws 0.38 to 0.50 mA at its
-* lock points, where the floor is nearly off. XRf and XCf hold the floor below
-* 0.5 MHz: it raises the loop gain about 8 times, and a fast floor would move
-* the crossover with it.
-XMs sense gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/80 of XMp
-XMsd sense sense vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica current
-XMsc shortfall sense vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMsd
-XMf fref ib vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 7 uA, sets the floor
-XMr fref fref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long, so XMr2 copies at any drain voltage
-XMr2 shortfall fref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMr
-XMn shortfall shortfall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 600 times below XMbl, a hard floor
-XRf shortfall floor_gate vss sky130_fd_pr__res_high_po w=0.35 l=187 $ 200 kohm
-XCf floor_gate vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 0.4 MHz with XRf
-XMbl vout floor_gate vss vss sky130_fd_pr__nfet_01v8 w=62.5 l=0.5 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 $ up to 0.5 mA at 0.75 V and 125 C
+XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 300 uA, wide for 0.11 V of room at vref 0.75 V
+XMbl vout ib vss vss sky130_fd_pr__nfet_01v8 w=62.5 l=0.5 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 $ 250 uA floor on the pass current, bandwidth at 0.2 mA and 125 C
 
 * ----------------------------------------------------------------------------
 * OTA
 * ----------------------------------------------------------------------------
-XM1 mirror vout tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lvt for the 0.75 V input; short for gm at 100 uA, narrow, as its Cgd puts vdd ripple on vctrl
-XM2 gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches XM1
+XM1 mirror vout tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ lvt for the 0.75 V input; narrow, its Cgd puts vdd ripple on vctrl
+XM2 gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches XM1
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64 $ near weak inversion, so XM4 stays saturated with the gate 0.2 V below vdd at ff, 125 C
 XM4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64 $ matches XM3
 
@@ -54,7 +35,7 @@ XM4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 nf=14 ad=20.3 as
 * without the OTA supplying that current, which is the largest term of the
 * supply rejection at 20 MHz. Its size is tuned: 30 % either way costs 3 to
 * 5 dB at some corner (benches/ldo_inplace.py).
-XCn mirror vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 0.145 pF
+XCn mirror vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF
 
 * ----------------------------------------------------------------------------
 * Pass device
@@ -71,23 +52,19 @@ XMp vout gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.6 nf=80 ad=116 as=11
 * 2 mA below 60 degrees, so the load must not add decoupling.
 XRz gate zmid vss sky130_fd_pr__res_high_po w=0.35 l=14 $ 15 kohm, sets the loop gain below the gate pole
 XCz zmid vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, zero near 5 MHz; 10 pF left a 150 ns tail after a load step
-XRe1 vout esr vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ 190 ohm, two in parallel
-XRe2 vout esr vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ 190 ohm, two in parallel
-XCo esr vss sky130_fd_pr__cap_mim_m3_1 w=186.93 l=186.93 $ 70 pF, zero near 24 MHz with Re, for the margin with low passives
+XRe1 vout esr vss sky130_fd_pr__res_high_po w=5.73 l=1.5 $ 158 ohm, two in parallel
+XRe2 vout esr vss sky130_fd_pr__res_high_po w=5.73 l=1.5 $ 158 ohm, two in parallel
+XCo esr vss sky130_fd_pr__cap_mim_m3_1 w=173.06 l=173.06 $ 60 pF, zero near 34 MHz with Re
 XChf vout vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF for the ring's edges; 2 pF cost 4 degrees at 2 mA
 
 * ----------------------------------------------------------------------------
 * Wire load estimates
 * ----------------------------------------------------------------------------
-Cw_enb        enb        vss 1f
-Cw_tail       tail       vss 2f
-Cw_sense      sense      vss 2f
-Cw_fref       fref       vss 1f
-Cw_short      shortfall  vss 2f
-Cw_floor      floor_gate vss 3f
-Cw_mirror     mirror     vss 3f
-Cw_gate       gate       vss 5f
-Cw_zmid       zmid       vss 2f
-Cw_esr        esr        vss 5f
+Cw_enb    enb    vss 1f
+Cw_tail   tail   vss 2f
+Cw_mirror mirror vss 3f
+Cw_gate   gate   vss 5f
+Cw_zmid   zmid   vss 2f
+Cw_esr    esr    vss 5f
 
 .ends ldo
