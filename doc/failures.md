@@ -45,7 +45,7 @@ block decks at the crossings, section 1).
 | In place at the 960 MHz lock point at tt the ring copy takes 1.49 mW against its 0.9 mW share | The 300 µA tail and the bleeder (0.31 mA at 25 °C, from the PTAT ib) draw 0.66 mA from vdd, 1.19 mW, and the ring's 0.442 mA through the 0.67 V drop adds 0.30 mW. The bleeder serves light loads only: without it the bandwidth at 0.2 mA is 63 MHz at 25 °C and 18 to 50 MHz at 125 °C, but with 0.4 mA of load and the 300 µA tail it is 97 MHz at 25 °C. In place the ring draws 0.38 to 0.50 mA at its lock points, so a floor on the pass current would be off there where a fixed bleeder is not. A smaller fixed tail and bleeder (200 and 125 µA) still took 0.96 mW at the lock point's bias and left 47 MHz at ff_rc_high, 125 °C | Analysis for the two attempts below | `signoff sim signoff/dubra.toml ldo_inplace --corner tt` (ldo_power_mw_ratio6), and op and AC of a parameterised copy of the cell at tt and the crossings |
 | At 125 °C and 0.2 mA the ring copy keeps 73.9 MHz at ff_rc_high and 58.2° at ss_rc_low | The bandwidth follows the pass device's gm. At ff, hot the pass gate sits only 0.25 V below vdd, where XM4's output conductance is 169 µS and takes most of the OTA's gain, and ib (with the tail and bleeder) is 13 % below tt where res_high_po is high, so ff_rc_high needs about 0.55 mA of pass current for 75 MHz. The margin follows the ESR zero, which low passives move up toward the 70 to 100 MHz crossover, and at 0.75 V the tail has only 0.11 V of room. Both rows need more loop gain per µA at light load, which a 20/0.5 µm input pair cannot give: at a 200 µA tail a 30/0.35 or 20/0.25 µm pair gives 19 to 31 % more bandwidth | Analysis for the two attempts below | op and AC of a parameterised copy of the cell at ss_rc_low and ff_rc_high, 125 °C |
 | Attempt 1: a floor on the pass current in place of the fixed bleeder (a 1/80 replica of XMp against a 7 µA copy of ib, the shortfall through 200 kΩ and 2 pF to the bleeder's gate), a 200 µA tail, a 30/0.35 µm input pair, and 70 pF with 95 Ω of ESR | 0.742 mW in place at 960 MHz, tt, and every ring-copy bandwidth and margin met at tt, ss and ff (99.5 MHz and 61.9° at worst). The in-place rejection at tt fell from -47.8 to -45.8 dB, and vctrl's own from -52.8 to -49.0 dB, because the wider pair's Cgd puts more ripple on vctrl | Not kept | `signoff sim signoff/dubra.toml ldo --corner tt`, ss and ff, and `signoff sim signoff/dubra.toml ldo_inplace --corner tt` and ss |
-| Attempt 2: attempt 1 with a 20/0.25 µm input pair and XCn of 0.145 pF | 0.740 mW in place at 960 MHz, tt (1.49 mW before). Ring copy at least 91.6 MHz and 62.7° at tt, ss and ff, and 79.98 MHz (ff_rc_high, 0.2 mA at 1.15 V, 125 °C) and 63.3° (ss_rc_low, 0.75 V, 125 °C) at the crossings. vctrl's rejection is back to -52.5 dB. The lock points now pass 0.47 mA where the bleeder made it 0.75 mA, so the loop gain at 20 MHz is lower and the in-place rejection is -46.3, -46.3 and -46.2 dB at tt, ss and ff (-47.8, -46.7 and -48.4 dB before), -44.3 dB at ss, -40 °C (-45.8) and -42.8 dB at ff, 125 °C, 1.71 V (-43.0). The model's supply jitter at tt is 37.28 ps (38.68 ps before), and the whole IP locks at tt and takes 4.79 mW at 960 MHz (6.12 mW before). The 0.59 mW of that drop beyond the ring copy's own is the quadrupler copy's, which uses the same cell. The quadrupler copy's worst rejection improves from -29.1 to -31.5 dB (ss_rc_low), but at tt and ff, -40 °C it is 0.3 to 0.9 dB worse | Kept. With 0.2 mA of load the floor holds 0.48 mA at tt, 25 °C and 0.52 to 0.68 mA at 125 °C. It follows ib's PTAT slope only, so it cannot rise further at 125 °C without bleeding at the tt lock point | `signoff sim signoff/dubra.toml ldo --corner tt`, ss and ff, `python3 benches/crossings.py --only ldo`, `signoff sim signoff/dubra.toml ldo_inplace --corner tt`, ss, ff, ss at -40 °C and ff at 1.71 V, 125 °C, `signoff sim signoff/dubra.toml model --corner tt`, `signoff sim signoff/dubra.toml loop --corner tt` |
+| Attempt 2: attempt 1 with a 20/0.25 µm input pair and XCn of 0.145 pF | 0.740 mW in place at 960 MHz, tt (1.49 mW before). Ring copy at least 91.6 MHz and 62.7° at tt, ss and ff, and 79.98 MHz (ff_rc_high, 0.2 mA at 1.15 V, 125 °C) and 63.3° (ss_rc_low, 0.75 V, 125 °C) at the crossings. vctrl's rejection is back to -52.5 dB. The lock points now pass 0.47 mA where the bleeder made it 0.75 mA, so the loop gain at 20 MHz is lower and the in-place rejection is -46.3, -46.3 and -46.2 dB at tt, ss and ff (-47.8, -46.7 and -48.4 dB before), -44.3 dB at ss, -40 °C (-45.8) and -42.8 dB at ff, 125 °C, 1.71 V (-43.0). The model's supply jitter at tt is 37.28 ps (38.68 ps before), and the whole IP locks at tt and takes 4.79 mW at 960 MHz (6.12 mW before). The 0.59 mW of that drop beyond the ring copy's own is the quadrupler copy's, which uses the same cell. The quadrupler copy's worst rejection improves from -29.1 to -31.5 dB (ss_rc_low), but at tt and ff, -40 °C it is 0.3 to 0.9 dB worse | Not kept. With 0.2 mA of load the floor holds 0.48 mA at tt, 25 °C and 0.52 to 0.68 mA at 125 °C, and it follows ib's PTAT slope only. The quadrupler copy shares the cell, and the sign-off run of the merged tree gave the quad bench 136.9 ps after trim (483.3 ps before) at ss, sample 2, 0.4 V pk-pk, against 15 ps, where the fixed bleeder gives 3.56 to 10.53 ps over the five samples; the cause was not traced in time, so the fixed bleeder was restored | `signoff sim signoff/dubra.toml ldo --corner tt`, ss and ff, `python3 benches/crossings.py --only ldo`, `signoff sim signoff/dubra.toml ldo_inplace --corner tt`, ss, ff, ss at -40 °C and ff at 1.71 V, 125 °C, `signoff sim signoff/dubra.toml model --corner tt`, `signoff sim signoff/dubra.toml loop --corner tt`, and the quad bench of `.ci/run` on a clean clone of commit 1a5d6c7 |
 
 ## 3. Ring and lsring
 
