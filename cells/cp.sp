@@ -280,11 +280,7 @@ XMkd      sense_level preset      level       vss  sky130_fd_pr__nfet_01v8_lvt  
 XMke      sense_level presetb     level       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42   l=0.35         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ gate load only
 XMkf      sense_level presetb     vss         vss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15         ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ static
 
-* The run pair sees vctrl through a 3.5 MHz low-pass. Fed directly, XMip's gate carried
-* its tail's share of the rail ripple into vctrl, some 80 % of the pump's coupling at 20 MHz.
-XRin      vctrl       sense_vctrl vss         sky130_fd_pr__res_high_po         w=0.35   l=150    $ 150 kOhm
-XCin      sense_vctrl vss         sky130_fd_pr__cap_mim_m3_1             w=12.2   l=12.2   $ 0.3 pF
-XMip      stage_out   sense_vctrl tail_run    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1     nf=2   ad=2.32    as=4.64    pd=16.58   ps=33.16   $ lvt, tail stays above 0.2 V at vctrl 0.75 V
+XMip      stage_out   vctrl       tail_run    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1     nf=2   ad=2.32    as=4.64    pd=16.58   ps=33.16   $ lvt, tail stays above 0.2 V at vctrl 0.75 V
 XMim      stage_diode sense_dump  tail_run    vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1     nf=2   ad=2.32    as=4.64    pd=16.58   ps=33.16   $ as XMip
 XMjp      stage_out   sense_level tail_preset vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1     nf=2   ad=2.32    as=4.64    pd=16.58   ps=33.16   $ as XMip
 XMjm      stage_diode vctrl       tail_preset vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=1     nf=2   ad=2.32    as=4.64    pd=16.58   ps=33.16   $ as XMip
@@ -346,7 +342,6 @@ Cw_stage_out      stage_out   vss 3f
 Cw_stage_diode    stage_diode vss 3f
 Cw_miller         miller      vss 2f
 Cw_sense_dump     sense_dump  vss 2f
-Cw_sense_vctrl    sense_vctrl vss 2f
 Cw_on0            on0         vss 2f
 Cw_off0           off0        vss 2f
 Cw_pcas0          pcas0       vss 2f

@@ -11,7 +11,7 @@
 * flop output is held high (count state 000) whether ck runs or not.
 XMckap       clockb   ck       vdd      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small load on lsring
 XMckan       clockb   ck       vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of ckap
-XMckbp       clock    clockb   vdd      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ twelve clock gates, about 32 fF
+XMckbp       clock    clockb   vdd      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ twelve clock gates, about 25 fF
 XMckbn       clock    clockb   vss      vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ half of ckbp
 XMrstp       rst      rstb     vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ static, minimum
 XMrstn       rst      rstb     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum
@@ -25,16 +25,16 @@ XMrstn       rst      rstb     vss      vss  sky130_fd_pr__nfet_01v8      w=0.42
 XMa1p1       x1u      q2b      vdd      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ three-high stack, 2 GHz at ss
 XMa1p2       x1c      r1       x1u      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ in series with a1p1
 XMa1p3       x1c      q1       x1u      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stray-state path only
-XMa1p4       x1v      four     vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ in series with a1p5
-XMa1p5       x1c      q3b      x1v      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ ratio 6 sets x1 late in a short low phase
-XMa1p6       x1       clock    x1c      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ top of both stacks, shared drain on x1
+XMa1p4       x1v      four     vdd      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ in series with a1p5
+XMa1p5       x1c      q3b      x1v      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ three-high stack, 2 GHz at ss
+XMa1p6       x1       clock    x1c      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of both stacks
 XMa1n1       x1       q2b      x1n      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two-high, feedback path
 XMa1n2       x1       r1       x1r      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stray-state path only
 XMa1n3       x1r      q1       x1n      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stray-state path only
 XMa1n4       x1n      four     vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two-high, feedback path
 XMa1n5       x1n      q3b      vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two-high, feedback path
-XMb1p1       y1p      clock    vdd      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ precharge in the short low phase
-XMb1p2       y1       rst      y1p      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ as b1p1, shared drain on y1
+XMb1p1       y1p      clock    vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge in half a cycle
+XMb1p2       y1       rst      y1p      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with b1p1
 XMb1r        y1       rst      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds in reset only
 XMb1n1       y1       x1       y1n      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ falls before x1 can move
 XMb1n2       y1n      clock    vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with b1n1
@@ -50,8 +50,8 @@ XMq1n        q1       q1b      vss      vss  sky130_fd_pr__nfet_01v8      w=0.7 
 XMa2p1       x2u      q1       vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ plain data, full cycle
 XMa2p2       x2       clock    x2u      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with a2p1
 XMa2n        x2       q1       vss      vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ plain data, full cycle
-XMb2p1       y2p      clock    vdd      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ precharge in the short low phase
-XMb2p2       y2       rst      y2p      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ as b2p1, shared drain on y2
+XMb2p1       y2p      clock    vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge in half a cycle
+XMb2p2       y2       rst      y2p      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with b2p1
 XMb2r        y2       rst      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds in reset only
 XMb2n1       y2       x2       y2n      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as b1n1
 XMb2n2       y2n      clock    vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with b2n1
@@ -67,8 +67,8 @@ XMq2n        q2       q2b      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42
 XMa3p1       x3u      q2       vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ plain data, full cycle
 XMa3p2       x3       clock    x3u      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with a3p1
 XMa3n        x3       q2       vss      vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ plain data, full cycle
-XMb3p1       y3p      clock    vdd      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ precharge in the short low phase
-XMb3p2       y3       rst      y3p      vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ as b3p1, shared drain on y3
+XMb3p1       y3p      clock    vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge in half a cycle
+XMb3p2       y3       rst      y3p      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with b3p1
 XMb3r        y3       rst      vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds in reset only
 XMb3n1       y3       x3       y3n      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as b1n1
 XMb3n2       y3n      clock    vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with b3n1
