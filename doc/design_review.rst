@@ -280,8 +280,8 @@ deck rerun at ss and the pfd deck at ff. The findings are listed below.
      - div deck, fmax_mhz_n4 to fmax_mhz_n6 at each corner. ``make crossings`` runs band 0 of the
        extracted ring at 1.35 V and 1.71 V at both temperatures (1682 to 2863 MHz) and the
        divider there, in place at ratio 6 and in the div deck at 40, 50 and 60 % duty. In place
-       it divides right at all six points, and with the divider's wider precharge the deck
-       divides right at 40, 50 and 60 % duty at all six points too (failure log, section 4).
+       it divides right at all six points. The deck misses one duty at every ratio when cold,
+       listed as pending row ``budget-div-top``.
    * - L8
      - Test mutants survived (drift doubled, drift signed, edge 1 ignored), and the quad bench did
        not call the tested edge-error function.

@@ -14,8 +14,10 @@ junction areas and estimated wire loads. The ring and its band bank are drawn by
 A lock detector (lockdet) checks every comparison against a phase window. The control logic
 (dubra_ctrl, synthesisable SystemVerilog) runs the start-up, band search, lock detection, standby,
 ratio hops and the background trims. An edge-by-edge Python model of the loop is fitted at each
-corner from short block runs and gives the specification's loop rows. The logic's OpenROAD flow
-and the model's random jitter are not built yet (section 4).
+corner from short block runs and gives the specification's loop rows, with the random jitter as
+an estimate from .noise and the ring's impulse sensitivity function. The logic goes through the
+kit's stock OpenROAD flow on sky130hd. The datasheet (doc/datasheet.md) gives every figure with
+its limit, its source and the run that made it.
 
 ## 1. Block diagram
 
@@ -42,38 +44,42 @@ pins and control bits are those of levels/dubra.sp.
 
 ## 2. Results
 
-The table below gives each row of the specification at every corner that it names. Every figure
-is from the schematic (transistor cells with estimated wire loads) with the ring extracted from
-its layout, and names its bench. The model rows come from the edge-by-edge model, fitted at that
-corner from the model bench's own block runs on the same netlists. The figures were printed by
-the sign-off run of commit 0005ece on a clean clone (`.ci/run` with an empty HOME). `signoff sim
-signoff/dubra.toml BENCH --corner C` prints the same lines.
+The table below gives each row of the specification at every corner that it names. Every
+figure is from the schematic (transistor cells with estimated wire loads) with the ring extracted
+from its layout, and names its bench. The model rows come from the edge-by-edge model, fitted at
+that corner from the model bench's own block runs on the same netlists. The figures were printed
+by the sign-off run of commit 0005ece on a clean clone, whose cells are those of the final tree.
+The random jitter is from the model bench at tt on commit 02940da (the same cells), and the flow
+rows from `signoff sim signoff/dubra.toml flow` on commit 1a5d6c7. The whole CI was not run on the
+final tree (section 3).
 
 | Row (limit)                                   | tt           | ss           | ff           | Source |
 |-----------------------------------------------|--------------|--------------|--------------|--------|
-| Band margin, 1.71 V, -40 and 125 °C (≥ 5 %)   | 57.4 %       | 61.6 %       | 47.8 %       | ring bench, ring extracted |
+| Band margin, 1.71 V, -40 and 125 °C (≥ 5 %)   | 57.4 %       | 61.6 %       | 47.8 %       | ring bench, ring extracted (0005ece) |
 | Quadrupler edge error after trim (≤ 15 ps)    | not required | 3.56 to 10.53 ps | not required | quad bench, five mismatch seeds, worse of 0.4 and 1.2 V pk-pk |
 | Quadrupler edge error before trim (printed)   | not run      | 128 to 262 ps | not run     | quad bench, five mismatch seeds |
-| Lock on transistors (1 = locked)              | 1            | 1            | 1            | loop bench, whole IP, ring extracted |
-| Static phase error (≤ 200 ps)                 | 13.8 ps      | 16.4 ps      | 18.1 ps      | loop bench, whole IP, ring extracted |
-| Power at 960 MHz (≤ 12 mW)                    | 6.12 mW      | 5.75 mW      | 6.87 mW      | loop bench, whole IP, ring extracted |
-| Model against transistors (≤ 20 %)            | 1.88 %       | 3.00 %       | 2.07 %       | loop bench, model run from the bench's own figures |
-| Supply jitter, 50 mV at 20 MHz (≤ 40 ps)      | 38.68 ps     | 37.87 ps     | 31.73 ps     | model bench |
-| Loop bandwidth, lowest ratio (≥ 5 MHz)        | 6.54 MHz     | 7.17 MHz     | 6.77 MHz     | model bench |
-| Loop bandwidth, highest ratio (≤ 12 MHz)      | 7.38 MHz     | 7.36 MHz     | 7.27 MHz     | model bench |
-| Phase margin (≥ 50°)                          | 60.48°       | 57.62°       | 61.85°       | model bench |
-| Relock after a ratio hop (≤ 2 µs)             | 0.550 µs     | 0.575 µs     | 0.500 µs     | model bench and the logic in Icarus |
-| Relock after standby (≤ 1 µs)                 | 0.550 µs     | 0.500 µs     | 0.575 µs     | model bench and the logic in Icarus |
-| 40 MHz spur (stretch, ≤ -40 dBc)              | -49.98 dBc   | -53.09 dBc   | -46.01 dBc   | model bench |
-| Integrated random jitter (≤ 10 ps)            | not built    | not required | not required | model estimate, not built |
-| Logic bench: failures, reset unknowns (0, 0)  | 0, 0         |              |              | logic bench (RTL, no corner) |
-| Logic bench: cal_fail flagged, hop pairs, standby exits (1, 6, 3) | 1, 6, 3 | | | logic bench (RTL, no corner) |
-| Flow slack and violations                     | not built    |              |              | OpenROAD flow, not built |
+| Lock on transistors                           | locked  | locked  | locked  | loop bench, whole IP, ring extracted |
+| Static phase error (≤ 200 ps)                 | 13.8 ps  | 16.4 ps  | 18.1 ps  | loop bench, whole IP, ring extracted |
+| Power at 960 MHz (≤ 12 mW)                    | 6.12 mW  | 5.75 mW  | 6.87 mW  | loop bench, whole IP, ring extracted |
+| Model against transistors (≤ 20 %)            | 1.88 %    | 3.00 %    | 2.07 %    | loop bench, model run from the bench's own figures |
+| Supply jitter, 50 mV at 20 MHz (≤ 40 ps)      | 38.68 ps   | 37.87 ps   | 31.73 ps   | model bench |
+| Loop bandwidth, lowest ratio (≥ 5 MHz)        | 6.54 MHz | 7.17 MHz | 6.77 MHz | model bench |
+| Loop bandwidth, highest ratio (≤ 12 MHz)      | 7.38 MHz | 7.36 MHz | 7.27 MHz | model bench |
+| Phase margin (≥ 50°)                          | 60.48°     | 57.62°     | 61.85°     | model bench |
+| Relock after a ratio hop (≤ 2 µs)             | 0.550 µs   | 0.575 µs   | 0.500 µs   | model bench and the logic in Icarus |
+| Relock after standby (≤ 1 µs)                 | 0.550 µs   | 0.500 µs   | 0.575 µs   | model bench and the logic in Icarus |
+| 40 MHz spur (stretch, ≤ -40 dBc)              | -49.98 dBc  | -53.09 dBc  | -46.01 dBc  | model bench |
+| Integrated random jitter (≤ 10 ps, stretch 7 ps) | 5.53 ps | not required | not required | model bench, estimate from .noise and the ring's ISF |
+| Logic bench: failures, reset unknowns (0, 0)  | 0, 0         |              |              | logic bench (RTL, no corner, 0005ece) |
+| Logic bench: cal_fail flagged, hop pairs, standby exits (1, 6, 3) | 1, 6, 3 | | | logic bench (RTL, no corner, 0005ece) |
+| Flow: setup, hold slack at slow, 5 % derate (≥ 0) | 0.195, 0.392 ns |   |              | flow bench, routed, ss_n40C_1v60 |
+| Flow: setup, hold slack at fast, 5 % derate (≥ 0) | 4.831, 0.132 ns |   |              | flow bench, routed, ff_n40C_1v95 |
+| Flow: route violations (0), derate (≥ 5 %)    | 0, 5.00 %    |              |              | flow bench, routed |
 
-The band margin is the worse of the two temperatures. The loop is locked at every corner: each of
-the last ten crystal cycles holds four fb edges and win = 1, and the cycle means move 3.98, 1.61
-and 4.26 ps at tt, ss and ff against 5 ps. At the bench's 20 ps step the cycle means still wander
-by about 3 ps each way, so tt and ff hold under 1 ps of margin there (doc/loop.md, section 5).
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient (doc/jitter.md, and doc/phase_noise.png for the phase noise by source).
+The band margin is the worse of the two temperatures. The loop is locked when each of the last
+ten crystal cycles holds four fb edges and win = 1 and the cycle means move less than 5 ps.
 
 The drawn ring is judged on its own by signoff/ring.toml, whose results are listed below. Its
 area and wiring are figures of the extraction, and its row is simulated on the extracted ring.
@@ -88,16 +94,17 @@ area and wiring are figures of the extraction, and its row is simulated on the e
 The layout is shown in doc/ring_layout.png and described in doc/ring_layout.md.
 
 The project's own rows, which hold the review cases of the plan (doc/design_review.rst), are
-listed below from the same sign-off run.
+listed below from the sign-off run of section 2, and from the supply-ramp bench outside CI.
 
 | Row (limit)                                   | tt        | ss        | ff        | Source |
 |-----------------------------------------------|-----------|-----------|-----------|--------|
-| lockdet window, fb late (250 to 400 ps)       | 317.9 ps  | 353.0 ps  | 284.5 ps  | model bench |
-| lockdet window, fb early (250 to 400 ps)      | 319.6 ps  | 356.5 ps  | 286.2 ps  | model bench |
-| dbl1 fine range beyond the coarse step (> 0)  | 185.0 ps  | 200.0 ps  | 167.1 ps  | model bench |
-| Pump preset levels in place (≤ 10 mV)         | 6.99 mV   | 8.11 mV   | 10.28 mV, missed | model bench |
-| Pump preset levels, block deck (≤ 10 mV)      | 6.99 mV   | 8.11 mV   | 10.28 mV, missed | cp_preset deck with the bias cell |
-| Ring start from enable (≤ 150 ns)             | 50 ns     | 50 ns     | 50 ns     | model bench |
+| lockdet window, fb late (250 to 400 ps)       | 317.9 ps | 353.0 ps | 284.5 ps | model bench |
+| lockdet window, fb early (250 to 400 ps)      | 319.6 ps | 356.5 ps | 286.2 ps | model bench |
+| dbl1 fine range beyond the coarse step (> 0)  | 185.0 ps | 200.0 ps | 167.1 ps | model bench |
+| Pump preset levels in place (≤ 10 mV)         | 6.99 mV | 8.11 mV | 10.28 mV, missed | model bench |
+| Ring start from enable (≤ 150 ns)             | 50 ns | 50 ns | 50 ns | model bench |
+| Bias start on a 10 µs ramp, after the rail is up (≤ 2 µs) | 0.057 µs | 0.066 µs (-40 °C) | 0.083 µs (125 °C, 1.71 V) | supply-ramp bench (doc/ramp.md) |
+| Logic's release after bias and vreg_q are up on the ramp (≥ 0) | -2.62 µs, missed | -1.16 µs, missed | -3.67 µs, missed | supply-ramp bench (doc/ramp.md) |
 
 The lock transient at tt is shown in doc/lock_transient.png (`make lock-plot`, from the loop
 bench's tt run of the same sign-off run, ring extracted), and the extracted ring's tuning curves
@@ -126,63 +133,77 @@ signoff/pending, which CI prints.
 | `make layout-plot`        | doc/ring_layout.png                                                    |
 | `make layout-wiring`      | the extracted wiring capacitance of each ring and bank node            |
 | `make crossings`          | every block deck at the four crossings and the divider at the ring's top, outside CI; writes doc/crossings.md |
+| `make flow`               | dubra_ctrl through OpenROAD-flow-scripts on sky130hd (flow/run.py), timed at slow and fast, about 13 CPU-minutes |
+| `make phase-noise RUN=DIR` | doc/phase_noise.png from a kept model bench run folder at tt        |
+| `make ramp CORNER=C [TEMP=T VDD=V]` | the whole IP on a 10 µs supply ramp to the first clean strobe, outside CI, about 34 to 37 CPU-minutes a run; writes doc/ramp.md |
+| `python3 benches/ring_noise.py --corner C` | the ring's and the ring regulator's noise estimate at one corner, 1.1 to 1.4 CPU-minutes |
 
 CI runs .ci/run, which installs make, ngspice, rsync and Icarus where they are missing, and
-numpy, matplotlib and cocotb through pip, then runs `make check`.
+numpy, matplotlib, PyYAML and cocotb through pip, checks that OpenROAD, Yosys with read_slang,
+KLayout and $FLOW_HOME are there, then runs `make check`. `make signoff` runs the two
+configurations side by side. The flow's own `make lvs` fails as installed on sky130hd, so
+flow/run.py stops at the flow's `finish` step and leaves LVS out; the routed block is judged on its
+timing and routing only.
 
-The CPU time of each sign-off bench in the sign-off run of commit 0005ece is listed below, one
-ngspice thread a run. A fault reruns its row's bench at every corner that the row names.
+The CPU time of each sign-off bench is listed below, one ngspice thread a run, from the sign-off
+run of commit 0005ece unless the row names another run. A fault reruns its row's bench at every
+corner that the row names.
 
 | Bench or fault             | Corners and seeds                  | CPU time                          |
 |----------------------------|------------------------------------|-----------------------------------|
-| ring                       | tt, ss, ff, each at -40 and 125 °C | about 25 min for the six, 32 points each (16 since, see below) |
+| ring                       | tt, ss, ff, each at -40 and 125 °C | about 12 min for the six, 16 points each (3.5 min at tt, commit 1523698) |
 | quad                       | ss, five mismatch seeds            | about 19 min for the five         |
 | loop                       | tt, ss, ff                         | IP runs of 26.3, 28.1 and 23.9 min, and about 3 min each to prepare |
-| model                      | tt, ss, ff                         | 9.1, 9.2 and 10.1 min (the bench's own count) |
+| model                      | tt, ss, ff                         | 9.1, 9.2 and 10.1 min, and about 3 min more at tt for the random jitter estimate (commit 02940da) |
 | logic                      | one run, no corner                 | about 3.5 min                     |
+| flow                       | one run, no corner                 | 12.8 min (commit 1a5d6c7)         |
 | cp_preset                  | tt, ss, ff                         | under 1 min                       |
 | ringcell (signoff/ring.toml) | tt, ss, ff, each at -40 and 125 °C | about 10 min                    |
 | fault dly_pattern_edge_swap | the logic bench once              | about 3.5 min                     |
 | fault cp_level_decode_swap | cp_preset at tt, ss, ff            | under 1 min                       |
-| fault lpf_half_resistor    | the model bench at tt, ss, ff      | about 28 min                      |
+| fault lpf_half_resistor    | the model bench at tt, ss, ff      | about 28 min, and an estimated 3 min more at tt for the jitter estimate |
 | fault ring_band_bits_reversed | LVS of the patched layout       | seconds                           |
 
 The whole CI run of commit 0005ece (.ci/run on a clean clone with an empty HOME) took 207.6
-CPU-minutes (12339 s user and 114 s system) and 61.1 minutes of wall time on 8 cores, with up to
-four other runs sharing the machine. That is over the 200 CPU-minutes that CI must stay under.
-The ring bench was then cut to the window's two ends, 16 points a run in place of 32, since its
-gain near vmid was printed only and the model bench measures the gain itself. At tt the
-bench then took 3.5 CPU-minutes for both temperatures against about 7.7 before, with the same
-band margins (78.46 and 57.40 %), so the whole run is estimated at about 195 CPU-minutes.
-The whole CI was not run again after that change.
+CPU-minutes and 61.1 minutes of wall time on 8 cores. Since then the ring bench runs half its
+points, and the flow bench and the random jitter estimate were added, so the whole run is
+estimated at about 214 CPU-minutes, over the 200 that CI must stay under (pending row ci-cpu). A
+whole CI run of the final tree was started on commit 1a5d6c7 and stopped when its quad bench
+showed the regulator's miss (failure log, section 2). With the regulator reverted, the loop at tt
+then missed lock with the pump's input filter and the divider's precharge, so both were reverted
+too, and the cells are again those of the sign-off run of commit 0005ece. The final tree was
+checked by the unit tests (339, all passing) and the flow bench, and not by a whole CI run.
 
 ## 4. Open items
 
-Everything below is listed in signoff/pending, which CI prints.
+Everything below is listed in signoff/pending, which CI prints, with its best figure and the
+attempts recorded in doc/failures.md.
 
 - The preset levels are vref_q times a resistor ratio, and vref_q spreads 1.7 % over the
-  corners, so the worst level is 10.3 mV off at ff against the project's 10 mV (20.4 mV at ff,
-  125 °C, 1.71 V, and about 30 mV at the crossings of passives against transistors). Both preset
-  rows are open, and so is the pump's level-decode fault, which signoff counts as catching
-  nothing while its row misses without it.
-- The model's random-jitter estimate (jitter_rms and its stretch row).
-- The logic's OpenROAD flow (the flow rows).
-- The plan's block budgets that no specification row holds, under keys beginning with
-  budget-: the quadrupler regulator's rejection (-32.2 to -38.0 dB against -40 dB after three
-  attempts, -29.1 dB at a crossing), the ring regulator's power and its own margin at 0.75 V
-  when hot at two crossings, the ring path's rejection in the loop with the pump on vctrl, the
-  PFD and pump's charge at zero error, the detector's ofs range and step, the squaring buffer's
-  duty error with mismatch, dbl1's longest delay at one crossing (9.05 ns against 9 ns), and the
-  div deck at the top of band 0 when cold, where the divider in place divides right but the
-  deck's 40 to 60 % duty sweep does not.
-- The 10 µs supply-ramp deck is not built.
+  corners, so the worst level is 10.3 mV off at ff against the project's 10 mV (about 30 mV at
+  the crossings of passives against transistors). Three attempts failed, and the level needs a
+  reference within about ±0.5 %. Both preset rows are open, and so is the pump's level-decode
+  fault, which signoff counts as catching nothing while its row misses without it.
+- Block budgets that no specification row holds, after three attempts each: the quadrupler
+  regulator's rejection (-32.2 to -38.0 dB against -40 dB), the ring regulator's power (1.5 mW
+  against 0.9 mW) and its own margin at 0.75 V when hot at two crossings, the PFD and pump's
+  charge at zero error (44 ps against 25 ps at ff, 125 °C, 1.71 V), the detector's ofs range and
+  step (seven bits cannot hold both over the poly resistor's spread), the squaring buffer's duty
+  error with mismatch (-218 ps against 200 ps), and dbl1's longest delay at one crossing (9.05 ns
+  against 9 ns). The regulator's pass-current floor met both of its rows but took the quad bench
+  to 136.9 ps at ss, and the centred dbl1 met its range but took supply jitter to within 0.74 ps
+  of its limit, so neither was kept. A filter on the pump's run-pair input (the ring path's
+  rejection in the loop, -45.4 dB against -34.4 dB) and the divider's wider precharge (every duty
+  at the top of band 0 when cold) met their budgets, but with them the transistor loop at tt
+  missed lock, so both were reverted and their rows stay open.
+- Found in this round, with no attempt yet: the reference path's share of the random jitter
+  (4.7 ps against 3.5 ps, with the total met), the logic's release from reset ahead of the bias on
+  a 10 µs supply ramp with enable on the rail (the supply-ramp datasheet), and the logic's
+  outputs settling after reference edge 2 at the slow corners of the flow.
+- CI's CPU total, estimated at about 214 CPU-minutes against 200.
 
-Every block deck was run once at each crossing of the specification's ranges by `make
-crossings` on the tree of commit 0005ece with the ring extracted (doc/crossings.md, 126.6
-CPU-minutes), and the divider at the top of the extracted ring's band 0 at 1.71 V
-and both temperatures. The misses found there are in the list above and in doc/failures.md. The
-pump's preset gate was widened after the crossings showed 0.4998 mA of preset drive at ss with
-low passives (now 0.555 mA).
+The block decks were run at the crossings of the specification's ranges by `make crossings` on
+commit 0005ece (doc/crossings.md), with the divider and the ring's top rerun on commit c7c4b60.
 
 ## 5. Documents
 
@@ -196,8 +217,14 @@ low passives (now 0.555 mA).
 | doc/ring_bare.md       | the ring's channel length from the bare-ring runs                   |
 | doc/ring_layout.md     | the drawn ring: floorplan, checks, wiring per node, extracted bands  |
 | doc/crossings.md       | block decks at the crossings and the divider at the ring's top (generated by `make crossings`) |
+| doc/datasheet.md       | the IP's datasheet: pins, registers, modes, every figure with its run |
+| doc/jitter.md          | the random jitter estimate: method, sources and figures at tt       |
+| doc/ring_noise.md      | the ring's and its regulator's noise: ISF from charge kicks, device noise at frozen points |
+| doc/ramp.md            | the supply ramp from enable to the first clean strobe (generated by `make ramp`) |
 | doc/failures.md        | design failures, their causes, fixes and runs                       |
 
 doc/tuning_curves.png is written by `make plots` (benches/plots.py) from the extracted ring at
-typical, doc/ring_layout.png by `make layout-plot`, and doc/lock_transient.png by `make lock-plot`
-from the loop bench's run at tt.
+typical, doc/ring_layout.png by `make layout-plot`, doc/lock_transient.png by `make lock-plot`
+from the loop bench's run at tt, and doc/phase_noise.png by `make phase-noise` from the model
+bench's run at tt. doc/ring_isf.png is written by `python3 benches/ring_noise.py --corner tt --plot
+doc/ring_isf.png`.

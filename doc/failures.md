@@ -73,7 +73,7 @@ block decks at the crossings, section 1).
 | With the extracted ring the top of band 0 at 1.35 V and 1.71 V is lower: 2396, 1990 and 2863 MHz at tt, ss and ff at -40 °C, and 1964, 1682 and 2298 MHz at 125 °C. In place, fed by lsring at ratio 6, none of eight fb periods is wrong at any of the six points. The div deck at that ck still gets one of its three duties (40, 50 and 60 %) wrong at every ratio when cold, and divides right at every duty when hot | The wiring of the drawn ring slows band 0 by 0.60 to 0.72, which brings the top within the divider's reach in place, where lsring gives the duty that the divider sees. The deck's duty sweep is harder than lsring's output | Not fixed. The divider in place works at the ring's top at every point, and the block deck's duty sweep stays open (budget-div-top) | `python3 benches/crossings.py -j 2 --only ring div_top` on the extracted ring; 26.6 CPU-minutes |
 | The missed duty is 60 % (62.5 to 63.3 % at ck after the deck's two source inverters), at every ratio and all three cold points: ratios 4, 5 and 6 divide by 5, 6 and 8. At 40 and 50 % every ratio divides right | The short phase at 60 % is the clock-low phase, 152 ps at tt and 2396 MHz. In it each flop's y node must precharge through two 1 µm PMOS in series (clock and reset). After a discharge y1 reached 1.07 V and y2 0.65 V, so q1 rose late, x2 was still high at the next edge and flop 2 kept its old state. lsring cannot give this duty there: at the top of band 0 when cold its ck is high for 48.4, 47.8 and 49.1 % at tt, ss and ff, so the clock-low phase is the longer one (215, 262 and 178 ps). The architecture still allows lsring 50 ± 10 %, which the deck's sweep covers | Attempts 1 and 2 below | a copy of benches/div.sp printing each duty, `python3 benches/spice.py COPY --corner C --temp -40 --vdd 1.71` with ck at 2396, 1990 and 2863 MHz for tt, ss and ff; lsring's duty from the ck of `signoff sim build/crossings/crossings.toml ring_top --corner tt_cold` (and ss_cold, ff_cold) |
 | Attempt 1: the six precharge PMOS (XMb1p1 to XMb3p2) from 1 to 2 µm, the reset device with its drain shared on y | The y nodes now reach 1.34 to 1.78 V and ratios 4 and 5 divide right at 60 %, but ratio 6 divides by 7 at all three points. At ratio 6 x1 rises from q3b through the three-high stack XMa1p4, XMa1p5 and XMa1p6, and reached 1.07 V by the clock's rise (1.48 V at 50 %) | Kept, with attempt 2 | the same copy at tt, ss and ff, 1.71 V, -40 °C |
-| Attempt 2: attempt 1 with XMa1p6 at 4 µm (drain shared on x1) and XMa1p4, XMa1p5 at 3 µm | x1 now charges within the clock-low phase | Kept. Every duty divides right at every ratio at the six top points, the deck's other rows pass at tt, ss, ff and the crossings, and lsring's load is unchanged. The price is 28 µW at ratio 6 and 960 MHz (242 to 270 µW at tt) and 8 ps more ck-to-fb delay (282 to 290 ps at tt). At 1.1 times the top every duty still divides right at tt and ss, while at ff (3150 MHz) ratio 6 divides by 7 at 60 % | `python3 benches/crossings.py -j 2 --only div div_top` on the extracted ring, 35.4 CPU-minutes (the crossings datasheet, sections 4 and 5.14), and `signoff sim signoff/dubra.toml div --corner C` at tt, ss and ff; the runs at 1.1 times the top with the copy above |
+| Attempt 2: attempt 1 with XMa1p6 at 4 µm (drain shared on x1) and XMa1p4, XMa1p5 at 3 µm | x1 now charges within the clock-low phase | Kept. Every duty divides right at every ratio at the six top points, the deck's other rows pass at tt, ss, ff and the crossings, and lsring's load is unchanged. The price is 28 µW at ratio 6 and 960 MHz (242 to 270 µW at tt) and 8 ps more ck-to-fb delay (282 to 290 ps at tt). At 1.1 times the top every duty still divides right at tt and ss, while at ff (3150 MHz) ratio 6 divides by 7 at 60 %. Reverted on commit 622e363: with it and the pump's input filter, and the fixed-bleeder regulator, the transistor loop at tt missed lock (`signoff sim signoff/dubra.toml loop --corner tt` on commit 9881e8e, lock 0), where the signed-off cells lock | `python3 benches/crossings.py -j 2 --only div div_top` on the extracted ring, 35.4 CPU-minutes (the crossings datasheet, sections 4 and 5.14), and `signoff sim signoff/dubra.toml div --corner C` at tt, ss and ff; the runs at 1.1 times the top with the copy above |
 
 ## 5. Quadrupler front: sqbuf, dcc and lsref
 
@@ -139,7 +139,7 @@ block decks at the crossings, section 1).
 | Attempt 2: capacitance on psource and nsink, 25 to 100 fF ideal, then 0.1 pF MIM on each with upb and dnb drivers twice as wide and the followers 0.85 times | The charge at zero error came to -11.1 to +11.6 ps over the corners and crossings, but linearity fell to 8.2 % at tt and 8.9 % at ff_hot_low. XMdn works in triode at about 2.3 kOhm with 0.2 V of gate drive, so 0.14 pF on nsink refills in about 0.3 ns and the down charge of a short pulse depends on its length | Not kept | the scratch copy at every corner and crossing; `python3 benches/spice.py benches/pfd.sp --corner tt` and at ff, 125 C, 1.71 V |
 | Attempt 3: 20 fF MIM on psource alone (original PFD) | The charge at zero error met 25 ps everywhere (3.96, 8.84 and 6.77 ps at tt, ss and ff, 21.25, 17.97, 17.03 and 15.8 ps at the four crossings), but the gain near zero rose about 1 % against large errors and linearity reached 5.20 % at ff_rc_high (4.65 % before). 25 to 100 fF, with the original or wider drivers, spread the charge from -36 to +16 ps, worst at ss_rc_low and ss_cold | Not kept | `signoff sim signoff/dubra.toml pfd --corner C` at tt, ss and ff, `python3 benches/crossings.py --only pfd`, and the scratch copy for the other sizes |
 | Attempt 4: up and dn aligned with upb and dnb, from chain3 through two inverters, or dn from chain2 through one | Two inverters came 45 to 50 ps after upb (30 ps before), giving 48.9 ps at tt and 87.0 ps at ff_hot_low. dn from chain2 loaded the dn chain, so dnb fell 13 ps after upb, and the charge was 16 to 71 ps | Not kept. Aligned complements need both polarities from one stage of each chain, which is a new output stage in the PFD and new switch drivers in the pump | the scratch copy at tt, ff_hot_low, ss_cold, ss_rc_low and ff_rc_high |
-| With the pump on vctrl the ring path rejected 20 MHz on vdd by -34.4 dB at tt and -35.7 to -36.3 dB at ss, against -40 dB, where the regulator alone in place gives -43.0 to -48.4 dB | At tt 5.70 µA of 20 MHz current per volt of vdd reaches a held vctrl, 4.46 µA of it through the gate of the run pair's XMip. dump follows vdd by 1.14 and tail_run by 0.48, and XMip's gate capacitance carries the tail's ripple into vctrl. The rest is the off preset gate (0.56 µA), the regulator's input (0.65 µA), the idle preset pair (0.43 µA), XMup (0.34 µA) and the matching amplifier (0.16 µA). With the filter on vctrl this is -34.0 dB on vctrl and -33.0 dB on vreg_r | XMip's gate fed from vctrl through 150 kOhm of res_high_po with 0.3 pF of MIM (3.5 MHz). The model bench now gives -45.36, -45.81 and -45.82 dB in place at ratios 4, 5 and 6 at tt, and supply_jitter 25.13 ps (38.68 ps on main). benches/ldo_inplace.py with the pump added (scratch) gives -43.05, -42.77 and -43.41 dB at ss (ff and the crossings not run in transient). The AC copy gives -43.2, -42.4, -41.5 and -42.8 dB on vreg_r at tt, ss, ff and ss_cold (-33.0, -34.9, -34.8 and -32.5 dB before) | The AC copy: the pump with each device's vctrl terminal on its own 0 V source, the bias cell, the regulator on a 1.1 kOhm load and the filter (scratch, under build/); `signoff sim signoff/dubra.toml model --corner tt` |
+| With the pump on vctrl the ring path rejected 20 MHz on vdd by -34.4 dB at tt and -35.7 to -36.3 dB at ss, against -40 dB, where the regulator alone in place gives -43.0 to -48.4 dB | At tt 5.70 µA of 20 MHz current per volt of vdd reaches a held vctrl, 4.46 µA of it through the gate of the run pair's XMip. dump follows vdd by 1.14 and tail_run by 0.48, and XMip's gate capacitance carries the tail's ripple into vctrl. The rest is the off preset gate (0.56 µA), the regulator's input (0.65 µA), the idle preset pair (0.43 µA), XMup (0.34 µA) and the matching amplifier (0.16 µA). With the filter on vctrl this is -34.0 dB on vctrl and -33.0 dB on vreg_r | XMip's gate fed from vctrl through 150 kOhm of res_high_po with 0.3 pF of MIM (3.5 MHz). The model bench now gives -45.36, -45.81 and -45.82 dB in place at ratios 4, 5 and 6 at tt, and supply_jitter 25.13 ps (38.68 ps on main). benches/ldo_inplace.py with the pump added (scratch) gives -43.05, -42.77 and -43.41 dB at ss (ff and the crossings not run in transient). The AC copy gives -43.2, -42.4, -41.5 and -42.8 dB on vreg_r at tt, ss, ff and ss_cold (-33.0, -34.9, -34.8 and -32.5 dB before). Reverted on commit 622e363: with it and the pump's input filter, and the fixed-bleeder regulator, the transistor loop at tt missed lock (`signoff sim signoff/dubra.toml loop --corner tt` on commit 9881e8e, lock 0), where the signed-off cells lock | The AC copy: the pump with each device's vctrl terminal on its own 0 V source, the bias cell, the regulator on a 1.1 kOhm load and the filter (scratch, under build/); `signoff sim signoff/dubra.toml model --corner tt` |
 | The filter on XMip's input: with 200 kOhm and 0.5 pF the settled charge per comparison in the pump_start deck fell 3.2 % at tt, and with 100 kOhm and 0.3 pF the scratch copy gave -40.3 dB at ff | dump now follows vctrl one time constant late, so while the filter ramps psource shares the lag into vctrl at each switching | 150 kOhm and 0.3 pF: the settled charge falls 2.0, 2.3 and 1.5 % at tt, ss and ff, and the first comparison is 6.2, 7.0 and 5.9 % below settled (7.3, 7.7 and 6.0 % before) | `signoff sim signoff/dubra.toml pump_start --corner C` at tt, ss and ff, before and after; the scratch copy at ff |
 
 ## 8. Doublers
@@ -202,7 +202,7 @@ block runs lie in its run folder, and from short runs of its decks where the row
 | What failed | Cause | Fix | Run |
 |-------------|-------|-----|-----|
 | Supply-induced jitter of 42.3 ps at tt and 48.5 ps at ss against 40 ps (29.5 ps at ff) | lsring, the divider and obuf move by -0.36, -0.26 and -0.19 ps per mV of vdd at tt (-0.38, -0.37 and -0.25 at ss), which alone gives 33 to 46 ps against their 8 ps share; the ring path gives 16 to 22 ps and the quadrupler path 9 to 18 ps | The divider's and obuf's sensitivities are now taken from a short run in which they are clocked from a driver on the rippled supply,, and the rejection copies leave obuf out (commit 7a6cd7b). The row then gives 37.86, 37.20 and 31.74 ps at tt, ss and ff, met with under 6 % of margin | model bench at tt, ss and ff, with each path run alone through the model |
-| The ring regulator rejects 20 MHz in place by only -35.7 dB at tt and -33.4 to -34.0 dB at ss, against the -40 dB that K × PSRR ≤ 0.035 /V needs | With the pump on vctrl (enabled, switches off) vctrl itself carries -35.0 dB of the rail's ripple; without the pump the same copy rejects -48.4 dB | Fixed later in the pump: its run pair now sees vctrl through a 3.5 MHz low-pass (section 7) | model bench's rejection run at tt, then one copy at ratio 6 with and without the pump |
+| The ring regulator rejects 20 MHz in place by only -35.7 dB at tt and -33.4 to -34.0 dB at ss, against the -40 dB that K × PSRR ≤ 0.035 /V needs | With the pump on vctrl (enabled, switches off) vctrl itself carries -35.0 dB of the rail's ripple; without the pump the same copy rejects -48.4 dB | A filter on the pump's run-pair input fixed it, and was reverted for the loop's lock at tt (section 7) | model bench's rejection run at tt, then one copy at ratio 6 with and without the pump |
 | The quadrupler's edges move by 0.3 to 1.0 ps per mV of vdd at tt (up to 1.3 at ff), the same at 0.4 and 1.2 V pk-pk | The move does not follow the crystal's slope, so it is not the squaring threshold; vref_q from the bias cell carries -39 to -43 dB of the rail's ripple (section 2) and sets the ramp currents | Not fixed | model bench's quadrupler run at tt, ss and ff |
 | The pump's charge for one phase error read up to 0.1 fC apart from one comparison to the next | The pump's charge follows the previous comparison's | Each error is held for two comparisons and the second is taken; near zero error the two then agree within 0.01 fC | the model bench's charge run at tt, four comparisons at each error |
 | 50 mV pk-pk at 20 MHz on the PFD's supply moved the pump's charge per comparison by up to 0.1 fC, some 3 ps of phase error near lock | The PFD's output levels drive the pump's switch gates | Not fixed; the model takes the PFD's supply sensitivity on its delays only, and the charge run keeps the PFD on a clean supply | the charge run at tt with and without ripple on the PFD's supply |
