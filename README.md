@@ -203,7 +203,7 @@ attempts recorded in doc/failures.md.
 - CI's CPU total, estimated at about 214 CPU-minutes against 200.
 
 The block decks were run at the crossings of the specification's ranges by `make crossings` on
-commit 0005ece (doc/crossings.md), with the divider and the ring's top rerun on commit c7c4b60.
+commit 0005ece (doc/crossings.md), on the cells of this release.
 
 ## 5. Documents
 

@@ -4,7 +4,7 @@
 Each block deck of the sign-off configuration runs once at each crossing of the specification's
 ranges, and the divider runs at the top of the ring's highest band. This datasheet is written by
 `make crossings` (benches/crossings.py) from the runs it keeps under build/crossings/, and every
-figure is from the schematic, with the drawn ring taken from its extraction. The runs were made on the tree of commit 0005ece (57 runs), c7c4b60 (16 runs), a11ded3 (11 runs).
+figure is from the schematic, with the drawn ring taken from its extraction. The runs were made on the tree of commit 0005ece (73 runs), a11ded3 (11 runs).
 
 ## 1. Corners
 
@@ -41,7 +41,7 @@ errors, times out, or leaves a held figure unprinted has failed to run.
 | pump_start | pass (77) | pass (72) | pass (76) | pass (73) | 298 |
 | ring_start | pass (167) | pass (158) | pass (153) | pass (132) | 609 |
 | vctrl_start | pass (70) | pass (75) | pass (73) | pass (112) | 330 |
-| div | pass (324) | pass (325) | pass (291) | pass (320) | 1260 |
+| div | pass (213) | pass (215) | pass (204) | pass (237) | 869 |
 | obuf | pass (3) | pass (2) | pass (2) | pass (2) | 9 |
 | bbpd | miss (180) | miss (224) | miss (230) | miss (275) | 910 |
 | lockdet | pass (196) | pass (104) | pass (101) | pass (192) | 593 |
@@ -91,6 +91,15 @@ Where signoff/pending already lists the budget as unmet, its row is named.
 | bbpd | ss_rc_low | ofs_step_64_ps | 4.703, **miss** | 0 to 4 | A3 bbpd, ofs step, each one forward | budget-bbpd-ofs |
 | bbpd | ff_rc_high | ofs_range_high_ps | 240.2, **miss** | ≥ 250 | A3 bbpd, ofs range ±250 ps | budget-bbpd-ofs |
 | bbpd | ff_rc_high | ofs_step_63_ps | 4.736, **miss** | 0 to 4 | A3 bbpd, ofs step, each one forward | budget-bbpd-ofs |
+| div_top | tt_cold | top_errors_n4 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | tt_cold | top_errors_n5 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | tt_cold | top_errors_n6 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ss_cold | top_errors_n4 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ss_cold | top_errors_n5 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ss_cold | top_errors_n6 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ff_cold | top_errors_n4 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ff_cold | top_errors_n5 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
+| div_top | ff_cold | top_errors_n6 | 1, **miss** | 0 | A3 div, works to the top of the highest band |  |
 
 ## 4. Divider at the top of the ring's highest band
 
@@ -102,12 +111,12 @@ and 60 % duty for each ratio. The results are listed below.
 
 | Point | Process | Temperature | Ring top (MHz) | vreg_r (V) | In place, wrong fb periods of 8 | div deck, failed duties n = 4, 5, 6 | Band 0 at vmid (MHz) | In place at vmid, wrong of 8 | Verdict | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_cold | tt | -40 °C | 2396 | 1.346 | 0 | 0, 0, 0 | 1722 | 0 | pass | 145 |
-| tt_hot | tt | 125 °C | 1964 | 1.347 | 0 | 0, 0, 0 | 1517 | 0 | pass | 128 |
-| ss_cold | ss | -40 °C | 1990 | 1.347 | 0 | 0, 0, 0 | 1364 | 0 | pass | 139 |
-| ss_hot | ss | 125 °C | 1682 | 1.348 | 0 | 0, 0, 0 | 1266 | 0 | pass | 147 |
-| ff_cold | ff | -40 °C | 2863 | 1.346 | 0 | 0, 0, 0 | 2135 | 0 | pass | 172 |
-| ff_hot_low | ff | 125 °C | 2298 | 1.346 | 0 | 0, 0, 0 | 1820 | 0 | pass | 136 |
+| tt_cold | tt | -40 °C | 2396 | 1.346 | 0 | 1, **miss**, 1, **miss**, 1, **miss** | 1722 | 0 | miss | 127 |
+| tt_hot | tt | 125 °C | 1964 | 1.347 | 0 | 0, 0, 0 | 1517 | 0 | pass | 110 |
+| ss_cold | ss | -40 °C | 1990 | 1.347 | 0 | 1, **miss**, 1, **miss**, 1, **miss** | 1364 | 0 | miss | 111 |
+| ss_hot | ss | 125 °C | 1682 | 1.348 | 0 | 0, 0, 0 | 1266 | 0 | pass | 105 |
+| ff_cold | ff | -40 °C | 2863 | 1.346 | 0 | 1, **miss**, 1, **miss**, 1, **miss** | 2135 | 0 | miss | 128 |
+| ff_hot_low | ff | 125 °C | 2298 | 1.346 | 0 | 0, 0, 0 | 1820 | 0 | pass | 117 |
 
 ## 5. Figures
 
@@ -659,54 +668,54 @@ The figures of the div deck are listed below.
 
 | Figure | Held to | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| ta |  | 3.264e-09 to 1.295e-07 | 3.175e-09 to 1.294e-07 | 3.293e-09 to 1.295e-07 | 3.107e-09 to 1.294e-07 |
-| tb |  | 6.765e-09 to 1.37e-07 | 6.675e-09 to 1.369e-07 | 6.792e-09 to 1.37e-07 | 6.606e-09 to 1.369e-07 |
-| t3 |  | 1.535e-08 to 1.64e-08 | 1.526e-08 to 1.63e-08 | 1.538e-08 to 1.642e-08 | 1.519e-08 to 1.624e-08 |
-| t11 |  | 6.535e-08 to 6.64e-08 | 6.526e-08 to 6.63e-08 | 6.538e-08 to 6.642e-08 | 6.519e-08 to 6.624e-08 |
+| ta |  | 3.254e-09 to 1.295e-07 | 3.168e-09 to 1.294e-07 | 3.285e-09 to 1.295e-07 | 3.101e-09 to 1.294e-07 |
+| tb |  | 6.799e-09 to 1.37e-07 | 6.668e-09 to 1.369e-07 | 6.802e-09 to 1.37e-07 | 6.599e-09 to 1.369e-07 |
+| t3 |  | 1.534e-08 to 1.638e-08 | 1.525e-08 to 1.63e-08 | 1.537e-08 to 1.641e-08 | 1.518e-08 to 1.623e-08 |
+| t11 |  | 6.534e-08 to 6.638e-08 | 6.525e-08 to 6.63e-08 | 6.537e-08 to 6.641e-08 | 6.518e-08 to 6.623e-08 |
 | period_ns_n4 |  | 6.25 | 6.25 | 6.25 | 6.25 |
 | tck0 |  | 4.023e-10 to 4.058e-10 | 3.887e-10 to 3.912e-10 | 4.067e-10 to 4.108e-10 | 3.785e-10 to 3.802e-10 |
-| tr6 |  | 3.407e-08 to 3.515e-08 | 3.4e-08 to 3.505e-08 | 3.411e-08 to 3.517e-08 | 3.393e-08 to 3.499e-08 |
-| ck_to_fb_ps_n4 |  | 365.7 | 287.3 | 387.9 | 231.3 |
-| tfbb |  | 3.41e-08 to 3.514e-08 | 3.401e-08 to 3.505e-08 | 3.413e-08 to 3.517e-08 | 3.394e-08 to 3.498e-08 |
-| fb_fbb_skew_rise_ps_n4 |  | 4.25 | 0.8 | 1.61 | 3.14 |
-| tf6 |  | 3.711e-08 to 3.836e-08 | 3.699e-08 to 3.824e-08 | 3.712e-08 to 3.838e-08 | 3.691e-08 to 3.816e-08 |
-| tbr |  | 3.71e-08 to 3.835e-08 | 3.699e-08 to 3.824e-08 | 3.712e-08 to 3.837e-08 | 3.691e-08 to 3.816e-08 |
-| fb_fbb_skew_fall_ps_n4 |  | 10.16 | 1.29 | 4.92 | 1.3 |
-| current |  | -0.000135 to -0.000102 | -0.0001535 to -0.0001163 | -0.0001472 to -0.0001112 | -0.0001553 to -0.0001169 |
-| power_uw_n4 |  | 174.4 | 198.9 | 190.2 | 220.9 |
-| trise |  | 2.14e-09 to 2.142e-09 | 2.112e-09 to 2.113e-09 | 2.14e-09 | 2.104e-09 to 2.106e-09 |
-| tr1 |  | 2.85e-09 to 3.893e-09 | 2.76e-09 to 3.801e-09 | 2.877e-09 to 3.919e-09 | 2.69e-09 to 3.734e-09 |
+| tr6 |  | 3.406e-08 to 3.513e-08 | 3.399e-08 to 3.505e-08 | 3.41e-08 to 3.516e-08 | 3.392e-08 to 3.498e-08 |
+| ck_to_fb_ps_n4 |  | 355 | 278.9 | 378.5 | 225.1 |
+| tfbb |  | 3.409e-08 to 3.513e-08 | 3.4e-08 to 3.504e-08 | 3.412e-08 to 3.516e-08 | 3.393e-08 to 3.498e-08 |
+| fb_fbb_skew_rise_ps_n4 |  | 5.13 | 1.36 | 1.87 | 4.11 |
+| tf6 |  | 3.709e-08 to 3.834e-08 | 3.697e-08 to 3.822e-08 | 3.71e-08 to 3.835e-08 | 3.69e-08 to 3.814e-08 |
+| tbr |  | 3.708e-08 to 3.833e-08 | 3.697e-08 to 3.822e-08 | 3.709e-08 to 3.835e-08 | 3.69e-08 to 3.815e-08 |
+| fb_fbb_skew_fall_ps_n4 |  | 8.11 | 0.58 | 3.97 | 3.8 |
+| current |  | -0.0001216 to -9.308e-05 | -0.0001368 to -0.0001049 | -0.0001314 to -0.0001005 | -0.0001389 to -0.0001061 |
+| power_uw_n4 |  | 159.2 | 179.3 | 171.9 | 200.4 |
+| trise |  | 2.14e-09 to 2.141e-09 | 2.112e-09 to 2.113e-09 | 2.14e-09 | 2.104e-09 to 2.106e-09 |
+| tr1 |  | 2.84e-09 to 3.883e-09 | 2.753e-09 to 3.793e-09 | 2.869e-09 to 3.912e-09 | 2.683e-09 to 3.724e-09 |
 | ckhi |  | 2.489e-09 to 3.53e-09 | 2.474e-09 to 3.516e-09 | 2.493e-09 to 3.536e-09 | 2.464e-09 to 3.504e-09 |
-| first_fb_after_ck_ps_n4 |  | 363.1 | 284.2 | 383.7 | 229.8 |
-| reset_fb |  | 1.773e-06 to 1.814e-06 | 0.0001846 to 0.0001858 | 1.212e-05 to 1.247e-05 | 2.523e-06 to 2.758e-06 |
-| reset_fb_max_v_n4 |  | 1.814e-06 | 0.0001846 | 1.242e-05 | 2.523e-06 |
+| first_fb_after_ck_ps_n4 |  | 353.5 | 277.1 | 376.5 | 220.3 |
+| reset_fb |  | 1.584e-06 to 2.686e-06 | 0.0001844 to 0.0001852 | 1.183e-05 to 1.224e-05 | 1.797e-06 to 2.75e-06 |
+| reset_fb_max_v_n4 |  | 1.584e-06 | 0.0001844 | 1.224e-05 | 1.797e-06 |
 | period_errors_n4 | 0 (A3 div, divides by 4, 5 and 6) | 0 | 0 | 0 | 0 |
 | period_ns_n5 |  | 6.25 | 6.25 | 6.25 | 6.25 |
-| ck_to_fb_ps_n5 |  | 360.1 | 286.4 | 384.8 | 229.2 |
-| fb_fbb_skew_rise_ps_n5 |  | 4.81 | 1.53 | 1.8 | 3.61 |
-| fb_fbb_skew_fall_ps_n5 |  | 9.55 | 1.98 | 5.65 | 1.52 |
-| power_uw_n5 |  | 212.9 | 244.1 | 233.7 | 270.5 |
-| first_fb_after_ck_ps_n5 |  | 357.8 | 284.3 | 381.7 | 227.7 |
-| reset_fb_max_v_n5 |  | 1.773e-06 | 0.0001858 | 1.247e-05 | 2.598e-06 |
+| ck_to_fb_ps_n5 |  | 349.5 | 278.7 | 375.6 | 222.5 |
+| fb_fbb_skew_rise_ps_n5 |  | 4.63 | 1.75 | 2.05 | 4.01 |
+| fb_fbb_skew_fall_ps_n5 |  | 9.52 | 2.36 | 5.65 | 1.39 |
+| power_uw_n5 |  | 192 | 218 | 208.7 | 244.3 |
+| first_fb_after_ck_ps_n5 |  | 348.1 | 277.3 | 373.9 | 221.6 |
+| reset_fb_max_v_n5 |  | 1.705e-06 | 0.0001852 | 1.183e-05 | 2.229e-06 |
 | period_errors_n5 | 0 (A3 div, divides by 4, 5 and 6) | 0 | 0 | 0 | 0 |
 | period_ns_n6 |  | 6.25 | 6.25 | 6.25 | 6.25 |
-| ck_to_fb_ps_n6 |  | 362 | 286.7 | 385.9 | 227 |
-| fb_fbb_skew_rise_ps_n6 |  | 4.67 | 1.62 | 1.83 | 4.15 |
-| fb_fbb_skew_fall_ps_n6 |  | 10.02 | 2.52 | 6.09 | 0.66 |
-| power_uw_n6 |  | 230.8 | 262.4 | 251.7 | 293.4 |
-| first_fb_after_ck_ps_n6 |  | 361 | 286 | 384.8 | 226.4 |
-| reset_fb_max_v_n6 |  | 1.807e-06 | 0.0001853 | 1.212e-05 | 2.758e-06 |
+| ck_to_fb_ps_n6 |  | 351.4 | 278.9 | 376.5 | 219.9 |
+| fb_fbb_skew_rise_ps_n6 |  | 4.81 | 1.8 | 2.17 | 4.17 |
+| fb_fbb_skew_fall_ps_n6 |  | 10.55 | 2.54 | 5.75 | 0.35 |
+| power_uw_n6 |  | 208 | 233.9 | 224.8 | 262.6 |
+| first_fb_after_ck_ps_n6 |  | 351.4 | 278.5 | 376.5 | 219.4 |
+| reset_fb_max_v_n6 |  | 2.686e-06 | 0.0001848 | 1.2e-05 | 2.75e-06 |
 | period_errors_n6 | 0 (A3 div, divides by 4, 5 and 6) | 0 | 0 | 0 | 0 |
 | ckhigh |  | 1.447e-09 | 1.432e-09 | 1.451e-09 | 1.422e-09 |
 | cklow |  | 1.979e-09 | 1.96e-09 | 1.976e-09 | 1.951e-09 |
 | ck_duty_pct |  | 51.1 | 50.68 | 50.36 | 50.84 |
-| delay_supply_ps_per_v |  | -473.5 | -230.4 | -363.8 | -142.3 |
+| delay_supply_ps_per_v |  | -464.9 | -245.6 | -356.8 | -163.3 |
 | fmax_mhz_n4 |  | 2000 | 2000 | 2000 | 2000 |
 | fmax_mhz_n5 |  | 2000 | 2000 | 2000 | 2000 |
 | fmax_mhz_n6 |  | 2000 | 2000 | 2000 | 2000 |
 | duty_40_60_failures_1500mhz | 0 (A3 div, ck duty 40 and 60 %) | 0 | 0 | 0 | 0 |
-| n0v |  | -0.0006505 to 1.71 | -0.0005987 to 1.71 | -0.001105 to 1.71 | -0.0008607 to 1.89 |
-| n1v |  | -0.0006835 to 1.709 | -0.0005484 to 1.709 | -0.001077 to 1.709 | -0.0008312 to 1.889 |
+| n0v |  | -0.0006531 to 1.71 | -0.0006619 to 1.71 | -0.001016 to 1.71 | -0.0009331 to 1.89 |
+| n1v |  | -0.0006695 to 1.709 | -0.0006107 to 1.709 | -0.0009875 to 1.709 | -0.0008881 to 1.889 |
 | hop_cycles |  | 20 | 20 | 20 | 20 |
 | hop_errors | 0 (A3 div, ratio change on fb and hold on 11) | 0 | 0 | 0 | 0 |
 
@@ -887,10 +896,10 @@ The figures of the derived rows, from two decks at the same crossing, are listed
 
 ## 6. CPU time
 
-The CPU time of the target is listed below, one ngspice thread a run and 2 runs at once.
+The CPU time of the target is listed below, one ngspice thread a run and 3 runs at once.
 
 | Part | CPU (min) |
 |---|---|
-| block decks at the crossings | 121.5 |
-| ring top and div deck at the six points | 14.4 |
+| block decks at the crossings | 115.0 |
+| ring top and div deck at the six points | 11.6 |
 | whole target, as last run in full | 126.6 |
