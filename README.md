@@ -63,8 +63,8 @@ final tree (section 3).
 | Power at 960 MHz (≤ 12 mW)                    | 6.12 mW  | 5.75 mW  | 6.87 mW  | loop bench, whole IP, ring extracted |
 | Model against transistors (≤ 20 %)            | 1.88 %    | 3.00 %    | 2.07 %    | loop bench, model run from the bench's own figures |
 | Supply jitter, 50 mV at 20 MHz (≤ 40 ps)      | 38.68 ps   | 37.87 ps   | 31.73 ps   | model bench |
-| Loop bandwidth, lowest ratio (≥ 5 MHz)        | 6.54 MHz | 7.17 MHz | 6.77 MHz | model bench |
-| Loop bandwidth, highest ratio (≤ 12 MHz)      | 7.38 MHz | 7.36 MHz | 7.27 MHz | model bench |
+| Loop bandwidth (open-loop unity-gain crossover), lowest ratio (≥ 5 MHz) | 6.54 MHz | 7.17 MHz | 6.77 MHz | model bench |
+| Loop bandwidth (open-loop unity-gain crossover), highest ratio (≤ 12 MHz) | 7.38 MHz | 7.36 MHz | 7.27 MHz | model bench |
 | Phase margin (≥ 50°)                          | 60.48°     | 57.62°     | 61.85°     | model bench |
 | Relock after a ratio hop (≤ 2 µs)             | 0.550 µs   | 0.575 µs   | 0.500 µs   | model bench and the logic in Icarus |
 | Relock after standby (≤ 1 µs)                 | 0.550 µs   | 0.500 µs   | 0.575 µs   | model bench and the logic in Icarus |

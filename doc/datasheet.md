@@ -128,8 +128,8 @@ table.
 | Static phase error                            | ≤ 200 ps   | 13.8 ps | 16.4 ps  | 18.1 ps | schematic, ring extracted (loop bench, run B) |
 | Power at 960 MHz                              | ≤ 12 mW    | 6.12 mW | 5.75 mW  | 6.87 mW | schematic, ring extracted (loop bench, run B) |
 | Model against transistors after a 1 ns step   | ≤ 20 %     | 1.88 %   | 3.00 %    | 2.07 %   | model and schematic (loop bench, run B) |
-| Loop bandwidth, lowest ratio                  | ≥ 5 MHz    | 6.54 MHz | 7.17 MHz | 6.77 MHz | model (model bench, run B) |
-| Loop bandwidth, highest ratio                 | ≤ 12 MHz   | 7.38 MHz | 7.36 MHz | 7.27 MHz | model (model bench, run B) |
+| Loop bandwidth (open-loop unity-gain crossover), lowest ratio | ≥ 5 MHz    | 6.54 MHz | 7.17 MHz | 6.77 MHz | model (model bench, run B) |
+| Loop bandwidth (open-loop unity-gain crossover), highest ratio | ≤ 12 MHz   | 7.38 MHz | 7.36 MHz | 7.27 MHz | model (model bench, run B) |
 | Phase margin                                  | ≥ 50°      | 60.48°    | 57.62°     | 61.85°    | model (model bench, run B) |
 | Supply jitter, 50 mV pk-pk at 20 MHz          | ≤ 40 ps    | 38.68 ps  | 37.87 ps   | 31.73 ps  | model (model bench, run B) |
 | Relock after a ratio hop                      | ≤ 2 µs     | 0.550 µs  | 0.575 µs   | 0.500 µs  | model with the logic (model bench, run B) |
