@@ -50,8 +50,8 @@ from its layout, and names its bench. The model rows come from the edge-by-edge 
 that corner from the model bench's own block runs on the same netlists. The figures were printed
 by the sign-off run of commit 0005ece on a clean clone, whose cells are those of the final tree.
 The random jitter is from the model bench at tt on commit 02940da (the same cells), and the flow
-rows from `signoff sim signoff/dubra.toml flow` on commit 1a5d6c7. The whole CI was not run on the
-final tree (section 3).
+rows from `signoff sim signoff/dubra.toml flow` on commit 1a5d6c7. The whole CI run of commit
+b01d6e7, on the same cells, printed the same worst figure of each row (section 3).
 
 | Row (limit)                                   | tt           | ss           | ff           | Source |
 |-----------------------------------------------|--------------|--------------|--------------|--------|
@@ -164,15 +164,14 @@ corner that the row names.
 | fault lpf_half_resistor    | the model bench at tt, ss, ff      | about 28 min, and an estimated 3 min more at tt for the jitter estimate |
 | fault ring_band_bits_reversed | LVS of the patched layout       | seconds                           |
 
-The whole CI run of commit 0005ece (.ci/run on a clean clone with an empty HOME) took 207.6
-CPU-minutes and 61.1 minutes of wall time on 8 cores. Since then the ring bench runs half its
-points, and the flow bench and the random jitter estimate were added, so the whole run is
-estimated at about 214 CPU-minutes, over the 200 that CI must stay under (pending row ci-cpu). A
-whole CI run of the final tree was started on commit 1a5d6c7 and stopped when its quad bench
-showed the regulator's miss (failure log, section 2). With the regulator reverted, the loop at tt
-then missed lock with the pump's input filter and the divider's precharge, so both were reverted
-too, and the cells are again those of the sign-off run of commit 0005ece. The final tree was
-checked by the unit tests (339, all passing) and the flow bench, and not by a whole CI run.
+The whole CI run of commit b01d6e7 (.ci/run on a clean clone with an empty HOME), whose cells,
+benches and faults are those of the final tree, passed and took 346 CPU-minutes (20580 s user,
+182 s system) and 97.1 minutes of wall time on 8 cores, over the 200 CPU-minutes that CI must
+stay under and close to CI's 120-minute limit (pending row ci-cpu). The whole CI run of commit
+0005ece, on the same cells before the flow bench and the random jitter estimate were added, took
+207.6 CPU-minutes and 61.1 minutes. The sign-off report gives no CPU time per bench, so the
+figures in the table above are from the earlier runs that they name, and the rise was not traced
+to a bench.
 
 ## 4. Open items
 
@@ -200,7 +199,7 @@ attempts recorded in doc/failures.md.
   (4.7 ps against 3.5 ps, with the total met), the logic's release from reset ahead of the bias on
   a 10 µs supply ramp with enable on the rail (the supply-ramp datasheet), and the logic's
   outputs settling after reference edge 2 at the slow corners of the flow.
-- CI's CPU total, estimated at about 214 CPU-minutes against 200.
+- CI's CPU total, 346 CPU-minutes against 200 (CI run of commit b01d6e7).
 
 The block decks were run at the crossings of the specification's ranges by `make crossings` on
 commit 0005ece (doc/crossings.md), on the cells of this release.

@@ -229,4 +229,4 @@ the attempts that doc/failures.md records. At this release the rows below are op
 | Logic's outputs against reference edge 2 at slow | 5.40 ns after strobe | before edge 2 | found in this round |
 | Ring path's rejection in the loop with the pump on vctrl | -34.4 dB | -40 dB | a fix met it and was reverted for the loop's lock at tt |
 | Divider deck at the top of band 0 when cold | one duty wrong | every duty | a fix met it and was reverted with the pump's |
-| CI's CPU time | about 214 min, estimated | 200 min | open |
+| CI's CPU time | 346 min (CI run of b01d6e7) | 200 min | open |

@@ -59,6 +59,7 @@ block decks at the crossings, section 1).
 | The first drawn ring had 12 via3 outside met4 (m4.3, KLayout) and 9 via2 within 0.1 µm of capm (capm.8, Magic) | The met4 strips stopped 0.3 µm inside the lowest capacitor while its via3 rows start 0.15 µm in, and Magic measures via2 with its 0.04 µm surround, so 0.12 µm drawn reads as 0.08 µm | Strips run to the capacitor's edge, and each tab's via2 sits 0.16 µm from capm | the same command |
 | The nodes' mutual wiring capacitances differed, 1.39 fF for n2 to n3 and n3 to osc against 1.12 fF for osc to n2 | Neighbouring banks share about 0.3 fF across each column edge, and the two end banks have no neighbour outside | A met4 vss line at every column edge, so each bank sees ground on both sides; now 1.09 to 1.10 fF for each pair | `signoff extract build/ring_scratch.toml ring` |
 | The whole CI run took 207.6 CPU-minutes against 200 once the ring was extracted and signed off on its own | ringcell added about 10 CPU-minutes, and the extracted ring made the ring bench and the loop's IP runs slower, while the model bench's cuts saved about 9 | The ring bench measures each band at the window's two ends only (16 points a run, not 32), since its gain near vmid was printed and judged nowhere. At tt it takes 3.5 CPU-minutes for both temperatures against about 7.7, with the same band margins | `.ci/run` on a clean clone of 0005ece; `signoff sim signoff/dubra.toml ring --corner tt -j 2` after the cut |
+| The whole CI run took 346 CPU-minutes against 200 and 97.1 minutes of wall time on 8 cores, against CI's 120-minute limit | The flow bench (12.8 CPU-minutes on commit 1a5d6c7) and the random jitter estimate (about 3 a model run at tt, in the model bench and in the lpf_half_resistor fault) account for about 19 of the 138 above the run of 0005ece; the rest is not traced, since the sign-off report gives no CPU time per bench, and was not measured bench by bench on this machine | Not fixed (pending row ci-cpu) | `.ci/run` on a clean clone of b01d6e7 with an empty HOME |
 | The lasting phase shift of a charge kick, read against the period of the same run before its first kick, came out up to 0.49 ps per kick in a run whose kicks carried no charge | The unkicked period still moved by 1.7 × 10⁻⁴ over 60 ns after the start as the loads settled, and the error grows with the distance from the stretch that gave the period | Each kicked run is read crossing by crossing against a run with the same pulses at zero charge, which takes the same breakpoints. The delays within a window now spread by 1.0 to 1.5 % of the rms shift | scratch runs of the kick transient at tt (band 2, extracted ring), then `python3 benches/ring_noise.py --corner tt` |
 | One kick read 0.23 ps of spread among the crossings of its window | Its pulse overlapped a rising osc crossing, which took part of the kick's shift, and the window closed at the kick's centre | Windows close 10 ps before each kick starts | the same scratch runs at tt |
 
