@@ -45,8 +45,8 @@ yet, the row of signoff/pending that holds it is named.
      - Zero and pole at fc/8 and 8 fc, fc budget 5.5 to 9 MHz, Icp from vref_q across
        res_high_po, pump code from the measured Kvco.
      - bias deck (ib_cp tracks vref_q / R); loop bench sets the pump code from the ring's
-       measured gain. Margin rows wait for the model (pending rows ``dubra:spec:phase_margin``,
-       ``dubra:spec:bandwidth_*``).
+       measured gain. Model bench, CI run of b01d6e7: bandwidth (open-loop unity-gain
+       crossover) 6.54 to 7.38 MHz, phase margin 57.62° or more, at tt, ss and ff.
    * - R4
      - A common detector offset above the jitter makes every sign equal and stalls both edge
        trims.
